@@ -1,0 +1,78 @@
+* ==============================================================================
+* osc_netlist.sp         oscillator, bank and tank loads for the osc testbenches
+* ==============================================================================
+
+.include ../../circuits/vco.sp
+.include ../../circuits/bank.sp
+.include ../../circuits/bank_wires.sp
+.include ../../circuits/coils.lib
+.include ../../circuits/div2cml.sp
+
+* band code, control voltage, and the vctrl ramp used for its capacitance
+.param code = 7
+.param vc   = 0.6
+.param dv   = 0.1
+.param b0   = {code - 2*floor(code/2)}
+.param b1   = {floor(code/2) - 2*floor(code/4)}
+.param b2   = {floor(code/4) - 2*floor(code/8)}
+.param b3   = {floor(code/8)}
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+
+vsupply  vdd     0       {vdd}
+vbsup    vbsup   0       {vdd}
+vdivsup  vdddiv  0       {vdd}
+
+* ------------------------------------------------------------------------------
+* Bias stand-ins
+* ------------------------------------------------------------------------------
+
+* The bias block replaces these sources in the loop. The gate source sits
+* behind the 0.9 kOhm Thevenin resistance of the bias divider tap.
+iref     vbsup   ibias   100u
+irefdiv  vbsup   ibdiv   100u
+vgsrc    vgsrc   0       {0.833*vdd}
+rgsrc    vgsrc   vgate   900
+
+* ------------------------------------------------------------------------------
+* Control voltage and band code
+* ------------------------------------------------------------------------------
+
+* held until 10 ns, then down by dv/2 and a slow ramp up through vc
+vvctrl   vctrl   0       pwl(0 {vc} 10n {vc} 11n {vc-dv/2} 15n {vc+dv/2})
+
+vband0   bsrc0   0       {b0*vdd}
+vband1   bsrc1   0       {b1*vdd}
+vband2   bsrc2   0       {b2*vdd}
+vband3   bsrc3   0       {b3*vdd}
+rband0   bsrc0   band0   1k
+rband1   bsrc1   band1   1k
+rband2   bsrc2   band2   1k
+rband3   bsrc3   band3   1k
+
+* ------------------------------------------------------------------------------
+* Oscillator, bank and tank coil
+* ------------------------------------------------------------------------------
+
+xvco     tankp tankn vctrl vgate ptrap ntrap tail ibias vdd 0   vco
+xbank    tankp tankn band0 band1 band2 band3 vdd 0              bank
+xbankw   tankp tankn band0 band1 band2 band3 0                  bank_wires
+xltank   tankp tankn 0                                          coil_tank
+
+* ------------------------------------------------------------------------------
+* Divide-by-2 on the tank
+* ------------------------------------------------------------------------------
+
+xdiv     tankp tankn ip in qp qn ibdiv vdddiv 0                 div2cml
+
+* estimates of the two cml2cmos inputs behind their coupling MIMs
+cloadip  ip      0       8f
+cloadin  in      0       8f
+cloadqp  qp      0       8f
+cloadqn  qn      0       8f
+
+* The symmetric state of the divider is metastable in a noiseless run, so
+* the master starts from a defined state.
+.ic v(ip)=1.1 v(in)=0.9

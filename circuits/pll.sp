@@ -1,0 +1,46 @@
+* ==============================================================================
+* pll.sp                 lugtank-pll top level, leaves and coils
+* ==============================================================================
+* The leaf subcircuits and the coil models are included by the deck that uses
+* this file, so that a drawn leaf can replace its schematic.
+
+.subckt pll ref fb clk_out enable band0 band1 band2 band3 hold pump_en div_rst
++ out_sel0 out_sel1 vdd vss
+
+* ------------------------------------------------------------------------------
+* Bias
+* ------------------------------------------------------------------------------
+xbias     enable ib_vco ib_cml ib_cp vhold vgate vdd vss              bias
+
+* ------------------------------------------------------------------------------
+* Oscillator and bank
+* ------------------------------------------------------------------------------
+xvco      tankp tankn vctrl vgate ptrap ntrap tail ib_vco vdd vss    vco
+xbank     tankp tankn band0 band1 band2 band3 vdd vss                 bank
+xbankw    tankp tankn band0 band1 band2 band3 vss                     bank_wires
+xltank    tankp tankn vss                                             coil_tank
+xltrapp   ptrap vdd vss                                               coil_trap_p
+xltrapn   ntrap tail vss                                              coil_trap_n
+
+* ------------------------------------------------------------------------------
+* Feedback divider
+* ------------------------------------------------------------------------------
+xdiv2     tankp tankn ip in qp qn ib_cml vdd vss                      div2cml
+xbufi     ip in clk2g vdd vss                                         cml2cmos
+xtspc     clk2g clk1g vdd vss                                         div2tspc
+xdiv8     clk1g div_rst fb vdd vss                                    div8
+
+* ------------------------------------------------------------------------------
+* Phase detector, pump and filter
+* ------------------------------------------------------------------------------
+xpfd      ref fb up upb dn dnb vdd vss                                pfd
+xcp       up upb dn dnb vctrl c1 vhold pump_en hold ib_cp vdd vss     cp
+xlf       vctrl c1 vss                                                lf
+
+* ------------------------------------------------------------------------------
+* Output
+* ------------------------------------------------------------------------------
+xbufq     qp qn clkq vdd vss                                          cml2cmos
+xpost     clkq out_sel0 out_sel1 clk_out vdd vss                      postdiv
+
+.ends pll

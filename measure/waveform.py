@@ -1,0 +1,264 @@
+# ==============================================================================
+# waveform.py            edge, frequency and settling measurements
+# ==============================================================================
+"""Measurements on sampled waveforms from ngspice transient runs."""
+
+import math
+
+import numpy as np
+
+
+class MeasurementError(RuntimeError):
+    """A measurement found nothing, or its input is unusable."""
+
+
+# ------------------------------------------------------------------------------
+# Input
+# ------------------------------------------------------------------------------
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"{path}: {error}") from error
+    if not header or header[0] != "time":
+        raise MeasurementError(f"{path}: no 'time' column in the header")
+    if rows.shape[0] < 2 or rows.shape[1] != len(header):
+        raise MeasurementError(f"{path}: {rows.shape[1] if rows.size else 0} columns "
+                               f"for {len(header)} names, or fewer than two rows")
+    if not np.all(np.isfinite(rows)):
+        raise MeasurementError(f"{path}: a value is not finite")
+    if np.any(np.diff(rows[:, 0]) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    return {name: rows[:, index] for index, name in enumerate(header)}
+
+
+def window(time, values, start, stop):
+    """The samples of values with start <= time <= stop."""
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise MeasurementError(f"fewer than two samples between {start:g} and {stop:g} s")
+    return time[keep], values[keep]
+
+
+# ------------------------------------------------------------------------------
+# Edges
+# ------------------------------------------------------------------------------
+
+def crossings(time, values, level, direction="rise"):
+    """Times at which values cross level, by linear interpolation."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float) - level
+    if direction not in ("rise", "fall"):
+        raise ValueError(f"direction must be 'rise' or 'fall', not {direction!r}")
+    below = values < 0
+    if direction == "rise":
+        index = np.nonzero(below[:-1] & ~below[1:])[0]
+    else:
+        index = np.nonzero(~below[:-1] & below[1:])[0]
+    start, stop = values[index], values[index + 1]
+    fraction = start / (start - stop)
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def frequency(time, values, level, start=None, stop=None):
+    """Mean frequency from the rising crossings inside [start, stop]."""
+    edges = crossings(time, values, level, "rise")
+    if start is not None:
+        edges = edges[edges >= start]
+    if stop is not None:
+        edges = edges[edges <= stop]
+    if len(edges) < 3:
+        raise MeasurementError(f"{len(edges)} rising edges found, at least 3 needed")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def duty_cycle(time, values, level, start=None, stop=None):
+    """Share of whole periods spent above level, from rising edge to rising edge."""
+    rises = crossings(time, values, level, "rise")
+    falls = crossings(time, values, level, "fall")
+    if start is not None:
+        rises = rises[rises >= start]
+    if stop is not None:
+        rises = rises[rises <= stop]
+    if len(rises) < 2:
+        raise MeasurementError("fewer than two rising edges for a duty cycle")
+    high = []
+    for first, second in zip(rises[:-1], rises[1:]):
+        fall = falls[(falls > first) & (falls < second)]
+        if len(fall) != 1:
+            raise MeasurementError(f"{len(fall)} falling edges in one period at {first:g} s")
+        high.append((fall[0] - first) / (second - first))
+    return float(np.mean(high))
+
+
+def pair_edges(reference, feedback):
+    """Offset of each feedback edge from the nearest reference edge (positive: feedback lags).
+
+    Each reference edge is paired with the nearest feedback edge within half
+    a reference period; an unpaired reference edge is an error.
+    """
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if len(reference) < 2 or len(feedback) < 1:
+        raise MeasurementError("too few edges to pair")
+    half = 0.5 * float(np.median(np.diff(reference)))
+    offsets = []
+    for edge in reference:
+        nearest = feedback[np.argmin(np.abs(feedback - edge))]
+        if abs(nearest - edge) > half:
+            raise MeasurementError(f"no feedback edge within half a period of {edge:g} s")
+        offsets.append(nearest - edge)
+    return np.asarray(offsets)
+
+
+def trace_back(chain):
+    """Delays along a chain of stages, traced from each output edge to its cause.
+
+    chain lists edge times from the output back to the input, one array a
+    node. Each output edge is followed back through the latest edge of the
+    next node before it. Returns one array of delays a stage, in the order of
+    chain, for the output edges that could be traced to the input.
+    """
+    if len(chain) < 2:
+        raise MeasurementError("a chain needs at least two nodes")
+    chain = [np.sort(np.asarray(edges, dtype=float)) for edges in chain]
+    traces = []
+    for edge in chain[0]:
+        trace = [edge]
+        for earlier in chain[1:]:
+            before = earlier[earlier < trace[-1]]
+            if len(before) == 0:
+                break
+            trace.append(before[-1])
+        if len(trace) == len(chain):
+            traces.append(trace)
+    if len(traces) < 2:
+        raise MeasurementError(f"{len(traces)} output edges traced back to the input")
+    traces = np.asarray(traces)
+    return [traces[:, index] - traces[:, index + 1] for index in range(len(chain) - 1)]
+
+
+def correction_slope(offsets):
+    """Least-squares slope of the change of period against the phase offset before it.
+
+    offsets are fb - ref edge offsets, one a reference cycle. A loop that
+    corrects in the right sense shortens the period after fb lags (positive
+    offset), so the slope is negative.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    if len(offsets) < 4 or not np.all(np.isfinite(offsets)):
+        raise MeasurementError(f"{len(offsets)} offsets, at least four needed for a slope")
+    change = offsets[2:] - 2 * offsets[1:-1] + offsets[:-2]
+    cause = offsets[1:-1]
+    if np.ptp(cause) == 0:
+        raise MeasurementError("the offsets do not vary, so no slope can be taken")
+    return float(np.polyfit(cause, change, 1)[0])
+
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+def settling(times, phase_error, period_error, phase_band, period_band, hold):
+    """Settling of a sampled loop to a phase band around its final value and a period band.
+
+    times are the reference edges, phase_error the edge offsets (s) and
+    period_error the relative period errors of the feedback. Settled means
+    every later sample lies within phase_band of the mean of the last hold
+    samples and within period_band of zero. Returns the settling time (None
+    if it never settles for at least hold samples) and that final phase.
+    """
+    times = np.asarray(times, dtype=float)
+    phase_error = np.asarray(phase_error, dtype=float)
+    period_error = np.asarray(period_error, dtype=float)
+    if not (len(times) == len(phase_error) == len(period_error)):
+        raise MeasurementError("settling inputs differ in length")
+    if len(times) < 2 * hold or hold < 1:
+        raise MeasurementError(f"{len(times)} samples is too few to hold {hold}")
+    final = float(np.mean(phase_error[-hold:]))
+    inside = (np.abs(phase_error - final) <= phase_band) & (np.abs(period_error) <= period_band)
+    outside = np.nonzero(~inside)[0]
+    first = 0 if len(outside) == 0 else outside[-1] + 1
+    if len(times) - first < hold:
+        return None, final
+    return float(times[first]), final
+
+
+def worst_deviation(values, centre=0.0):
+    """Largest magnitude of values - centre, whichever its sign or position."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasurementError("no finite values to take a worst deviation of")
+    return float(np.max(np.abs(values - centre)))
+
+
+def overshoot(phase_error, final):
+    """Largest excursion beyond the final value on the far side of the start, relative to the step."""
+    phase_error = np.asarray(phase_error, dtype=float)
+    step = phase_error[0] - final
+    if step == 0:
+        raise MeasurementError("no step to take an overshoot from")
+    beyond = -(phase_error - final) / step
+    return max(0.0, float(np.max(beyond)))
+
+
+# ------------------------------------------------------------------------------
+# Tuning curve
+# ------------------------------------------------------------------------------
+
+def fit_quadratic(points, centre):
+    """f(v) = f0 + kv (v - centre) + k2 (v - centre)^2 through exactly three (v, f) points."""
+    if len(points) != 3:
+        raise MeasurementError(f"{len(points)} tuning points, three needed")
+    volts = np.array([p[0] for p in points], dtype=float)
+    freqs = np.array([p[1] for p in points], dtype=float)
+    if len(set(volts)) != 3 or not np.all(np.isfinite(freqs)):
+        raise MeasurementError("tuning points repeat a voltage or hold a non-finite frequency")
+    k2, kv, f0 = np.polyfit(volts - centre, freqs, 2)
+    return float(f0), float(kv), float(k2)
+
+
+def solve_quadratic(f0, kv, k2, centre, target, low, high):
+    """The control voltage in [low, high] at which the fitted curve reaches target."""
+    roots = np.roots([k2, kv, f0 - target]) if abs(k2) > 0 else np.array([(target - f0) / kv])
+    inside = [r.real + centre for r in np.atleast_1d(roots)
+              if abs(r.imag) < 1e-12 and low <= r.real + centre <= high]
+    if len(inside) != 1:
+        raise MeasurementError(f"{len(inside)} control voltages reach {target:g} Hz in [{low}, {high}] V")
+    return inside[0]
+
+
+# ------------------------------------------------------------------------------
+# Supply
+# ------------------------------------------------------------------------------
+
+def average(time, values, start, stop):
+    """Time-weighted mean of values over the samples inside [start, stop]."""
+    time, values = window(time, values, start, stop)
+    return float(np.trapezoid(values, time) / (time[-1] - time[0]))
+
+
+def mean_power(time, current, volts, start, stop):
+    """Mean power (W) drawn by a supply of volts whose source current is current (ngspice sign)."""
+    return -volts * average(time, current, start, stop)
+
+
+# ------------------------------------------------------------------------------
+# ngspice log
+# ------------------------------------------------------------------------------
+
+def run_statistics(log_text):
+    """Accepted time points and analysis seconds from 'rusage all' in an ngspice log."""
+    points = seconds = None
+    for line in log_text.splitlines():
+        if line.strip().startswith("Accepted timepoints"):
+            points = int(line.split("=")[1])
+        elif line.strip().startswith("Transient analysis time"):
+            seconds = float(line.split("=")[1])
+    if points is None or seconds is None or not math.isfinite(seconds):
+        raise MeasurementError("no transient statistics in the ngspice log")
+    return points, seconds

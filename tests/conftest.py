@@ -1,0 +1,10 @@
+# ==============================================================================
+# conftest.py            test path set-up
+# ==============================================================================
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+os.chdir(ROOT)

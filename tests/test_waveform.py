@@ -1,0 +1,213 @@
+# ==============================================================================
+# test_waveform.py       known-answer cases for the waveform measurements
+# ==============================================================================
+import numpy as np
+import pytest
+
+from measure.waveform import (MeasurementError, average, correction_slope, crossings, duty_cycle, fit_quadratic,
+                              frequency, mean_power, overshoot, pair_edges, read_wrdata,
+                              run_statistics, settling, solve_quadratic, trace_back,
+                              worst_deviation)
+
+CASES = "tests/cases"
+
+
+def sine(freq, stop, step=1e-12, phase=0.0):
+    time = np.arange(0, stop, step)
+    return time, np.sin(2 * np.pi * freq * time + phase)
+
+
+# ------------------------------------------------------------------------------
+# Edges
+# ------------------------------------------------------------------------------
+
+def test_rising_crossings_of_a_sine():
+    time, values = sine(1e9, 5.5e-9)
+    edges = crossings(time, values, 0.0, "rise")
+    assert np.allclose(edges, [1e-9, 2e-9, 3e-9, 4e-9, 5e-9], atol=1e-15)
+
+
+def test_falling_crossings_are_half_a_period_later():
+    time, values = sine(1e9, 5.5e-9)
+    falls = crossings(time, values, 0.0, "fall")
+    assert np.allclose(falls[:3], [0.5e-9, 1.5e-9, 2.5e-9], atol=1e-15)
+
+
+def test_unknown_direction_fails():
+    with pytest.raises(ValueError):
+        crossings([0, 1], [0, 1], 0.5, "up")
+
+
+def test_frequency_of_4_ghz():
+    time, values = sine(4e9, 10e-9)
+    assert frequency(time, values, 0.0) == pytest.approx(4e9, rel=1e-6)
+
+
+def test_frequency_needs_edges():
+    time = np.linspace(0, 1e-9, 100)
+    with pytest.raises(MeasurementError):
+        frequency(time, np.zeros_like(time), 0.5)
+
+
+def test_duty_cycle_of_a_30_percent_pulse():
+    time = np.arange(0, 10e-9, 1e-12)
+    values = ((time % 1e-9) < 0.3e-9).astype(float)
+    assert duty_cycle(time, values, 0.5) == pytest.approx(0.3, abs=2e-3)
+
+
+def test_pair_edges_sign_is_positive_when_feedback_lags():
+    reference = np.arange(10) * 8e-9
+    assert np.allclose(pair_edges(reference, reference + 50e-12), 50e-12)
+    assert np.allclose(pair_edges(reference, reference - 50e-12), -50e-12)
+
+
+def test_pair_edges_refuses_a_missing_edge():
+    reference = np.arange(10) * 8e-9
+    feedback = np.delete(reference, 5) + 10e-12
+    with pytest.raises(MeasurementError):
+        pair_edges(reference, feedback[:4])
+
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+def test_settling_time_of_a_decaying_error():
+    times = np.arange(400) * 8e-9
+    phase = 1e-9 * np.exp(-times / 0.2e-6) + 5e-12
+    period = np.zeros_like(times)
+    settled, final = settling(times, phase, period, 20e-12, 100e-6, 100)
+    expected = -0.2e-6 * np.log(20e-12 / 1e-9)
+    assert final == pytest.approx(5e-12, abs=1e-13)
+    assert settled == pytest.approx(expected, abs=8.1e-9)
+
+
+def test_settling_fails_on_a_frequency_error():
+    times = np.arange(400) * 8e-9
+    phase = np.zeros_like(times)
+    period = np.full_like(times, 150e-6)
+    settled, _ = settling(times, phase, period, 20e-12, 100e-6, 100)
+    assert settled is None
+
+
+def test_settling_needs_the_hold_window():
+    with pytest.raises(MeasurementError):
+        settling(np.arange(10), np.zeros(10), np.zeros(10), 1, 1, 6)
+
+
+def test_worst_deviation_in_both_orders():
+    assert worst_deviation([3.0, -5.0], 0.0) == 5.0
+    assert worst_deviation([-5.0, 3.0], 0.0) == 5.0
+    assert worst_deviation([1.0, 9.0], 4.0) == 5.0
+    with pytest.raises(MeasurementError):
+        worst_deviation([])
+
+
+def test_overshoot_of_a_ringing_step():
+    error = np.array([1.0, 0.2, -0.3, 0.05, 0.0])
+    assert overshoot(error, 0.0) == pytest.approx(0.3)
+    assert overshoot(-error, 0.0) == pytest.approx(0.3)
+
+
+# ------------------------------------------------------------------------------
+# Tuning curve and supply
+# ------------------------------------------------------------------------------
+
+def test_quadratic_fit_recovers_gain_in_any_order():
+    curve = lambda v: 4.0e9 + 300e6 * (v - 0.6) - 100e6 * (v - 0.6) ** 2
+    points = [(v, curve(v)) for v in (0.85, 0.35, 0.6)]
+    f0, kv, k2 = fit_quadratic(points, 0.6)
+    assert (f0, kv, k2) == pytest.approx((4.0e9, 300e6, -100e6), rel=1e-9)
+    assert solve_quadratic(f0, kv, k2, 0.6, 4.03e9, 0.3, 0.9) == pytest.approx(0.70359, abs=1e-4)
+
+
+def test_quadratic_fit_refuses_two_points():
+    with pytest.raises(MeasurementError):
+        fit_quadratic([(0.35, 3.9e9), (0.6, 4e9)], 0.6)
+
+
+def test_solve_out_of_range_fails():
+    with pytest.raises(MeasurementError):
+        solve_quadratic(4.0e9, 300e6, 0.0, 0.6, 4.2e9, 0.3, 0.9)
+
+
+def test_mean_power_sign_and_size():
+    time = np.linspace(0, 10e-9, 101)
+    current = np.full_like(time, -2e-3)
+    assert mean_power(time, current, 1.2, 1e-9, 9e-9) == pytest.approx(2.4e-3)
+
+
+# ------------------------------------------------------------------------------
+# Files and logs
+# ------------------------------------------------------------------------------
+
+def test_read_wrdata(tmp_path):
+    path = tmp_path / "out.txt"
+    path.write_text(" time v(a) v(b)\n 0 0 1\n 1e-12 0.5 0.9\n")
+    data = read_wrdata(path)
+    assert list(data) == ["time", "v(a)", "v(b)"]
+    assert data["v(b)"][1] == 0.9
+
+
+def test_read_wrdata_missing_file(tmp_path):
+    with pytest.raises(MeasurementError):
+        read_wrdata(tmp_path / "absent.txt")
+
+
+def test_read_wrdata_garbled():
+    with pytest.raises(MeasurementError):
+        read_wrdata(f"{CASES}/garbled_wrdata.txt")
+
+
+def test_read_wrdata_short_row():
+    with pytest.raises(MeasurementError):
+        read_wrdata(f"{CASES}/short_row_wrdata.txt")
+
+
+def test_run_statistics():
+    log = "Accepted timepoints = 1008\nTransient analysis time = 0.5\n"
+    assert run_statistics(log) == (1008, 0.5)
+    with pytest.raises(MeasurementError):
+        run_statistics("Accepted timepoints = 1008\n")
+
+
+def test_average_of_a_ramp_over_a_window():
+    time = np.linspace(0, 10e-9, 1001)
+    values = time * 1e9
+    assert average(time, values, -1e-9, 11e-9) == pytest.approx(5.0, rel=1e-9)
+    assert average(time, values, 1.995e-9, 6.005e-9) == pytest.approx(4.0, rel=1e-9)
+    with pytest.raises(MeasurementError):
+        average(time, values, 20e-9, 30e-9)
+
+
+def test_trace_back_finds_each_stage_delay():
+    clock = np.arange(0, 64) * 0.25e-9
+    half = clock[::2] + 50e-12
+    output = half[::4] + 300e-12
+    first, second = trace_back([output, half, clock])
+    assert np.allclose(first, 300e-12) and np.allclose(second, 50e-12)
+
+
+def test_trace_back_swapped_chain_gives_other_delays():
+    clock = np.arange(0, 64) * 0.25e-9
+    output = clock[::8] + 300e-12
+    (delay,) = trace_back([output, clock])
+    assert np.allclose(delay, 50e-12)
+    with pytest.raises(MeasurementError):
+        trace_back([clock, output + 100e-9])
+
+
+def test_correction_slope_sign():
+    offsets = [77.0, 50.4, 20.4, -9.7, -37.5, -61.3, -80.6, -95.7, -107.6, -116.8, -123.6]
+    assert correction_slope(offsets) < -0.03
+    wrong = np.cumsum(np.cumsum([0.0, 0.0] + [0.05 * x for x in range(9)]))
+    assert correction_slope(100.0 + wrong) > 0
+
+
+def test_correction_slope_of_a_known_loop():
+    offsets = [100.0, 100.0]
+    for _ in range(10):
+        offsets.append(2 * offsets[-1] - offsets[-2] - 0.1 * offsets[-1])
+    assert correction_slope(offsets) == pytest.approx(-0.1, rel=1e-6)
+    with pytest.raises(MeasurementError):
+        correction_slope([1.0, 1.0, 1.0, 1.0])
