@@ -108,10 +108,10 @@ xslave  mb  q   ck   ckb  vdd vss  postdiv_latch_sw
 * In the mux, b is the select. With the select on the output side, a candidate
 * that is not selected toggles only the inner node of the stack.
 .subckt postdiv_nand2 a b y vdd vss
-xpa     y   a   vdd  vdd  sg13_lv_pmos  w=1.0u  l=0.13u  ng=1  $ as the unit inverter pMOS
-xpb     y   b   vdd  vdd  sg13_lv_pmos  w=1.0u  l=0.13u  ng=1  $ as the unit inverter pMOS
-xnb     y   b   x    vss  sg13_lv_nmos  w=1.0u  l=0.13u  ng=1  $ 2x unit for the stack of two
-xna     x   a   vss  vss  sg13_lv_nmos  w=1.0u  l=0.13u  ng=1  $ 2x unit for the stack of two
+xpa     y   a   vdd  vdd  sg13_lv_pmos  w=1.4u  l=0.13u  ng=1  $ rise kept short into the 3.7u mux input
+xpb     y   b   vdd  vdd  sg13_lv_pmos  w=1.4u  l=0.13u  ng=1  $ rise kept short into the 3.7u mux input
+xnb     y   b   x    vss  sg13_lv_nmos  w=1.4u  l=0.13u  ng=1  $ 2x the inverter nMOS for the stack of two
+xna     x   a   vss  vss  sg13_lv_nmos  w=1.4u  l=0.13u  ng=1  $ 2x the inverter nMOS for the stack of two
 Cwy     y   vss 1f
 .ends postdiv_nand2
 
@@ -141,31 +141,35 @@ Cwy     y   vss 1f
 
 .subckt postdiv clk out_sel0 out_sel1 clk_out vdd vss
 
-* clock buffers for the nine storage cells on ck
-xckbp   ckb  clk  vdd  vdd  sg13_lv_pmos  w=6.0u  l=0.13u  ng=3  $ 9 cells, 20 fF of gates and wire
-xckbn   ckb  clk  vss  vss  sg13_lv_nmos  w=3.0u  l=0.13u  ng=3  $ 9 cells, 20 fF of gates and wire
-xckp    ck   ckb  vdd  vdd  sg13_lv_pmos  w=6.0u  l=0.13u  ng=3  $ 9 cells, 20 fF of gates and wire
-xckn    ck   ckb  vss  vss  sg13_lv_nmos  w=3.0u  l=0.13u  ng=3  $ 9 cells, 20 fF of gates and wire
+* clock buffers for the ten storage cells on ck
+xckbp   ckb  clk  vdd  vdd  sg13_lv_pmos  w=6.0u  l=0.13u  ng=3  $ 10 cells, 22 fF of gates and wire
+xckbn   ckb  clk  vss  vss  sg13_lv_nmos  w=3.0u  l=0.13u  ng=3  $ 10 cells, 22 fF of gates and wire
+xckp    ck   ckb  vdd  vdd  sg13_lv_pmos  w=6.0u  l=0.13u  ng=3  $ 10 cells, 22 fF of gates and wire
+xckn    ck   ckb  vss  vss  sg13_lv_nmos  w=3.0u  l=0.13u  ng=3  $ 10 cells, 22 fF of gates and wire
 Cwckb   ckb  vss  6f
 Cwck    ck   vss  6f
 Cwclk   clk  vss  2f
 
 * divide by 1 path, kept apart from the clock buffers
 
-* Eight stages bring d1 close to the counter outputs. d1g and its copy d1k
-* clock the select register, so the selects follow the fall of d1 by a few
-* gate delays at every corner.
+* Eight stages bring d1 close to the counter outputs. A parallel branch from
+* d1d, d1q and d1k, clocks the select register, so the selects follow the
+* fall of d1 by a few gate delays at every corner. The register's clock load
+* stays off d1, where it shortened the narrow pulses at slow.
 xd1a    clk  d1a  vdd  vss  postdiv_inv
 xd1b    d1a  d1b  vdd  vss  postdiv_inv
 xd1c    d1b  d1c  vdd  vss  postdiv_inv
 xd1d    d1c  d1d  vdd  vss  postdiv_inv
 xd1e    d1d  d1e  vdd  vss  postdiv_inv
 xd1f    d1e  d1f  vdd  vss  postdiv_inv
-xd1g    d1f  d1g  vdd  vss  postdiv_inv2
+xd1g    d1f  d1g  vdd  vss  postdiv_inv
 xd1h    d1g  d1   vdd  vss  postdiv_inv
-xd1k    d1g  d1k  vdd  vss  postdiv_inv2
-Cwd1g   d1g  vss  2f
+xd1q    d1d  d1q  vdd  vss  postdiv_inv2
+xd1k    d1q  d1k  vdd  vss  postdiv_inv2
+Cwd1d   d1d  vss  1f
+Cwd1g   d1g  vss  1f
 Cwd1    d1   vss  1f
+Cwd1q   d1q  vss  2f
 Cwd1k   d1k  vss  2f
 
 * counter, c2 at 1/2 and c4 at 1/4 of clk, both high from the wrap
@@ -189,6 +193,10 @@ xc2     c2b  c2   vdd  vss  postdiv_inv
 xc4a    p1b  c4a  vdd  vss  postdiv_inv
 xc4b    c4a  c4b  vdd  vss  postdiv_inv
 xc4     c4b  c4   vdd  vss  postdiv_inv
+
+* p0 carries the pass-gate and strobe loads, so c4 led c2 by 5 to 23 ps. An
+* unused inverter on c4a holds c4 back to c2.
+xc4x    c4a  c4x  vdd  vss  postdiv_inv
 Cwc2    c2   vss  3f
 Cwc4    c4   vss  3f
 
@@ -199,41 +207,46 @@ Cwldn   ldn  vss  1f
 Cwld    load vss  2f
 Cwldb   loadb vss 2f
 
-* select bit 0: two-flop synchronizer, load register
+* select synchronizers, two flip-flops a bit
 xs0a    out_sel0  ck  ckb  r0a  r0ab  vdd vss  postdiv_dff
 xs0b    r0a  ck   ckb  r0b  r0bb  vdd vss  postdiv_dff
-xs0l    r0b  a0i  load loadb vdd vss  postdiv_tg
-xs0h    a0   a0i  loadb load vdd vss  postdiv_tg
-xs0r    a0i  ck   ckb  a0   a0b   vdd vss  postdiv_dff
-Cwa0i   a0i  vss  1f
-Cws0    out_sel0 vss 2f
-
-* select bit 1
 xs1a    out_sel1  ck  ckb  r1a  r1ab  vdd vss  postdiv_dff
 xs1b    r1a  ck   ckb  r1b  r1bb  vdd vss  postdiv_dff
-xs1l    r1b  a1i  load loadb vdd vss  postdiv_tg
-xs1h    a1   a1i  loadb load vdd vss  postdiv_tg
-xs1r    a1i  ck   ckb  a1   a1b   vdd vss  postdiv_dff
-Cwa1i   a1i  vss  1f
+Cws0    out_sel0 vss 2f
 Cws1    out_sel1 vss 2f
 
 * decode to active-low selects, code 10 falls to divide by 4
-xdec1   a1b  a0b  n1s  vdd vss  postdiv_nand2
-xdec2   a1b  a0   n2s  vdd vss  postdiv_nand2
+xdec1   r1bb r0bb n1s  vdd vss  postdiv_nand2
+xdec2   r1bb r0b  n2s  vdd vss  postdiv_nand2
 Cwn1s   n1s  vss  1f
 Cwn2s   n2s  vss  1f
 
+* load register, loaded at the start of the last count
+xl1m    n1s  a1i  load loadb vdd vss  postdiv_tg
+xl1h    a1   a1i  loadb load vdd vss  postdiv_tg
+xl1r    a1i  ck   ckb  a1   a1b   vdd vss  postdiv_dff
+xl2m    n2s  a2i  load loadb vdd vss  postdiv_tg
+xl2h    a2   a2i  loadb load vdd vss  postdiv_tg
+xl2r    a2i  ck   ckb  a2   a2b   vdd vss  postdiv_dff
+xl4m    r1bb a4i  load loadb vdd vss  postdiv_tg
+xl4h    a4   a4i  loadb load vdd vss  postdiv_tg
+xl4r    a4i  ck   ckb  a4   a4b   vdd vss  postdiv_dff
+Cwa1i   a1i  vss  1f
+Cwa2i   a2i  vss  1f
+Cwa4i   a4i  vss  1f
+
 * select register
 
-* The select register is clocked by the fall of d1, in the half-cycle before
-* the wrap in which every candidate is low. The load register changed at the
-* start of that cycle, so the new ratio is taken at exactly this edge. The
-* register holds active-low selects because its pass gates let a low through
-* one stage before a high. A select then turns off early in the half-cycle
-* and turns on late, away from the edges of d1 in both cases.
-xsel1   n1s  d1g  d1k  s1n  vdd vss  postdiv_dffs
-xsel2   n2s  d1g  d1k  s2n  vdd vss  postdiv_dffs
-xsel4   a1b  d1g  d1k  s4n  vdd vss  postdiv_dffs
+* The select register is clocked from the d1 branch in the half-cycle before
+* the wrap, in which every candidate is low. The load register changed at the
+* start of that cycle, so the new ratio is taken at exactly this edge. Both
+* registers hold decoded active-low selects. No gate sits between them, which
+* leaves setup time at slow, and the select register's pass gates let a low
+* through one stage before a high, so a select turns off early in the
+* half-cycle and turns on late, away from the edges of d1 in both cases.
+xsel1   a1   d1q  d1k  s1n  vdd vss  postdiv_dffs
+xsel2   a2   d1q  d1k  s2n  vdd vss  postdiv_dffs
+xsel4   a4   d1q  d1k  s4n  vdd vss  postdiv_dffs
 xsi1    s1n  s1   vdd  vss  postdiv_inv
 xsi2    s2n  s2   vdd  vss  postdiv_inv
 xsi4    s4n  s4   vdd  vss  postdiv_inv

@@ -53,7 +53,7 @@ def main(run_folder):
     os.environ["SIGNOFF_NETLIST"] = os.path.join(run_folder, "cells.spice")
     printed = figures(os.path.join(run_folder, "command.log"))
     band = int(printed["band"])
-    label = os.path.relpath(run_folder, ROOT)
+    label = "loop bench, " + run_folder[run_folder.find("build/"):]
 
     jobs = [(run_folder, code, v) for code in (band - 1, band, band + 1) if 0 <= code <= 15
             for v in VOLTS]

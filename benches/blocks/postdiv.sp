@@ -112,13 +112,13 @@ let v80 = 0.8 * vsup
 let ta = 0
 let tz = 0
 meas tran ta when v(clk_out)=$&v20 rise=1 from=4n
-meas tran tz when v(clk_out)=$&v80 rise=1 from=4n
+meas tran tz when v(clk_out)=$&v80 rise=1 from=$&ta
 let edge = tz - ta
 echo out_rise = $&edge
 let ta = 0
 let tz = 0
 meas tran ta when v(clk_out)=$&v80 fall=1 from=4n
-meas tran tz when v(clk_out)=$&v20 fall=1 from=4n
+meas tran tz when v(clk_out)=$&v20 fall=1 from=$&ta
 let edge = tz - ta
 echo out_fall = $&edge
 

@@ -55,7 +55,7 @@ d1 at every corner. Two inverters after each latch were added and the full
 typ bench gave c04_margin_early = 33 ps: for 01 to 00 the latch passes a low
 one stage earlier than a high, because the nMOS of its pass gate opens on ckb
 one stage before the pMOS opens on ck. Four inverters after each latch gave
-margins of 88 to 151 ps in the next short run at typ.
+margins of 88 to 151 ps at typ, but see note 8 for slow.
 
 4. Load strobe never rose at slow
 ---------------------------------
@@ -109,3 +109,85 @@ output alternates as in note 6 in steady operation too.
 
 Fix: the limits now come from the shortest steady pulse and period of each
 setting.
+
+8. Selects switched 27 ps before the wrap at slow
+-------------------------------------------------
+
+Symptom: the full bench at slow, with the select latch clocked from ck and
+four inverters behind it, gave c01_margin_late = 27 ps and c05_margin_late =
+45 ps, against 88 ps and more at typ.
+
+Cause: the select path (clock buffers, latch, four inverters, NOR) and d1 are
+both chains of gates, but the window between them is the fixed 250 ps
+half-cycle. At slow the select path grew by more than d1 did.
+
+Fix: the select register is a flip-flop clocked from a branch of the d1 chain,
+so the selects follow the fall of d1 by a few gates at every corner. Probes at
+slow, typ and fast went through these forms:
+
+- clocked by d1g and d1f, the register's master lost the new value at slow,
+  because its keeper closed while the input was still settling; s2 then
+  switched one cycle late, while c2 was high;
+- clocked by d1g and a copy of d1, selects turned off about 70 ps later than
+  they turned on (the pass gates again), and c2 and c4 rose 22 to 37 ps before
+  d1; the divide-by-4 select turned off 41 ps before c4 rose at slow;
+- storing active-low selects made the turn-off the early transition and the
+  turn-on the late one, and three stages ahead of c2 and c4 put them behind
+  d1. The narrow pulses then shrank at slow (note 10), and the register clocks
+  moved to their own branch from d1d. That branch samples earlier, and with
+  the decode gates between the load register and the select register the
+  select register missed its setup at slow again (a select changed one cycle
+  late, while its candidate was high);
+- with the decode moved ahead of the load register, the last probe gave at
+  least 74 ps from the fall of d1 to a select turning on (fast), at least
+  141 ps from a select turning off to the next rise of its candidate (slow),
+  at least 40 ps from the fall of d1 to a select turning off (fast) and at
+  least 101 ps from a select turning on to the next rise (slow).
+
+9. Steady windows held the ratio change at slow
+-----------------------------------------------
+
+Symptom: the same slow run reported a divide-by-4 high time of 300 ps and a
+shortest divide-by-2 period of 843 ps in steady operation, yet no change
+failed, since the change limits were taken from those steady figures.
+
+Cause: a full transient at slow showed that the new ratio reached clk_out up
+to about 4.3 ns after the select pin changed, while the steady windows started
+3.9 ns after it. The short pulses were the last old pulse and the first new
+one (313 ps for 00 to 01, longer than the 250 ps half period). The bench limit
+was circular.
+
+Fix: steady windows start 4.5 ns after a change and end 1 ns after the next
+one, and every steady segment is checked against fixed limits (shortest period
+at least 97 % of nominal, duty cycle 40 to 60 %), printed as steady_failures.
+
+10. Narrow pulses shortened at slow
+-----------------------------------
+
+Symptom: the full bench at slow gave div1_duty_hi = 0.3955 for a clk duty
+cycle of 0.5562, below the 40 % limit, against 0.4445 at typ. A probe at slow
+with that input showed d1g reaching only 1.09 V, d1 high 14 ps longer and the
+first mux NAND output high 12 ps shorter than their inputs implied.
+
+Cause: d1g drove d1, the copy d1k and the clocks of three select flip-flops,
+about 10 um of gates, so its edges were slow against a 222 ps pulse.
+
+Fix: the select register clocks come from their own branch (d1q and d1k,
+taken from d1d), and the NAND2 grew from 1.0 to 1.4 um. The same probe then
+gave clk_out high for 215 ps against 222 ps of clk low, a duty cycle of 42.9 %.
+
+11. Divide-by-4 candidate ahead of divide by 2
+----------------------------------------------
+
+Symptom: the same slow run failed 01 to 11 three times. The pulse across the
+change was 472 ps, against 484 ps for the shortest steady divide-by-2 pulse.
+
+Cause: that pulse runs from the fall of c2 to the rise of c4, and c4 led c2 by
+23 ps at slow (8 ps at typ, 5 ps at fast) because p0 carries the pass-gate
+and strobe loads.
+
+Fix: giving bit 0 a matching pass-gate pair in front of its master and a
+matching unused NOR was tried first. It broke the count at slow in the next
+probe, because the extra loads and the second pass gate slowed both loops.
+It was removed, and an unused inverter on c4a now holds c4 back instead. The
+probe then gave c4 0 to 9 ps behind c2.
