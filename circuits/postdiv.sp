@@ -28,8 +28,8 @@ xn      y  a  vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1    $ weak keeper, in
 
 * transmission gate, on when n is high and p is low
 .subckt postdiv_tg a b n p vdd vss
-xn      a  n  b    vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1    $ passes a low in 1 FO1 delay
-xp      a  p  b    vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1    $ passes a high beside the nMOS
+xn      a  n  b    vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1    $ passes the low, light on the clocks
+xp      a  p  b    vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1    $ passes the high, light on the clocks
 .ends postdiv_tg
 
 * wide transmission gate for the counter loop
