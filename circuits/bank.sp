@@ -6,13 +6,27 @@
 
 * Each cell is a MIM pair with two switches meeting at a common node. The
 * switch drains follow the inverted bit through their resistors, so an off
-* cell rests at vdd and its drains cannot swing below ground.
+* cell rests near 0.8 vdd and its drains cannot swing below ground.
+
+* ------------------------------------------------------------------------------
+* Off-drain level
+* ------------------------------------------------------------------------------
+
+* The inverters pull up to vrest rather than vdd. An off drain swings about
+* 0.45 V either side of its rest level, which at vdd would peak above the
+* kit's 1.6 V rating at 1.26 V. A ratio of vdd keeps the trough near 0.45 V
+* at 1.14 V as well.
+xrrest   vdd     vrest   vss          rppd w=0.5u l=40u b=0            $ 20 kOhm, one unit above
+xrrest1  vrest   rest1   vss          rppd w=0.5u l=40u b=0            $ four units below, vrest 0.8 vdd
+xrrest2  rest1   rest2   vss          rppd w=0.5u l=40u b=0            $ unit
+xrrest3  rest2   rest3   vss          rppd w=0.5u l=40u b=0            $ unit
+xrrest4  rest3   vss     vss          rppd w=0.5u l=40u b=0            $ unit
 
 * ------------------------------------------------------------------------------
 * Bit 0, 1 unit
 * ------------------------------------------------------------------------------
 
-xinv0p   bitb0   band0   vdd     vdd  sg13_lv_pmos w=1u   l=0.13u ng=1   $ twice the nMOS
+xinv0p   bitb0   band0   vrest   vdd  sg13_lv_pmos w=1u   l=0.13u ng=1   $ twice the nMOS
 xinv0n   bitb0   band0   vss     vss  sg13_lv_nmos w=0.5u l=0.13u ng=1   $ minimum, drives two 20 kOhm loads
 
 xcp0     tankp   dp0     cap_cmim w=7.7u l=7.7u                $ 89 fF, one unit, 1.2 % of 4.0 GHz
@@ -29,7 +43,7 @@ xrdn0    dn0     bitb0   vss          rppd w=0.5u l=40u b=0            $ matches
 * Bit 1, 2 units
 * ------------------------------------------------------------------------------
 
-xinv1p   bitb1   band1   vdd     vdd  sg13_lv_pmos w=1u   l=0.13u ng=1   $ as bit 0
+xinv1p   bitb1   band1   vrest   vdd  sg13_lv_pmos w=1u   l=0.13u ng=1   $ as bit 0
 xinv1n   bitb1   band1   vss     vss  sg13_lv_nmos w=0.5u l=0.13u ng=1   $ as bit 0
 
 xcp1     tankp   dp1     cap_cmim w=15.4u l=7.7u               $ 178 fF, 2 units
@@ -46,7 +60,7 @@ xrdn1    dn1     bitb1   vss          rppd w=0.5u l=40u b=0            $ matches
 * Bit 2, 4 units
 * ------------------------------------------------------------------------------
 
-xinv2p   bitb2   band2   vdd     vdd  sg13_lv_pmos w=1u   l=0.13u ng=1   $ as bit 0
+xinv2p   bitb2   band2   vrest   vdd  sg13_lv_pmos w=1u   l=0.13u ng=1   $ as bit 0
 xinv2n   bitb2   band2   vss     vss  sg13_lv_nmos w=0.5u l=0.13u ng=1   $ as bit 0
 
 xcp2     tankp   dp2     cap_cmim w=15.4u l=15.4u              $ 356 fF, 4 units
@@ -63,7 +77,7 @@ xrdn2    dn2     bitb2   vss          rppd w=0.5u l=40u b=0            $ matches
 * Bit 3, 8 units
 * ------------------------------------------------------------------------------
 
-xinv3p   bitb3   band3   vdd     vdd  sg13_lv_pmos w=1u   l=0.13u ng=1   $ as bit 0
+xinv3p   bitb3   band3   vrest   vdd  sg13_lv_pmos w=1u   l=0.13u ng=1   $ as bit 0
 xinv3n   bitb3   band3   vss     vss  sg13_lv_nmos w=0.5u l=0.13u ng=1   $ as bit 0
 
 xcp3     tankp   dp3     cap_cmim w=30.8u l=15.4u              $ 711 fF, 8 units

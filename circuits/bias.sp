@@ -1,5 +1,5 @@
 * ==============================================================================
-* bias.sp                beta-multiplier reference, mirrors and divider
+* bias.sp                beta multiplier, mirrors, divider and varactor replica
 * ==============================================================================
 
 .subckt bias enable ib_vco ib_cml ib_cp vhold vgate vdd vss
@@ -40,16 +40,33 @@ xkickd  kick    disable vss    vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ minimum
 xovco   ib_vco  pgate   vdd    vdd  sg13_lv_pmos w=120u  l=1.5u  ng=5  $ five units, 100 uA
 xocml   ib_cml  pgate   vdd    vdd  sg13_lv_pmos w=120u  l=1.5u  ng=5  $ five units, 100 uA
 xocp    ib_cp   pgate   vdd    vdd  sg13_lv_pmos w=24u   l=1.5u  ng=1  $ one unit, 20 uA
+xogate  vgate   pgate   vdd    vdd  sg13_lv_pmos w=48u   l=1.5u  ng=2  $ two units, 40 uA
+
+* ------------------------------------------------------------------------------
+* Varactor gate bias
+* ------------------------------------------------------------------------------
+
+* Three diode-connected copies of the varactor unit in series, 24 units each,
+* carry two mirror units. Near weak inversion each gate voltage falls by
+* about 0.4 mV/K with the varactor's own threshold, so vgate falls by about
+* 1.2 mV/K and the C-V step follows the tank's drift over temperature. A
+* resistor tap of vdd leaves the bands about 70 MHz apart between -40 and
+* 125 C at typical. With ss devices at 1.14 V and -40 C vgate comes within
+* 32 mV of vdd, so xogate leaves saturation and the mirrors settle in 0.37 us
+* instead of 0.24 us.
+xrep3   vgate   vgate   rep2   vss  sg13_lv_nmos w=2u    l=1u    ng=1 m=24 rfmode=1  $ varactor unit, 1.7 uA each
+xrep2   rep2    rep2    rep1   vss  sg13_lv_nmos w=2u    l=1u    ng=1 m=24 rfmode=1  $ as xrep3
+xrep1   rep1    rep1    vss    vss  sg13_lv_nmos w=2u    l=1u    ng=1 m=24 rfmode=1  $ as xrep3
 
 * ------------------------------------------------------------------------------
 * Divider
 * ------------------------------------------------------------------------------
 
-* Six equal units give vgate at 5/6 and vhold at 1/2 of vdd, 1.6 kOhm at vhold.
+* Six equal units give vhold at 1/2 of vdd, 1.6 kOhm at vhold.
 * The top unit is 0.4 um short to make room for the 50 Ohm of the switch.
 xsw     top     disable vdd    vdd  sg13_lv_pmos w=40u   l=0.13u ng=8  $ 50 Ohm, 10 mV drop
-xrd1    top     vgate   vss         rppd         w=2u    l=7.6u  b=0   $ unit less the switch
-xrd2    vgate   middle  vss         rppd         w=2u    l=8u    b=0   $ unit, 1.07 kOhm
+xrd1    top     upper   vss         rppd         w=2u    l=7.6u  b=0   $ unit less the switch
+xrd2    upper   middle  vss         rppd         w=2u    l=8u    b=0   $ unit, 1.07 kOhm
 xrd3    middle  vhold   vss         rppd         w=2u    l=8u    b=0   $ unit
 xrd4    vhold   lower   vss         rppd         w=2u    l=8u    b=0   $ unit
 xrd5    lower   bottom  vss         rppd         w=2u    l=8u    b=0   $ unit
@@ -71,6 +88,9 @@ Cwcp      ib_cp    vss  30f
 Cwhold    vhold    vss  30f
 Cwgate    vgate    vss  30f
 Cwtop     top      vss  2f
+Cwupper   upper    vss  1f
+Cwrep2    rep2     vss  1f
+Cwrep1    rep1     vss  1f
 Cwmiddle  middle   vss  1f
 Cwlower   lower    vss  1f
 Cwbottom  bottom   vss  1f

@@ -2,7 +2,7 @@
 * pfd.sp                 tri-state phase-frequency detector with reset delay
 * ==============================================================================
 
-.subckt pfd ref fb up upb dn dnb vdd vss
+.subckt pfd ref fb up upb dn dnb slip slip_clr vdd vss
 
 * ------------------------------------------------------------------------------
 * Input buffers
@@ -80,6 +80,9 @@ xRdel   rsa   rst   vss   rppd                w=0.5u  l=10u   b=0  $ 5.3 kOhm, 1
 * steered by a fast edge, and pu and nd move by less than 0.1 V (0.24 V with
 * symmetric drivers).
 
+* xODn2 is wider than xODn3. With both at 1 um the dn current ended late
+* and fb had to lag by 4 to 7 ps for zero net charge.
+
 * up side
 xOUn0   yub   yo    vss   vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1  $ 1u, not minimum, for timing match
 xOUp0   yub   yo    vdd   vdd  sg13_lv_pmos  w=2.4u  l=0.13u  ng=2  $ 2.4x n
@@ -99,10 +102,48 @@ xODn1   da    ydb   vss   vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1  $ copy of xO
 xODp1   da    ydb   vdd   vdd  sg13_lv_pmos  w=2.4u  l=0.13u  ng=2  $ copy of xOUp1
 xODtn   dt    vdd   ydb   vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1  $ copy of xOUtn
 xODtp   dt    vss   ydb   vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1  $ copy of xOUtp
-xODn2   dn    da    vss   vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1  $ slow fall
+xODn2   dn    da    vss   vss  sg13_lv_nmos  w=1.6u  l=0.13u  ng=1  $ slow fall, centres the offset
 xODp2   dn    da    vdd   vdd  sg13_lv_pmos  w=3.6u  l=0.13u  ng=2  $ fast rise into a 6 um switch gate
-xODn3   dnb   dt    vss   vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1  $ same as xODn2
+xODn3   dnb   dt    vss   vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1  $ slow fall
 xODp3   dnb   dt    vdd   vdd  sg13_lv_pmos  w=3.6u  l=0.13u  ng=2  $ same as xODp2
+
+* ------------------------------------------------------------------------------
+* Long-pulse flag
+* ------------------------------------------------------------------------------
+
+* pl charges through xSr while up or dn is asserted and is cleared at once
+* when both have ended. A pulse that outlasts the RC trips xSin and sets the
+* latch, which holds slip until slip_clr. The gates hang on yo and do with the
+* same load each, so the outputs and the reset loop see no difference.
+xSp1    ph    yo    vdd   vdd  sg13_lv_pmos  w=1u    l=0.13u ng=1  $ 3 kOhm in series with xSr
+xSp2    ph    do    vdd   vdd  sg13_lv_pmos  w=1u    l=0.13u ng=1  $ same as xSp1
+xSr     ph    pl    vss   rppd                w=0.5u  l=13u   b=0  $ 6.8 kOhm, RC sets the 1 ns threshold
+xSc     pl    vss   cap_cmim                  w=8.2u  l=8.2u       $ 100 fF, well above the gate and wire load
+xSn1    pl    yo    pls   vss  sg13_lv_nmos  w=1u    l=0.13u ng=1  $ clears 100 fF within 0.5 ns
+xSn2    pls   do    vss   vss  sg13_lv_nmos  w=1u    l=0.13u ng=1  $ same as xSn1
+
+* threshold at mid-supply
+xSin    lngb  pl    vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1  $ minimum, slow input edge
+xSip    lngb  pl    vdd   vdd  sg13_lv_pmos  w=1.2u  l=0.13u ng=1  $ 2.4x n for a centred threshold
+
+* clear input from the controller
+xScn    clrb  slip_clr vss vss sg13_lv_nmos  w=0.5u  l=0.13u ng=1  $ minimum logic
+xScp    clrb  slip_clr vdd vdd sg13_lv_pmos  w=1.2u  l=0.13u ng=1  $ 2.4x n
+
+* NAND latch, set by lngb low and cleared by clrb low. A long pulse that
+* outlasts slip_clr sets it again when slip_clr falls.
+xLp1    sq    lngb  vdd   vdd  sg13_lv_pmos  w=1u    l=0.13u ng=1  $ minimum logic, 2x n for the stack
+xLp2    sq    sqb   vdd   vdd  sg13_lv_pmos  w=1u    l=0.13u ng=1  $ same as xLp1
+xLn1    sq    lngb  sqa   vss  sg13_lv_nmos  w=1u    l=0.13u ng=1  $ stack of two
+xLn2    sqa   sqb   vss   vss  sg13_lv_nmos  w=1u    l=0.13u ng=1  $ same as xLn1
+xLp3    sqb   clrb  vdd   vdd  sg13_lv_pmos  w=1u    l=0.13u ng=1  $ same as xLp1
+xLp4    sqb   sq    vdd   vdd  sg13_lv_pmos  w=1u    l=0.13u ng=1  $ same as xLp1
+xLn3    sqb   clrb  sqc   vss  sg13_lv_nmos  w=1u    l=0.13u ng=1  $ same as xLn1
+xLn4    sqc   sq    vss   vss  sg13_lv_nmos  w=1u    l=0.13u ng=1  $ same as xLn1
+
+* output to the controller, 50 um of route
+xSon    slip  sqb   vss   vss  sg13_lv_nmos  w=1u    l=0.13u ng=1  $ 10 fF of route and input
+xSop    slip  sqb   vdd   vdd  sg13_lv_pmos  w=2.4u  l=0.13u ng=1  $ 2.4x n
 
 * ------------------------------------------------------------------------------
 * Wire loads
@@ -133,5 +174,16 @@ Cwup    up    vss   5f
 Cwupb   upb   vss   5f
 Cwdn    dn    vss   5f
 Cwdnb   dnb   vss   5f
+Cwph    ph    vss   1f
+Cwpl    pl    vss   2f
+Cwpls   pls   vss   1f
+Cwlngb  lngb  vss   1f
+Cwclrb  clrb  vss   1f
+Cwclr   slip_clr vss 5f
+Cwsq    sq    vss   1f
+Cwsqb   sqb   vss   1f
+Cwsqa   sqa   vss   1f
+Cwsqc   sqc   vss   1f
+Cwslip  slip  vss   5f
 
 .ends pfd

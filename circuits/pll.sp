@@ -5,7 +5,7 @@
 * this file, so that a drawn leaf can replace its schematic.
 
 .subckt pll ref fb clk_out enable band0 band1 band2 band3 hold pump_en div_rst
-+ out_sel0 out_sel1 vdd vss
++ out_sel0 out_sel1 slip slip_clr vlow vhigh vdd vss
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -31,11 +31,12 @@ xtspc     clk2g clk1g vdd vss                                         div2tspc
 xdiv8     clk1g div_rst fb vdd vss                                    div8
 
 * ------------------------------------------------------------------------------
-* Phase detector, pump and filter
+* Phase detector, pump, filter and vctrl window
 * ------------------------------------------------------------------------------
-xpfd      ref fb up upb dn dnb vdd vss                                pfd
+xpfd      ref fb up upb dn dnb slip slip_clr vdd vss                  pfd
 xcp       up upb dn dnb vctrl c1 vhold pump_en hold ib_cp vdd vss     cp
 xlf       vctrl c1 vss                                                lf
+xvmon     vctrl vlow vhigh enable vdd vss                             vmon
 
 * ------------------------------------------------------------------------------
 * Output

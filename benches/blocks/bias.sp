@@ -37,10 +37,12 @@ xdvco    dvco    dvco    0 0 sg13_lv_nmos w=10u l=0.5u ng=1
 xdcml    dcml    dcml    0 0 sg13_lv_nmos w=10u l=0.5u ng=1
 xdcp     dcp     dcp     0 0 sg13_lv_nmos w=2u  l=0.5u ng=1
 
-* hold switch and C1 stand-in, varactor bias stand-in
+* hold switch and C1 stand-in, varactor gate network stand-in (two 2 kOhm
+* gate resistors and two 2.1 pF coupling MIMs to the tank)
 rhold    vhold   c1      1k
 chold    c1      0       19p
-rgate    vgate   0       200k
+rgate    vgate   gates   1k
+cgates   gates   0       4.2p
 
 * ------------------------------------------------------------------------------
 * Copy for compliance, supply and divider resistance
@@ -74,8 +76,8 @@ print ib_vco_off ib_cml_off ib_cp_off vhold_off vgate_off supply_off
 
 let core_current = @n.xcopy.xm4.nsg13_lv_pmos[ids]
 let vhold_ratio  = v(chold)/v(vcopy)
-let vgate_ratio  = v(cgate)/v(vcopy)
-print core_current vhold_ratio vgate_ratio
+let vgate_copy   = v(cgate)
+print core_current vhold_ratio vgate_copy
 let half = v(vdd)/2
 set half = "$&half"
 

@@ -2,6 +2,7 @@
 * osc_netlist.sp         oscillator, bank and tank loads for the osc testbenches
 * ==============================================================================
 
+.include ../../circuits/bias.sp
 .include ../../circuits/vco.sp
 .include ../../circuits/bank.sp
 .include ../../circuits/bank_wires.sp
@@ -26,15 +27,14 @@ vbsup    vbsup   0       {vdd}
 vdivsup  vdddiv  0       {vdd}
 
 * ------------------------------------------------------------------------------
-* Bias stand-ins
+* Bias
 * ------------------------------------------------------------------------------
 
-* The bias block replaces these sources in the loop. The gate source sits
-* behind the 0.9 kOhm Thevenin resistance of the bias divider tap.
-iref     vbsup   ibias   100u
-irefdiv  vbsup   ibdiv   100u
-vgsrc    vgsrc   0       {0.833*vdd}
-rgsrc    vgsrc   vgate   900
+* The bias block runs from its own source, so that vsupply carries the core
+* and the bank alone. vgate comes from its varactor replica.
+venable  enable  0       {vdd}
+xbias    enable  ibias   ibdiv   ibcp    vhold   vgate   vbsup   0   bias
+xdcp     ibcp    ibcp    0       0       sg13_lv_nmos w=2u l=0.5u
 
 * ------------------------------------------------------------------------------
 * Control voltage and band code

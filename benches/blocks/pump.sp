@@ -26,6 +26,8 @@ Vhs     vhs   0     {vdd/2}
 Rhs     vhs   vhold 1k
 
 Ven     pump_en 0   {vdd*penon}
+Vclr    slip_clr 0  0
+Cslip   slip  0     5f
 Vhold   hold  0     PULSE(0 {vdd*holdon} 1n 50p 50p 1 2)
 
 * ------------------------------------------------------------------------------
@@ -50,7 +52,7 @@ xFBp2   fb    fba   vdd   vdd  sg13_lv_pmos  w=2.4u  l=0.13u ng=2
 * Phase detector, pump and filter
 * ------------------------------------------------------------------------------
 
-xpfd    ref fb up upb dn dnb vddpfd 0  pfd
+xpfd    ref fb up upb dn dnb slip slip_clr vddpfd 0  pfd
 xcp     up upb dn dnb vctrl c1 vhold pump_en hold ibias vddcp 0  cp
 xlf     vctrl c1 0  lf
 

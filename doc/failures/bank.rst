@@ -32,12 +32,73 @@ end bands only add range and overlap.
 3. Off drains above the device limit at fast
 ============================================
 
-The drain resistors hold an off cell at vdd, and about 80 % of the tank swing
-reaches the drain through the cell MIM. The highest drain voltage in the
-sweeps is 1.53 V at slow, 1.61 V at typical and 1.69 V at fast, in band 0
-where the swing is largest, and 1.66 V with ss devices and bcs passives at
-1.26 V and -40 C. The lowest off drain is 0.70 V or more in every run, so the
-drains never approach ground. The kit model states 1.6 V for VDS_MAX and
-VGD_MAX of the lv devices, so the off switch exceeds it at fast. This is not
-fixed here. Holding the off drains about one threshold below vdd would keep
-them within 1.2 V and still 0.3 V above ground at the trough.
+The drain resistors held an off cell at vdd, and about 80 % of the tank
+swing reaches the drain through the cell MIM. The highest drain voltage in
+the sweeps was 1.53 V at slow, 1.61 V at typical and 1.69 V at fast, in
+band 0 where the swing is largest, and 1.66 V with ss devices and bcs
+passives at 1.26 V and -40 C. The kit model states 1.6 V for VDS_MAX and
+VGD_MAX of the lv devices, and an off switch sees its drain voltage across
+both, because its gate and source rest at ground.
+
+The inverters that drive the drain resistors now pull up to vrest, 0.8 vdd
+from one rppd unit above and four below (12 uA), rather than to vdd. The
+bank's ports are unchanged. In band 0 at fast and vctrl 0.85 V the highest
+drain fell from 1.66 V to 1.40 V and the lowest from 0.77 V to 0.52 V, and
+the band moved 8 MHz lower (4.4916 to 4.4835 GHz, 5 ps steps), because the
+drain junctions sit at less reverse bias.
+
+The oscillator bench then gives the figures below over every code and vctrl
+point (0.35, 0.6 and 0.85 V), read from 2 to 7 ns of each run. The core
+columns are the largest drain-source and gate-drain voltage of the
+cross-coupled pairs, the tail and the varactor, none of which needed a
+change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 19 19
+
+   * - Run
+     - Off drain max (V)
+     - Off drain min (V)
+     - Core Vds max (V)
+     - Core Vgd max (V)
+   * - typ: tt, 1.2 V, 27 C
+     - 1.368
+     - 0.484
+     - 1.093 (xmp2)
+     - 1.014 (xmp2)
+   * - slow: ss, wcs, 1.14 V, 125 C
+     - 1.302
+     - 0.465
+     - 1.048 (xmp2)
+     - 0.977 (xmvp)
+   * - fast: ff, bcs, 1.26 V, -40 C
+     - 1.418
+     - 0.525
+     - 1.101 (xmp1)
+     - 1.040 (xmp2)
+   * - ss, wcs, 1.14 V, -40 C
+     - 1.198
+     - 0.598
+     - 0.801 (xmp2)
+     - 0.992 (xmvp)
+   * - ff, bcs, 1.14 V, 125 C
+     - 1.300
+     - 0.285
+     - 1.207 (xmp2)
+     - 1.137 (xmp2)
+   * - ss, bcs, 1.26 V, -40 C
+     - 1.374
+     - 0.581
+     - 0.992 (xmp2)
+     - 1.188 (xmvp)
+   * - ff, wcs, 1.14 V, 125 C
+     - 1.277
+     - 0.283
+     - 1.157 (xmp2)
+     - 1.086 (xmp2)
+
+The lowest drain is 0.283 V with fast devices at 1.14 V and 125 C, where
+the swing is largest and vrest lowest, so the drains still stay clear of
+ground. An off drain now settles after a code change through its 20 kOhm
+and the 16 kOhm of the vrest divider, which has not been run yet.

@@ -1,3 +1,7 @@
+.. ==============================================================================
+.. pump.rst               design failures of the pfd, pump and filter
+.. ==============================================================================
+
 Phase detector, charge pump and loop filter: design failures
 ============================================================
 
@@ -119,3 +123,65 @@ vsink, and pump_en opens a switch between each source and its steering pair,
 where the drain sits near a rail and the switch costs 35 to 40 mV. In the
 same run the error is now under 1.8 fC in the first cycle and settles within
 four cycles. The charge at zero offset moved from -0.5 fC to -0.7 fC at typ.
+
+12. Static phase error from unequal input edges
+-----------------------------------------------
+
+The loop bench's settling run rested at -15.2 ps at typ and -9.4 ps at slow
+and fast. The pump bench (benches/pump.py) reproduced it at typ with the
+loop bench's drivers, ref from the bench buffer and fb from a copy of the
+div8 output stage with 10 fF of route and logic input: -14.5 ps. With the
+same driver on both inputs it gave +4.0 ps. The ref edge rises in 16 ps
+(20 to 80 %) and the fb edge in 47 ps, and the first inverter of the pfd
+input buffers delays the slow edge by 55 ps against 39 ps for the fast one,
+because its output falls more slowly than either input rises. Neither
+widths of 0.5 to 2 um with p/n ratios down to 0.15 (12 to 18 ps left), nor
+a Schmitt input stage (24 to 29 ps), nor an rppd and capacitor ahead of
+each buffer (8 ps left for 245 ps of added delay) removed it. The pump
+bench therefore drives both inputs through a copy of the div8 output stage
+with its route and a logic input. The reference driver must match the fb
+edge: each ps of difference in 20 to 80 % rise time moves the static phase
+error by about 0.5 ps. The loop bench still drives ref from its faster
+bench buffer, and its settling run gave -19.5 ps at typ after note 13.
+
+13. Dn current ending late
+--------------------------
+
+With equal edges on ref and fb the offset of zero net charge was +4.0 ps at
+typ, +6.9 ps at slow and +1.1 ps at fast (pump bench, no mismatch), so the
+dn current outlasted the up current. Widening xODn2, which ends the dn
+pulse, moved all three corners. Widening xODn3 with it cancelled most of
+the change (4.4, 6.6 and -1.3 ps with both at 1.5 um), because dnb then
+turns the dummy switch off sooner at the start of the pulse. xODn2 alone
+is now 1.6 um, and the pump bench gives +0.3 ps at typ, +1.9 ps at slow and
+-1.2 ps at fast.
+
+14. Pump gain read through the time step
+----------------------------------------
+
+The net charge at offsets 5 ps apart gave local pump gains of 0.25 to
+2.07 times Icp at typ and 0.43 to 1.63 at fast with a 25 ps step limit,
+which looked like a gain step near zero. With a 10 ps limit the same
+points gave 1.11 to 1.16 at typ and 1.05 to 1.16 at fast, and a 5 ps limit
+agreed with 10 ps within 0.01 at typ. The charge error of the coarse step is
+about 0.2 fC a cycle. There is no dead zone or gain step within 15 ps of
+the zero at fast. The pump bench takes its coarse line with a 25 ps limit
+and the two points near the zero with 10 ps.
+
+15. Slip threshold at 1.7 ns
+----------------------------
+
+The first long-pulse flag charged 100 fF through a 0.5 um pMOS and
+12.5 kOhm and set slip only for up pulses over 1.7 ns at typ (pump bench
+slip sweep, 100 ps steps). The pMOS was widened to 1 um and the resistor
+cut to 6.8 kOhm. The threshold is now 0.91 ns at typ, 1.26 ns at slow and
+0.68 ns at fast, against up pulses of 140 to 215 ps in lock.
+
+16. Up/down mismatch at fast and hot, 1.14 V (open)
+---------------------------------------------------
+
+At ff, 125 C and 1.14 V the up current at vctrl 0.85 V was 160.8 uA
+against 155.8 uA for dn, a mismatch of 3.2 %, while 0.35 V and 0.6 V gave
+0.2 % and 0.1 % (pump bench). The static phase error at 0.6 V was
+-1.2 ps there, and ss, 1.14 V, -40 C gave -0.1 ps with under 0.1 %
+mismatch. The cause has not been traced and nothing is changed yet.

@@ -123,3 +123,38 @@ slow and at 7.6 and 7.2 GHz at fast. The transistors load each node to a Q
 near 1, so the filter is broad, and this spread is left as it is. The
 capacitance is taken at the operating point of the core at rest. Over a
 cycle the pairs switch, and the average capacitance differs from it.
+
+10. Oscillator frequency read during the start transient
+========================================================
+
+The first runs of the oscillator bench (benches/osc.py) started the tank
+with .ic v(tankp)=0.9 and v(tankn)=0.3 V, as the loop bench does. At the
+operating point this drives 0.26 A through the 2.3 Ohm of the tank coil, so
+the tank swings to -3.3 V differential in the first 100 ps. The varactor
+gates and the off bank drains are thrown off their running levels and
+recover through their 2 kOhm and 20 kOhm resistors. In a 36 ns run at
+typical, band 7 and 0.6 V, the frequency rose from 4.0069 GHz at 2 ns to
+4.0225 GHz at 14 ns and 4.0276 GHz at 34 ns (5 ps steps, without the
+correction of note 11).
+
+The oscillator bench now starts the coil at the peak current of the swing of
+the run before, with the tank at its running common mode, the tail capacitor
+at its running level and the varactor gates centred on the level that brings
+their mean over a cycle to vgate. The same point then reads 4.0278 to 4.0280
+GHz from 2 ns to 28 ns. Each run is checked for a change of frequency
+between the two halves of its window, and repeated from the levels it ended
+with when the change exceeds 0.5 MHz.
+
+11. Oscillator frequency read 0.13 % low with 5 ps steps
+========================================================
+
+The trapezoidal rule runs an LC tank at (2/h) atan(w h / 2), which at 5 ps
+steps and 4 GHz is 0.13 % (5.2 MHz) below the circuit's frequency. An ideal
+1 nH and 1.5831 pF tank (4.000055 GHz) read 3.99480 GHz at 5 ps,
+3.99874 GHz at 2.5 ps and 3.99984 GHz at 1 ps. The oscillator bench keeps
+its 5 ps steps and raises each reading by the time-weighted mean of
+(w h)^2 / 12 over the steps in its window. At typical, band 7 and 0.6 V the
+core read 4.02956, 4.03345 and 4.03444 GHz at 5, 2.5 and 1.25 ps, which this
+correction turns into 4.03494, 4.03480 and 4.03477 GHz. Other runs with 5 ps
+steps read every band 5 MHz low, which moves a lock voltage up by about
+17 mV at 300 MHz/V.
