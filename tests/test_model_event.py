@@ -1,0 +1,163 @@
+# ==============================================================================
+# test_model_event.py    event-driven loop: edges, pfd, hold and lock
+# ==============================================================================
+import dataclasses
+import time
+
+import pytest
+
+from model.event import EventLoop
+from tests.cases.model_first_cut import first_cut
+
+T = 8e-9
+
+
+def flat_varactor(params):
+    """The same table with cvar constant in vctrl, so that charge is exactly C v."""
+    bands = [dict(band, cvar=[0.5e-12] * 3) for band in params.bands]
+    return dataclasses.replace(params, bands=bands)
+
+
+# ------------------------------------------------------------------------------
+# Bias, divider and restart
+# ------------------------------------------------------------------------------
+
+def test_first_fb_edge_after_bias_start():
+    params = first_cut("typ")
+    loop = EventLoop(params, fb_phase=1.5e-9)
+    edges = []
+    for k in range(70):
+        out = loop.cycle(enable=1, band=7, hold=1)
+        edges += [k * T + edge for edge in out.fb_edges]
+    # bias 0.5 us, fb_phase, one 1 GHz edge (4 tank cycles at 4.0 GHz), divider delay
+    assert edges[0] == pytest.approx(0.5e-6 + 1.5e-9 + 1e-9 + 0.7e-9, abs=1e-15)
+    assert all(edge > 0.5e-6 for edge in edges)
+
+
+def test_no_fb_edge_while_disabled():
+    loop = EventLoop(first_cut("typ"))
+    for _ in range(100):
+        out = loop.cycle(enable=0, band=7, hold=1)
+        assert out.fb_edges == [] and out.frequency == 0.0
+
+
+def test_restart_places_the_first_edge():
+    params = first_cut("slow")
+    loop = EventLoop(params, fb_phase=3e-9)
+    for _ in range(80):
+        loop.cycle(enable=1, band=6, hold=1)
+    held = [loop.cycle(enable=1, band=6, hold=1, div_rst=1) for _ in range(3)]
+    assert held[1].fb_edges == [] and held[2].fb_edges == []
+    release = loop.time
+    out = loop.cycle(enable=1, band=6, hold=1)
+    tank = params.frequency(6, params.vhold)
+    expected = 3e-9 + 4 / tank + 0.98e-9
+    assert out.fb_edges == [pytest.approx(expected, abs=1e-15)]
+    assert release == pytest.approx(83 * T)
+
+
+def test_fb_period_in_hold_follows_the_band_and_a_disturbance():
+    params = first_cut("typ").shifted(1.001)
+    loop = EventLoop(params)
+    edges = []
+    for k in range(120):
+        out = loop.cycle(enable=1, band=7, hold=1)
+        if k == 90:
+            loop.disturb(0.998)
+        edges += [k * T + edge for edge in out.fb_edges]
+    before = [b - a for a, b in zip(edges, edges[1:]) if b < 90 * T]
+    after = [b - a for a, b in zip(edges, edges[1:]) if a > 91 * T]
+    assert before[-1] == pytest.approx(32 / (4.0e9 * 1.001), rel=1e-12)
+    assert after[-1] == pytest.approx(32 / (4.0e9 * 1.001 * 0.998), rel=1e-12)
+
+
+# ------------------------------------------------------------------------------
+# Pfd and pump
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("lag", [300e-12, -300e-12])
+def test_pfd_widths_and_correction_sign(lag):
+    params = first_cut("typ")
+    loop = EventLoop(params, fb_phase=lag, vctrl=0.6, running=True, band=7)
+    out = loop.cycle(enable=1, band=7, hold=0, pump_en=1)
+    reset = params.reset_pulse
+    assert out.up_width == pytest.approx(max(lag, 0) + reset, abs=1e-15)
+    assert out.dn_width == pytest.approx(max(-lag, 0) + reset, abs=1e-15)
+    # fb lagging pumps vctrl up, which raises the frequency
+    assert (out.vctrl - 0.6) * lag > 0
+    assert not out.slip
+
+
+def test_pump_charge_is_exact():
+    params = flat_varactor(first_cut("typ"))
+    lag = 2.4e-12
+    loop = EventLoop(params, fb_phase=lag, vctrl=0.6, running=True, band=7)
+    out = loop.cycle(enable=1, band=7, hold=0, pump_en=1)
+    c2 = params.c2 + 0.5e-12
+    charge = c2 * (out.vctrl - 0.6) + params.c1 * (out.c1 - 0.6)
+    assert charge == pytest.approx(147e-6 * lag, rel=1e-6)
+
+
+def test_slip_flag_on_a_long_pulse_only():
+    params = first_cut("typ")
+    long = EventLoop(params, fb_phase=1.5e-9, running=True, band=7)
+    short = EventLoop(params, fb_phase=0.5e-9, running=True, band=7)
+    assert long.cycle(enable=1, band=7, hold=0, pump_en=0).slip
+    assert not short.cycle(enable=1, band=7, hold=0, pump_en=0).slip
+
+
+@pytest.mark.parametrize("lag", [500e-12, -500e-12])
+def test_loop_locks_from_a_phase_step(lag):
+    params = first_cut("fast")
+    loop = EventLoop(params, fb_phase=lag, running=True, band=8, vctrl=params.vhold)
+    offsets = []
+    for _ in range(600):
+        out = loop.cycle(enable=1, band=8, hold=0, pump_en=1)
+        offsets += [edge if edge < T / 2 else edge - T for edge in out.fb_edges]
+    assert abs(offsets[5]) < abs(lag)
+    assert abs(offsets[-1]) < 0.1e-12
+    assert out.vctrl == pytest.approx(params.vhold, abs=1e-4)
+
+
+# ------------------------------------------------------------------------------
+# Hold, window comparator and a railed loop
+# ------------------------------------------------------------------------------
+
+def test_hold_keeps_vctrl_and_c1_at_vhold():
+    params = first_cut("slow")
+    loop = EventLoop(params, fb_phase=2e-9, vctrl=0.8, c1=0.3, running=True, band=6)
+    for _ in range(200):
+        out = loop.cycle(enable=1, band=6, hold=1, pump_en=1)
+        assert out.vctrl == params.vhold and out.c1 == params.vhold
+    assert out.up_width > 0
+
+
+@pytest.mark.parametrize("band, low", [(0, True), (15, False)])
+def test_railed_loop_stays_in_the_supply(band, low):
+    # band 0 is far too fast and band 15 too slow for 4.0 GHz here
+    params = first_cut("typ").shifted(1.05)
+    loop = EventLoop(params, vctrl=0.6, running=True, band=band, fb_phase=0.0)
+    for _ in range(400):
+        out = loop.cycle(enable=1, band=band, hold=0, pump_en=1)
+    assert (out.vlow, out.vhigh) == (low, not low)
+    assert 0.0 <= out.vctrl <= params.vdd
+
+
+def test_window_comparator_high_side():
+    params = first_cut("typ")
+    loop = EventLoop(params, vctrl=0.9, running=True, band=7)
+    out = loop.cycle(enable=1, band=7, hold=0, pump_en=0)
+    assert out.vhigh and not out.vlow
+
+
+# ------------------------------------------------------------------------------
+# Speed
+# ------------------------------------------------------------------------------
+
+def test_a_closed_loop_cycle_takes_well_under_a_millisecond():
+    params = first_cut("slow")
+    loop = EventLoop(params, fb_phase=1e-9, running=True, band=6)
+    begin = time.process_time()
+    for _ in range(2000):
+        loop.cycle(enable=1, band=6, hold=0, pump_en=1)
+    assert (time.process_time() - begin) / 2000 < 0.5e-3
