@@ -1,41 +1,467 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# loop.py                closed-loop lock bench at one corner
+# loop.py                model parameters and closed-loop lock bench
 # ==============================================================================
-"""Loop bench: block measurements, the settling run and the ten-cycle run.
+"""Block measurements for the loop model, the settling run and the ten-cycle run.
 
-Run by signoff as the command bench 'loop', which sets SIGNOFF_HEADER,
-SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD. Figures are printed as
+Run by signoff as the command benches 'model' (with --model: block runs and
+the model only) and 'loop', which set SIGNOFF_HEADER, SIGNOFF_NETLIST,
+SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_VDD. Figures are printed as
 'name = number'; progress goes to stderr.
 """
 
 import os
+import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from time import monotonic
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from measure import spice                                           # noqa: E402
-from measure.waveform import (MeasurementError, correction_slope, crossings,  # noqa: E402
-                              fit_quadratic, mean_power, pair_edges, read_wrdata, settling,
+from measure import spice                                                    # noqa: E402
+from measure.waveform import (MeasurementError, average, correction_slope, crossings,  # noqa: E402
+                              fit_quadratic, mean_power, pair_edges, read_wrdata,
                               solve_quadratic, trace_back, worst_deviation)
-from parts import (BENCH_PARTS, F_TARGET, LOGIC_LOAD, N_DIV, OUTPUT_LOAD, T_REF,  # noqa: E402
-                   VCTRL_CENTRE, VCTRL_POINTS, bias_loads, band_logic, choose_band, control,
-                   includes, logic, oscillator_run, pump_run, say)
+from model.loop import ModelError, edge_errors, step_response                # noqa: E402
+from model.loop import overshoot as model_overshoot                          # noqa: E402
+from model.loop import settling as model_settling                            # noqa: E402
+from model.params import LoopParameters, ParameterError                      # noqa: E402
+from model.sequence import search_bands                                      # noqa: E402
+from model.worst import corner_figures                                       # noqa: E402
+from parts import (BENCH_PARTS, CLOCK_LOADS, F_REF, F_TARGET, LOGIC_LOAD, N_DIV,  # noqa: E402
+                   OUTPUT_LOAD, T_REF, VCTRL_CENTRE, VCTRL_POINTS, bias_loads, band_logic,
+                   control, includes, logic, oscillator_core, oscillator_run, pump_run, say)
+from pump import lock_ripple                                                 # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Bench settings
 # ------------------------------------------------------------------------------
 PHASE_STEP    = 1e-9        # initial phase error of the settling run (fb lags)
 SETTLE_TIME   = 3e-6
+SETTLE_STEP   = 20e-12      # longer steps misplace the pump charge by up to 1.5 fC a cycle
 PHASE_BAND    = 20e-12      # lock: phase within 20 ps of its final value
 PPM_BAND      = 100e-6      # lock: frequency within 100 ppm
 HOLD_CYCLES   = 125         # lock must hold over the last 1 us
 REF_LEAD      = 100e-12     # ten-cycle run: ref leads fb by about this much
-BUFFER_DELAY  = 25e-12      # ref bench buffer delay, first estimate
+BUFFER_DELAY  = 45e-12      # ref clock driver delay, estimate
 RELEASE_TIME  = 40e-9       # ten-cycle run: div_rst falls once the oscillator has settled
 FIRST_RUN     = 50e-9       # ten-cycle run: length of the run that finds the first fb edge
+
+BANDS         = range(16)
+START_BAND    = 8           # first trial of the band search
+ENABLE_AT     = 5e-9        # bias run: enable rises
+BIAS_RUN      = 1e-6
+BIAS_BAND     = 0.02        # bias running: mirror currents within 2 % of their final values
+SETTLE_TAIL   = 100e-9      # bias run: the final values are taken over this
+GROWTH_RUN    = 25e-9
+GROWTH_BAND   = 0.1         # oscillator running: swing within 10 % of its final value
+GROWTH_TAIL   = 5e-9
+ENVELOPE_SPAN = 0.5e-9
+RESTART_AT    = 3e-9        # divider run: div_rst falls
+DIVIDER_RUN   = 17e-9
+DIVIDER_STEP  = 5e-12
+AC_FREQUENCY  = 1e6         # filter capacitances
+PUMP_START    = 2e-9        # reset run: first reference edge
+PUMP_EDGE     = 4           # reset run: the reference edge whose pulses are measured
+SLIP_PLANNED  = 1e-9        # slip flag threshold, not measured here
+
+
+# ------------------------------------------------------------------------------
+# Waveform measurements of the block runs
+# ------------------------------------------------------------------------------
+
+def envelope(time, values, span):
+    """Half the peak-to-peak swing in consecutive windows of span: (window centres, swings)."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if len(time) < 2 or time[-1] - time[0] < 2 * span:
+        raise MeasurementError("the waveform is shorter than two envelope windows")
+    edges = np.arange(time[0], time[-1] - span / 2, span)
+    index = np.searchsorted(time, edges)
+    centres, swings = [], []
+    for first, last, start in zip(index[:-1], index[1:], edges[:-1]):
+        if last - first < 4:
+            raise MeasurementError(f"fewer than four samples in the window at {start:g} s")
+        chunk = values[first:last]
+        centres.append(start + span / 2)
+        swings.append(0.5 * (chunk.max() - chunk.min()))
+    return np.asarray(centres), np.asarray(swings)
+
+
+def settled_at(time, values, tolerance, tail):
+    """Time from which values stay within tolerance of their final value.
+
+    The final value is the mean over the last tail seconds, where every sample
+    must already lie within half the tolerance, so that a run too short for
+    the values to settle fails.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    last = time >= time[-1] - tail
+    if np.count_nonzero(last) < 2 or np.count_nonzero(~last) < 1:
+        raise MeasurementError("the waveform is too short for its settling window")
+    final = float(np.mean(values[last]))
+    if final == 0 or np.max(np.abs(values[last] / final - 1)) > tolerance / 2:
+        raise MeasurementError(f"not settled by the end: {np.min(values[last]):.4g} to "
+                               f"{np.max(values[last]):.4g}")
+    outside = np.nonzero(np.abs(values / final - 1) > tolerance)[0]
+    if len(outside) == 0:
+        raise MeasurementError("already settled at the start, so no settling time")
+    return float(time[outside[-1] + 1])
+
+
+def restart_edges(time, rst, clock, fb, level):
+    """Clock rising edges from rst falling up to the one that raises the first fb edge."""
+    release = crossings(time, rst, level, "fall")
+    if len(release) != 1:
+        raise MeasurementError(f"{len(release)} falling rst edges, one expected")
+    fb = crossings(time, fb, level, "rise")
+    fb = fb[fb > release[0]]
+    if len(fb) == 0:
+        raise MeasurementError("no fb edge after the restart")
+    clock = crossings(time, clock, level, "rise")
+    counted = clock[(clock > release[0]) & (clock < fb[0])]
+    if len(counted) == 0:
+        raise MeasurementError("no clock edge between the restart and the first fb edge")
+    return len(counted)
+
+
+def pulse_width(time, values, level, high, start, stop):
+    """Length of the one pulse of values inside [start, stop], high or low going."""
+    lead, trail = ("rise", "fall") if high else ("fall", "rise")
+    begins = crossings(time, values, level, lead)
+    ends = crossings(time, values, level, trail)
+    begins = begins[(begins >= start) & (begins < stop)]
+    if len(begins) != 1:
+        raise MeasurementError(f"{len(begins)} pulses between {start:g} and {stop:g} s")
+    ends = ends[ends > begins[0]]
+    if len(ends) == 0 or ends[0] > stop:
+        raise MeasurementError(f"the pulse from {begins[0]:g} s does not end by {stop:g} s")
+    return float(ends[0] - begins[0])
+
+
+def subckt_ports(netlist, name):
+    """Port names of subcircuit name in a netlist file, continuation lines joined."""
+    with open(netlist) as handle:
+        text = re.sub(r"\n\+", " ", handle.read())
+    found = re.findall(rf"^\s*\.subckt\s+{re.escape(name)}\s+([^\n]*)", text,
+                       re.IGNORECASE | re.MULTILINE)
+    if not found:
+        return None
+    return [port for port in found[-1].split() if "=" not in port]
+
+
+# ------------------------------------------------------------------------------
+# Oscillator bands
+# ------------------------------------------------------------------------------
+
+def measure_centres(folder, header):
+    """Every band at 0.6 V, frequency only, started warm from a first run of the first trial band."""
+    first = oscillator_run(folder, header, START_BAND, VCTRL_CENTRE, capacitance=False)
+    warm = first["state"]
+    centres = {code: oscillator_run(folder, header, code, VCTRL_CENTRE, capacitance=False,
+                                    warm=warm)
+               for code in BANDS}
+    return centres, warm, first["seconds"]
+
+
+def measure_curve(folder, header, code, warm):
+    """One band at the three vctrl points, with the vctrl capacitance."""
+    return {vctrl: oscillator_run(folder, header, code, vctrl, warm=warm) for vctrl in VCTRL_POINTS}
+
+
+def preset_band(centres):
+    """The band whose 0.6 V frequency lies nearest to 4.0 GHz."""
+    return min(centres, key=lambda code: (abs(centres[code]["f"] - F_TARGET), code))
+
+
+def band_table(centres, curves):
+    """f, cvar and the measured flags of every band for the model.
+
+    A band without a curve takes the shape of its nearest measured band, scaled
+    to its own 0.6 V frequency, and that band's vctrl capacitance.
+    """
+    if not curves:
+        raise MeasurementError("no band was measured at the three vctrl points")
+    bands = []
+    for code in BANDS:
+        if code in curves:
+            curve = curves[code]
+            bands.append({"f": [curve[v]["f"] for v in VCTRL_POINTS],
+                          "cvar": [curve[v]["cvctrl"] for v in VCTRL_POINTS],
+                          "measured": [True] * len(VCTRL_POINTS)})
+            continue
+        nearest = curves[min(curves, key=lambda other: (abs(other - code), other))]
+        scale = centres[code]["f"] / nearest[VCTRL_CENTRE]["f"]
+        bands.append({"f": [nearest[v]["f"] * scale for v in VCTRL_POINTS],
+                      "cvar": [nearest[v]["cvctrl"] for v in VCTRL_POINTS],
+                      "measured": [v == VCTRL_CENTRE for v in VCTRL_POINTS]})
+    return bands
+
+
+# ------------------------------------------------------------------------------
+# Start-up, divider, filter and window comparator
+# ------------------------------------------------------------------------------
+
+def bias_deck():
+    return f"""* bias start-up from enable
+{includes()}
+{BENCH_PARTS}
+venable enable_drv 0 pwl(0 0 {ENABLE_AT:.4e} 0 {ENABLE_AT + 50e-12:.4e} {{vdd}})
+renable enable_drv enable 1k
+xbias  enable ib_vco ib_cml ib_cp vhold vgate vdd 0 bias
+* mirror inputs of the vco, div2cml and cp
+vmvco  ib_vco dvco 0
+vmcml  ib_cml dcml 0
+xdvco  dvco dvco 0 0 sg13_lv_nmos w=8u l=0.35u ng=2
+xdcml  dcml dcml 0 0 sg13_lv_nmos w=10u l=0.5u
+xdcp   ib_cp ib_cp 0 0 sg13_lv_nmos w=4u l=2u
+{control(f'1n {BIAS_RUN:.4e} 0 1n', ['v(enable)', 'i(vmvco)', 'i(vmcml)', 'v(vhold)'])}"""
+
+
+def growth_deck():
+    # The tank starts balanced. The divider's initial state is its only
+    # imbalance, about 1 mV, close to a start from noise.
+    return f"""* oscillator growth with the bias on
+{includes()}
+{BENCH_PARTS}
+{logic('enable', 1)}{oscillator_core(START_BAND)}
+cclki  clki 0 {CLOCK_LOADS[0]}
+vctl   vctrl 0 {{vdd/2}}
+.ic v(ip)=1.1 v(in)=0.9
+{control(f'5p {GROWTH_RUN:.4e} 0 10p', ['v(tankp)', 'v(tankn)'])}"""
+
+
+def start_run(folder, header, vdd):
+    """Enable to the bias currents within 2 %, plus the oscillator's growth to 90 % of its swing.
+
+    The two are run apart, because the oscillator needs short steps for the
+    whole bias start-up otherwise. The sum is an upper bound, since the
+    oscillator starts growing before the bias has settled.
+    """
+    result = spice.run(folder, "bias", bias_deck(), header, 5)
+    data = read_wrdata(os.path.join(folder, "out.txt"))
+    time = data["time"]
+    enabled = crossings(time, data["v(enable)"], vdd / 2, "rise")
+    if len(enabled) != 1:
+        raise MeasurementError(f"{len(enabled)} enable edges in the bias run")
+    bias = max(settled_at(time, data[name], BIAS_BAND, SETTLE_TAIL)
+               for name in ("i(vmvco)", "i(vmcml)")) - enabled[0]
+    vhold = average(time, data["v(vhold)"], time[-1] - SETTLE_TAIL, time[-1])
+    seconds = result["seconds"]
+
+    result = spice.run(folder, "growth", growth_deck(), header, 5)
+    data = read_wrdata(os.path.join(folder, "out.txt"))
+    centres, swings = envelope(data["time"], data["v(tankp)"] - data["v(tankn)"], ENVELOPE_SPAN)
+    growth = settled_at(centres, swings, GROWTH_BAND, GROWTH_TAIL) - ENVELOPE_SPAN / 2
+    seconds += result["seconds"]
+    say(f"  start-up: bias {bias * 1e9:.1f} ns, oscillator {growth * 1e9:.1f} ns, {seconds:.1f} s")
+    return {"bias": bias, "growth": growth, "bias_start": bias + growth, "vhold": vhold,
+            "seconds": seconds}
+
+
+def pfd_instance(name, ref, fb, outputs):
+    """The pfd instance line, with its slip flag loaded and cleared when the block has one."""
+    ports = subckt_ports(os.environ["SIGNOFF_NETLIST"], "pfd")
+    base = ["ref", "fb", "up", "upb", "dn", "dnb", "vdd", "vss"]
+    if ports == base:
+        return f"{name} {ref} {fb} {outputs} vdd 0 pfd\n"
+    if ports == base[:6] + ["slip", "slip_clr"] + base[6:]:
+        return (f"{name} {ref} {fb} {outputs} {name}_slip {name}_slip_clr vdd 0 pfd\n"
+                f"c{name}_slip {name}_slip 0 {LOGIC_LOAD}\n"
+                f"v{name}_clr {name}_clr_drv 0 0\nr{name}_clr {name}_clr_drv {name}_slip_clr 1k\n")
+    raise MeasurementError(f"unknown pfd ports: {ports}")
+
+
+def divider_deck(vdd, amplitude):
+    return f"""* divider chain from a tank stand-in to fb, restart and delay
+{includes()}
+{BENCH_PARTS}
+{logic('enable', 1)}
+xbias  enable ib_vco ib_cml ib_cp vhold vgate vdd 0 bias
+xdvco  ib_vco ib_vco 0 0 sg13_lv_nmos w=10u l=0.5u
+xdcp   ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.5u
+* tank at 4.0 GHz with the oscillator's own swing, 100 Ohm a side
+vtankp sourcep 0 sin({vdd / 2:.4f} {amplitude / 2:.4f} {F_TARGET:.6e} 0 0 0)
+vtankn sourcen 0 sin({vdd / 2:.4f} {amplitude / 2:.4f} {F_TARGET:.6e} 0 0 180)
+rtankp sourcep tankp 100
+rtankn sourcen tankn 100
+xdiv2  tankp tankn ip in qp qn ib_cml vdd 0 div2cml
+xbufi  ip in clki vdd 0 cml2cmos
+xbufq  qp qn clkq vdd 0 cml2cmos
+cclkq  clkq 0 {CLOCK_LOADS[1]}
+xtspc  clki clk1g vdd 0 div2tspc
+vrst   rst_drv 0 pwl(0 {{vdd}} {RESTART_AT:.4e} {{vdd}} {RESTART_AT + 50e-12:.4e} 0)
+rrst   rst_drv rst 1k
+xdiv8  clk1g rst fb vdd 0 div8
+* fb loads: the first inverter of the pfd's input buffer with its wire, and the controller input
+xfbp   fbn fb vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xfbn   fbn fb 0 0 sg13_lv_nmos w=0.5u l=0.13u
+cfbn   fbn 0 3f
+cfbw   fb 0 3f
+cfb    fb 0 {LOGIC_LOAD}
+.ic v(ip)=1.1 v(in)=0.9
+{control(f'1p {DIVIDER_RUN:.4e} 0 {DIVIDER_STEP:.0e}',
+         ['v(tankp)', 'v(tankn)', 'v(ip)', 'v(in)', 'v(clki)', 'v(clk1g)', 'v(rst)', 'v(fb)'])}"""
+
+
+DIVIDER_NODES = {"tankp": "v(tankp)", "tankn": "v(tankn)", "ip": "v(ip)", "in": "v(in)",
+                 "clk2g": "v(clki)", "clk1g": "v(clk1g)", "fb": "v(fb)"}
+
+
+def divider_run(folder, header, vdd, amplitude):
+    """Tank-to-fb delay of each stage and the restart, driven at 4.0 GHz with the given swing."""
+    result = spice.run(folder, "divider", divider_deck(vdd, amplitude), header, 10)
+    data = read_wrdata(os.path.join(folder, "out.txt"))
+    time = data["time"]
+    delays = divider_delays(time, data, vdd, DIVIDER_NODES, RESTART_AT)
+    edges = restart_edges(time, data["v(rst)"], data["v(clk1g)"], data["v(fb)"], vdd / 2)
+    say(f"  divider: {sum(delays.values()) * 1e12:.0f} ps, restart {edges} edges, "
+        f"{result['seconds']:.1f} s")
+    return {"delays": delays, "delay": sum(delays.values()), "restart_edges": edges,
+            "seconds": result["seconds"]}
+
+
+def filter_deck(vdd):
+    return f"""* filter capacitances with the pump idle on them
+{includes()}
+{BENCH_PARTS}
+{logic('enable', 1)}{logic('pump_en', 1)}{logic('hold', 0)}
+xbias  enable ib_vco ib_cml ib_cp vhold vgate vdd 0 bias
+{bias_loads()}
+vup    up   0 0
+vupb   upb  0 {{vdd}}
+vdn    dn   0 0
+vdnb   dnb  0 {{vdd}}
+xcp    up upb dn dnb vctrl c1 vhold pump_en hold ib_cp vdd 0 cp
+xlf    vctrl c1 0 lf
+vctl   vctrl 0 dc {VCTRL_CENTRE} ac 1
+vc1    c1    0 dc {VCTRL_CENTRE} ac 1
+.control
+set num_threads=1
+ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}
+let c2 = -imag(i(vctl))/(2*pi*{AC_FREQUENCY:g})
+let c1 = -imag(i(vc1))/(2*pi*{AC_FREQUENCY:g})
+echo "c2 = $&c2"
+echo "c1 = $&c1"
+.endc
+.end
+"""
+
+
+def filter_run(folder, header, vdd):
+    """C1 and C2 as the loop sees them: both filter nodes driven alike, so R1 carries nothing."""
+    result = spice.run(folder, "filter", filter_deck(vdd), header, 5, transient=False)
+    found = spice.values(result["log"], ["c1", "c2"])
+    if not (1e-12 < found["c1"] < 1e-10 and 1e-14 < found["c2"] < 1e-11):
+        raise MeasurementError(f"filter capacitances out of range: {found}")
+    return found
+
+
+def vmon_deck():
+    return f"""* window comparator thresholds
+{includes()}
+{BENCH_PARTS}
+{logic('enable', 1)}
+xvmon  vctrl vlow vhigh enable vdd 0 vmon
+clow   vlow  0 {LOGIC_LOAD}
+chigh  vhigh 0 {LOGIC_LOAD}
+vctl   vctrl 0 0.6
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc vctl 0.1 1.1 0.001
+wrdata up.txt v(vctrl) v(vlow) v(vhigh)
+dc vctl 1.1 0.1 -0.001
+wrdata down.txt v(vctrl) v(vlow) v(vhigh)
+.endc
+.end
+"""
+
+
+def read_sweep(path):
+    """Columns of a wrdata file of a DC sweep, by name."""
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+            rows = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"{path}: {error}") from error
+    if not names or rows.shape[0] < 2 or rows.shape[1] != len(names) \
+            or not np.all(np.isfinite(rows)):
+        raise MeasurementError(f"{path}: {len(names)} names over {rows.shape} values")
+    return {name: rows[:, index] for index, name in enumerate(names)}
+
+
+def vmon_thresholds(sweeps, vdd):
+    """vlow and vhigh thresholds, each the mean of its mid-supply crossing in every sweep."""
+    levels = {"low": [], "high": []}
+    for data in sweeps:
+        sweep = data["v(vctrl)"]
+        order = np.argsort(sweep)
+        for side in levels:
+            output = data[f"v(v{side})"][order]
+            found = np.concatenate([crossings(sweep[order], output, vdd / 2, way)
+                                    for way in ("rise", "fall")])
+            if len(found) != 1:
+                raise MeasurementError(f"v{side} crosses mid-supply {len(found)} times in a sweep")
+            levels[side].append(float(found[0]))
+    if not levels["low"] or levels["low"][0] >= levels["high"][0]:
+        raise MeasurementError(f"vmon thresholds missing or out of order: {levels}")
+    return {side: float(np.mean(found)) for side, found in levels.items()}
+
+
+def vmon_run(folder, header, vdd):
+    """vlow and vhigh thresholds of the window comparator, from sweeps up and down."""
+    spice.run(folder, "vmon", vmon_deck(), header, 5, transient=False)
+    return vmon_thresholds([read_sweep(os.path.join(folder, name))
+                            for name in ("up.txt", "down.txt")], vdd)
+
+
+# ------------------------------------------------------------------------------
+# Pump and filter in lock
+# ------------------------------------------------------------------------------
+
+def reset_deck():
+    stop = PUMP_START + (PUMP_EDGE + 0.5) * T_REF
+    return f"""* pfd reset pulse, ref and fb together, vctrl held
+{includes()}
+{BENCH_PARTS}
+{logic('enable', 1)}{logic('pump_en', 1)}{logic('hold', 0)}
+xbias  enable ib_vco ib_cml ib_cp vhold vgate vdd 0 bias
+{bias_loads()}
+vref   refin 0 pulse(0 {{vdd}} {PUMP_START:.6e} 50p 50p {T_REF / 2 - 50e-12:.6e} {T_REF:.6e})
+xrefb  refin ref vbench 0 clock_driver
+vfb    fbin 0 pulse(0 {{vdd}} {PUMP_START:.6e} 50p 50p {T_REF / 2 - 50e-12:.6e} {T_REF:.6e})
+xfbb   fbin fb vbench 0 clock_driver
+{pfd_instance('xpfd', 'ref', 'fb', 'up upb dn dnb')}xcp    up upb dn dnb vctrl c1 vhold pump_en hold ib_cp vdd 0 cp
+xlf    vctrl c1 0 lf
+vctl   vctrl 0 {VCTRL_CENTRE}
+{control(f'2p {stop:.6e} 0 10p', ['v(upb)', 'v(dn)'])}"""
+
+
+def reset_run(folder, header, vdd):
+    """Widths of the up and dn pulses that ref and fb edges at the same time give."""
+    result = spice.run(folder, "reset", reset_deck(), header, 5)
+    data = read_wrdata(os.path.join(folder, "out.txt"))
+    time = data["time"]
+    start = PUMP_START + (PUMP_EDGE - 0.5) * T_REF
+    up = pulse_width(time, data["v(upb)"], vdd / 2, False, start, start + T_REF)
+    down = pulse_width(time, data["v(dn)"], vdd / 2, True, start, start + T_REF)
+    say(f"  reset pulse: up {up * 1e12:.0f} ps, dn {down * 1e12:.0f} ps, {result['seconds']:.1f} s")
+    return {"up": up, "dn": down, "seconds": result["seconds"]}
+
+
+def ripple_run(folder, header, vdd, cvar):
+    """The 125 MHz vctrl ripple in lock at 0.6 V, from the pump bench's own transient."""
+    found = lock_ripple(os.path.join(folder, "ripple"), header, os.environ["SIGNOFF_NETLIST"],
+                       vdd, cvar)
+    say(f"  ripple: {found['ripple_h1'] * 1e3:.3f} mV at {found['offset'] * 1e12:.1f} ps, "
+        f"{found['seconds']:.1f} s")
+    return found
 
 
 # ------------------------------------------------------------------------------
@@ -52,16 +478,17 @@ def settling_deck(fit, cvar, delay, vinit):
 xbias  enable ib_vco ib_cml ib_cp vhold vgate vdd 0 bias
 {bias_loads()}
 vref   refin 0 pulse(0 {{vdd}} {delay:.6e} 50p 50p {T_REF / 2 - 50e-12:.6e} {T_REF:.6e})
-xrefb  refin ref vbench 0 bench_buffer
-xpfd   ref fb up upb dn dnb vdd 0 pfd
-xcp    up upb dn dnb vctrl c1 vhold pump_en hold ib_cp vdd 0 cp
+xrefb  refin ref vbench 0 clock_driver
+xpfd   ref fb up upb dn dnb slip slip_clr vdd 0 pfd
+cslip  slip 0 {LOGIC_LOAD}
+{logic('slip_clr', 0)}xcp    up upb dn dnb vctrl c1 vhold pump_en hold ib_cp vdd 0 cp
 xlf    vctrl c1 0 lf
 xosc   vctrl fb vdd 0 vcodiv_phase fnom={F_TARGET:.6e} f0={f0:.6e} v0={VCTRL_CENTRE}
 +      kv={kv:.6e} k2={k2:.6e} cvar={cvar:.6e} delay={delay:.6e} ndiv={N_DIV}
 cfb    fb 0 {LOGIC_LOAD}
 .ic v(vctrl)={vinit:.4f} v(c1)={vinit:.4f} v(xosc.phase)={phi0:.6f}
 .ic v(up)=0 v(dn)=0 v(upb)={{vdd}} v(dnb)={{vdd}}
-{control(f'5p {SETTLE_TIME:.6e} 0 100p',
+{control(f'5p {SETTLE_TIME:.6e} 0 {SETTLE_STEP:.0e}',
          ['v(ref)', 'v(fb)', 'v(vctrl)', 'v(c1)', 'v(xosc.phase)'])}"""
 
 
@@ -76,14 +503,15 @@ def settling_run(folder, header, vdd, fit, cvar, delay, vinit):
     phase = np.interp(ref, time, data["v(xosc.phase)"])
     period_error = np.diff(phase) / N_DIV
     times, offsets = ref[:-1], offsets[:-1]
-    settled_at, final = settling(times, offsets, period_error, PHASE_BAND, PPM_BAND,
-                                 HOLD_CYCLES)
+    settled = model_settling(times, offsets, period_error, start=0.0, phase_band=PHASE_BAND,
+                             period_band=PPM_BAND, hold=HOLD_CYCLES)
+    settled_at, final = settled.time, settled.final
     tail = slice(-HOLD_CYCLES, None)
     np.savetxt(os.path.join(folder, "settling_edges.txt"),
                np.column_stack([times, offsets, period_error,
                                 np.interp(times, time, data["v(vctrl)"])]),
                header="ref_edge_s fb_offset_s period_error vctrl_v")
-    return {"settled_at": settled_at, "final": final,
+    return {"settled_at": settled_at, "final": final, "ref": ref, "fb": fb,
             "start_error": offsets[0],
             "phase_spread": worst_deviation(offsets[tail], final),
             "ppm_worst": worst_deviation(period_error[tail]) * 1e6,
@@ -104,9 +532,12 @@ def ten_cycle_deck(code, vlock, ref_source, stop):
 vrst   rst_drv 0 pwl(0 {{vdd}} {RELEASE_TIME:.4e} {{vdd}} {RELEASE_TIME + 50e-12:.4e} 0)
 rrst   rst_drv rst 1k
 {ref_source}
-xrefb  refin ref vbench 0 bench_buffer
-xpll   ref fb clk_out enable b0 b1 b2 b3 hold pump_en rst os0 os1 vdd 0 pll
-cfb    fb 0 {LOGIC_LOAD}
+xrefb  refin ref vbench 0 clock_driver
+xpll   ref fb clk_out enable b0 b1 b2 b3 hold pump_en rst os0 os1 slip slip_clr vlow vhigh vdd 0 pll
+cslip  slip 0 {LOGIC_LOAD}
+cvlow  vlow 0 {LOGIC_LOAD}
+cvhigh vhigh 0 {LOGIC_LOAD}
+{logic('slip_clr', 0)}cfb    fb 0 {LOGIC_LOAD}
 cout   clk_out 0 {OUTPUT_LOAD}
 .ic v(xpll.vctrl)={vlock:.4f} v(xpll.c1)={vlock:.4f} v(xpll.tankp)=0.9 v(xpll.tankn)=0.3
 .ic v(xpll.ip)=1.1 v(xpll.in)=0.9
@@ -115,16 +546,20 @@ cout   clk_out 0 {OUTPUT_LOAD}
           'v(xpll.clk2g)', 'v(xpll.clk1g)', 'v(xpll.c1)', 'v(xpll.vctrl)', 'i(vdd)'])}"""
 
 
-def divider_delays(time, data, vdd):
-    """Median delay of each divider stage, traced back from the fb rising edges."""
-    tank = data["v(xpll.tankp)"] - data["v(xpll.tankn)"]
-    half = data["v(xpll.ip)"] - data["v(xpll.in)"]
-    chain = [crossings(time, data["v(fb)"], vdd / 2, "rise"),
-             crossings(time, data["v(xpll.clk1g)"], vdd / 2, "rise"),
-             crossings(time, data["v(xpll.clk2g)"], vdd / 2, "rise"),
+PLL_NODES = {"tankp": "v(xpll.tankp)", "tankn": "v(xpll.tankn)", "ip": "v(xpll.ip)",
+             "in": "v(xpll.in)", "clk2g": "v(xpll.clk2g)", "clk1g": "v(xpll.clk1g)", "fb": "v(fb)"}
+
+
+def divider_delays(time, data, vdd, nodes=PLL_NODES, release=RELEASE_TIME):
+    """Median delay of each divider stage, traced back from the fb rising edges after release."""
+    tank = data[nodes["tankp"]] - data[nodes["tankn"]]
+    half = data[nodes["ip"]] - data[nodes["in"]]
+    chain = [crossings(time, data[nodes["fb"]], vdd / 2, "rise"),
+             crossings(time, data[nodes["clk1g"]], vdd / 2, "rise"),
+             crossings(time, data[nodes["clk2g"]], vdd / 2, "rise"),
              crossings(time, half, 0.0, "fall"),
              crossings(time, tank, 0.0, "rise")]
-    chain[0] = chain[0][chain[0] > RELEASE_TIME]
+    chain[0] = chain[0][chain[0] > release]
     stages = ("div8", "div2tspc", "cml2cmos", "div2cml")
     return {stage: float(np.median(delays)) for stage, delays in zip(stages, trace_back(chain))}
 
@@ -177,60 +612,237 @@ def ten_cycle_runs(folder, header, vdd, code, vlock):
 
 
 # ------------------------------------------------------------------------------
+# Model parameters and figures
+# ------------------------------------------------------------------------------
+
+def measure_oscillator(folder, header):
+    """Every band at 0.6 V and the preset band's curve."""
+    blocks = {}
+    say("oscillator bands at 0.6 V")
+    blocks["centres"], blocks["warm"], blocks["first_seconds"] = measure_centres(folder, header)
+    blocks["preset"] = preset_band(blocks["centres"])
+    say(f"band {blocks['preset']} at the three vctrl points")
+    blocks["curves"] = {blocks["preset"]: measure_curve(folder, header, blocks["preset"],
+                                                        blocks["warm"])}
+    return blocks
+
+
+def measure_blocks(folder, header, vdd, blocks):
+    """The other block measurements of the model, added to blocks."""
+    say("pump and filter")
+    blocks["currents"], blocks["r1"], _ = pump_run(folder, header, vdd)
+    blocks["filter"] = filter_run(folder, header, vdd)
+    blocks["vmon"] = vmon_run(folder, header, vdd)
+    say("start-up")
+    blocks["start"] = start_run(folder, header, vdd)
+    say("divider")
+    swing = blocks["curves"][blocks["preset"]][VCTRL_CENTRE]["amplitude"]
+    blocks["divider"] = divider_run(folder, header, vdd, swing)
+    say("pfd reset and ripple")
+    blocks["reset"] = reset_run(folder, header, vdd)
+    centre = blocks["curves"][blocks["preset"]][VCTRL_CENTRE]["cvctrl"]
+    blocks["ripple"] = ripple_run(folder, header, vdd, centre)
+
+
+def preset_lock(blocks):
+    """Quadratic fit of the preset band, its lock voltage and vctrl capacitance there, and
+    the start voltage of the ten-cycle run.
+
+    The ten-cycle run integrates the tank with the same steps as the oscillator
+    runs, so it starts where their uncorrected frequencies reach 4.0 GHz.
+    """
+    curve = blocks["curves"][blocks["preset"]]
+    fit = fit_quadratic([(v, curve[v]["f"]) for v in VCTRL_POINTS], VCTRL_CENTRE)
+    vlock = solve_quadratic(*fit, VCTRL_CENTRE, F_TARGET, 0.3, 0.9)
+    cvar = float(np.interp(vlock, VCTRL_POINTS, [curve[v]["cvctrl"] for v in VCTRL_POINTS]))
+    simulated = fit_quadratic([(v, curve[v]["f_simulated"]) for v in VCTRL_POINTS], VCTRL_CENTRE)
+    vstart = solve_quadratic(*simulated, VCTRL_CENTRE, F_TARGET, 0.3, 0.9)
+    return fit, vlock, cvar, vstart
+
+
+def loop_parameters(corner, vdd, blocks):
+    curves = blocks["curves"]
+    vmon = blocks["vmon"]
+    measured = ", ".join(str(code) for code in sorted(curves))
+    notes = [f"band{'s' if len(curves) > 1 else ''} {measured} measured at 0.35, 0.6 and "
+             "0.85 V; the others at 0.6 V, with the shape and vctrl capacitance of the "
+             "nearest measured band",
+             "vctrl ripple at 0.6 V",
+             "slip threshold as planned, not measured"]
+    return LoopParameters(
+        corner=corner, vdd=vdd, f_ref=F_REF, n_div=N_DIV, vhold=float(blocks["start"]["vhold"]),
+        bands=band_table(blocks["centres"], curves),
+        icp={"vctrl": list(VCTRL_POINTS),
+             "up": [float(blocks["currents"][v][0]) for v in VCTRL_POINTS],
+             "dn": [float(blocks["currents"][v][1]) for v in VCTRL_POINTS]},
+        r1=float(blocks["r1"]), c1=float(blocks["filter"]["c1"]),
+        c2=float(blocks["filter"]["c2"]),
+        divider_delay=float(blocks["divider"]["delay"]),
+        restart_edges=int(blocks["divider"]["restart_edges"]),
+        bias_start=float(blocks["start"]["bias_start"]),
+        reset_pulse=float(np.mean([blocks["reset"]["up"], blocks["reset"]["dn"]])),
+        vmon_low=float(vmon["low"]), vmon_high=float(vmon["high"]),
+        slip_threshold=SLIP_PLANNED,
+        ripple={"amplitude": float(blocks["ripple"]["ripple_h1"])},
+        notes="; ".join(notes))
+
+
+def complete_bands(folder, header, corner, vdd, blocks):
+    """Measure the curves of every band the search can choose, until that set stops changing."""
+    for _ in range(len(BANDS)):
+        params = loop_parameters(corner, vdd, blocks)
+        missing = [entry.band for entry in search_bands(params) if entry.band not in blocks["curves"]]
+        if not missing:
+            return params
+        for code in missing:
+            say(f"band {code} at the three vctrl points")
+            blocks["curves"][code] = measure_curve(folder, header, code, blocks["warm"])
+    raise MeasurementError("the bands of the search did not settle")
+
+
+def block_figures(blocks, params):
+    figures = {"vhold_v": params.vhold}
+    bands = search_bands(params)
+    figures["search_band_low"] = min(entry.band for entry in bands)
+    figures["search_band_high"] = max(entry.band for entry in bands)
+    for entry in bands:
+        tag = f"b{entry.band}"
+        figures[f"f_ghz_{tag}"] = params.frequency(entry.band, params.vhold) / 1e9
+        if entry.vlock is None:
+            continue
+        figures[f"vlock_v_{tag}"] = entry.vlock
+        figures[f"kv_mhz_per_v_{tag}"] = params.kv(entry.band, entry.vlock) / 1e6
+        figures[f"cvar_pf_{tag}"] = params.cvar(entry.band, entry.vlock) * 1e12
+    for vctrl, (up, down) in blocks["currents"].items():
+        tag = int(round(vctrl * 100))
+        figures[f"icp_up_ua_{tag}"] = up * 1e6
+        figures[f"icp_dn_ua_{tag}"] = down * 1e6
+    icp = 0.5 * sum(blocks["currents"][VCTRL_CENTRE])
+    figures["icp_ua"] = icp * 1e6
+    figures["r1_kohm"] = params.r1 / 1e3
+    figures["icp_r1_v"] = icp * params.r1
+    figures["c1_pf"] = params.c1 * 1e12
+    figures["c2_pf"] = params.c2 * 1e12
+    for stage, value in blocks["divider"]["delays"].items():
+        figures[f"delay_ps_{stage}"] = value * 1e12
+    figures["divider_delay_ps"] = params.divider_delay * 1e12
+    figures["restart_edges"] = params.restart_edges
+    figures["bias_start_ns"] = params.bias_start * 1e9
+    figures["reset_pulse_ps"] = params.reset_pulse * 1e12
+    figures["ripple_mv"] = params.ripple["amplitude"] * 1e3
+    figures["ripple_offset_ps"] = blocks["ripple"]["offset"] * 1e12
+    figures["vmon_low_v"] = params.vmon_low
+    figures["vmon_high_v"] = params.vmon_high
+    return figures
+
+
+def model_figures(params):
+    """Worst bandwidth, phase margin, lock and relock time and spur, each with its band and vlock."""
+    found = corner_figures(params)
+    figures = {}
+    for name in ("bandwidth_mhz", "phase_margin_deg", "lock_time_us", "relock_time_us",
+                 "ref_spur_dbc"):
+        figures[name] = found[name]
+        stem = name.rsplit("_", 1)[0]
+        figures[f"{stem}_band"] = found[f"{name}_band"]
+        figures[f"{stem}_vlock_v"] = found[f"{name}_vlock_v"]
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Model against transistors
+# ------------------------------------------------------------------------------
+
+def relative_error(model, reference):
+    """|model - reference| in percent of reference; both zero agree exactly."""
+    if model == reference:
+        return 0.0
+    if reference == 0:
+        return float("inf")
+    return 100 * abs(model - reference) / abs(reference)
+
+
+def agreement(params, band, vinit, ref_edges, fb_edges):
+    """Settling time and overshoot of the transistor edges and of the model from the same start."""
+    times, offsets, period_errors = edge_errors(ref_edges, fb_edges, params.period)
+    if not np.all(np.isfinite(offsets)):
+        raise MeasurementError("a reference edge of the settling run has no fb edge")
+    measured = model_settling(times, offsets, period_errors)
+    if measured.time is None:
+        raise MeasurementError("the settling run did not settle by the model's rule")
+    response = step_response(params, band, vinit, float(offsets[0]), c1=vinit)
+    if response.settling.time is None:
+        raise MeasurementError("the model did not settle from the settling run's start")
+    found = {"transistor_settling": measured.time, "model_settling": response.settling.time,
+             "transistor_overshoot": model_overshoot(offsets, measured.final),
+             "model_overshoot": response.overshoot}
+    found["settling_error_pct"] = relative_error(found["model_settling"],
+                                                 found["transistor_settling"])
+    found["overshoot_error_pct"] = relative_error(found["model_overshoot"],
+                                                  found["transistor_overshoot"])
+    return found
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
-def main():
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+def main(arguments):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
+                 "SIGNOFF_CORNER"):
         if not os.environ.get(name):
             say(f"loop.py: {name} is not set; run it through signoff (make loop)")
             return 2
+    if arguments not in ([], ["--model"]):
+        say(f"loop.py: unknown arguments {' '.join(arguments)}; only --model is known")
+        return 2
+    model_only = arguments == ["--model"]
+    started = monotonic()
     header = os.environ["SIGNOFF_HEADER"]
+    corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    folder = spice.prepare(os.path.join(os.environ["SIGNOFF_DIR"], "loop"))
-    figures = {}
+    folder = spice.prepare(os.path.join(os.environ["SIGNOFF_DIR"],
+                                        "model" if model_only else "loop"))
 
-    say("oscillator")
-    code, centre, step, _ = choose_band(folder, header)
-    points = []
-    for vctrl in VCTRL_POINTS:
-        run = centre if vctrl == VCTRL_CENTRE else oscillator_run(folder, header, code, vctrl)
-        points.append((vctrl, run))
-    fit = fit_quadratic([(v, run["f"]) for v, run in points], VCTRL_CENTRE)
-    vlock = solve_quadratic(*fit, VCTRL_CENTRE, F_TARGET, 0.3, 0.9)
-    cvar = float(np.interp(vlock, [v for v, _ in points], [run["cvctrl"] for _, run in points]))
+    blocks = measure_oscillator(folder, header)
+    code = blocks["preset"]
+    fit, vlock, cvar, vstart = preset_lock(blocks)
+
+    # The ten-cycle run needs only the preset band, and it is the longest run
+    # of the bench, so it starts now in its own folder beside the rest.
+    if not model_only:
+        say("ten-cycle run, in the background")
+        background = ThreadPoolExecutor(max_workers=1)
+        ten_job = background.submit(ten_cycle_runs, spice.prepare(os.path.join(folder, "ten_cycle")),
+                                    header, vdd, code, vstart)
+
+    measure_blocks(folder, header, vdd, blocks)
+    params = complete_bands(folder, header, corner, vdd, blocks)
+    params.to_json(os.path.join(os.environ["SIGNOFF_DIR"], "params.json"))
+    figures = block_figures(blocks, params)
+    say("model")
+    figures.update(model_figures(params))
+    figures["model_minutes"] = (monotonic() - started) / 60
+    if model_only:
+        report(figures)
+        return 0
+
+    curve = blocks["curves"][code]
+    centres = blocks["centres"]
     figures["band"] = code
-    figures["band_step_mhz"] = step / 1e6
-    for v, run in points:
+    figures["band_step_mhz"] = (centres[7]["f"] - centres[8]["f"]) / 1e6
+    for v in VCTRL_POINTS:
         tag = int(round(v * 100))
-        figures[f"f0_ghz_{tag}"] = run["f"] / 1e9
-        figures[f"cvctrl_pf_{tag}"] = run["cvctrl"] * 1e12
+        figures[f"f0_ghz_{tag}"] = curve[v]["f"] / 1e9
+        figures[f"cvctrl_pf_{tag}"] = curve[v]["cvctrl"] * 1e12
     figures["kv_mhz_per_v"] = fit[1] / 1e6
     figures["vctrl_lock_v"] = vlock
-    figures["amplitude_v"] = centre["amplitude"]
-    figures["osc_run_s"] = sum(run["seconds"] for _, run in points)
-
-    say("pump")
-    currents, r1, pump = pump_run(folder, header, vdd)
-    for v, (up, down) in currents.items():
-        tag = int(round(v * 100))
-        figures[f"icp_up_ua_{tag}"] = up * 1e6
-        figures[f"icp_dn_ua_{tag}"] = down * 1e6
-        figures[f"mismatch_pct_{tag}"] = 200 * (up - down) / (up + down)
-    icp = 0.5 * sum(currents[VCTRL_CENTRE])
-    figures["icp_ua"] = icp * 1e6
-    figures["r1_kohm"] = r1 / 1e3
-    figures["icp_r1_v"] = icp * r1
-
-    say("ten-cycle run")
-    ten = ten_cycle_runs(folder, header, vdd, code, vlock)
-    delay = sum(ten["delays"].values())
-    for stage, value in ten["delays"].items():
-        figures[f"delay_ps_{stage}"] = value * 1e12
-    figures["divider_delay_ps"] = delay * 1e12
+    figures["amplitude_v"] = curve[VCTRL_CENTRE]["amplitude"]
+    for v, (up, down) in blocks["currents"].items():
+        figures[f"mismatch_pct_{int(round(v * 100))}"] = 200 * (up - down) / (up + down)
 
     say("settling run")
-    settle = settling_run(folder, header, vdd, fit, cvar, delay, vdd / 2)
+    settle = settling_run(folder, header, vdd, fit, cvar, params.divider_delay, vdd / 2)
     figures["settle_start_error_ps"] = settle["start_error"] * 1e12
     figures["settle_time_us"] = (settle["settled_at"] or SETTLE_TIME) * 1e6
     figures["settle_phase_spread_ps"] = settle["phase_spread"] * 1e12
@@ -240,6 +852,21 @@ def main():
     figures["settle_steps"] = settle["points"]
     figures["settle_run_s"] = settle["seconds"]
 
+    say("model against transistors")
+    agreed = agreement(params, code, vdd / 2, settle["ref"], settle["fb"])
+    figures["settling_transistor_us"] = agreed["transistor_settling"] * 1e6
+    figures["settling_model_us"] = agreed["model_settling"] * 1e6
+    figures["overshoot_transistor_pct"] = agreed["transistor_overshoot"] * 100
+    figures["overshoot_model_pct"] = agreed["model_overshoot"] * 100
+    figures["settling_error_pct"] = agreed["settling_error_pct"]
+    figures["overshoot_error_pct"] = agreed["overshoot_error_pct"]
+
+    say("waiting for the ten-cycle run")
+    ten = ten_job.result()
+    background.shutdown()
+    for stage, value in ten["delays"].items():
+        figures[f"ten_delay_ps_{stage}"] = value * 1e12
+    figures["ten_divider_delay_ps"] = sum(ten["delays"].values()) * 1e12
     figures["ten_osc_cycles"] = ten["count"]
     figures["ten_fb_edges"] = ten["fb_edges"]
     figures["ten_first_offset_ps"] = ten["first_lead"] * 1e12
@@ -260,15 +887,26 @@ def main():
     figures["right_count"] = int(right_count)
     figures["right_sign"] = int(right_sign)
     figures["locked"] = int(settled and right_count and right_sign)
+    figures["loop_minutes"] = (monotonic() - started) / 60
+    report(figures)
 
+    # The same three figures in plain words as the last lines on stderr, for make loop
+    say(f"{corner}: {'locked' if figures['locked'] else 'NOT locked'} "
+        f"(settling run {'settled' if settled else 'did not settle'}, ten-cycle count "
+        f"{'right' if right_count else 'wrong'}, correction sign {'right' if right_sign else 'wrong'})")
+    say(f"{corner}: static phase error {figures['static_phase_error_ps']:.1f} ps")
+    say(f"{corner}: power {figures['power_mw']:.2f} mW")
+    return 0
+
+
+def report(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
-    except (spice.SimulationError, MeasurementError) as error:
+        sys.exit(main(sys.argv[1:]))
+    except (spice.SimulationError, MeasurementError, ModelError, ParameterError) as error:
         say(f"loop.py: {error}")
         sys.exit(1)

@@ -27,7 +27,11 @@ VCTRL_POINTS  = (0.35, 0.6, 0.85)
 VCTRL_CENTRE  = 0.6
 RAMP_MV       = 25          # vctrl ramp for the capacitance
 OSC_WINDOWS   = ((14e-9, 20e-9), (20e-9, 28e-9), (28e-9, 36e-9))   # hold, up, down
+WARM_WINDOWS  = ((5e-9, 11e-9), (11e-9, 19e-9), (19e-9, 27e-9))    # the same from a warm start
+WARM_KICK     = 0.05        # tank imbalance of a warm start, each side
+OSC_STEP      = 5e-12       # largest time step of the oscillator runs
 LOGIC_LOAD    = "5f"        # fb into the controller, estimate
+FB_WIRE       = "5f"        # div8 output route to the pfd, as in div8
 OUTPUT_LOAD   = "100f"      # clock tree input, as planned
 CLOCK_LOADS   = ("10f", "16f")   # div2tspc and postdiv inputs with wire, estimated
 
@@ -49,17 +53,23 @@ def includes():
                       f".include {ROOT}/benches/vcodiv_phase.sp"])
 
 
-BENCH_PARTS = """
-* bench clock buffer, kit transistors on the bench supply
-.subckt bench_buffer in out vdd vss
-xp1 mid in  vdd vdd sg13_lv_pmos w=4u l=0.13u
-xn1 mid in  vss vss sg13_lv_nmos w=2u l=0.13u
-xp2 out mid vdd vdd sg13_lv_pmos w=4u l=0.13u
-xn2 out mid vss vss sg13_lv_nmos w=2u l=0.13u
-.ends bench_buffer
+# The reference reaches the pfd from a clock driver like div8's output stage,
+# with the same route and controller input. The pfd turns a difference in edge
+# time between ref and fb into about half of it in offset, so the reference
+# input is specified with edges like fb's.
+BENCH_PARTS = f"""
+* reference clock driver, div8's output stage with its route and the controller input
+.subckt clock_driver in out vdd vss
+xp1 mid in  vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xn1 mid in  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xp2 out mid vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xn2 out mid vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+cw  out vss {FB_WIRE}
+cl  out vss {LOGIC_LOAD}
+.ends clock_driver
 
-vdd    vdd    0  {vdd}
-vbench vbench 0  {vdd}
+vdd    vdd    0  {{vdd}}
+vbench vbench 0  {{vdd}}
 """
 
 
@@ -99,13 +109,9 @@ rusage all
 # Oscillator runs
 # ------------------------------------------------------------------------------
 
-def oscillator_deck(code, vctrl):
-    high = vctrl + RAMP_MV / 1000
-    (_, start), (_, top), (_, stop) = OSC_WINDOWS
-    return f"""* oscillator at band {code}, vctrl {vctrl} V
-{includes()}
-{BENCH_PARTS}
-{logic('enable', 1)}{band_logic(code)}
+def oscillator_core(code):
+    """Bias, core, bank, coils and the divider's CML stage and converters, with enable left to the deck."""
+    return f"""{band_logic(code)}
 xbias  enable ib_vco ib_cml ib_cp vhold vgate vdd 0 bias
 xdcp   ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.5u
 xvco   tankp tankn vctrl vgate ptrap ntrap tail ib_vco vdd 0 vco
@@ -117,53 +123,98 @@ xltn   ntrap tail 0 coil_trap_n
 xdiv2  tankp tankn ip in qp qn ib_cml vdd 0 div2cml
 xbufi  ip in clki vdd 0 cml2cmos
 xbufq  qp qn clkq vdd 0 cml2cmos
-* div2tspc and postdiv clock inputs with their wires, estimated
-cclki  clki 0 {CLOCK_LOADS[0]}
+* postdiv clock input with its wire, estimated
 cclkq  clkq 0 {CLOCK_LOADS[1]}
-vctl   vctrl 0 pwl(0 {vctrl} {start:.4e} {vctrl} {top:.4e} {high} {stop:.4e} {vctrl})
-.ic v(tankp)=0.9 v(tankn)=0.3 v(ip)=1.1 v(in)=0.9
-{control(f'2p {stop:.4e} 0 5p', ['v(tankp)', 'v(tankn)', 'v(vctrl)', 'i(vctl)'])}"""
+"""
 
 
-def oscillator_run(folder, header, code, vctrl):
+def oscillator_deck(code, vctrl, capacitance=True, warm=None):
+    """The oscillator at one band and vctrl; without capacitance, a shorter run at constant vctrl.
+
+    warm holds the tank common mode and tail voltage of a settled run at the
+    corner (from oscillator_run), which start this run near its steady state.
+    """
+    high = vctrl + RAMP_MV / 1000
+    (_, start), (_, top), (_, stop) = WARM_WINDOWS if warm else OSC_WINDOWS
+    if capacitance:
+        source = f"pwl(0 {vctrl} {start:.4e} {vctrl} {top:.4e} {high} {stop:.4e} {vctrl})"
+    else:
+        source, stop = f"{vctrl}", start
+    if warm:
+        tank = warm["tank_cm"] + WARM_KICK, warm["tank_cm"] - WARM_KICK
+        initial = (f".ic v(tankp)={tank[0]:.4f} v(tankn)={tank[1]:.4f} v(tail)={warm['tail']:.4f}"
+                   " v(ip)=1.1 v(in)=0.9")
+    else:
+        initial = ".ic v(tankp)=0.9 v(tankn)=0.3 v(ip)=1.1 v(in)=0.9"
+    return f"""* oscillator at band {code}, vctrl {vctrl} V
+{includes()}
+{BENCH_PARTS}
+{logic('enable', 1)}{oscillator_core(code)}
+* div2tspc clock input with its wire, estimated
+cclki  clki 0 {CLOCK_LOADS[0]}
+vctl   vctrl 0 {source}
+{initial}
+{control(f'2p {stop:.4e} 0 {OSC_STEP:.0e}', ['v(tankp)', 'v(tankn)', 'v(tail)', 'v(vctrl)', 'i(vctl)'])}"""
+
+
+def trap_correction(time, start, stop, frequency):
+    """Factor that removes the frequency error of trapezoidal integration from a measured frequency.
+
+    The rule turns an LC resonance at w into (2/h) atan(w h / 2), which is low
+    by (w h)^2 / 12 for a step h. The steps inside [start, stop] are weighted by
+    their length.
+    """
+    time = np.asarray(time, dtype=float)
+    steps = np.diff(time[(time >= start) & (time <= stop)])
+    steps = steps[steps != 0]
+    if len(steps) < 2 or np.any(steps < 0):
+        raise MeasurementError(f"no usable time steps between {start:g} and {stop:g} s")
+    mean_square = np.sum(steps ** 3) / np.sum(steps)
+    return 1 / (1 - (2 * np.pi * frequency) ** 2 * mean_square / 12)
+
+
+def oscillator_run(folder, header, code, vctrl, capacitance=True, warm=None):
+    """Frequency and amplitude at one band and vctrl, and the vctrl capacitance unless told not to.
+
+    The returned state (tank common mode and tail voltage at the end of the
+    hold window) can start a later run warm.
+    """
     name = f"osc_b{code}_v{int(round(vctrl * 1000))}"
-    result = spice.run(folder, name, oscillator_deck(code, vctrl), header, 10)
+    result = spice.run(folder, name, oscillator_deck(code, vctrl, capacitance, warm), header, 10)
     data = read_wrdata(os.path.join(folder, "out.txt"))
     time = data["time"]
     tank = data["v(tankp)"] - data["v(tankn)"]
     edges = crossings(time, tank, 0.0, "rise")
-    spans = [edges[(edges >= start) & (edges <= stop)] for start, stop in OSC_WINDOWS]
+    windows = WARM_WINDOWS if warm else OSC_WINDOWS
+    windows = windows if capacitance else windows[:1]
+    spans = [edges[(edges >= start) & (edges <= stop)] for start, stop in windows]
     if min(len(span) for span in spans) < 8:
         raise MeasurementError(f"{name}: the oscillator gave {[len(s) for s in spans]} cycles "
-                               "in the three windows")
-    hold, up, down = spans
-    f_hold = (len(hold) - 1) / (hold[-1] - hold[0])
+                               f"in the {len(windows)} windows")
+    hold = spans[0]
+    f_simulated = (len(hold) - 1) / (hold[-1] - hold[0])
+    f_hold = f_simulated * trap_correction(time, hold[0], hold[-1], f_simulated)
+    _, swing = window(time, tank, *windows[0])
+    late = hold[-9], hold[-1]
+    found = {"f": f_hold, "f_simulated": f_simulated, "cvctrl": None,
+             "amplitude": 0.5 * (np.max(swing) - np.min(swing)),
+             "state": {"tank_cm": average(time, 0.5 * (data["v(tankp)"] + data["v(tankn)"]), *late),
+                       "tail": average(time, data["v(tail)"], *late)},
+             "seconds": result["seconds"], "points": result["points"]}
+    say(f"  {name}: {f_hold / 1e9:.4f} GHz, {result['seconds']:.1f} s")
+    if not capacitance:
+        return found
 
     # vctrl charge over whole cycles of the ramp up and back down; a steady
     # drift of the bias adds the same to both and drops out
+    _, up, down = spans
     current = data["i(vctl)"]
     charge = [-average(time, current, span[0], span[-1]) * (span[-1] - span[0])
               for span in (up, down)]
     volts = [np.diff(np.interp([span[0], span[-1]], time, data["v(vctrl)"]))[0]
              for span in (up, down)]
-    _, swing = window(time, tank, *OSC_WINDOWS[0])
-    say(f"  {name}: {f_hold / 1e9:.4f} GHz, {result['seconds']:.1f} s")
-    return {"f": f_hold,
-            "cvctrl": (charge[0] - charge[1]) / (volts[0] - volts[1]),
-            "amplitude": 0.5 * (np.max(swing) - np.min(swing)),
-            "seconds": result["seconds"], "points": result["points"]}
-
-
-def choose_band(folder, header):
-    """Preset band: the code whose 0.6 V frequency lies nearest to 4.0 GHz."""
-    runs = {code: oscillator_run(folder, header, code, VCTRL_CENTRE) for code in (7, 8)}
-    step = runs[7]["f"] - runs[8]["f"]
-    if step <= 0:
-        raise MeasurementError(f"band 8 is not below band 7 ({step / 1e6:.1f} MHz)")
-    code = int(np.clip(7 + round((runs[7]["f"] - F_TARGET) / step), 0, 15))
-    if code not in runs:
-        runs[code] = oscillator_run(folder, header, code, VCTRL_CENTRE)
-    return code, runs[code], step, runs
+    found["cvctrl"] = (charge[0] - charge[1]) / (volts[0] - volts[1])
+    return found
 
 
 # ------------------------------------------------------------------------------

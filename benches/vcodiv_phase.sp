@@ -47,9 +47,10 @@ cedge  slow vss   20f
 * ------------------------------------------------------------------------------
 * Output stage, as the divider's own
 * ------------------------------------------------------------------------------
-xp1  mid  slow vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u
-xn1  mid  slow vss  vss  sg13_lv_nmos  w=1u    l=0.13u
+xp1  mid  slow vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u
+xn1  mid  slow vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u
 xp2  fb   mid  vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u
 xn2  fb   mid  vss  vss  sg13_lv_nmos  w=1u    l=0.13u
+cwfb fb   vss  5f
 
 .ends vcodiv_phase

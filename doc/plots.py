@@ -28,11 +28,11 @@ VOLTS = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
 
 
 def tuning_point(job):
-    import loop
+    import parts
     from measure import spice
     run_folder, code, vctrl = job
     folder = spice.prepare(os.path.join(run_folder, "plots", f"b{code}_v{vctrl}"))
-    result = loop.oscillator_run(folder, os.path.join(run_folder, "header.spice"), code, vctrl)
+    result = parts.oscillator_run(folder, os.path.join(run_folder, "header.spice"), code, vctrl)
     return code, vctrl, result["f"]
 
 

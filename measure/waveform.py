@@ -160,33 +160,8 @@ def correction_slope(offsets):
 
 
 # ------------------------------------------------------------------------------
-# Settling
+# Deviation
 # ------------------------------------------------------------------------------
-
-def settling(times, phase_error, period_error, phase_band, period_band, hold):
-    """Settling of a sampled loop to a phase band around its final value and a period band.
-
-    times are the reference edges, phase_error the edge offsets (s) and
-    period_error the relative period errors of the feedback. Settled means
-    every later sample lies within phase_band of the mean of the last hold
-    samples and within period_band of zero. Returns the settling time (None
-    if it never settles for at least hold samples) and that final phase.
-    """
-    times = np.asarray(times, dtype=float)
-    phase_error = np.asarray(phase_error, dtype=float)
-    period_error = np.asarray(period_error, dtype=float)
-    if not (len(times) == len(phase_error) == len(period_error)):
-        raise MeasurementError("settling inputs differ in length")
-    if len(times) < 2 * hold or hold < 1:
-        raise MeasurementError(f"{len(times)} samples is too few to hold {hold}")
-    final = float(np.mean(phase_error[-hold:]))
-    inside = (np.abs(phase_error - final) <= phase_band) & (np.abs(period_error) <= period_band)
-    outside = np.nonzero(~inside)[0]
-    first = 0 if len(outside) == 0 else outside[-1] + 1
-    if len(times) - first < hold:
-        return None, final
-    return float(times[first]), final
-
 
 def worst_deviation(values, centre=0.0):
     """Largest magnitude of values - centre, whichever its sign or position."""
@@ -194,16 +169,6 @@ def worst_deviation(values, centre=0.0):
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise MeasurementError("no finite values to take a worst deviation of")
     return float(np.max(np.abs(values - centre)))
-
-
-def overshoot(phase_error, final):
-    """Largest excursion beyond the final value on the far side of the start, relative to the step."""
-    phase_error = np.asarray(phase_error, dtype=float)
-    step = phase_error[0] - final
-    if step == 0:
-        raise MeasurementError("no step to take an overshoot from")
-    beyond = -(phase_error - final) / step
-    return max(0.0, float(np.max(beyond)))
 
 
 # ------------------------------------------------------------------------------

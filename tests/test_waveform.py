@@ -4,10 +4,9 @@
 import numpy as np
 import pytest
 
-from measure.waveform import (MeasurementError, average, correction_slope, crossings, duty_cycle, fit_quadratic,
-                              frequency, mean_power, overshoot, pair_edges, read_wrdata,
-                              run_statistics, settling, solve_quadratic, trace_back,
-                              worst_deviation)
+from measure.waveform import (MeasurementError, average, correction_slope, crossings, duty_cycle,
+                              fit_quadratic, frequency, mean_power, pair_edges, read_wrdata,
+                              run_statistics, solve_quadratic, trace_back, worst_deviation)
 
 CASES = "tests/cases"
 
@@ -69,31 +68,8 @@ def test_pair_edges_refuses_a_missing_edge():
 
 
 # ------------------------------------------------------------------------------
-# Settling
+# Deviation
 # ------------------------------------------------------------------------------
-
-def test_settling_time_of_a_decaying_error():
-    times = np.arange(400) * 8e-9
-    phase = 1e-9 * np.exp(-times / 0.2e-6) + 5e-12
-    period = np.zeros_like(times)
-    settled, final = settling(times, phase, period, 20e-12, 100e-6, 100)
-    expected = -0.2e-6 * np.log(20e-12 / 1e-9)
-    assert final == pytest.approx(5e-12, abs=1e-13)
-    assert settled == pytest.approx(expected, abs=8.1e-9)
-
-
-def test_settling_fails_on_a_frequency_error():
-    times = np.arange(400) * 8e-9
-    phase = np.zeros_like(times)
-    period = np.full_like(times, 150e-6)
-    settled, _ = settling(times, phase, period, 20e-12, 100e-6, 100)
-    assert settled is None
-
-
-def test_settling_needs_the_hold_window():
-    with pytest.raises(MeasurementError):
-        settling(np.arange(10), np.zeros(10), np.zeros(10), 1, 1, 6)
-
 
 def test_worst_deviation_in_both_orders():
     assert worst_deviation([3.0, -5.0], 0.0) == 5.0
@@ -101,12 +77,6 @@ def test_worst_deviation_in_both_orders():
     assert worst_deviation([1.0, 9.0], 4.0) == 5.0
     with pytest.raises(MeasurementError):
         worst_deviation([])
-
-
-def test_overshoot_of_a_ringing_step():
-    error = np.array([1.0, 0.2, -0.3, 0.05, 0.0])
-    assert overshoot(error, 0.0) == pytest.approx(0.3)
-    assert overshoot(-error, 0.0) == pytest.approx(0.3)
 
 
 # ------------------------------------------------------------------------------

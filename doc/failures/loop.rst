@@ -58,3 +58,83 @@ now hold vctrl for 20 ns, take the frequency from 14 to 20 ns, and take the
 capacitance from a ramp of 25 mV up and back down, so that a steady drift of
 the bias adds the same charge to both halves and drops out. Band 7 at typ
 then gives 0.57 pF at 0.6 V.
+
+5. Oscillator frequency read low by the integration rule
+---------------------------------------------------------
+
+Band 7 at 0.6 V (typ, started as in note 6) read 4.0303 GHz with the 5 ps
+step limit of the oscillator runs and 4.0342 GHz with 2.5 ps. The
+trapezoidal rule turns a resonance at w into (2/h) atan(w h / 2), which is
+low by (w h)^2 / 12, 0.13 % or 5.3 MHz at 4 GHz and 5 ps. The rule predicts
+4.0 MHz between the two step limits, and the runs gave 3.9 MHz. Every
+oscillator run now divides its measured frequency by 1 - (w h)^2 / 12, with
+h taken over the steps of its frequency window. The frequencies of the first
+loop were about 5 MHz low for this reason alone.
+
+6. Oscillator runs started far from their steady state
+------------------------------------------------------
+
+Started from a 0.6 V tank imbalance, band 7 at 0.6 V (typ) still drifted
+after 40 ns: 4.0069 GHz over 2 to 4 ns, 4.0236 GHz in the 14 to 20 ns window
+that note 4 set, and 4.0278 GHz at 38 ns. The vctrl capacitance of the same
+band at 0.35 V read 0.857 pF from the ramps at 20 to 36 ns and 0.788 pF from
+ramps moved to 46 to 62 ns. The tail node (5.4 pF) and the tank common mode
+start far from their values in oscillation and settle over tens of ns, and
+the amplitude and the varactor's mean capacitance follow them. The loop
+bench now runs band 8 at 0.6 V once from the old start and starts every
+other run from its tank common mode and tail voltage, with 50 mV of
+imbalance a side. The frequency window is then 5 to 11 ns and the ramps run
+from 11 to 27 ns. Band 7 at 0.35 V gives 0.777 pF and a frequency within
+0.6 MHz of the late window of a cold run, and a frequency run takes 11 ns
+instead of 20 ns. The capacitances of the first loop at 0.35 V (0.86 pF at
+typ, 0.98 pF at fast) were about 9 % high for this reason.
+
+7. Settled settling run wandering at fast
+-----------------------------------------
+
+At fast the settled part of the settling run wandered by 4.9 ps peak to peak
+with period errors of up to 53 ppm, against 0.03 ps and 0.4 ppm at typ.
+Rerun with the circuits of that loop and the same oscillator fit (band 8, Kv
+297 MHz/V), the deck gave a worst deviation of 2.65 ps and 66 ppm with the
+100 ps step limit, 2.27 ps and 29 ppm with trtol=1, 0.20 ps and 28 ppm with
+a 40 ps limit, and 0.0009 ps and 0.008 ppm with a 20 ps limit. Forcing 10 ps
+steps from 100 ps before to 500 ps after each reference edge, with 100 ps
+elsewhere, gave 0.01 ps and 0.5 ppm. The cause is the time step, not the pfd
+or the pump. With the present pfd and pump the 100 ps run of the same fit
+stays within 0.03 ps and 0.4 ppm, but the hazard remains. The pump pulses of
+about 200 ps were taken in steps of 35 to 40 ps, and the charge that a pulse
+delivers then depends on where the steps fall. In the typ run of the loop
+bench one such cycle put an extra 1.4 fC on vctrl at 0.91 us (145 ppm of
+period error), which moved the settling time by the rule of the model from
+0.69 to 0.94 us. The settling run now has a 20 ps step limit, which doubles
+its run time (280 s to 610 s at fast). In the typ run of the loop bench the
+settled part then stays within 0.01 ps and 0.07 ppm, the settling time by
+the model's rule is 0.656 us against 0.664 us from the model, and the static
+phase error reads -13.5 ps instead of -19.5 ps.
+
+8. Static phase error set by the reference driver
+-------------------------------------------------
+
+With the pfd centred on its own bench (+0.3 ps at typ with equal drivers on
+ref and fb), the settling run of the loop bench read -13.5 ps at typ. The
+bench drove ref through a 4/2 um two-inverter buffer, whose edges rise in
+about 16 ps (20 to 80 %), while fb leaves div8's 2/1 um output stage in about
+47 ps. The first inverter of each pfd input buffer turns the difference in
+edge time into about half of it in delay. The reference driver of every
+bench is now a copy of div8's output stage with the same route and
+controller load (clock_driver in benches/parts.py), the output stage of the
+phase-domain divider matches it, and the README states the edge that the
+reference input needs. The settling run at typ then reads -3.7 ps.
+
+9. Ten-cycle run started off frequency after the step correction
+----------------------------------------------------------------
+
+After the frequency correction of note 5 the ten-cycle run at typ started
+at the lock voltage of the corrected tuning curve, 17 mV low for the
+transistor run, which integrates the tank with the same 5 ps steps and runs
+0.13 % slow. Its first fb period was 8.012 ns, fb drifted from 59 to 87 ps
+behind ref before the pump turned it round, and the correction slope read
++0.18, so the run reported a correction of the wrong sign although vctrl and
+C1 rose as they should. The ten-cycle run now starts where the uncorrected
+frequencies of the same oscillator runs reach 4.0 GHz, and the phase-domain
+oscillator of the settling run keeps the corrected curve.

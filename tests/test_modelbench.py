@@ -1,0 +1,410 @@
+# ==============================================================================
+# test_modelbench.py     known-answer cases for the model bench measurements
+# ==============================================================================
+import math
+
+import numpy as np
+import pytest
+
+import loop
+import parts
+from measure.waveform import MeasurementError
+from model.params import LoopParameters
+
+PFD_PORTS = "ref fb up upb dn dnb"
+
+
+# ------------------------------------------------------------------------------
+# Envelope and settling
+# ------------------------------------------------------------------------------
+
+def test_envelope_follows_a_growing_sine():
+    time = np.arange(0, 20e-9, 2e-12)
+    swing = 0.8 * (1 - np.exp(-time / 3e-9))
+    centres, swings = loop.envelope(time, swing * np.sin(2 * np.pi * 4e9 * time), 1e-9)
+    assert len(centres) == 19
+    lowest = 0.8 * (1 - np.exp(-(centres - 0.5e-9) / 3e-9))
+    highest = 0.8 * (1 - np.exp(-(centres + 0.5e-9) / 3e-9))
+    assert np.all((swings > lowest) & (swings < highest))
+
+
+def test_envelope_of_a_steady_sine_is_its_amplitude():
+    time = np.arange(0, 10e-9, 1e-12)
+    _, swings = loop.envelope(time, 0.4 + 0.8 * np.sin(2 * np.pi * 4e9 * time), 1e-9)
+    assert np.allclose(swings, 0.8, atol=1e-3)
+
+
+def test_envelope_of_a_short_wave_fails():
+    time = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(MeasurementError):
+        loop.envelope(time, np.sin(2 * np.pi * 4e9 * time), 1e-9)
+
+
+def test_settled_at_of_an_exponential():
+    time = np.arange(0, 1e-6, 1e-9)
+    current = 20e-6 * (1 - np.exp(-time / 50e-9))
+    expected = -50e-9 * math.log(0.02)
+    assert loop.settled_at(time, current, 0.02, 100e-9) == pytest.approx(expected, abs=2e-9)
+
+
+def test_settled_at_ignores_the_sign_of_the_values():
+    time = np.arange(0, 1e-6, 1e-9)
+    current = -20e-6 * (1 - np.exp(-time / 50e-9))
+    assert loop.settled_at(time, current, 0.02, 100e-9) == pytest.approx(196e-9, abs=2e-9)
+
+
+def test_settled_at_refuses_a_run_that_has_not_settled():
+    time = np.arange(0, 100e-9, 1e-9)
+    with pytest.raises(MeasurementError):
+        loop.settled_at(time, 1 - np.exp(-time / 50e-9), 0.02, 20e-9)
+
+
+def test_settled_at_refuses_a_constant():
+    time = np.arange(0, 100e-9, 1e-9)
+    with pytest.raises(MeasurementError):
+        loop.settled_at(time, np.ones_like(time), 0.02, 20e-9)
+
+
+# ------------------------------------------------------------------------------
+# Divider restart and delays
+# ------------------------------------------------------------------------------
+
+def restart_waves(edge_count, release=3.3e-9):
+    """rst falls at release; fb rises 0.35 ns after the edge_count-th 1 GHz edge after it."""
+    time = np.arange(0, 20e-9, 1e-12)
+    rst = 1.2 * (time < release)
+    clock = 1.2 * ((time % 1e-9) < 0.5e-9)
+    first = math.ceil(release / 1e-9) * 1e-9
+    cause = first + (edge_count - 1) * 1e-9
+    fb = 1.2 * ((time > cause + 0.35e-9) & (time < cause + 4.35e-9))
+    return time, rst, clock, fb
+
+
+@pytest.mark.parametrize("count", [2, 5])
+def test_restart_edges_counts_the_clock_edges(count):
+    time, rst, clock, fb = restart_waves(count)
+    assert loop.restart_edges(time, rst, clock, fb, 0.6) == count
+
+
+def test_restart_without_fb_edge_fails():
+    time, rst, clock, _ = restart_waves(3)
+    with pytest.raises(MeasurementError):
+        loop.restart_edges(time, rst, clock, np.zeros_like(time), 0.6)
+
+
+def test_restart_with_two_releases_fails():
+    time, rst, clock, fb = restart_waves(3)
+    rst = np.where(time > 10e-9, 1.2 * (time < 11e-9), rst)
+    with pytest.raises(MeasurementError):
+        loop.restart_edges(time, rst, clock, fb, 0.6)
+
+
+def test_divider_delays_read_the_nodes_they_are_given():
+    time = np.arange(0, 20e-9, 1e-12)
+    tank = np.sin(2 * np.pi * 4e9 * time)
+    half = -np.sin(2 * np.pi * 2e9 * (time - 40e-12))
+    data = {"v(tankp)": tank / 2, "v(tankn)": -tank / 2, "v(ip)": half / 2, "v(in)": -half / 2,
+            "v(clki)": 1.2 * (np.sin(2 * np.pi * 2e9 * (time - 170e-12)) > 0),
+            "v(clk1g)": 1.2 * (np.sin(2 * np.pi * 1e9 * (time - 350e-12)) > 0),
+            "v(fb)": 1.2 * (np.sin(2 * np.pi * 125e6 * (time - 700e-12)) > 0)}
+    delays = loop.divider_delays(time, data, 1.2, loop.DIVIDER_NODES, 1e-9)
+    expected = {"div2cml": 40e-12, "cml2cmos": 130e-12, "div2tspc": 180e-12, "div8": 350e-12}
+    for stage, value in expected.items():
+        assert delays[stage] == pytest.approx(value, abs=2e-12), stage
+
+
+# ------------------------------------------------------------------------------
+# Pulses, thresholds and ports
+# ------------------------------------------------------------------------------
+
+def test_pulse_width_high_and_low():
+    time = np.arange(0, 10e-9, 1e-12)
+    high = 1.2 * ((time > 2e-9) & (time < 2.21e-9))
+    assert loop.pulse_width(time, high, 0.6, True, 1e-9, 5e-9) == pytest.approx(210e-12, abs=2e-12)
+    assert loop.pulse_width(time, 1.2 - high, 0.6, False, 1e-9, 5e-9) == \
+        pytest.approx(210e-12, abs=2e-12)
+
+
+def test_pulse_width_of_the_wrong_polarity_fails():
+    time = np.arange(0, 10e-9, 1e-12)
+    high = 1.2 * ((time > 2e-9) & (time < 2.21e-9))
+    with pytest.raises(MeasurementError):
+        loop.pulse_width(time, high, 0.6, False, 1e-9, 5e-9)
+
+
+def test_pulse_width_of_two_pulses_fails():
+    time = np.arange(0, 10e-9, 1e-12)
+    high = 1.2 * (((time > 2e-9) & (time < 2.2e-9)) | ((time > 3e-9) & (time < 3.2e-9)))
+    with pytest.raises(MeasurementError):
+        loop.pulse_width(time, high, 0.6, True, 1e-9, 5e-9)
+
+
+def sweep(points, low, high, rising=True):
+    vctrl = np.linspace(0.1, 1.1, points)
+    if not rising:
+        vctrl = vctrl[::-1]
+    return {"v(vctrl)": vctrl, "v(vlow)": 1.2 * (vctrl < low), "v(vhigh)": 1.2 * (vctrl > high)}
+
+
+def test_vmon_thresholds_average_the_two_sweeps():
+    found = loop.vmon_thresholds([sweep(1001, 0.33, 0.87), sweep(1001, 0.31, 0.89, False)], 1.2)
+    assert found["low"] == pytest.approx(0.32, abs=2e-3)
+    assert found["high"] == pytest.approx(0.88, abs=2e-3)
+
+
+def test_vmon_thresholds_refuse_swapped_outputs():
+    data = sweep(1001, 0.33, 0.87)
+    data["v(vlow)"], data["v(vhigh)"] = data["v(vhigh)"], data["v(vlow)"]
+    with pytest.raises(MeasurementError):
+        loop.vmon_thresholds([data], 1.2)
+
+
+def test_vmon_thresholds_refuse_an_output_that_never_switches():
+    data = sweep(1001, 0.33, 0.87)
+    data["v(vhigh)"] = np.zeros(1001)
+    with pytest.raises(MeasurementError):
+        loop.vmon_thresholds([data], 1.2)
+
+
+def test_read_sweep_of_a_down_sweep(tmp_path):
+    path = tmp_path / "down.txt"
+    path.write_text(" v-sweep v(vctrl) v(vlow)\n 1.1 1.1 0\n 1.0 1.0 0\n 0.9 0.9 1.2\n")
+    data = loop.read_sweep(str(path))
+    assert list(data["v(vctrl)"]) == [1.1, 1.0, 0.9]
+    assert list(data["v(vlow)"]) == [0, 0, 1.2]
+
+
+@pytest.mark.parametrize("case", ["garbled_wrdata.txt", "short_row_wrdata.txt", "missing.txt"])
+def test_read_sweep_refuses_a_garbled_file(case):
+    with pytest.raises(MeasurementError):
+        loop.read_sweep(f"tests/cases/{case}")
+
+
+def test_subckt_ports_join_continuation_lines(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt lf vctrl c1 vss\n.ends\n.subckt pfd ref fb up upb\n+ dn dnb "
+                       "slip slip_clr vdd vss\n.ends pfd\n.subckt cp_amp inp inn out mult=1\n")
+    assert loop.subckt_ports(str(netlist), "pfd") == PFD_PORTS.split() + [
+        "slip", "slip_clr", "vdd", "vss"]
+    assert loop.subckt_ports(str(netlist), "cp_amp") == ["inp", "inn", "out"]
+    assert loop.subckt_ports(str(netlist), "vmon") is None
+
+
+@pytest.mark.parametrize("ports,slip", [("vdd vss", False), ("slip slip_clr vdd vss", True)])
+def test_pfd_instance_follows_the_ports(tmp_path, monkeypatch, ports, slip):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f".subckt pfd {PFD_PORTS} {ports}\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    line = loop.pfd_instance("xpfd", "ref", "fb", "up upb dn dnb")
+    assert line.splitlines()[0].endswith("vdd 0 pfd")
+    assert ("xpfd_slip_clr" in line) == slip
+
+
+def test_pfd_instance_refuses_unknown_ports(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f".subckt pfd {PFD_PORTS} lock vdd vss\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    with pytest.raises(MeasurementError):
+        loop.pfd_instance("xpfd", "ref", "fb", "up upb dn dnb")
+
+
+# ------------------------------------------------------------------------------
+# Oscillator
+# ------------------------------------------------------------------------------
+
+def test_trap_correction_of_a_constant_step():
+    time = np.arange(0, 10e-9, 5e-12)
+    expected = 1 / (1 - (2 * np.pi * 4e9 * 5e-12) ** 2 / 12)
+    assert parts.trap_correction(time, 1e-9, 9e-9, 4e9) == pytest.approx(expected, rel=1e-9)
+    assert expected == pytest.approx(1.00132, abs=1e-5)
+
+
+def test_trap_correction_weights_long_steps():
+    time = np.concatenate([np.linspace(0, 5e-9, 2001), np.linspace(5e-9, 10e-9, 1001)[1:]])
+    half = parts.trap_correction(time, 0, 10e-9, 4e9) - 1
+    full = parts.trap_correction(np.arange(0, 10e-9, 5e-12), 0, 10e-9, 4e9) - 1
+    assert half == pytest.approx(0.625 * full, rel=0.01)
+
+
+def test_trap_correction_matches_the_trapezoidal_lc_tank():
+    # ngspice, trap, 5 ps: an LC tank of 4.000055 GHz rings at 3.99480 GHz
+    time = np.arange(0, 10e-9, 5e-12)
+    assert 3.99480e9 * parts.trap_correction(time, 0, 10e-9, 3.99480e9) == \
+        pytest.approx(4.000055e9, abs=0.1e6)
+
+
+def test_trap_correction_without_steps_fails():
+    with pytest.raises(MeasurementError):
+        parts.trap_correction(np.arange(0, 10e-9, 5e-12), 20e-9, 30e-9, 4e9)
+
+
+def centres(frequencies):
+    return {code: {"f": f} for code, f in enumerate(frequencies)}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_preset_band_is_the_nearest_to_4_ghz(order):
+    frequencies = [4.10e9, 4.02e9, 3.99e9, 3.93e9][::order]
+    assert loop.preset_band(centres(frequencies)) == (2 if order == 1 else 1)
+
+
+def curve(f_centre, slope, cvar, warp=0.0):
+    """Tuning points; warp is the share by which the simulated frequency reads low."""
+    return {v: {"f": f_centre + slope * (v - 0.6), "cvctrl": cvar * (1.5 - v),
+                "f_simulated": (f_centre + slope * (v - 0.6)) * (1 - warp)}
+            for v in parts.VCTRL_POINTS}
+
+
+def test_band_table_scales_the_nearest_measured_band():
+    frequencies = [4.4e9 - 50e6 * code for code in range(16)]
+    table = loop.band_table(centres(frequencies), {7: curve(4.05e9, 300e6, 1e-12),
+                                                   12: curve(3.80e9, 250e6, 2e-12)})
+    assert table[7]["f"] == pytest.approx([3.975e9, 4.05e9, 4.125e9])
+    assert table[7]["measured"] == [True, True, True]
+    assert table[9]["f"][1] == pytest.approx(frequencies[9])
+    assert table[9]["f"][0] == pytest.approx(frequencies[9] * 3.975 / 4.05)
+    assert table[9]["cvar"] == pytest.approx(table[7]["cvar"])
+    assert table[10]["cvar"] == pytest.approx(table[12]["cvar"])
+    assert table[9]["measured"] == [False, True, False]
+
+
+def test_preset_lock_of_a_straight_curve():
+    found = {"preset": 8, "curves": {8: curve(3.97e9, 300e6, 0.8e-12)}}
+    (f0, kv, k2), vlock, cvar, vstart = loop.preset_lock(found)
+    assert (f0, kv) == (pytest.approx(3.97e9), pytest.approx(300e6))
+    assert k2 == pytest.approx(0, abs=1e3)
+    assert vlock == pytest.approx(0.7)
+    assert vstart == pytest.approx(0.7)
+    assert cvar == pytest.approx(0.8e-12 * 0.8)
+
+
+def test_ten_cycle_start_follows_the_simulated_frequency():
+    # a simulation that reads 0.15 % low needs 20 mV more at 300 MHz/V
+    found = {"preset": 8, "curves": {8: curve(3.97e9, 300e6, 0.8e-12, warp=0.0015)}}
+    _, vlock, _, vstart = loop.preset_lock(found)
+    assert vlock == pytest.approx(0.7)
+    assert vstart - vlock == pytest.approx(4.0e9 * 0.0015 / (300e6 * 0.9985), rel=0.01)
+
+
+def test_preset_lock_out_of_reach_fails():
+    with pytest.raises(MeasurementError):
+        loop.preset_lock({"preset": 8, "curves": {8: curve(3.7e9, 300e6, 0.8e-12)}})
+
+
+def test_band_table_needs_a_measured_band():
+    with pytest.raises(MeasurementError):
+        loop.band_table(centres([4e9] * 16), {})
+
+
+# ------------------------------------------------------------------------------
+# Parameters
+# ------------------------------------------------------------------------------
+
+def blocks():
+    frequencies = [4.4e9 - 50e6 * code for code in range(16)]
+    return {
+        "centres": centres(frequencies), "curves": {8: curve(4.0e9, 300e6, 0.8e-12)},
+        "currents": {0.35: (151e-6, 149e-6), 0.6: (150e-6, 148e-6), 0.85: (147e-6, 150e-6)},
+        "r1": 13.8e3, "filter": {"c1": 19.1e-12, "c2": 0.40e-12},
+        "vmon": {"low": 0.33, "high": 0.87},
+        "start": {"vhold": 0.6, "bias_start": 0.22e-6},
+        "divider": {"delay": 0.70e-9, "restart_edges": 4,
+                    "delays": {"div8": 0.35e-9, "div2tspc": 0.18e-9, "cml2cmos": 0.13e-9,
+                               "div2cml": 0.04e-9}},
+        "reset": {"up": 200e-12, "dn": 220e-12},
+        "ripple": {"ripple_h1": 0.4e-3, "offset": -15e-12},
+    }
+
+
+def test_loop_parameters_keep_up_and_down_apart():
+    params = loop.loop_parameters("typ", 1.2, blocks())
+    assert isinstance(params, LoopParameters)
+    assert params.icp["up"] == [151e-6, 150e-6, 147e-6]
+    assert params.icp["dn"] == [149e-6, 148e-6, 150e-6]
+    assert params.reset_pulse == pytest.approx(210e-12)
+    assert params.ripple == {"amplitude": 0.4e-3}
+    assert params.frequency(8, 0.6) == pytest.approx(4.0e9)
+    assert params.measured(8) and not params.measured(7)
+    assert (params.vmon_low, params.vmon_high) == (0.33, 0.87)
+    assert "slip threshold as planned" in params.notes
+    assert params.notes.startswith("band 8 measured")
+
+
+def test_model_figures_name_each_worst_case(monkeypatch):
+    found = {"search_bands": 2}
+    for index, name in enumerate(("bandwidth_mhz", "phase_margin_deg", "lock_time_us",
+                                  "relock_time_us", "ref_spur_dbc")):
+        found.update({name: float(index), f"{name}_band": 7 + index % 2,
+                      f"{name}_vlock_v": 0.5 + index / 100})
+    monkeypatch.setattr(loop, "corner_figures", lambda params: found)
+    figures = loop.model_figures(None)
+    assert figures["phase_margin_deg"] == 1.0
+    assert (figures["phase_margin_band"], figures["phase_margin_vlock_v"]) == (8, 0.51)
+    assert (figures["ref_spur_band"], figures["ref_spur_vlock_v"]) == (7, 0.54)
+    assert len(figures) == 15
+
+
+def test_complete_bands_measures_until_the_search_set_is_known(monkeypatch):
+    found = blocks()
+    measured = []
+
+    class Entry:
+        def __init__(self, band):
+            self.band = band
+
+    def fake_search(params):
+        # the search reaches band 9 only once band 9's own curve is in
+        return [Entry(8), Entry(7)] + ([Entry(9)] if params.measured(7) else [])
+
+    def fake_curve(folder, header, code, warm):
+        measured.append(code)
+        return curve(4.4e9 - 50e6 * code, 300e6, 0.8e-12)
+
+    monkeypatch.setattr(loop, "search_bands", fake_search)
+    monkeypatch.setattr(loop, "measure_curve", fake_curve)
+    found["warm"] = {}
+    params = loop.complete_bands("folder", "header", "typ", 1.2, found)
+    assert measured == [7, 9]
+    assert all(params.measured(code) for code in (7, 8, 9))
+
+
+# ------------------------------------------------------------------------------
+# Model against transistors
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("model,reference,expected", [(1.2, 1.0, 20.0), (0.8, 1.0, 20.0),
+                                                      (1.0, 2.0, 50.0), (0.0, 0.0, 0.0)])
+def test_relative_error(model, reference, expected):
+    assert loop.relative_error(model, reference) == pytest.approx(expected)
+
+
+def test_relative_error_against_zero_is_infinite():
+    assert loop.relative_error(0.1, 0.0) == math.inf
+
+
+def test_agreement_of_the_model_with_its_own_edges():
+    params = LoopParameters.from_json("tests/cases/model_typ.json")
+    band, vlock = 7, params.vhold
+    response = loop.step_response(params, band, vlock, 1e-9, c1=vlock)
+    refs = response.times
+    fbs = refs + response.offsets
+    found = loop.agreement(params, band, vlock, np.append(refs, refs[-1] + params.period),
+                           np.append(fbs, refs[-1] + params.period + response.offsets[-1]))
+    assert found["settling_error_pct"] < 2
+    assert found["overshoot_error_pct"] < 2
+    assert found["transistor_settling"] == pytest.approx(response.settling.time, rel=0.02)
+
+
+def test_agreement_refuses_a_missing_fb_edge():
+    params = LoopParameters.from_json("tests/cases/model_typ.json")
+    refs = np.arange(400) * params.period
+    fbs = np.delete(refs + 20e-12, 100)
+    with pytest.raises(MeasurementError):
+        loop.agreement(params, 7, params.vhold, refs, fbs)
+
+
+def test_bench_refuses_unknown_arguments(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
+                 "SIGNOFF_CORNER"):
+        monkeypatch.setenv(name, "x")
+    assert loop.main(["--fast"]) == 2
