@@ -21,7 +21,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from measure import spice                                                    # noqa: E402
-from measure.waveform import (MeasurementError, average, correction_slope, crossings,  # noqa: E402
+from measure.waveform import (MeasurementError, average, correction_gains, crossings,  # noqa: E402
                               fit_quadratic, mean_power, pair_edges, read_wrdata,
                               solve_quadratic, trace_back, worst_deviation)
 from model.loop import ModelError, edge_errors, step_response                # noqa: E402
@@ -604,7 +604,7 @@ def ten_cycle_runs(folder, header, vdd, code, vlock):
     power = mean_power(time, data["i(vdd)"], vdd, fb[0], fb[10])
     return {"delays": delays, "count": int(count), "fb_edges": int(fb_edges),
             "lead": float(np.mean(lead[:10])), "c1_step": float(c1[1] - c1[0]),
-            "first_lead": float(lead[0]), "slope": correction_slope(lead),
+            "first_lead": float(lead[0]), "gains": correction_gains(lead),
             "first_edge_shift": float(fb[0] - first_edge),
             "power": power, "fb_period": float((fb[10] - fb[0]) / 10),
             "seconds": first["seconds"] + second["seconds"],
@@ -871,7 +871,7 @@ def main(arguments):
     figures["ten_fb_edges"] = ten["fb_edges"]
     figures["ten_first_offset_ps"] = ten["first_lead"] * 1e12
     figures["ten_mean_offset_ps"] = ten["lead"] * 1e12
-    figures["ten_correction_slope"] = ten["slope"]
+    figures["ten_correction_ki"], figures["ten_correction_kp"] = ten["gains"]
     figures["ten_c1_step_mv"] = ten["c1_step"] * 1e3
     figures["ten_fb_period_ns"] = ten["fb_period"] * 1e9
     figures["ten_first_edge_shift_ps"] = ten["first_edge_shift"] * 1e12
@@ -881,7 +881,7 @@ def main(arguments):
 
     settled = settle["settled_at"] is not None
     right_count = ten["count"] == N_DIV * 10 and ten["fb_edges"] == 10
-    right_sign = (ten["slope"] < 0 and ten["lead"] != 0
+    right_sign = (min(ten["gains"]) > 0 and ten["lead"] != 0
                   and np.sign(ten["c1_step"]) == np.sign(ten["lead"]))
     figures["settled"] = int(settled)
     figures["right_count"] = int(right_count)

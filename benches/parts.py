@@ -60,8 +60,9 @@ def includes():
 BENCH_PARTS = f"""
 * reference clock driver, div8's output stage with its route and the controller input
 .subckt clock_driver in out vdd vss
-xp1 mid in  vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xn1 mid in  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+rs  in  gate 1k
+xp1 mid gate vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xn1 mid gate vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xp2 out mid vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xn2 out mid vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 cw  out vss {FB_WIRE}

@@ -142,21 +142,26 @@ def trace_back(chain):
     return [traces[:, index] - traces[:, index + 1] for index in range(len(chain) - 1)]
 
 
-def correction_slope(offsets):
-    """Least-squares slope of the change of period against the phase offset before it.
+def correction_gains(offsets):
+    """Integral and proportional gains of a sampled loop fitted to its edge offsets.
 
-    offsets are fb - ref edge offsets, one a reference cycle. A loop that
-    corrects in the right sense shortens the period after fb lags (positive
-    offset), so the slope is negative.
+    offsets are fb - ref edge offsets, one a reference cycle. The pump
+    pulse at offset o(k) moves the next fb periods by -ki o(k) (charge on C1)
+    and the next fb edge by -kp o(k) (the kick through R1), so the second
+    difference o(k+1) - 2 o(k) + o(k-1) is -ki o(k-1) - kp (o(k) - o(k-1)). A frequency
+    error at the start leaves the second difference alone, so it does not
+    bias the fit. A loop that corrects in the right sense has both gains
+    positive.
     """
     offsets = np.asarray(offsets, dtype=float)
-    if len(offsets) < 4 or not np.all(np.isfinite(offsets)):
-        raise MeasurementError(f"{len(offsets)} offsets, at least four needed for a slope")
+    if len(offsets) < 5 or not np.all(np.isfinite(offsets)):
+        raise MeasurementError(f"{len(offsets)} offsets, at least five needed for the gains")
     change = offsets[2:] - 2 * offsets[1:-1] + offsets[:-2]
-    cause = offsets[1:-1]
-    if np.ptp(cause) == 0:
-        raise MeasurementError("the offsets do not vary, so no slope can be taken")
-    return float(np.polyfit(cause, change, 1)[0])
+    causes = np.column_stack([-offsets[:-2], -(offsets[1:-1] - offsets[:-2])])
+    if np.linalg.matrix_rank(causes) < 2:
+        raise MeasurementError("the offsets do not vary enough to separate the two gains")
+    (ki, kp), *_ = np.linalg.lstsq(causes, change, rcond=None)
+    return float(ki), float(kp)
 
 
 # ------------------------------------------------------------------------------

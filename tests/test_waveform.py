@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from measure.waveform import (MeasurementError, average, correction_slope, crossings, duty_cycle,
+from measure.waveform import (MeasurementError, average, correction_gains, crossings, duty_cycle,
                               fit_quadratic, frequency, mean_power, pair_edges, read_wrdata,
                               run_statistics, solve_quadratic, trace_back, worst_deviation)
 
@@ -167,17 +167,42 @@ def test_trace_back_swapped_chain_gives_other_delays():
         trace_back([clock, output + 100e-9])
 
 
-def test_correction_slope_sign():
+def loop_offsets(ki, kp, first, error, cycles=11):
+    """Offsets of a sampled loop with the given gains, a start offset and a period error."""
+    offsets, period_error = [first], error
+    for _ in range(cycles - 1):
+        offset = offsets[-1]
+        offsets.append(offset + period_error - kp * offset)
+        period_error -= ki * offset
+    return np.array(offsets)
+
+
+def test_correction_gains_of_a_known_loop():
+    ki, kp = correction_gains(loop_offsets(0.005, 0.19, 26.6, 3.4))
+    assert ki == pytest.approx(0.005, rel=1e-6)
+    assert kp == pytest.approx(0.19, rel=1e-6)
+
+
+def test_correction_gains_ignore_a_start_frequency_error():
+    # fb drifts away at first, as a loop started slightly off frequency does
+    for error in (-5.0, 0.0, 5.0):
+        ki, kp = correction_gains(loop_offsets(0.01, 0.1, 40.0, error))
+        assert ki == pytest.approx(0.01, rel=1e-6) and kp == pytest.approx(0.1, rel=1e-6)
+
+
+def test_correction_gains_show_a_swapped_pump():
+    ki, kp = correction_gains(loop_offsets(-0.01, -0.1, 40.0, 2.0))
+    assert ki < 0 and kp < 0
+
+
+def test_correction_gains_of_the_first_loop_record():
     offsets = [77.0, 50.4, 20.4, -9.7, -37.5, -61.3, -80.6, -95.7, -107.6, -116.8, -123.6]
-    assert correction_slope(offsets) < -0.03
-    wrong = np.cumsum(np.cumsum([0.0, 0.0] + [0.05 * x for x in range(9)]))
-    assert correction_slope(100.0 + wrong) > 0
+    ki, kp = correction_gains(offsets)
+    assert ki > 0
 
 
-def test_correction_slope_of_a_known_loop():
-    offsets = [100.0, 100.0]
-    for _ in range(10):
-        offsets.append(2 * offsets[-1] - offsets[-2] - 0.1 * offsets[-1])
-    assert correction_slope(offsets) == pytest.approx(-0.1, rel=1e-6)
+def test_correction_gains_need_varying_offsets():
     with pytest.raises(MeasurementError):
-        correction_slope([1.0, 1.0, 1.0, 1.0])
+        correction_gains([1.0] * 6)
+    with pytest.raises(MeasurementError):
+        correction_gains([1.0, 2.0, np.nan, 4.0, 5.0])

@@ -138,3 +138,31 @@ behind ref before the pump turned it round, and the correction slope read
 C1 rose as they should. The ten-cycle run now starts where the uncorrected
 frequencies of the same oscillator runs reach 4.0 GHz, and the phase-domain
 oscillator of the settling run keeps the corrected curve.
+
+10. Settling run stopped at fast on a reference edge
+----------------------------------------------------
+
+With the reference driven by the copy of div8's output stage straight from
+the pulse source, the settling run at fast stopped at 220.5 ns, on the
+falling edge of the 28th reference cycle, with "timestep too small" at the
+branch of the bench supply (sign-off run, loop bench at fast). The same deck
+ran through 3 us with 1 kOhm between the pulse source and the driver's
+gates, the source impedance that every other controller-side input of the
+benches already has. The driver now carries that resistor at its input in
+every bench. It adds about 2.5 ps to each edge of ref and of the bench's fb
+alike.
+
+11. Correction sign read from a slope that a frequency error biases
+-------------------------------------------------------------------
+
+The ten-cycle run at slow (sign-off run) started 430 ppm slow, so fb
+drifted from 27 to 39 ps behind ref while the pump raised C1 by 1.9 mV and
+shortened every period. The bench fitted the change of period against the
+offset with a free intercept, which read +0.055, a correction of the wrong
+sign, and the loop was reported unlocked. Each pump pulse moves the next
+periods by -ki o(k) and the next edge by -kp o(k), so the second difference
+of the offsets is -ki o(k-1) - kp (o(k) - o(k-1)), in which a start
+frequency error does not appear. The bench now fits ki and kp to that
+equation and asks both to be positive. The slow run gives ki 0.0053 and kp
+0.17, and the typ run of note 9 before its start was mended gives 0.013 and
+0.29.
