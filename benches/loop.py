@@ -477,7 +477,12 @@ def settling_deck(fit, cvar, delay, vinit):
 {logic('enable', 1)}{logic('pump_en', 1)}{logic('hold', 0)}
 xbias  enable ib_vco ib_cml ib_cp vhold vgate vdd 0 bias
 {bias_loads()}
-vref   refin 0 pulse(0 {{vdd}} {delay:.6e} 50p 50p {T_REF / 2 - 50e-12:.6e} {T_REF:.6e})
+* The reference edge is vcodiv_phase's own edge at phase zero, with no pulse
+* source: a pulse's breakpoints stopped this run on falling edges (design failure
+* notes of the loop bench).
+bref   refraw 0 v = 0.5*{{vdd}}*(1 + tanh(4*sin(2*pi*{F_REF:.6e}*(time - {delay:.6e}))))
+rrefe  refraw refin 1k
+crefe  refin 0 20f
 xrefb  refin ref vbench 0 clock_driver
 xpfd   ref fb up upb dn dnb slip slip_clr vdd 0 pfd
 cslip  slip 0 {LOGIC_LOAD}
@@ -485,7 +490,6 @@ cslip  slip 0 {LOGIC_LOAD}
 xlf    vctrl c1 0 lf
 xosc   vctrl fb vdd 0 vcodiv_phase fnom={F_TARGET:.6e} f0={f0:.6e} v0={VCTRL_CENTRE}
 +      kv={kv:.6e} k2={k2:.6e} cvar={cvar:.6e} delay={delay:.6e} ndiv={N_DIV}
-cfb    fb 0 {LOGIC_LOAD}
 .ic v(vctrl)={vinit:.4f} v(c1)={vinit:.4f} v(xosc.phase)={phi0:.6f}
 .ic v(up)=0 v(dn)=0 v(upb)={{vdd}} v(dnb)={{vdd}}
 {control(f'5p {SETTLE_TIME:.6e} 0 {SETTLE_STEP:.0e}',

@@ -45,12 +45,10 @@ redge  raw  slow  1k
 cedge  slow vss   20f
 
 * ------------------------------------------------------------------------------
-* Output stage, as the divider's own
+* Output stage: the benches' clock driver (div8's output stage with its route
+* and the controller input), the same one that drives ref in the settling run
+* from the same edge, so that the two paths differ only in phase
 * ------------------------------------------------------------------------------
-xp1  mid  slow vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u
-xn1  mid  slow vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u
-xp2  fb   mid  vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u
-xn2  fb   mid  vss  vss  sg13_lv_nmos  w=1u    l=0.13u
-cwfb fb   vss  5f
+xout slow fb vdd vss clock_driver
 
 .ends vcodiv_phase

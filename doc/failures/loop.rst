@@ -166,3 +166,22 @@ frequency error does not appear. The bench now fits ki and kp to that
 equation and asks both to be positive. The slow run gives ki 0.0053 and kp
 0.17, and the typ run of note 9 before its start was mended gives 0.013 and
 0.29.
+
+12. Settling run stopped at typ on a reference edge after the resistor
+----------------------------------------------------------------------
+
+The resistor of note 10 did not remove the cause. In the clean-clone CI run
+of the commit that added it, the settling run at typ stopped at 164.702 ns,
+the falling edge of the 21st reference cycle, with "timestep too small" at
+the branch of the bench supply and a step of 2.5e-23 s, below the resolution
+of the time itself. The step collapses onto a breakpoint of the pulse source
+that lies within rounding of an accepted time point; the pulse's delay (the
+divider delay, 702 ps) and period give falling-edge breakpoints that are not
+exact in binary. The same deck, run alone, stops at the same time. The
+reference of the settling run is now the phase-domain block's own edge,
+a tanh of a sine through 1 kOhm and 20 fF, which sets no breakpoints, and the
+phase-domain block drives fb through the same clock driver as ref, so the
+two paths differ only in phase. The deck with this reference ran through
+3 us at typ (the loop bench's settling deck of that run, run alone: 150026
+time points, 614 s, fb 1.0 ns late at the start and 0.81 ps early at the
+end).
