@@ -11,16 +11,23 @@ Design review
 The plan was reviewed before any circuit was designed, by working concrete
 cases through it (headroom, range, stability and start-up at the worst corner,
 the logic's sequences and the run time of the longest run). The plan was then
-fixed. A second reading of the plan and the specification later added the
-cases S-1 to S-3. The table below keeps each finding with its severity, its
-fix and the run that covers it. A figure named here comes from the run given
-in its row; "schematic" means the SPICE netlists of the blocks with estimated
-wire loads, not an extracted layout.
+fixed. A second reading of the plan and the specification added the cases
+S-1 to S-3, a reading of the plan with the figures of the first transistor
+loop added DR-12 to DR-14, and a review of that first loop added the repairs
+R-1 to R-6. The tables below keep each finding with its severity, its fix and
+the run that covers it.
 
-2 Findings
-----------
+Every figure named here comes from the sign-off run the clean-clone CI run of commit 8a776f9 on 2026-12-20 (`signoff run
+signoff/lugtank.toml` on a clean clone), from the bench and corner given.
+"Schematic" means the SPICE netlists of the blocks with estimated wire loads,
+not an extracted layout. Model figures come from the loop model fitted at each
+corner to block runs on the schematic.
 
-The findings and their coverage are listed in the following table.
+2 Findings on the plan
+----------------------
+
+The findings on the plan and their coverage are listed in the following
+table.
 
 .. list-table::
    :header-rows: 1
@@ -38,106 +45,188 @@ The findings and their coverage are listed in the following table.
      - blocks a limit
      - Icp is set by a V/I converter forcing vhold across rppd units of the
        same width and orientation as R1.
-     - Loop bench, pump part: @DR1@. The model's bandwidth and phase margin
-       rows are not run yet.
+     - Pump bench (schematic): Icp R1 2.03 / 1.90 / 2.18 V at typ / slow / fast, Icp 147.2 / 123.0 / 176.3 uA at typ / slow / fast. Model bench: crossover 2.55 / 2.56 / 2.74 MHz at typ / slow / fast, phase margin 58.4 / 61.4 / 57.4 degrees at typ / slow / fast.
    * - DR-2
      - With the varactor gates on the tank common mode the C-V step falls at
        vctrl 0.2 to 0.3 V, below the lock window.
      - blocks a limit
-     - Gates AC-coupled through cap_cmim and biased at vgate (5/6 vdd)
-       through rppd.
-     - Loop bench, oscillator part: @DR2@.
+     - Gates AC-coupled through cap_cmim and biased at vgate through rppd.
+       vgate now comes from a stack of three varactor replicas in the bias
+       block, so that it follows the varactor's threshold.
+     - Loop bench, preset band: lock voltage 0.636 / 0.511 / 0.654 V at typ / slow / fast; at typ 3.910 / 3.990 / 4.047 GHz at vctrl 0.35 / 0.6 / 0.85 V.
    * - DR-3
      - The varactor's channel capacitance on vctrl beside a 0.7 pF C2 cuts
        the phase margin to 50 to 54 degrees.
      - blocks a limit
-     - C2 cut to 0.30 pF; the vctrl capacitance is measured and loads the
-       phase-domain oscillator of the settling run.
-     - Loop bench, oscillator part: @DR3@. It is above the 0.25 to 0.6 pF
-       that the plan assumed at 0.35 V, so the model's phase margin must be
-       taken with the measured values (model not run yet).
+     - C2 cut to 0.30 pF. The vctrl capacitance is measured in every band
+       the search can choose and loads the model and the phase-domain
+       oscillator of the settling run.
+     - Loop bench, preset band at 0.35, 0.6 and 0.85 V: 0.767 / 0.513 / 0.245 pF at typ. Model bench,
+       worst phase margin: 57.4 degrees at fast, band 9, vctrl 0.514 V.
    * - DR-4
      - The fb Gray count is sampled on the clk_ref edge that fb aligns to.
      - blocks relock
      - Sample on the falling edge of clk_ref, then synchronise.
-     - Not run yet (logic not built).
+     - Logic bench, aperture case: fb within 50 ps of clk_ref, with a capture
+       flop that returns old or new data at random in a 100 ps aperture,
+       200 seeded relocks, every one locked.
    * - DR-5
      - A two-count window threshold misses a railed loop 0.25 % off.
      - blocks relock
      - Count difference accumulated from loop closure, lock after eight
        clean windows, loss of lock on any later difference.
-     - Not run yet (logic not built).
+     - Logic bench, railed cases at 150 ppm, 300 ppm and 0.2 %: locked stays
+       low and a full search follows.
    * - DR-6
      - The four search trials never measure band 0.
      - blocks cold start at a corner
-     - A search ending at code 0 or 15 still closes the loop.
-     - Not run yet (logic not built).
+     - A search ending at code 0 or 15 still closes the loop, and cal_fail
+       is set only if no lock follows.
+     - Logic bench: a band table that ends the search at code 0 locks
+       without cal_fail, and a range out of reach on either side sets
+       cal_fail.
    * - DR-7
      - A buffer on ref alone adds 50 to 120 ps of static phase error.
      - blocks a limit
      - Identical buffers with identical loads on ref and fb inside the pfd.
-     - Loop bench, settling run: @DR7@.
+       The reference input is specified with edges like fb's (README,
+       section 1), because the first inverter turns half of any difference
+       in edge time into offset.
+     - Pump bench, static phase error: +0.28 / +1.84 / -1.15 ps at typ / slow / fast. Loop bench, settling run:
+       -0.81 / -1.70 / -0.22 ps at typ / slow / fast.
    * - DR-8
      - At vctrl 0.85 V and 1.14 V a single-type replica amplifier loses
        regulation over half the window.
      - blocks a limit
      - Rail-to-rail replica amplifier (two complementary input pairs),
        long-channel sources.
-     - Loop bench, pump part, up/down mismatch at typ: @DR8@. The pump
-       block bench also ran slow and cold (doc/failures/pump.rst).
+     - Pump bench, up/down mismatch at 0.35, 0.6 and 0.85 V: at most 0.55 % over the three corners (at slow, 0.85 V). At the
+       crossing ff, 1.14 V, 125 C the mismatch at 0.85 V is 3.2 % (pump
+       bench run outside CI), listed as open.
    * - DR-9
      - Off bank drains follow the tank below ground.
      - costs margin
-     - Drain resistors driven by the inverted bit.
-     - Oscillator block bench: off drains never below 0.70 V at any corner
-       run. The frequency 50 ns and 1 us after a code change is not run yet.
-       The off drains now peak at up to 1.69 V at fast, above the kit's
-       1.6 V rating; listed as open.
+     - Drain resistors driven by the inverted bit, which now rests at
+       0.8 vdd.
+     - Oscillator bench: off-drain peak 1.369 / 1.302 / 1.418 V at typ / slow / fast, lowest 0.484 / 0.465 / 0.525 V. The frequency 50 ns and 1 us after a code
+       change is not run yet.
    * - DR-10
      - Hold on vctrl alone leaves C1 charging through R1 and vctrl sagging
        about 40 mV in the first count window.
      - costs margin
      - Hold switches connect vhold to both vctrl and C1.
      - Pump block bench: C1 within 5 mV of vhold 155 ns after hold at slow
-       and cold from 0 V (doc/failures/pump.rst). The full power-up
-       sequence with the logic is not run yet.
+       and cold from 0 V. The full power-up sequence with the logic on
+       transistors is not run.
    * - DR-11
      - A behavioural 4 GHz oscillator and dividers need millions of steps
        for a 5 us settling run.
      - costs the CI budget
      - One phase-domain block emits only the fb edge after the fitted
        divider delay.
-     - Loop bench, settling run: @DR11@.
+     - Loop bench, settling run: 150023 steps in 667 s / 150024 steps in 642 s / 150025 steps in 608 s at typ / slow / fast.
+   * - DR-12
+     - vgate as a resistor ratio of vdd leaves the lock window when the die
+       moves from one end of -40 to 125 C to the other after calibration.
+     - blocks a limit
+     - vgate from a varactor replica stack in the bias block. The fast
+       corner still misses because the tank swing grows with the tail
+       current when hot and flattens the top of the tuning curve.
+     - Oscillator bench, calibration at one end and run at the other:
+       calibrated at -40 C and run at 125 C 0.719 / 0.518 / 0.902 V at typ / slow / fast; calibrated at 125 C and run at -40 C 0.470 / 0.537 / 0.524 V at typ / slow / fast. Listed as open.
+   * - DR-13
+     - A loop railed 100 to 430 ppm off keeps its UP pulses under the slip
+       threshold and is declared locked.
+     - false lock
+     - Window comparator vmon on vctrl. Lock needs vctrl inside the window,
+       and vctrl outside after lock is a loss of lock.
+     - Logic bench, railed cases at 150 ppm, 300 ppm and 0.2 %: lock is lost
+       3 cycles after vctrl leaves the window, and a full search follows.
+       Model bench, vmon thresholds 0.319 and 0.912 V / 0.302 and 0.865 V / 0.335 and 0.959 V at typ / slow / fast.
+   * - DR-14
+     - A write of out_sel 10 stepped one bit at a time can pass through 00
+       (2 GHz).
+     - blocks the clock tree
+     - The register block stores a write of 10 as 11 and moves out_sel along
+       00, 01, 11 one step at a time.
+     - Logic bench, out_sel writes of every pair of the four codes: the
+       postdiv never sees a code faster than both the old and new setting.
    * - S-1
      - Before lock, fb can cross the falling clk_ref sampling edge while the
        loop pulls it in, which leaves a permanent one-count difference in an
        accumulator that runs from loop closure, so lock is never declared and
        a full search follows.
      - blocks lock
-     - Before lock, clear the accumulator and restart the eight windows
-       whenever a difference appears; accumulate without clearing only after
-       lock. The logic bench sweeps the fb phase at closure over 8 ns.
-     - Not built yet (logic); listed as pending.
+     - Before lock, any difference clears the accumulator and restarts the
+       eight windows. After lock the difference accumulates without
+       clearing.
+     - Logic bench, fb phase at closure swept from 0.5 to 7.5 ns in 1 ns
+       steps at typ, slow and fast: lock at every phase (24 of 24 cases locked). The planted
+       fault that removes the clearing fails 11 of these 24 cases.
    * - S-2
      - A loop railed 0.2 % off slips one count in up to 500 cycles, fewer than
        the 256 cycles of the eight windows can show, so lock can be declared
        and relock from the same stale code repeats without a search.
      - false lock
-     - Require the absence of UP or DN pulses longer than about 1 ns through
-       the eight windows (a flag from the pfd), and count a loss of lock soon
-       after lock as a failed relock.
-     - Not built yet (logic and pfd flag); listed as pending.
+     - Long-pulse flag slip in the pfd (an UP or DN pulse over about 1 ns,
+       held until slip_clr). Lock needs it clear through the eight windows,
+       and a loss of lock within 16 windows of lock counts as a failed
+       relock.
+     - Pump bench, slip threshold and slip in lock: threshold 910 / 1257 / 676 ps at typ / slow / fast, flag in lock 0 / 0 / 0. Logic bench, slip
+       and early-loss cases.
    * - S-3
      - out_sel is launched by clk_ref and sampled in the 2 GHz domain. With
        the encoding 0, 1, 2 a change from 1 GHz to 500 MHz can be sampled as
-       00 for a cycle and send 2 GHz pulses to a tree timed for 1 GHz. The
-       first suggested fix, 00, 01 and 1x for 2 GHz, 1 GHz and 500 MHz,
-       still passes through 00 on a change from 01 to 10.
+       00 for a cycle and send 2 GHz pulses to a tree timed for 1 GHz.
      - blocks the clock tree
-     - The postdiv decodes 00, 01, 11 as 2 GHz, 1 GHz, 500 MHz and the
-       unused 10 as 500 MHz, synchronises each bit and changes the ratio
-       only where the counter wraps. The logic must step out_sel one bit
-       at a time along 00, 01, 11, so no mixed sample selects a clock faster
-       than the faster of the old and new settings.
-     - Postdiv block bench (doc/failures/postdiv.rst); the logic rule is
-       not built yet and is listed as pending.
+     - The postdiv decodes 00, 01, 11 as 2 GHz, 1 GHz, 500 MHz and 10 as
+       500 MHz, synchronises each bit and changes the ratio only where the
+       counter wraps. The logic steps out_sel one bit at a time along 00,
+       01, 11 (DR-14).
+     - Postdiv block bench, and the logic bench's out_sel cases.
+
+3 Repairs after the first loop
+------------------------------
+
+The review of the first loop on transistors asked for the repairs below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - Case
+     - Finding
+     - Cause and fix
+     - Covered by
+   * - R-1
+     - The settled settling run at fast wandered by 4.9 ps and 53 ppm.
+     - The 100 ps step limit of the settling run, not the pfd or pump (loop
+       bench failure note 7). The limit is now 20 ps.
+     - Loop bench, settled settling run: phase spread 0.011 / 0.078 / 0.002 ps at typ / slow / fast, worst period error 0.1 / 0.5 / 0.0 ppm at typ / slow / fast. Pump bench gain near lock:
+       1.14 / 1.18 / 1.10 of the ideal at typ / slow / fast.
+   * - R-2
+     - The static phase error was -15.2 ps at typ before mismatch.
+     - Part in the pfd (the dn output stage), centred. The larger part was
+       the bench's faster reference driver (loop bench failure note 8).
+     - Pump bench: +0.28 / +1.84 / -1.15 ps at typ / slow / fast. Loop bench: -0.81 / -1.70 / -0.22 ps at typ / slow / fast. 30 mismatch samples at typ:
+       30 samples, static phase error -15.5 to +15.9 ps.
+   * - R-3
+     - Off bank drains reached 1.69 V at fast, over the kit's 1.6 V.
+     - The inverted bits rest at 0.8 vdd from a divider in the bank.
+     - Oscillator bench: off-drain peak 1.369 / 1.302 / 1.418 V at typ / slow / fast, lowest 0.484 / 0.465 / 0.525 V. Core devices: drain-source peak 1.094 / 1.048 / 1.101 V at typ / slow / fast, gate-drain peak 1.015 / 0.977 / 1.040 V.
+   * - R-4
+     - Crossover near 2.2 MHz at slow and phase margin near 55 degrees at
+       fast, by hand.
+     - The model takes the worst band and lock voltage that the search can
+       produce. No circuit change was needed.
+     - Model bench: typ: crossover 2.55 MHz (band 8), phase margin 58.4 degrees (band 7, vctrl 0.476 V) ; slow: crossover 2.56 MHz (band 6), phase margin 61.4 degrees (band 6, vctrl 0.511 V) ; fast: crossover 2.74 MHz (band 10), phase margin 57.4 degrees (band 9, vctrl 0.514 V).
+   * - R-5
+     - The README's table and this table held placeholders.
+     - Filled from the sign-off run named above; the README's table is
+       written by doc/results.py.
+     - README, section 2.
+   * - R-6
+     - make loop stopped with make's error while rows were unmeasured.
+     - make loop judges the run by the bench's own closing lines and prints
+       lock, static phase error and power with their corner.
+     - benches/loop_summary.py and its pytest cases.

@@ -34,6 +34,13 @@ SOURCES = {
     "budget": "model estimate",
 }
 
+# Figures of a bench that come from one of its runs rather than another
+FIGURE_SOURCES = {
+    "loop.power_mw": "schematic (ten-cycle run, every block on transistors)",
+    "loop.locked":   "schematic (settling run with a fitted phase-domain oscillator, "
+                     "and the ten-cycle run on transistors)",
+}
+
 
 class ResultsError(RuntimeError):
     """The run folder lacks a table or a row that the README needs."""
@@ -110,10 +117,13 @@ def table(folder):
         bench = row["figure"].split(".")[0]
         by_corner = values.get(row["name"], {})
         cells = [corner_cell(by_corner.get(corner, [])) for corner in CORNERS]
-        status = found["status"] + (" (stretch)" if row.get("stretch") else "")
+        status = found["status"]
+        if row.get("stretch") and "(stretch)" not in status:
+            status += " (stretch)"
+        source = FIGURE_SOURCES.get(row["figure"], SOURCES.get(bench, "schematic"))
         lines.append(f"| {row['name']} | {row['figure']} | " + " | ".join(cells)
                      + f" | {limit_text(row)} | {row.get('unit', '')} | {status} | "
-                     + f"{SOURCES.get(bench, 'schematic')} |")
+                     + f"{source} |")
     return "\n".join(lines)
 
 
