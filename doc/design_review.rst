@@ -115,7 +115,7 @@ table.
        about 40 mV in the first count window.
      - costs margin
      - Hold switches connect vhold to both vctrl and C1.
-     - Pump block bench: C1 within 5 mV of vhold 155 ns after hold at slow
+     - Pump block bench (benches/blocks/pump.sp, run outside CI, pump failure note): C1 within 5 mV of vhold 155 ns after hold at slow
        and cold from 0 V. The full power-up sequence with the logic on
        transistors is not run.
    * - DR-11
@@ -162,7 +162,7 @@ table.
        clearing.
      - Logic bench, fb phase at closure swept from 0.5 to 7.5 ns in 1 ns
        steps at typ, slow and fast: lock at every phase (24 of 24 cases locked). The planted
-       fault that removes the clearing fails 11 of these 24 cases.
+       fault that removes the clearing fails 13 of these 24 cases, and 16 of the bench's 60.
    * - S-2
      - A loop railed 0.2 % off slips one count in up to 500 cycles, fewer than
        the 256 cycles of the eight windows can show, so lock can be declared
