@@ -477,13 +477,10 @@ def settling_deck(fit, cvar, delay, vinit):
 {logic('enable', 1)}{logic('pump_en', 1)}{logic('hold', 0)}
 xbias  enable ib_vco ib_cml ib_cp vhold vgate vdd 0 bias
 {bias_loads()}
-* The reference edge is vcodiv_phase's own edge at phase zero, with no pulse
+* The reference is vcodiv_phase's own divided edge at phase zero, with no pulse
 * source: a pulse's breakpoints stopped this run on falling edges (design failure
 * notes of the loop bench).
-bref   refraw 0 v = 0.5*{{vdd}}*(1 + tanh(4*sin(2*pi*{F_REF:.6e}*(time - {delay:.6e}))))
-rrefe  refraw refin 1k
-crefe  refin 0 20f
-xrefb  refin ref vbench 0 clock_driver
+xrefe  0 ref vbench 0 divided_edge fnom={F_TARGET:.6e} ndiv={N_DIV} delay={delay:.6e}
 xpfd   ref fb up upb dn dnb slip slip_clr vdd 0 pfd
 cslip  slip 0 {LOGIC_LOAD}
 {logic('slip_clr', 0)}xcp    up upb dn dnb vctrl c1 vhold pump_en hold ib_cp vdd 0 cp

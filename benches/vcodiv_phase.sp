@@ -35,8 +35,25 @@ cphase phase  vss  1e-9
 rleak  phase  vss  1e15
 
 * ------------------------------------------------------------------------------
-* Divided edge after the divider delay
+* Divided edge after the divider delay, through the benches' clock driver
 * ------------------------------------------------------------------------------
+xedge  phase  fb  vdd  vss  divided_edge  fnom={fnom} ndiv={ndiv} delay={delay}
+
+.ends vcodiv_phase
+
+
+* ==============================================================================
+* divided_edge: the divided edge of an oscillator at excess phase v(phase)
+* ==============================================================================
+* Used by vcodiv_phase for fb, and by the settling run for ref with its phase
+* node on ground, so that the two paths differ only in phase. The edge is a
+* smooth function of time and sets no breakpoints.
+
+.subckt divided_edge phase out vdd vss
++ fnom  = 4e9
++ ndiv  = 32
++ delay = 0.5n
+
 bedge  raw  vss  v = 0.5*v(vdd) * (1 + tanh(4*sin(2*pi*(fnom/ndiv*(time - delay)
 +                      + v(phase)/ndiv))))
 
@@ -44,11 +61,8 @@ bedge  raw  vss  v = 0.5*v(vdd) * (1 + tanh(4*sin(2*pi*(fnom/ndiv*(time - delay)
 redge  raw  slow  1k
 cedge  slow vss   20f
 
-* ------------------------------------------------------------------------------
 * Output stage: the benches' clock driver (div8's output stage with its route
-* and the controller input), the same one that drives ref in the settling run
-* from the same edge, so that the two paths differ only in phase
-* ------------------------------------------------------------------------------
-xout slow fb vdd vss clock_driver
+* and the controller input, defined with the bench parts)
+xout   slow out  vdd  vss  clock_driver
 
-.ends vcodiv_phase
+.ends divided_edge

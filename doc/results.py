@@ -118,8 +118,6 @@ def table(folder):
         by_corner = values.get(row["name"], {})
         cells = [corner_cell(by_corner.get(corner, [])) for corner in CORNERS]
         status = found["status"]
-        if row.get("stretch") and "(stretch)" not in status:
-            status += " (stretch)"
         source = FIGURE_SOURCES.get(row["figure"], SOURCES.get(bench, "schematic"))
         lines.append(f"| {row['name']} | {row['figure']} | " + " | ".join(cells)
                      + f" | {limit_text(row)} | {row.get('unit', '')} | {status} | "
