@@ -17,7 +17,7 @@ loop added DR-12 to DR-14, and a review of that first loop added the repairs
 R-1 to R-6. The tables below keep each finding with its severity, its fix and
 the run that covers it.
 
-Every figure named here comes from the sign-off run the clean-clone CI run of commit 8a776f9 on 2026-12-20 (`signoff run
+Every figure named here comes from the clean-clone CI run of commit af83b2a on 2026-12-20 (`signoff run
 signoff/lugtank.toml` on a clean clone), from the bench and corner given.
 "Schematic" means the SPICE netlists of the blocks with estimated wire loads,
 not an extracted layout. Model figures come from the loop model fitted at each
@@ -124,7 +124,7 @@ table.
      - costs the CI budget
      - One phase-domain block emits only the fb edge after the fitted
        divider delay.
-     - Loop bench, settling run: 150023 steps in 667 s / 150024 steps in 642 s / 150025 steps in 608 s at typ / slow / fast.
+     - Loop bench, settling run: 150023 steps in 725 s / 150024 steps in 694 s / 150025 steps in 684 s at typ / slow / fast.
    * - DR-12
      - vgate as a resistor ratio of vdd leaves the lock window when the die
        moves from one end of -40 to 125 C to the other after calibration.
