@@ -8,8 +8,9 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 RUNPATH := PATH=$(abspath $(VENV))/bin:$$PATH PDK=ihp-sg13g2
 KIT     := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+KLAYOUT := KLAYOUT_PATH=$(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: setup test loop corners sim logic bench signoff results plots clean
+.PHONY: setup test layout gds bank layout-plot loop corners sim logic bench signoff results plots clean
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -22,6 +23,31 @@ $(VENV)/done: requirements.txt
 	touch $@
 
 # ------------------------------------------------------------------------------
+# Bank layout
+# ------------------------------------------------------------------------------
+layout: build/bank/bank.gds build/bank/bank_merged.spice
+
+gds: build/bank/bank.gds
+
+build/bank/bank.gds: layout/bank.py circuits/bank.sp
+	mkdir -p build/bank
+	$(KLAYOUT) -r layout/bank.py -rd out=$@
+
+# Magic's flat netlist, then with the switch fingers merged for the benches
+build/bank/bank.spice: build/bank/bank.gds
+	signoff extract signoff/bank.toml bank --to build/bank
+
+build/bank/bank_merged.spice: build/bank/bank.spice layout/merge_fingers.py
+	python3 layout/merge_fingers.py $< $@
+
+# The bank's own sign-off, then the oscillator and loop on the extracted bank
+bank: setup layout
+	$(RUNPATH) signoff run signoff/bank.toml
+	-$(RUNPATH) signoff sim signoff/lugtank.toml osc --corner typ -j 1 --out build/bank/osc-typ
+	-$(RUNPATH) signoff sim signoff/lugtank.toml loop --corner typ -j 2 --out build/bank/loop-typ
+	$(PYTHON) benches/loop_summary.py build/bank/loop-typ typ
+
+# ------------------------------------------------------------------------------
 # Tests and benches
 # ------------------------------------------------------------------------------
 test: setup
@@ -29,40 +55,46 @@ test: setup
 
 # signoff sim exits non-zero while a row is missed, so the loop targets judge
 # the run by the bench's own closing lines (benches/loop_summary.py).
-loop: setup
+loop: setup layout
 	-$(RUNPATH) signoff sim signoff/lugtank.toml loop --corner $(CORNER) -j 2 --out build/loop/$(CORNER)
 	$(PYTHON) benches/loop_summary.py build/loop/$(CORNER) $(CORNER)
 
-corners: setup
+corners: setup layout
 	-$(RUNPATH) signoff sim signoff/lugtank.toml loop -j 6 --out build/loop/corners
 	for corner in typ slow fast; do \
 	    $(PYTHON) benches/loop_summary.py build/loop/corners $$corner || exit 1; done
 
 # One sign-off bench at one corner, e.g. make sim BENCH=osc CORNER=slow
-sim: setup
+sim: setup layout
 	$(RUNPATH) signoff sim signoff/lugtank.toml $(BENCH) --corner $(CORNER) -j 1 --out build/sim/$(BENCH)-$(CORNER)
 
 logic: setup
 	$(RUNPATH) python3 tb/run_logic.py
 
 # Block bench at one corner, e.g. make bench BENCH=pump CORNER=slow
-bench: setup
+bench: setup layout
 	mkdir -p build/bench/$(BENCH)-$(CORNER)
 	cp $(KIT) build/bench/$(BENCH)-$(CORNER)/.spiceinit
 	$(PYTHON) benches/corner_header.py $(CORNER) > build/bench/$(BENCH)-$(CORNER)/header.spice
 	cd build/bench/$(BENCH)-$(CORNER) && PDK=ihp-sg13g2 ngspice -b header.spice \
 	    $(abspath benches/blocks/$(BENCH).sp) | tee run.log
 
-signoff: setup
+signoff: setup layout
+	$(RUNPATH) signoff run signoff/bank.toml
 	$(RUNPATH) signoff run signoff/lugtank.toml
 
 # README results table from a sign-off run, e.g. RUN="CI run of 1a2b3c4"
 results: setup
-	$(RUNPATH) $(PYTHON) doc/results.py build/signoff/lugtank "$(RUN)"
+	$(RUNPATH) $(PYTHON) doc/results.py build/signoff "$(RUN)"
 
 # Tuning curve and lock transient from a loop run, e.g. RUN=build/signoff/lugtank/spec/loop/typ
 plots: setup
 	$(RUNPATH) $(PYTHON) doc/plots.py $(RUN)
+
+# Layout picture from a built GDS, e.g. GDS=build/bank/bank.gds RUN="CI run of 1a2b3c4"
+GDS ?= build/bank/bank.gds
+layout-plot:
+	$(KLAYOUT) -r doc/layout_plot.py -rd gds=$(GDS) -rd png=doc/bank_layout.png -rd run="$(RUN)"
 
 clean:
 	rm -rf build

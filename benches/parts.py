@@ -48,7 +48,6 @@ def includes():
     netlist = os.environ["SIGNOFF_NETLIST"]
     return "\n".join([f".include {netlist}",
                       f".include {ROOT}/circuits/coils.lib",
-                      f".include {ROOT}/circuits/bank_wires.sp",
                       f".include {ROOT}/circuits/pll.sp",
                       f".include {ROOT}/benches/vcodiv_phase.sp"])
 
@@ -117,7 +116,6 @@ xbias  enable ib_vco ib_cml ib_cp vhold vgate vdd 0 bias
 xdcp   ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.5u
 xvco   tankp tankn vctrl vgate ptrap ntrap tail ib_vco vdd 0 vco
 xbank  tankp tankn b0 b1 b2 b3 vdd 0 bank
-xbankw tankp tankn b0 b1 b2 b3 0 bank_wires
 xlt    tankp tankn 0 coil_tank
 xltp   ptrap vdd 0 coil_trap_p
 xltn   ntrap tail 0 coil_trap_n

@@ -17,7 +17,6 @@ xbias     enable ib_vco ib_cml ib_cp vhold vgate vdd vss              bias
 * ------------------------------------------------------------------------------
 xvco      tankp tankn vctrl vgate ptrap ntrap tail ib_vco vdd vss    vco
 xbank     tankp tankn band0 band1 band2 band3 vdd vss                 bank
-xbankw    tankp tankn band0 band1 band2 band3 vss                     bank_wires
 xltank    tankp tankn vss                                             coil_tank
 xltrapp   ptrap vdd vss                                               coil_trap_p
 xltrapn   ntrap tail vss                                              coil_trap_n

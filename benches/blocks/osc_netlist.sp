@@ -4,8 +4,7 @@
 
 .include ../../circuits/bias.sp
 .include ../../circuits/vco.sp
-.include ../../circuits/bank.sp
-.include ../../circuits/bank_wires.sp
+.include ../../build/bank/bank_merged.spice
 .include ../../circuits/coils.lib
 .include ../../circuits/div2cml.sp
 
@@ -58,7 +57,6 @@ rband3   bsrc3   band3   1k
 
 xvco     tankp tankn vctrl vgate ptrap ntrap tail ibias vdd 0   vco
 xbank    tankp tankn band0 band1 band2 band3 vdd 0              bank
-xbankw   tankp tankn band0 band1 band2 band3 0                  bank_wires
 xltank   tankp tankn 0                                          coil_tank
 
 * ------------------------------------------------------------------------------

@@ -102,3 +102,38 @@ The lowest drain is 0.283 V with fast devices at 1.14 V and 125 C, where
 the swing is largest and vrest lowest, so the drains still stay clear of
 ground. An off drain now settles after a code change through its 20 kOhm
 and the 16 kOhm of the vrest divider, which has not been run yet.
+
+4. Metal2 under the minimum area in the first layout
+====================================================
+
+The first GDS of layout/bank.py failed DRC on M2.d only. Every Metal1 to
+Metal3 via stack leaves a Metal2 pad of its own via size, under the
+0.144 um2 minimum area, and the routing crosses on Metal2 only at a few of
+them. The script now draws a 0.4 by 0.4 um Metal2 pad over each such stack,
+and the next run of signoff/bank.toml showed no DRC violation and an LVS
+match.
+
+5. Extracted switches slow and heavy finger by finger
+=====================================================
+
+Magic gives each finger of a switch as a device of its own, so the
+extracted bank held 244 switch devices where the schematic has 8. An
+oscillator run at band 7 and 0.35 V at typical took 24.0 s instead of
+9.4 s, which would have put the osc bench near its 30-minute limit, and the
+off switches came out heavier. The kit's sg13_lv_nmos divides its outer
+fringe capacitance by ng, so 64 devices of one finger carry 64 times the
+fringe term of one device of 64 fingers. An AC run of the bit-3 switch alone
+(off, drain at 0.96 V, 4 GHz, typical) gave 193.6 fF on the drain finger by
+finger, 130.8 fF for one device of w=320u ng=64 with the same extracted
+areas, and 164.2 fF for the schematic device, whose areas the model
+computes and whose pre_layout=1 lengthens the overlap. Without junction
+areas the first two differ by 63 fF, all of it the fringe term.
+
+The benches of the PLL therefore simulate the extracted bank with the
+fingers of each switch merged into one device of the schematic's w and ng,
+with the extracted areas and perimeters summed on their own nets and every
+wiring capacitor kept (layout/merge_fingers.py). The bank's own
+configuration signs off the code steps on Magic's netlist as it stands,
+the heavier of the two: code 0 at 179.0 fF against 145.0 fF merged, a mean
+step of 33.35 fF against 35.62 fF, and a worst step 0.028 LSB from the mean
+against 0.023 LSB at typical.

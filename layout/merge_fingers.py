@@ -1,0 +1,133 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# merge_fingers.py       extracted bank with switch fingers merged
+# ==============================================================================
+"""Merge the fingers of each transistor in a flat Magic netlist into one device.
+
+    python3 layout/merge_fingers.py build/bank/bank.spice build/bank/bank_merged.spice
+
+Magic gives every finger of a multi-finger device as a device of its own, so
+the bank's eight switches come out as 240 devices and a transistor run of
+the oscillator takes four times as long. Fingers with the same gate, bulk,
+model and length between the same two nets become one device with the summed
+width and ng equal to their count, the drain and source areas and perimeters
+summed on the net that each belongs to. Every other line, capacitors
+included, is copied unchanged.
+"""
+
+import re
+import sys
+
+TRANSISTORS = ("sg13_lv_nmos", "sg13_lv_pmos")
+SUMMED = ("ad", "as", "pd", "ps")
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+class NetlistError(RuntimeError):
+    """A line that the merge does not understand."""
+
+
+def number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
+    if not match:
+        raise NetlistError(f"not a number: {text}")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def is_transistor(line):
+    fields = line.split()
+    return len(fields) >= 6 and fields[0].upper().startswith("X") and fields[5] in TRANSISTORS
+
+
+def transistor(line):
+    """Name, nets, model and parameters of a transistor line, or None for any other line."""
+    if not is_transistor(line):
+        return None
+    fields = line.split()
+    params = {}
+    for field in fields[6:]:
+        if "=" not in field:
+            raise NetlistError(f"unexpected field {field!r} in: {line}")
+        key, value = field.split("=", 1)
+        params[key.lower()] = value
+    for key in ("w", "l") + SUMMED:
+        if key not in params:
+            raise NetlistError(f"no {key} in: {line}")
+        number(params[key])
+    if number(params.get("ng", "1")) != 1 or number(params.get("m", "1")) != 1:
+        raise NetlistError(f"a finger with ng or m other than 1: {line}")
+    return {"name": fields[0], "drain": fields[1], "gate": fields[2], "source": fields[3],
+            "bulk": fields[4], "model": fields[5], "params": params, "line": line}
+
+
+def merge(lines):
+    """Lines of a netlist with parallel fingers merged; order of first appearance kept."""
+    if any(line.startswith("+") for line in lines):
+        raise NetlistError("continuation lines are not handled")
+    groups, order, output = {}, [], []
+    for line in lines:
+        device = transistor(line)
+        if device is None:
+            output.append(line)
+            continue
+        rest = tuple(sorted((key, value) for key, value in device["params"].items()
+                            if key not in SUMMED + ("w", "ng", "m")))
+        key = (frozenset((device["drain"], device["source"])), device["gate"], device["bulk"],
+               device["model"], rest)
+        if key not in groups:
+            groups[key] = []
+            order.append((len(output), key))
+            output.append(None)
+        groups[key].append(device)
+    for position, key in order:
+        output[position] = merged_line(groups[key])
+    return output
+
+
+def merged_line(fingers):
+    first = fingers[0]
+    if len(fingers) == 1:
+        return first["line"]
+    drain, source = first["drain"], first["source"]
+    area = {drain: 0.0, source: 0.0}
+    perimeter = {drain: 0.0, source: 0.0}
+    for finger in fingers:
+        params = finger["params"]
+        area[finger["drain"]] += number(params["ad"])
+        area[finger["source"]] += number(params["as"])
+        perimeter[finger["drain"]] += number(params["pd"])
+        perimeter[finger["source"]] += number(params["ps"])
+    width = sum(number(finger["params"]["w"]) for finger in fingers)
+    kept = " ".join(f"{key}={value}" for key, value in first["params"].items()
+                    if key not in SUMMED + ("w", "ng", "m"))
+    return (f"{first['name']} {drain} {first['gate']} {source} {first['bulk']} {first['model']} "
+            f"w={width * 1e6:.6g}u ng={len(fingers)} ad={area[drain] * 1e12:.6g}p "
+            f"as={area[source] * 1e12:.6g}p pd={perimeter[drain] * 1e6:.6g}u "
+            f"ps={perimeter[source] * 1e6:.6g}u {kept}".rstrip())
+
+
+def main(argv):
+    if len(argv) != 3:
+        print(__doc__.strip(), file=sys.stderr)
+        return 2
+    with open(argv[1]) as handle:
+        lines = handle.read().splitlines()
+    if not any(is_transistor(line) for line in lines):
+        raise NetlistError(f"{argv[1]} holds no transistor")
+    merged = merge(lines)
+    with open(argv[2], "w") as handle:
+        handle.write(f"* {argv[1]} with the fingers of each transistor merged "
+                     "(generated by layout/merge_fingers.py)\n")
+        handle.write("\n".join(merged) + "\n")
+    before = sum(1 for line in lines if is_transistor(line))
+    after = sum(1 for line in merged if is_transistor(line))
+    print(f"merge_fingers.py: {before} transistors became {after}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except (OSError, NetlistError) as error:
+        print(f"merge_fingers.py: {error}", file=sys.stderr)
+        sys.exit(1)
