@@ -30,7 +30,7 @@ from model.loop import settling as model_settling                            # n
 from model.params import LoopParameters, ParameterError                      # noqa: E402
 from model.sequence import search_bands                                      # noqa: E402
 from model.worst import corner_figures                                       # noqa: E402
-from parts import (BENCH_PARTS, CLOCK_LOADS, F_REF, F_TARGET, LOGIC_LOAD, N_DIV,  # noqa: E402
+from parts import (BANK_SHUNT, BENCH_PARTS, CLOCK_LOADS, F_REF, F_TARGET, LOGIC_LOAD, N_DIV,  # noqa: E402
                    OUTPUT_LOAD, T_REF, VCTRL_CENTRE, VCTRL_POINTS, bias_loads, band_logic,
                    control, includes, logic, oscillator_core, oscillator_run, pump_run, say)
 from pump import lock_ripple                                                 # noqa: E402
@@ -535,6 +535,7 @@ rrst   rst_drv rst 1k
 {ref_source}
 xrefb  refin ref vbench 0 clock_driver
 xpll   ref fb clk_out enable b0 b1 b2 b3 hold pump_en rst os0 os1 slip slip_clr vlow vhigh vdd 0 pll
+{BANK_SHUNT}
 cslip  slip 0 {LOGIC_LOAD}
 cvlow  vlow 0 {LOGIC_LOAD}
 cvhigh vhigh 0 {LOGIC_LOAD}

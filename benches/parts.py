@@ -35,6 +35,11 @@ FB_WIRE       = "5f"        # div8 output route to the pfd, as in div8
 OUTPUT_LOAD   = "100f"      # clock tree input, as planned
 CLOCK_LOADS   = ("10f", "16f")   # div2tspc and postdiv inputs with wire, estimated
 
+# The extracted bank's resistor bodies are nets held to ground by 1e15 Ohm
+# alone, on which the ten-cycle run's operating point failed at fast. Every
+# deck with the bank shunts each node with 1e12 Ohm (1 pA/V) instead.
+BANK_SHUNT    = ".options rshunt=1e12"
+
 
 def say(text):
     print(text, file=sys.stderr, flush=True)
@@ -116,6 +121,7 @@ xbias  enable ib_vco ib_cml ib_cp vhold vgate vdd 0 bias
 xdcp   ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.5u
 xvco   tankp tankn vctrl vgate ptrap ntrap tail ib_vco vdd 0 vco
 xbank  tankp tankn b0 b1 b2 b3 vdd 0 bank
+{BANK_SHUNT}
 xlt    tankp tankn 0 coil_tank
 xltp   ptrap vdd 0 coil_trap_p
 xltn   ntrap tail 0 coil_trap_n

@@ -5,6 +5,8 @@
 .include ../../circuits/bias.sp
 .include ../../circuits/vco.sp
 .include ../../build/bank/bank_merged.spice
+* the extracted bank's resistor bodies have no DC path of their own
+.options rshunt=1e12
 .include ../../circuits/coils.lib
 .include ../../circuits/div2cml.sp
 

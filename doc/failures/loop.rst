@@ -185,3 +185,17 @@ two paths differ only in phase. The deck with this reference ran through
 3 us at typ (the loop bench's settling deck of that run, run alone: 150026
 time points, 614 s, fb 1.0 ns late at the start and 0.81 ps early at the
 end).
+
+13. Ten-cycle run without an operating point on the extracted bank at fast
+==========================================================================
+
+The first CI run with the extracted bank (commit f5721d2) locked at typ and
+slow, but at fast the ten-cycle run stopped before its first step: the
+transient's operating point failed through gmin and source stepping, with
+"trouble with node enable". The same deck passed with the schematic bank in
+place of the extracted one, and with the extracted bank when its 21 resistor
+body nets, which Magic gives as nets of their own held to ground by 1e15 Ohm
+alone, were held by 1e9 Ohm instead. Every deck that holds the bank now sets
+rshunt=1e12, a 1e12 Ohm shunt from every node to ground (1 pA/V), and the
+deck's operating point then converged at fast (the ten-cycle start deck of
+that run, run alone for 0.2 ns).
