@@ -58,7 +58,7 @@ table.
 3 Figures
 ---------
 
-The figures below come from the clean-clone CI run of commit f5721d2 on
+The figures below come from the clean-clone CI run of commit 5dab9b8 on
 2026-12-21 (``signoff run signoff/bank.toml``, extracted layout). The bank
 covers 6032 um2 (55.66 by 108.37 um) and carries 524 fF of extracted wiring
 capacitance in all, of which most lies on the resistor bodies, the gate and

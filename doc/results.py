@@ -129,11 +129,20 @@ def layout_figures(folder, cell):
     return found
 
 
-def table(root):
-    lines = ["| Row | Figure | typ | slow | fast | Limit | Unit | Status | Source |",
-             "|---|---|---|---|---|---|---|---|---|"]
+HEADINGS = ("Row", "Figure", "typ", "slow", "fast", "Limit", "Unit", "Status", "Source")
+
+
+def result_rows(root):
+    """Cells of every row of every configuration, in the order of HEADINGS."""
+    cells = []
     for configuration, files in CONFIGURATIONS.items():
-        lines += table_rows(os.path.join(root, configuration), read_rows(files))
+        cells += table_rows(os.path.join(root, configuration), read_rows(files))
+    return cells
+
+
+def table(root):
+    lines = ["| " + " | ".join(HEADINGS) + " |", "|" + "---|" * len(HEADINGS)]
+    lines += ["| " + " | ".join(cells) + " |" for cells in result_rows(root)]
     return "\n".join(lines)
 
 
@@ -150,9 +159,8 @@ def table_rows(folder, rows):
         cells = [corner_cell(by_corner.get(corner, [])) for corner in CORNERS]
         status = found["status"]
         source = FIGURE_SOURCES.get(row["figure"], SOURCES.get(bench, "schematic"))
-        lines.append(f"| {row['name']} | {row['figure']} | " + " | ".join(cells)
-                     + f" | {limit_text(row)} | {row.get('unit', '')} | {status} | "
-                     + f"{source} |")
+        lines.append([row["name"], row["figure"], *cells, limit_text(row),
+                      row.get("unit", ""), status, source])
     return lines
 
 
