@@ -10,7 +10,7 @@ RUNPATH := PATH=$(abspath $(VENV))/bin:$$PATH PDK=ihp-sg13g2
 KIT     := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 KLAYOUT := KLAYOUT_PATH=$(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: setup test layout gds bank layout-plot loop corners sim logic bench signoff results plots clean
+.PHONY: setup test layout gds bank layout-plot flow budget phase-noise-plot crossings datasheet loop corners sim logic bench signoff results plots clean
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -78,6 +78,27 @@ bench: setup layout
 	$(PYTHON) benches/corner_header.py $(CORNER) > build/bench/$(BENCH)-$(CORNER)/header.spice
 	cd build/bench/$(BENCH)-$(CORNER) && PDK=ihp-sg13g2 ngspice -b header.spice \
 	    $(abspath benches/blocks/$(BENCH).sp) | tee run.log
+
+# pll_ctrl through the stock OpenROAD flow, slack at slow and fast
+flow:
+	python3 flow/run.py
+
+# Jitter budget at one corner, e.g. make budget CORNER=slow
+budget: setup layout
+	-$(RUNPATH) signoff sim signoff/lugtank.toml budget --corner $(CORNER) -j 1 --out build/budget/$(CORNER)
+
+# Phase noise by source from a budget run, e.g. RUN_DIR=build/budget/slow RUN="CI run of 1a2b3c4"
+RUN_DIR ?= build/signoff/lugtank/spec/budget/slow
+phase-noise-plot: setup
+	$(PYTHON) doc/phase_noise.py $(RUN_DIR) "$(RUN)"
+
+# Block benches at the crossings of the ranges, outside CI
+crossings: setup layout
+	$(RUNPATH) $(PYTHON) benches/crossings.py
+
+# Datasheet from the last sign-off run, e.g. make datasheet RUN="CI run of 1a2b3c4"
+datasheet: setup
+	$(RUNPATH) $(PYTHON) doc/datasheet.py build/signoff $(if $(RUN),"$(RUN)")
 
 signoff: setup layout
 	$(RUNPATH) signoff run signoff/bank.toml

@@ -10,6 +10,7 @@
 * Tank coil, 1.0 nH differential, Q 10.2 at 4.0 GHz
 * ------------------------------------------------------------------------------
 
+* drawn: 170 um outer, 2 turns of 10 um on TopMetal2 (octagon, 1.1 nH by the modified Wheeler formula)
 .subckt coil_tank a b vss
 l1      a       m       1.0n
 r1      m       b       2.3
@@ -25,6 +26,7 @@ rsubb   sb      vss     600
 
 * resonates at 8.0 GHz with the 0.49 pF of ptrap at typical
 
+* drawn: 115 um outer, 2 turns of 6 um on TopMetal2 (octagon, 0.77 nH by the modified Wheeler formula)
 .subckt coil_trap_p a b vss
 l1      a       m       0.78n
 r1      m       b       2.9
@@ -40,6 +42,7 @@ rsubb   sb      vss     800
 
 * resonates at 8.0 GHz with the 0.39 pF of ntrap at typical
 
+* drawn: 135 um outer, 2 turns of 6 um on TopMetal2 (octagon, 0.98 nH by the modified Wheeler formula)
 .subckt coil_trap_n a b vss
 l1      a       m       0.98n
 r1      m       b       3.35

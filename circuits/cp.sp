@@ -15,8 +15,8 @@
 xNT     tn    vbn   vss   vss  sg13_lv_nmos  w=1u    l=2u    ng=1  m={mult}  $ 5 uA, 1/4 of the bias diode
 xN1     x1    inp   tn    vss  sg13_lv_nmos  w=4u    l=0.5u  ng=1  m={mult}  $ weak inversion keeps vgs near 0.35 V
 xN2     x2    inn   tn    vss  sg13_lv_nmos  w=4u    l=0.5u  ng=1  m={mult}  $ same as xN1
-xPX1    x1    x1    vdd   vdd  sg13_lv_pmos  w=2u    l=1u    ng=1  m={mult}  $ diode, holds x1 near vdd-0.45 V
-xPX2    x2    x2    vdd   vdd  sg13_lv_pmos  w=2u    l=1u    ng=1  m={mult}  $ same as xPX1
+xPX1    x1    x1    vdd   vdd  sg13_lv_pmos  w=6u    l=1u    ng=1  m={mult}  $ diode, wide to keep the n pair saturated at 0.85 V in
+xPX2    x2    x2    vdd   vdd  sg13_lv_pmos  w=6u    l=1u    ng=1  m={mult}  $ same as xPX1
 
 * p-input pair
 xPT     tp    vbp   vdd   vdd  sg13_lv_pmos  w=4u    l=2u    ng=1  m={mult}  $ 5 uA, 1/4 of the bias diode
@@ -27,10 +27,10 @@ xNY2    y2    y2    vss   vss  sg13_lv_nmos  w=1u    l=1u    ng=1  m={mult}  $ s
 
 * cross mirrors add each pair's current to the other side
 xNC     x1    y2    vss   vss  sg13_lv_nmos  w=1u    l=1u    ng=1  m={mult}  $ 1:1 with xNY2
-xPC     y1    x2    vdd   vdd  sg13_lv_pmos  w=2u    l=1u    ng=1  m={mult}  $ 1:1 with xPX2
+xPC     y1    x2    vdd   vdd  sg13_lv_pmos  w=6u    l=1u    ng=1  m={mult}  $ 1:1 with xPX2
 
 * output
-xPO     out   x1    vdd   vdd  sg13_lv_pmos  w=2u    l=1u    ng=1  m={mult}  $ 1:1 with xPX1
+xPO     out   x1    vdd   vdd  sg13_lv_pmos  w=6u    l=1u    ng=1  m={mult}  $ 1:1 with xPX1
 xNO     out   y1    vss   vss  sg13_lv_nmos  w=1u    l=1u    ng=1  m={mult}  $ 1:1 with xNY1
 
 Cwtn    tn    vss   1f

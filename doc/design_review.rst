@@ -101,8 +101,11 @@ table.
      - Rail-to-rail replica amplifier (two complementary input pairs),
        long-channel sources.
      - Pump bench, up/down mismatch at 0.35, 0.6 and 0.85 V: at most 0.55 % over the three corners (at slow, 0.85 V). At the
-       crossing ff, 1.14 V, 125 C the mismatch at 0.85 V is 3.2 % (pump
-       bench run outside CI), listed as open.
+       crossing ff, 1.14 V, 125 C the mismatch at 0.85 V was 3.2 % (pump
+       bench run outside CI). Its cause was the replica amplifier's n pair
+       in triode at that crossing; with wider pMOS loads in the amplifier
+       the pump bench's DC deck gives 0.32 % there (design failures of the
+       pump block, note 16; Block benches at the crossings).
    * - DR-9
      - Off bank drains follow the tank below ground.
      - costs margin

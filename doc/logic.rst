@@ -412,4 +412,5 @@ below. These copies are not part of the bench.
 ``yosys -p "read_slang rtl/*.sv; synth -top pll_ctrl"`` reads the sources
 without warnings and maps the controller to 136 flip-flops and 599 generic
 cells. ABC prints its usual note on a combinational network, which is
-informational. The OpenROAD flow was not run on the controller here.
+informational. The routed implementation, its constraints and its slack at
+the slow and fast corners are described in ``doc/flow.rst``.

@@ -177,11 +177,53 @@ slip sweep, 100 ps steps). The pMOS was widened to 1 um and the resistor
 cut to 6.8 kOhm. The threshold is now 0.91 ns at typ, 1.26 ns at slow and
 0.68 ns at fast, against up pulses of 140 to 215 ps in lock.
 
-16. Up/down mismatch at fast and hot, 1.14 V (open)
----------------------------------------------------
+16. Up/down mismatch at fast and hot, 1.14 V
+--------------------------------------------
 
 At ff, 125 C and 1.14 V the up current at vctrl 0.85 V was 160.8 uA
 against 155.8 uA for dn, a mismatch of 3.2 %, while 0.35 V and 0.6 V gave
 0.2 % and 0.1 % (pump bench). The static phase error at 0.6 V was
 -1.2 ps there, and ss, 1.14 V, -40 C gave -0.1 ps with under 0.1 %
-mismatch. The cause has not been traced and nothing is changed yet.
+mismatch.
+
+The DC deck of the pump bench (bias block on transistors, schematic, tree
+5dab9b8, run of 2026-12-21) gave 161.0 and 155.8 uA there (3.30 %). At
+vctrl 0.85 V the up source had 0.216 V across it against a saturation
+voltage of 0.313 V, so it ran in triode with an output conductance of
+0.30 mS, twenty times that at 0.35 V. The replica loop held vrep 21 mV
+above vctrl, and the source's conductance turned the 16 mV that the up
+source then had over its copy into 5.2 uA. The offset was systematic. The
+bias block gives 33 uA of ib_cp there instead of 20 uA, and the 2 um pMOS
+diode loads of cp_amp then held x1 and x2 at 0.62 and 0.66 V, while the n
+input pair, with its inputs at 0.85 V, had its source at 0.58 V. That pair
+ran in triode with 43 and 83 mV across it. The block bench
+(benches/blocks/pump.sp), with an ideal 20 uA bias, shows less than half
+of the effect (1.42 %).
+
+The same DC deck at ff, 1.14 V, 125 C gave these mismatches at 0.85 V for
+the changes tried:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 15
+
+   * - Change
+     - Mismatch
+   * - none
+     - 3.30 %
+   * - up source and its copy doubled to 96 um (saturation voltage 0.24 V)
+     - 2.26 %
+   * - up enable and switch devices and their copies doubled to 24 um
+     - 2.36 %
+   * - both of the above
+     - 1.39 %
+   * - diode loads of cp_amp and their mirrors (xPX1, xPX2, xPC, xPO)
+       widened from 2 um to 6 um
+     - 0.32 %
+
+The last change was kept. It lifts x1 and x2 to 0.75 and 0.78 V, the n
+pair has 0.15 and 0.18 V across it, and vrep sits 2.2 mV above vctrl. The
+same cp_amp serves the V/I converter and the dummy follower, and Icp falls
+by 0.3 to 0.5 %. The block figures before and after the change, at the
+crossings and at the sign-off corners, are given in Block benches at the
+crossings, sections 4.1 and 5.

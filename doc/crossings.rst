@@ -1,0 +1,750 @@
+.. ==============================================================================
+.. crossings.rst          block benches at the crossings of the ranges
+.. ==============================================================================
+
+Block benches at the crossings
+==============================
+
+1 Crossings
+-----------
+
+The sign-off corners pair the slow devices with the hot end at low supply and
+wcs passives (slow), and the fast devices with the cold end at high supply
+and bcs passives (fast). The specification's ranges (1.14 to 1.26 V, -40 to
+125 C, device and passive corners apart) also allow the crossings in the
+following table. Each analog block's shortest bench runs once at each of
+them, outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 15 15 15
+
+   * - Crossing
+     - Devices
+     - Passives
+     - Supply
+     - Temperature
+   * - slow_cold
+     - ss
+     - wcs
+     - 1.14 V
+     - -40 C
+   * - fast_hot
+     - ff
+     - bcs
+     - 1.14 V
+     - 125 C
+   * - ss_bcs
+     - ss
+     - bcs
+     - 1.14 V
+     - 125 C
+   * - ff_wcs
+     - ff
+     - wcs
+     - 1.26 V
+     - -40 C
+   * - ff_wcs_hot
+     - ff
+     - wcs
+     - 1.14 V
+     - 125 C
+
+ff_wcs_hot is the other end of ff devices with wcs passives, with the
+lower bands and the least headroom. The oscillator's calibration across
+temperature fails there (section 4.2).
+
+2 Benches
+---------
+
+``make crossings`` runs ``benches/crossings.py``, which writes each model
+header with ``benches/corner_header.py`` (device corner, temperature, supply
+and passive corner given apart) and runs the block decks of
+``benches/blocks`` with one ngspice thread each, two runs at a time. The
+table of figures goes to ``build/crossings/table.md``. A run that fails
+stays in the table as failed. The runs and the figures read from them are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 64
+
+   * - Block
+     - Deck
+     - Figures
+   * - vco, bank
+     - osc.sp, twice
+     - Frequency of band 0 at 0.85 V and of band 15 at 0.35 V, amplitude,
+       time to 90 % of the amplitude after a 50 fC kick, div2cml ratio on
+       the tank, highest bank drain
+   * - div2cml, cml2cmos, div2tspc, div8
+     - divchain.sp
+     - Ratio from a 4 GHz tank stand-in to fb, restart count, duty cycle of
+       both converters at 2 GHz, delay and current
+   * - cp, pfd, lf
+     - pump.sp
+     - Icp, up and dn currents and mismatch at 0.35, 0.6 and 0.85 V, gain
+       near lock, static phase error, ripple, reset pulses, hold
+   * - bias
+     - bias.sp
+     - Start-up, output currents, vhold, vgate, off state, compliance
+   * - vmon
+     - vmon.sp
+     - Thresholds and current
+   * - postdiv
+     - postdiv.sp
+     - Frequency and duty of each setting at 2 GHz in, ratio changes
+
+The limits are the specification's rows where a block figure carries one
+(band edges, bank drain, static phase error) and otherwise the block's job
+in the architecture: mismatch under 2 %, reset pulse 150 to 250 ps, bias
+start-up within 0.5 us, cml2cmos duty 45 to 55 %, postdiv duty 40 to 60 %,
+thresholds outside 0.35 and 0.85 V, and a divider that divides. The
+post-divider bench adds its own checks: no steady period under 97 % of
+nominal, and no pulse across a ratio change shorter than the steady pulses
+of both settings.
+
+3 Results
+---------
+
+All figures are from schematic blocks. The oscillator decks hold the
+extracted bank with its switch fingers merged. The runs are these, all of
+2026-12-21:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 50 38
+
+   * - Run
+     - Tree
+     - Benches
+   * - X1
+     - commit 5dab9b8, circuits as committed
+     - osc, divchain, pump
+   * - X2
+     - commit 5dab9b8 with the cp_amp change of section 4.1
+     - bias, vmon, postdiv (none of them holds cp), pump at fast_hot and
+       ff_wcs_hot
+
+3.1 Oscillator
+~~~~~~~~~~~~~~
+
+The bands cover 4.0 GHz with room at every crossing, and the divider on the
+tank divides in both end bands (run X1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 11 11 11 11
+
+   * - Figure
+     - Limit
+     - slow_cold
+     - fast_hot
+     - ss_bcs
+     - ff_wcs
+     - ff_wcs_hot
+   * - Band 0 at 0.85 V (GHz)
+     - at least 4.10
+     - 4.480
+     - 4.449
+     - 4.566
+     - 4.350
+     - 4.293
+   * - Band 15 at 0.35 V (GHz)
+     - at most 3.90
+     - 3.537
+     - 3.732
+     - 3.774
+     - 3.491
+     - 3.525
+   * - Amplitude, band 0 (V)
+     -
+     - 0.710
+     - 1.135
+     - 1.006
+     - 0.892
+     - 1.085
+   * - Amplitude, band 15 (V)
+     -
+     - 0.426
+     - 0.924
+     - 0.774
+     - 0.636
+     - 0.786
+   * - Start-up, band 0 (ns)
+     -
+     - 1.97
+     - 1.31
+     - 1.70
+     - 1.12
+     - 1.58
+   * - Start-up, band 15 (ns)
+     -
+     - 5.88
+     - 2.09
+     - 3.39
+     - 2.24
+     - 2.50
+   * - div2cml ratio on the tank
+     - 2
+     - 2.000
+     - 2.000
+     - 2.000
+     - 2.000
+     - 2.000
+   * - Highest bank drain (V)
+     - at most 1.6
+     - 1.236
+     - 1.245
+     - 1.295
+     - 1.408
+     - 1.239
+   * - Supply current, band 15 (mA)
+     -
+     - 1.97
+     - 4.59
+     - 3.71
+     - 3.00
+     - 4.29
+
+Amplitude is the differential peak. The tail current follows the bias
+block's current, which spreads 2.5 to 1 over the crossings (section 3.4),
+so slow and cold with band 15 at 0.35 V gives the smallest swing, 0.43 V
+against 0.62 V at the slow corner. The divider still divides there.
+
+3.2 Dividers
+~~~~~~~~~~~~
+
+The chain divides the 4 GHz tank stand-in (0.9 V differential peak) by 32
+at every crossing, and the restart takes the same four div8 clock edges
+everywhere (run X1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 11 11 11 11
+
+   * - Figure
+     - Limit
+     - slow_cold
+     - fast_hot
+     - ss_bcs
+     - ff_wcs
+     - ff_wcs_hot
+   * - Ratio, tank to fb
+     - 32
+     - 32.00
+     - 32.00
+     - 32.00
+     - 32.01
+     - 32.01
+   * - Restart, div8 edges
+     -
+     - 4
+     - 4
+     - 4
+     - 4
+     - 4
+   * - cml2cmos duty, I and Q (%)
+     - 45 to 55
+     - 51.5 to 51.5
+     - 50.0 to 50.0
+     - 50.4 to 50.5
+     - 50.7 to 51.0
+     - 50.6 to 50.6
+   * - Delay, tank to fb (ns)
+     -
+     - 0.977
+     - 0.636
+     - 0.973
+     - 0.523
+     - 0.646
+   * - Supply current (mA)
+     -
+     - 2.54
+     - 3.29
+     - 2.60
+     - 3.45
+     - 3.18
+
+The ratio is the first fb period after the restart times 4 GHz, so a
+miscount would read 31 or 33.
+
+3.3 Pump and phase detector
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pump bench drives the pump from an ideal 20 uA bias and holds vhold at
+half the supply, so its Icp follows the V/I converter alone. The table gives
+run X1, with the circuits as committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 11 11 11 11
+
+   * - Figure
+     - Limit
+     - slow_cold
+     - fast_hot
+     - ss_bcs
+     - ff_wcs
+     - ff_wcs_hot
+   * - Icp at 0.6 V (uA)
+     -
+     - 123.0
+     - 154.4
+     - 147.8
+     - 146.4
+     - 128.5
+   * - Mismatch, worst of 0.35, 0.6, 0.85 V (%)
+     - -2 to 2
+     - 0.06
+     - 1.42
+     - 0.28
+     - 0.06
+     - 1.19
+   * - Gain near lock over Icp
+     -
+     - 1.12
+     - 1.11
+     - 1.20
+     - 1.01
+     - 1.06
+   * - Static phase error (ps)
+     - -30 to 30
+     - -0.48
+     - -1.62
+     - 2.47
+     - -1.70
+     - -1.26
+   * - Ripple spur at 300 MHz/V (dBc)
+     -
+     - -73.1
+     - -71.9
+     - -70.9
+     - -75.0
+     - -72.7
+   * - Hold, C1 within 5 mV (ns)
+     -
+     - 155
+     - 91
+     - 98
+     - 113
+     - 111
+   * - Reset pulse, up and dn (ps)
+     - 150 to 250
+     - 221 to 227
+     - 157 to 163
+     - 200 to 203
+     - 163 to 164
+     - 174 to 179
+
+The mismatch at 0.85 V of the hot crossings at 1.14 V is the one traced in
+section 4.1. This bench shows less than half of it, because its bias is
+ideal.
+
+3.4 Bias
+~~~~~~~~
+
+The bias starts within 0.5 us at every crossing and holds vhold at half the
+supply (run X2, where the bias block is unchanged).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 11 11 11 11
+
+   * - Figure
+     - Limit
+     - slow_cold
+     - fast_hot
+     - ss_bcs
+     - ff_wcs
+     - ff_wcs_hot
+   * - Start-up, slowest output (ns)
+     - at most 500
+     - 373
+     - 245
+     - 285
+     - 256
+     - 262
+   * - ib_vco and ib_cml (uA)
+     -
+     - 66.2
+     - 164.8
+     - 156.9
+     - 74.5
+     - 127.6
+   * - ib_cp (uA)
+     -
+     - 13.2
+     - 32.9
+     - 31.3
+     - 14.9
+     - 25.5
+   * - vhold over vdd
+     - 0.49 to 0.51
+     - 0.4999
+     - 0.5001
+     - 0.4982
+     - 0.5015
+     - 0.5008
+   * - vgate (V)
+     -
+     - 1.108
+     - 0.758
+     - 0.997
+     - 0.918
+     - 0.696
+   * - Largest output when off (nA)
+     -
+     - 0.01
+     - 40.7
+     - 15.3
+     - 0.25
+     - 40.5
+   * - ib_vco change, 0.6 to 0.9 V out (%)
+     -
+     - -3.6
+     - -4.6
+     - -4.7
+     - -2.5
+     - -3.8
+
+The off currents at 125 C are junction and channel leakage, under 0.03 % of
+the on currents.
+
+3.5 Window comparator
+~~~~~~~~~~~~~~~~~~~~~
+
+Both thresholds lie outside the lock window at every crossing (run X2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 11 11 11 11
+
+   * - Figure
+     - Limit
+     - slow_cold
+     - fast_hot
+     - ss_bcs
+     - ff_wcs
+     - ff_wcs_hot
+   * - Low threshold (V)
+     - below 0.35
+     - 0.303
+     - 0.302
+     - 0.302
+     - 0.335
+     - 0.302
+   * - High threshold (V)
+     - above 0.85
+     - 0.866
+     - 0.866
+     - 0.863
+     - 0.959
+     - 0.867
+   * - Supply current (uA)
+     -
+     - 36.9
+     - 49.4
+     - 42.5
+     - 51.7
+     - 42.6
+
+3.6 Post-divider
+~~~~~~~~~~~~~~~~
+
+The post-divider divides and keeps its duty cycle at every crossing, but at
+slow and cold it fails the bench's own checks of steady divide by 1 and of
+every change from divide by 2 to divide by 4 (section 4.4). The figures are
+from run X2, where postdiv is unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 11 11 11 11
+
+   * - Figure
+     - Limit
+     - slow_cold
+     - fast_hot
+     - ss_bcs
+     - ff_wcs
+     - ff_wcs_hot
+   * - Divide by 1, 2, 4 (GHz)
+     - 2, 1, 0.5
+     - 2.000, 1.000, 0.500
+     - 2.000, 1.000, 0.500
+     - 2.000, 1.000, 0.500
+     - 2.000, 1.000, 0.500
+     - 2.000, 1.000, 0.500
+   * - Divide by 1, shortest period (ps)
+     - at least 485
+     - 442
+     - 500
+     - 500
+     - 500
+     - 500
+   * - Divide by 1, shortest high pulse (ps)
+     -
+     - 172
+     - 249
+     - 245
+     - 250
+     - 249
+   * - Duty, all settings (%)
+     - 40 to 60
+     - 48.3 to 49.5
+     - 49.6 to 49.8
+     - 48.4 to 49.1
+     - 49.7 to 50.0
+     - 49.6 to 49.8
+   * - Steady segments failed
+     - 0
+     - 4
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Ratio changes failed
+     - 0
+     - 3
+     - 0
+     - 0
+     - 0
+     - 0
+
+4 Failures
+----------
+
+4.1 Pump mismatch at 0.85 V, fast and hot (mended)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pump bench of the sign-off, with the bias block on transistors, gave
+3.2 % at ff, 1.14 V, 125 C and vctrl 0.85 V. Its DC deck, run again on
+tree 5dab9b8 on 2026-12-21 (schematic), gave 161.0 uA up against 155.8 uA
+dn (3.30 %). The up source had 0.216 V across it against a saturation
+voltage of 0.313 V there, so it ran in triode with 0.30 mS of output
+conductance. The replica amplifier held vrep 21 mV above vctrl, because
+its n input pair, with its inputs at 0.85 V and its source at 0.58 V,
+faced drains held at 0.62 and 0.66 V by 2 um pMOS diode loads carrying
+tails raised by the 33 uA that the bias block gives there. The pair ran in
+triode and left a systematic offset, which the source's conductance turned
+into 5.2 uA more up current.
+
+Widening the diode loads of cp_amp and their mirrors (xPX1, xPX2, xPC and
+xPO) from 2 um to 6 um lifts x1 and x2 to 0.75 and 0.78 V, keeps the n pair
+in saturation, and brings vrep to 2.2 mV above vctrl. Two wider up paths (source and switches doubled) were tried first and left
+1.39 % at best. The DC deck of the sign-off pump bench gives the following
+mismatches at 0.85 V before and after the change (same tree and date,
+schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Corner or crossing
+     - Before
+     - After
+     - Icp after
+   * - typ
+     - 0.12 %
+     - 0.07 %
+     - 146.7 uA
+   * - slow
+     - 0.69 %
+     - 0.09 %
+     - 122.3 uA
+   * - fast
+     - 0.05 %
+     - 0.03 %
+     - 175.9 uA
+   * - slow_cold
+     - 0.10 %
+     - 0.10 %
+     - 122.6 uA
+   * - fast_hot
+     - 3.30 %
+     - 0.32 %
+     - 153.7 uA
+   * - ss_bcs
+     - 0.77 %
+     - -0.14 %
+     - 146.6 uA
+   * - ff_wcs
+     - 0.05 %
+     - 0.03 %
+     - 146.4 uA
+   * - ff_wcs_hot
+     - 1.79 %
+     - 0.31 %
+     - 128.1 uA
+
+The block bench at the two hot crossings at 1.14 V gives the figures below
+before (run X1) and after (run X2) the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - fast_hot before
+     - fast_hot after
+     - ff_wcs_hot before
+     - ff_wcs_hot after
+   * - Icp at 0.6 V (uA)
+     - 154.4
+     - 153.5
+     - 128.5
+     - 127.8
+   * - Mismatch, worst (%)
+     - 1.42
+     - 0.25
+     - 1.19
+     - 0.28
+   * - Gain near lock over Icp
+     - 1.11
+     - 1.11
+     - 1.06
+     - 1.07
+   * - Static phase error (ps)
+     - -1.62
+     - -2.20
+     - -1.26
+     - -2.13
+   * - Charge with pump_en low (fC)
+     - 0.62
+     - 0.76
+     - 0.93
+     - 1.07
+   * - Reset pulse, up and dn (ps)
+     - 157 to 163
+     - 157 to 163
+     - 174 to 179
+     - 174 to 179
+
+The block bench at the sign-off corners, before and after the change, is
+given in section 5. The design failures of the pump keep the attempts
+(note 16).
+
+4.2 Lock window after calibration, ff with wcs passives at 1.14 V (listed)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The shortest oscillator bench shows the band edges only. The oscillator
+bench of the sign-off (``benches/osc.py``), which also calibrates at one end
+of the temperature range and runs at the other, ran at ff_wcs_hot on tree
+5dab9b8 on 2026-12-21 (extracted bank, 66 runs, 9.2 minutes). The bands
+span 3.533 to 4.299 GHz with at least 34 MHz of overlap, and every band the
+search can select locks at 0.379 to 0.588 V. Band 6, chosen at -40 C,
+cannot reach 4.0 GHz at 125 C, and vctrl goes to the rail. The bands
+chosen at 125 C lock at 0.370 to 0.485 V at -40 C. The same drift already
+fails at the fast corner (0.902 V at 125 C for the band chosen at -40 C),
+whose cause and three attempts the design failures of the bias block keep
+(note 5). No mend is small, so the case stays listed.
+
+4.3 High threshold of vmon at low supply (listed)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The high threshold is 0.863 to 0.867 V at the four crossings at 1.14 V and
+0.959 V at ff_wcs. It stays outside 0.85 V, 13 mV at the least (ss_bcs),
+about three sigma of the input pair's offset. The thresholds are fractions
+of the supply, which the listed case of the vmon thresholds already covers.
+
+4.4 Post-divider at slow and cold (listed)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At slow_cold each of the three changes from divide by 2 to divide by 4
+(out_sel 01 to 11) gives a high pulse of 431 ps across the change, against
+the bench's limit of 476 ps, the shorter steady pulse of the two settings
+less 5 ps, and 10 % shorter than the steady divide-by-2 pulse. The
+reading fits the case of note 11 of the design failures of the
+post-divider (c4 ahead of c2, cured at slow by the unused inverter on c4a),
+but c2 and c4 were not probed at slow_cold.
+
+Four steady segments fail as well. The worst divide-by-1 segment holds a
+period of 442 ps and a high pulse of 172 ps, against 500 and 249 ps at
+ff_wcs_hot. The bench prints the worst of each setting only, so the
+segment and the cause are not traced. A ratio change that reaches clk_out
+later than the 4.5 ns at which the steady windows start (note 9 of the same
+failures) would give this reading. Each postdiv run takes 22 minutes, and
+no change was tried. The case is listed with these figures.
+
+4.5 Reset pulse of the pump bench at fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The block bench gives reset pulses of 146 to 147 ps at the fast corner,
+below the 150 ps of the pfd's job, while the sign-off pump bench, whose
+drivers copy the div8 output stage, gives 153 to 156 ps there. The
+crossings are inside the window (157 ps at the least, fast_hot).
+
+5 Pump at the sign-off corners
+------------------------------
+
+The block bench ran at the sign-off corners before and after the change of
+section 4.1, on tree 5dab9b8 on 2026-12-21 (schematic), as listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Figure
+     - typ before
+     - typ after
+     - slow before
+     - slow after
+     - fast before
+     - fast after
+   * - Icp at 0.6 V (uA)
+     - 147.2
+     - 146.6
+     - 123.1
+     - 122.5
+     - 176.0
+     - 175.6
+   * - Mismatch, worst (%)
+     - 0.12
+     - 0.08
+     - 0.44
+     - -0.05
+     - 0.05
+     - 0.03
+   * - Gain near lock over Icp
+     - 1.113
+     - 1.114
+     - 1.153
+     - 1.154
+     - 1.025
+     - 1.026
+   * - Static phase error (ps)
+     - 0.20
+     - -0.09
+     - 1.78
+     - 1.36
+     - -2.16
+     - -2.42
+   * - Reset pulse, up and dn (ps)
+     - 178 to 179
+     - 178 to 179
+     - 220 to 223
+     - 220 to 223
+     - 146 to 147
+     - 146 to 147
+   * - Ripple spur at 300 MHz/V (dBc)
+     - -73.1
+     - -73.1
+     - -71.9
+     - -71.8
+     - -73.7
+     - -73.7
+   * - Charge with pump_en low (fC)
+     - 0.62
+     - 0.72
+     - 0.60
+     - 0.72
+     - 0.67
+     - 0.77
+   * - Hold, C1 within 5 mV (ns)
+     - 105
+     - 105
+     - 119
+     - 119
+     - 93
+     - 93
