@@ -73,12 +73,8 @@ the fraction squared would apply, so the pump figure is a bound there.
 The budget by source at slow and typ is given in the following table, with
 the plan's allocation beside it. The shares add as squares. Every figure is
 an estimate from the model fitted to the block runs of the schematic with
-the extracted bank. The slow figures come from the run of
-``signoff sim signoff/lugtank.toml budget --corner slow -j 1 --out
-build/sim/budget-slow`` on the working tree of commit 5dab9b8 on
-2026-12-21, with the 6 um pMOS loads of the pump amplifier in
-``circuits/cp.sp``, and the typ figures from the same command at typ on the
-same tree (``build/sim/budget-typ``).
+the extracted bank, from the budget bench at slow and typ of the clean-clone
+CI run of commit f342e50 on 2026-12-21.
 
 .. list-table::
    :header-rows: 1
@@ -277,9 +273,8 @@ for the free-running figures of section 4.
 6 Commands
 ----------
 
-The bench runs at one corner with
-``signoff sim signoff/lugtank.toml budget --corner slow -j 1 --out
-build/sim/budget-slow``. It takes about 10 minutes with two ngspice runs at
-a time, and saves the phase noise by source in ``phase_noise.npz`` in its
-run folder. The plot is redrawn from a run with
-``python3 doc/phase_noise.py build/sim/budget-slow "name of the run"``.
+The bench runs at one corner with ``make budget CORNER=slow``
+(``signoff sim`` into ``build/budget/slow``). It takes 10 to 13 minutes,
+and saves the phase noise by source in ``phase_noise.npz`` in its run
+folder. The plot is redrawn from a run with
+``make phase-noise-plot RUN_DIR=build/budget/slow RUN="name of the run"``.

@@ -44,9 +44,9 @@ violations is the sum of the routing DRC errors, the antenna violating nets
 and pins, and the slew, capacitance and fanout violations of the finished
 layout.
 
-The settings and the figures of the run through ``signoff sim`` in
-``build/sim/flow`` are given in the following table. The figures come from
-the routed layout with extracted parasitics.
+The settings and the figures of the flow bench of the clean-clone CI run of
+commit f342e50 on 2026-12-21 are given in the following table. The figures
+come from the routed layout with extracted parasitics.
 
 .. list-table::
    :header-rows: 1
@@ -79,7 +79,7 @@ the routed layout with extracted parasitics.
    * - Cells (flip-flops, clock buffers, repair buffers)
      - 791 (136, 47, 76)
    * - Run time on 4 cores
-     - 5.0 min
+     - 4.5 min
 
 The worst setup path is the combinational read path from reg_addr to
 reg_rdata, which has 4 ns of the period left after the input and output

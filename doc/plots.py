@@ -68,7 +68,7 @@ def main(run_folder):
     axis.axvspan(0.35, 0.85, color="0.93")
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("frequency (GHz)")
-    axis.set_title("Oscillator tuning, schematic, typical", fontsize=10)
+    axis.set_title("Oscillator tuning, schematic with extracted bank, typical", fontsize=10)
     axis.legend(fontsize=8)
     figure.text(0.01, 0.01, f"run: {label}", fontsize=6)
     figure.tight_layout()
