@@ -18,7 +18,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from measure import spice                                           # noqa: E402
 from measure.waveform import MeasurementError                       # noqa: E402
-from parts import CLOCK_LOADS, F_TARGET, VCTRL_CENTRE, logic, say   # noqa: E402
+from parts import CLOCK_LOADS, F_TARGET, VCTRL_CENTRE, logic, say, tank_circuit  # noqa: E402
 
 CODES    = range(16)
 NEIGHBOURS = ("bias", "vco", "div2cml", "cml2cmos")
@@ -50,6 +50,10 @@ def code_steps(capacitance):
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
+BANK_SENSED = """vsensep tankp   bankp  0
+vsensen tankn   bankn  0
+xbank   bankp bankn b0 b1 b2 b3 vdd 0 bank"""
+
 
 # The bank sits between the tank nodes behind zero-volt sources that read its
 # own current. A differential current into the tank gives the voltage across
@@ -73,21 +77,7 @@ vdd     vdd     0      {{vdd}}
 {logic('enable', 1)}{''.join(logic(f'b{bit}', 0) for bit in range(4))}
 vctl    vctrl   0      {VCTRL_CENTRE}
 
-xbias   enable ib_vco ib_cml ib_cp vhold vgate vdd 0 bias
-xdcp    ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.5u
-xvco    tankp tankn vctrl vgate ptrap ntrap tail ib_vco vdd 0 vco
-xlt     tankp tankn 0 coil_tank
-xltp    ptrap vdd 0 coil_trap_p
-xltn    ntrap tail 0 coil_trap_n
-xdiv2   tankp tankn ip in qp qn ib_cml vdd 0 div2cml
-xbufi   ip in clki vdd 0 cml2cmos
-xbufq   qp qn clkq vdd 0 cml2cmos
-cclki   clki 0 {CLOCK_LOADS[0]}
-cclkq   clkq 0 {CLOCK_LOADS[1]}
-
-vsensep tankp   bankp  0
-vsensen tankn   bankn  0
-xbank   bankp bankn b0 b1 b2 b3 vdd 0 bank
+{tank_circuit(BANK_SENSED)}cclki   clki 0 {CLOCK_LOADS[0]}
 idrive  tankn   tankp  dc 0 ac 1m
 
 .control

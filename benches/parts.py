@@ -116,12 +116,16 @@ rusage all
 
 def oscillator_core(code):
     """Bias, core, bank, coils and the divider's CML stage and converters, with enable left to the deck."""
-    return f"""{band_logic(code)}
-xbias  enable ib_vco ib_cml ib_cp vhold vgate vdd 0 bias
+    return f"{band_logic(code)}\n" + tank_circuit(
+        f"xbank  tankp tankn b0 b1 b2 b3 vdd 0 bank\n{BANK_SHUNT}")
+
+
+def tank_circuit(bank):
+    """The oscillator around the given bank lines, on tankp and tankn, with band bits b0 to b3."""
+    return f"""xbias  enable ib_vco ib_cml ib_cp vhold vgate vdd 0 bias
 xdcp   ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.5u
 xvco   tankp tankn vctrl vgate ptrap ntrap tail ib_vco vdd 0 vco
-xbank  tankp tankn b0 b1 b2 b3 vdd 0 bank
-{BANK_SHUNT}
+{bank}
 xlt    tankp tankn 0 coil_tank
 xltp   ptrap vdd 0 coil_trap_p
 xltn   ntrap tail 0 coil_trap_n
