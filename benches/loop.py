@@ -6,10 +6,11 @@
 
 Run by signoff as the command benches 'model' (with --model: block runs and
 the model only) and 'loop', which set SIGNOFF_HEADER, SIGNOFF_NETLIST,
-SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_VDD. Figures are printed as
-'name = number'; progress goes to stderr.
+SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_TEMP. Figures are printed
+as 'name = number'; progress goes to stderr.
 """
 
+import glob
 import os
 import re
 import sys
@@ -29,11 +30,13 @@ from model.loop import overshoot as model_overshoot                          # n
 from model.loop import settling as model_settling                            # noqa: E402
 from model.params import LoopParameters, ParameterError                      # noqa: E402
 from model.sequence import search_bands                                      # noqa: E402
-from model.worst import corner_figures                                       # noqa: E402
+from model.worst import corner_figures, search_bands_at                      # noqa: E402
 from parts import (BANK_SHUNT, BENCH_PARTS, CLOCK_LOADS, F_REF, F_TARGET, LOGIC_LOAD, N_DIV,  # noqa: E402
                    OUTPUT_LOAD, T_REF, VCTRL_CENTRE, VCTRL_POINTS, bias_loads, band_logic,
-                   control, includes, logic, oscillator_core, oscillator_run, pump_run, say)
-from pump import lock_ripple                                                 # noqa: E402
+                   control, held_trend, includes, logic, oscillator_core, oscillator_run,
+                   pump_run, say, warm_start)
+from pump import Bench as PumpBench                                          # noqa: E402
+from pump import gain_ratio                                                  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Bench settings
@@ -55,9 +58,9 @@ ENABLE_AT     = 5e-9        # bias run: enable rises
 BIAS_RUN      = 1e-6
 BIAS_BAND     = 0.02        # bias running: mirror currents within 2 % of their final values
 SETTLE_TAIL   = 100e-9      # bias run: the final values are taken over this
-GROWTH_RUN    = 25e-9
+GROWTH_RUN    = 300e-9      # the amplitude loop comes down from full tail current
 GROWTH_BAND   = 0.1         # oscillator running: swing within 10 % of its final value
-GROWTH_TAIL   = 5e-9
+GROWTH_TAIL   = 20e-9
 ENVELOPE_SPAN = 0.5e-9
 RESTART_AT    = 3e-9        # divider run: div_rst falls
 DIVIDER_RUN   = 17e-9
@@ -66,6 +69,7 @@ AC_FREQUENCY  = 1e6         # filter capacitances
 PUMP_START    = 2e-9        # reset run: first reference edge
 PUMP_EDGE     = 4           # reset run: the reference edge whose pulses are measured
 SLIP_PLANNED  = 1e-9        # slip flag threshold, not measured here
+CAL_TEMPS     = (-40.0, 125.0)   # C, ends of the range at which the band may be chosen
 
 
 # ------------------------------------------------------------------------------
@@ -157,18 +161,29 @@ def subckt_ports(netlist, name):
 # Oscillator bands
 # ------------------------------------------------------------------------------
 
-def measure_centres(folder, header):
-    """Every band at 0.6 V, frequency only, started warm from a first run of the first trial band."""
-    first = oscillator_run(folder, header, START_BAND, VCTRL_CENTRE, capacitance=False)
-    warm = first["state"]
-    centres = {code: oscillator_run(folder, header, code, VCTRL_CENTRE, capacitance=False,
-                                    warm=warm)
-               for code in BANDS}
-    return centres, warm, first["seconds"]
+def measure_centres(folder, header, vctrl=VCTRL_CENTRE, temperature=None):
+    """Every band at vctrl, frequency only, from a cold start of the first trial band.
+
+    Each band starts warm from its neighbour nearer the first trial band,
+    whose amplitude loop has settled at nearly the same tail current.
+    """
+    first = oscillator_run(folder, header, START_BAND, vctrl, capacitance=False,
+                           temperature=temperature)
+    centres = {START_BAND: first}
+    for order in (range(START_BAND + 1, len(BANDS)), range(START_BAND - 1, -1, -1)):
+        warm, before = first["state"], None
+        for code in order:
+            if before is not None:
+                warm = dict(warm, held=held_trend(warm["held"], before["held"]))
+            centres[code] = oscillator_run(folder, header, code, vctrl, capacitance=False,
+                                           warm=warm, temperature=temperature)
+            before, warm = centres[code - order.step]["state"], centres[code]["state"]
+    return dict(sorted(centres.items())), first["state"], first["seconds"]
 
 
 def measure_curve(folder, header, code, warm):
-    """One band at the three vctrl points, with the vctrl capacitance."""
+    """One band at the three vctrl points, with the vctrl capacitance, from the band's
+    own run at 0.6 V."""
     return {vctrl: oscillator_run(folder, header, code, vctrl, warm=warm) for vctrl in VCTRL_POINTS}
 
 
@@ -211,7 +226,7 @@ def bias_deck():
 {BENCH_PARTS}
 venable enable_drv 0 pwl(0 0 {ENABLE_AT:.4e} 0 {ENABLE_AT + 50e-12:.4e} {{vdd}})
 renable enable_drv enable 1k
-xbias  enable ib_vco ib_cml ib_cp vhold vgate vdd 0 bias
+xbias  enable ib_vco ib_cml ib_cp vhold vamp vgate vdd 0 bias
 * mirror inputs of the vco, div2cml and cp
 vmvco  ib_vco dvco 0
 vmcml  ib_cml dcml 0
@@ -280,7 +295,7 @@ def divider_deck(vdd, amplitude):
 {includes()}
 {BENCH_PARTS}
 {logic('enable', 1)}
-xbias  enable ib_vco ib_cml ib_cp vhold vgate vdd 0 bias
+xbias  enable ib_vco ib_cml ib_cp vhold vamp vgate vdd 0 bias
 xdvco  ib_vco ib_vco 0 0 sg13_lv_nmos w=10u l=0.5u
 xdcp   ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.5u
 * tank at 4.0 GHz with the oscillator's own swing, 100 Ohm a side
@@ -329,7 +344,7 @@ def filter_deck(vdd):
 {includes()}
 {BENCH_PARTS}
 {logic('enable', 1)}{logic('pump_en', 1)}{logic('hold', 0)}
-xbias  enable ib_vco ib_cml ib_cp vhold vgate vdd 0 bias
+xbias  enable ib_vco ib_cml ib_cp vhold vamp vgate vdd 0 bias
 {bias_loads()}
 vup    up   0 0
 vupb   upb  0 {{vdd}}
@@ -431,7 +446,7 @@ def reset_deck():
 {includes()}
 {BENCH_PARTS}
 {logic('enable', 1)}{logic('pump_en', 1)}{logic('hold', 0)}
-xbias  enable ib_vco ib_cml ib_cp vhold vgate vdd 0 bias
+xbias  enable ib_vco ib_cml ib_cp vhold vamp vgate vdd 0 bias
 {bias_loads()}
 vref   refin 0 pulse(0 {{vdd}} {PUMP_START:.6e} 50p 50p {T_REF / 2 - 50e-12:.6e} {T_REF:.6e})
 xrefb  refin ref vbench 0 clock_driver
@@ -455,12 +470,22 @@ def reset_run(folder, header, vdd):
     return {"up": up, "dn": down, "seconds": result["seconds"]}
 
 
-def ripple_run(folder, header, vdd, cvar):
-    """The 125 MHz vctrl ripple in lock at 0.6 V, from the pump bench's own transient."""
-    found = lock_ripple(os.path.join(folder, "ripple"), header, os.environ["SIGNOFF_NETLIST"],
-                       vdd, cvar)
-    say(f"  ripple: {found['ripple_h1'] * 1e3:.3f} mV at {found['offset'] * 1e12:.1f} ps, "
-        f"{found['seconds']:.1f} s")
+def ripple_run(folder, header, vdd, cvar, icp):
+    """Pump gain near lock and the 125 MHz vctrl ripple in lock at 0.6 V, from the pump
+    bench's own runs.
+
+    The gain is the charge slope over the points 10 ps either side of the zero-charge
+    offset, as a share of icp. The ripple run then starts at that offset, so the
+    gain costs no run of its own.
+    """
+    bench = PumpBench(os.path.join(folder, "ripple"), header, os.environ["SIGNOFF_NETLIST"],
+                      vdd, cvar)
+    zero, _, fine = bench.zero_offset()
+    ratio = gain_ratio(*zip(*fine), icp)
+    found = bench.lock(zero)
+    found["gain_ratio"] = ratio
+    say(f"  pump gain {ratio:.3f} Icp; ripple {found['ripple_h1'] * 1e3:.3f} mV at "
+        f"{found['offset'] * 1e12:.1f} ps, {found['seconds']:.1f} s")
     return found
 
 
@@ -475,7 +500,7 @@ def settling_deck(fit, cvar, delay, vinit):
 {includes()}
 {BENCH_PARTS}
 {logic('enable', 1)}{logic('pump_en', 1)}{logic('hold', 0)}
-xbias  enable ib_vco ib_cml ib_cp vhold vgate vdd 0 bias
+xbias  enable ib_vco ib_cml ib_cp vhold vamp vgate vdd 0 bias
 {bias_loads()}
 * The reference is vcodiv_phase's own divided edge at phase zero, with no pulse
 * source: a pulse's breakpoints stopped this run on falling edges (design failure
@@ -524,7 +549,7 @@ def settling_run(folder, header, vdd, fit, cvar, delay, vinit):
 # Ten-cycle run: every block on transistors, started in lock
 # ------------------------------------------------------------------------------
 
-def ten_cycle_deck(code, vlock, ref_source, stop):
+def ten_cycle_deck(code, vlock, warm, ref_source, stop):
     return f"""* every block on transistors, started in lock
 {includes()}
 {BENCH_PARTS}
@@ -541,7 +566,8 @@ cvlow  vlow 0 {LOGIC_LOAD}
 cvhigh vhigh 0 {LOGIC_LOAD}
 {logic('slip_clr', 0)}cfb    fb 0 {LOGIC_LOAD}
 cout   clk_out 0 {OUTPUT_LOAD}
-.ic v(xpll.vctrl)={vlock:.4f} v(xpll.c1)={vlock:.4f} v(xpll.tankp)=0.9 v(xpll.tankn)=0.3
+.ic v(xpll.vctrl)={vlock:.4f} v(xpll.c1)={vlock:.4f}
+{warm_start(warm, prefix="xpll.")}
 .ic v(xpll.ip)=1.1 v(xpll.in)=0.9
 {control(f'2p {stop:.6e} 0 5p',
          ['v(ref)', 'v(fb)', 'v(xpll.tankp)', 'v(xpll.tankn)', 'v(xpll.ip)', 'v(xpll.in)',
@@ -566,11 +592,11 @@ def divider_delays(time, data, vdd, nodes=PLL_NODES, release=RELEASE_TIME):
     return {stage: float(np.median(delays)) for stage, delays in zip(stages, trace_back(chain))}
 
 
-def ten_cycle_runs(folder, header, vdd, code, vlock):
+def ten_cycle_runs(folder, header, vdd, code, vlock, warm):
     # The first run finds the first fb edge after the restart; ref stays low
     # and the pfd idle until then, so the second run matches it up to there.
     held = "vref refin 0 0"
-    first = spice.run(folder, "ten_cycle_start", ten_cycle_deck(code, vlock, held, FIRST_RUN),
+    first = spice.run(folder, "ten_cycle_start", ten_cycle_deck(code, vlock, warm, held, FIRST_RUN),
                       header, 30)
     data = read_wrdata(os.path.join(folder, "out.txt"))
     time = data["time"]
@@ -583,7 +609,7 @@ def ten_cycle_runs(folder, header, vdd, code, vlock):
     stop = fb[0] + 10 * T_REF + 1e-9
     source = (f"vref refin 0 pulse(0 {{vdd}} {start:.6e} 50p 50p "
               f"{T_REF / 2 - 50e-12:.6e} {T_REF:.6e})")
-    second = spice.run(folder, "ten_cycle", ten_cycle_deck(code, vlock, source, stop),
+    second = spice.run(folder, "ten_cycle", ten_cycle_deck(code, vlock, warm, source, stop),
                        header, 50)
     data = read_wrdata(os.path.join(folder, "out.txt"))
     time = data["time"]
@@ -624,8 +650,9 @@ def measure_oscillator(folder, header):
     blocks["centres"], blocks["warm"], blocks["first_seconds"] = measure_centres(folder, header)
     blocks["preset"] = preset_band(blocks["centres"])
     say(f"band {blocks['preset']} at the three vctrl points")
-    blocks["curves"] = {blocks["preset"]: measure_curve(folder, header, blocks["preset"],
-                                                        blocks["warm"])}
+    preset = blocks["preset"]
+    blocks["curves"] = {preset: measure_curve(folder, header, preset,
+                                              blocks["centres"][preset]["state"])}
     return blocks
 
 
@@ -640,10 +667,11 @@ def measure_blocks(folder, header, vdd, blocks):
     say("divider")
     swing = blocks["curves"][blocks["preset"]][VCTRL_CENTRE]["amplitude"]
     blocks["divider"] = divider_run(folder, header, vdd, swing)
-    say("pfd reset and ripple")
+    say("pfd reset, pump gain and ripple")
     blocks["reset"] = reset_run(folder, header, vdd)
     centre = blocks["curves"][blocks["preset"]][VCTRL_CENTRE]["cvctrl"]
-    blocks["ripple"] = ripple_run(folder, header, vdd, centre)
+    blocks["ripple"] = ripple_run(folder, header, vdd, centre,
+                                  min(blocks["currents"][VCTRL_CENTRE]))
 
 
 def preset_lock(blocks):
@@ -670,6 +698,8 @@ def loop_parameters(corner, vdd, blocks):
              "0.85 V; the others at 0.6 V, with the shape and vctrl capacitance of the "
              "nearest measured band",
              "vctrl ripple at 0.6 V",
+             "pump gain within 10 ps of the zero-charge offset at 0.6 V, over the smaller "
+             "of the up and down currents there",
              "slip threshold as planned, not measured"]
     return LoopParameters(
         corner=corner, vdd=vdd, f_ref=F_REF, n_div=N_DIV, vhold=float(blocks["start"]["vhold"]),
@@ -686,35 +716,97 @@ def loop_parameters(corner, vdd, blocks):
         vmon_low=float(vmon["low"]), vmon_high=float(vmon["high"]),
         slip_threshold=SLIP_PLANNED,
         ripple={"amplitude": float(blocks["ripple"]["ripple_h1"])},
-        notes="; ".join(notes))
+        notes="; ".join(notes), gain_ratio=float(blocks["ripple"]["gain_ratio"]))
 
 
-def complete_bands(folder, header, corner, vdd, blocks):
-    """Measure the curves of every band the search can choose, until that set stops changing."""
+def complete_bands(folder, header, corner, vdd, blocks, extra=()):
+    """Measure the curves of every band the search can choose and of the extra bands, until
+    that set stops changing."""
     for _ in range(len(BANDS)):
         params = loop_parameters(corner, vdd, blocks)
-        missing = [entry.band for entry in search_bands(params) if entry.band not in blocks["curves"]]
+        wanted = [entry.band for entry in search_bands(params)] + list(extra)
+        missing = sorted(set(wanted) - set(blocks["curves"]))
         if not missing:
             return params
         for code in missing:
             say(f"band {code} at the three vctrl points")
-            blocks["curves"][code] = measure_curve(folder, header, code, blocks["warm"])
+            blocks["curves"][code] = measure_curve(folder, header, code,
+                                                   blocks["centres"][code]["state"])
     raise MeasurementError("the bands of the search did not settle")
 
 
-def block_figures(blocks, params):
+# ------------------------------------------------------------------------------
+# Bands chosen at the other temperature ends
+# ------------------------------------------------------------------------------
+
+def analysis_temperatures(log):
+    """Every temperature at which an ngspice log reports an analysis."""
+    found = re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", log)
+    if not found:
+        raise MeasurementError("the log names no analysis temperature")
+    return [float(value) for value in found]
+
+
+def check_temperature(folder, temperature):
+    """Every run logged in folder must have been simulated at temperature."""
+    logs = sorted(glob.glob(os.path.join(folder, "*.log")))
+    if not logs:
+        raise MeasurementError(f"no run log in {folder}")
+    for path in logs:
+        with open(path) as handle:
+            found = set(analysis_temperatures(handle.read()))
+        if found != {temperature}:
+            raise MeasurementError(f"{os.path.basename(path)} ran at {sorted(found)} C, "
+                                   f"not {temperature:g} C")
+
+
+def other_ends(temperature):
+    return [end for end in CAL_TEMPS if end != temperature]
+
+
+def drift_bands(folder, header, params, temperature):
+    """Bands that the search chooses at each end of the range other than the corner's own
+    temperature, from every band run at vhold there.
+
+    vhold is a resistor ratio of the supply, so the corner's own value serves
+    at either end.
+    """
+    chosen = {}
+    for end in other_ends(temperature):
+        say(f"every band at vhold, {end:g} C")
+        runs = spice.prepare(os.path.join(folder, f"drift_{end:g}c"))
+        centres, _, _ = measure_centres(runs, header, params.vhold, end)
+        check_temperature(runs, end)
+        chosen[end] = search_bands_at(params, [centres[code]["f"] for code in BANDS])
+        say(f"  the search chooses {chosen[end]} at {end:g} C")
+    return chosen
+
+
+def drift_figures(params, chosen):
+    figures = {}
+    for end, bands in chosen.items():
+        tag = "cold" if end < 0 else "hot"
+        figures[f"{tag}_search_band_low"] = min(bands)
+        figures[f"{tag}_search_band_high"] = max(bands)
+    drifted = set().union(*chosen.values())
+    figures["drift_unreached_bands"] = sum(params.lock_voltage(code) is None for code in drifted)
+    return figures
+
+
+def block_figures(blocks, params, drifted=()):
     figures = {"vhold_v": params.vhold}
-    bands = search_bands(params)
-    figures["search_band_low"] = min(entry.band for entry in bands)
-    figures["search_band_high"] = max(entry.band for entry in bands)
-    for entry in bands:
-        tag = f"b{entry.band}"
-        figures[f"f_ghz_{tag}"] = params.frequency(entry.band, params.vhold) / 1e9
-        if entry.vlock is None:
+    bands = [entry.band for entry in search_bands(params)]
+    figures["search_band_low"] = min(bands)
+    figures["search_band_high"] = max(bands)
+    for code in sorted(set(bands) | set(drifted)):
+        tag = f"b{code}"
+        figures[f"f_ghz_{tag}"] = params.frequency(code, params.vhold) / 1e9
+        vlock = params.lock_voltage(code)
+        if vlock is None:
             continue
-        figures[f"vlock_v_{tag}"] = entry.vlock
-        figures[f"kv_mhz_per_v_{tag}"] = params.kv(entry.band, entry.vlock) / 1e6
-        figures[f"cvar_pf_{tag}"] = params.cvar(entry.band, entry.vlock) * 1e12
+        figures[f"vlock_v_{tag}"] = vlock
+        figures[f"kv_mhz_per_v_{tag}"] = params.kv(code, vlock) / 1e6
+        figures[f"cvar_pf_{tag}"] = params.cvar(code, vlock) * 1e12
     for vctrl, (up, down) in blocks["currents"].items():
         tag = int(round(vctrl * 100))
         figures[f"icp_up_ua_{tag}"] = up * 1e6
@@ -723,6 +815,7 @@ def block_figures(blocks, params):
     figures["icp_ua"] = icp * 1e6
     figures["r1_kohm"] = params.r1 / 1e3
     figures["icp_r1_v"] = icp * params.r1
+    figures["pump_gain_ratio"] = params.gain_ratio
     figures["c1_pf"] = params.c1 * 1e12
     figures["c2_pf"] = params.c2 * 1e12
     for stage, value in blocks["divider"]["delays"].items():
@@ -735,12 +828,13 @@ def block_figures(blocks, params):
     figures["ripple_offset_ps"] = blocks["ripple"]["offset"] * 1e12
     figures["vmon_low_v"] = params.vmon_low
     figures["vmon_high_v"] = params.vmon_high
+    figures["vmon_high_headroom_v"] = params.vdd - params.vmon_high
     return figures
 
 
-def model_figures(params):
+def model_figures(params, drifted=()):
     """Worst bandwidth, phase margin, lock and relock time and spur, each with its band and vlock."""
-    found = corner_figures(params)
+    found = corner_figures(params, drifted=drifted)
     figures = {}
     for name in ("bandwidth_mhz", "phase_margin_deg", "lock_time_us", "relock_time_us",
                  "ref_spur_dbc"):
@@ -791,7 +885,7 @@ def agreement(params, band, vinit, ref_edges, fb_edges):
 
 def main(arguments):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
-                 "SIGNOFF_CORNER"):
+                 "SIGNOFF_CORNER", "SIGNOFF_TEMP"):
         if not os.environ.get(name):
             say(f"loop.py: {name} is not set; run it through signoff (make loop)")
             return 2
@@ -803,6 +897,7 @@ def main(arguments):
     header = os.environ["SIGNOFF_HEADER"]
     corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
+    temperature = float(os.environ["SIGNOFF_TEMP"])
     folder = spice.prepare(os.path.join(os.environ["SIGNOFF_DIR"],
                                         "model" if model_only else "loop"))
 
@@ -815,15 +910,26 @@ def main(arguments):
     if not model_only:
         say("ten-cycle run, in the background")
         background = ThreadPoolExecutor(max_workers=1)
+        nearest = min(VCTRL_POINTS, key=lambda vctrl: abs(vctrl - vstart))
         ten_job = background.submit(ten_cycle_runs, spice.prepare(os.path.join(folder, "ten_cycle")),
-                                    header, vdd, code, vstart)
+                                    header, vdd, code, vstart, blocks["curves"][code][nearest]["state"])
 
     measure_blocks(folder, header, vdd, blocks)
-    params = complete_bands(folder, header, corner, vdd, blocks)
+    chosen = drift_bands(folder, header, loop_parameters(corner, vdd, blocks), temperature)
+    drifted = sorted(set().union(*chosen.values()))
+    params = complete_bands(folder, header, corner, vdd, blocks, drifted)
     params.to_json(os.path.join(os.environ["SIGNOFF_DIR"], "params.json"))
-    figures = block_figures(blocks, params)
+    figures = block_figures(blocks, params, drifted)
+    figures.update(drift_figures(params, chosen))
+
+    # A drifted band out of reach of 4.0 GHz stops the model; the block
+    # figures are printed first so that the failure can be read.
     say("model")
-    figures.update(model_figures(params))
+    try:
+        figures.update(model_figures(params, drifted))
+    except ModelError:
+        report(figures)
+        raise
     figures["model_minutes"] = (monotonic() - started) / 60
     if model_only:
         report(figures)

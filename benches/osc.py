@@ -3,6 +3,7 @@
 # osc.py                 oscillator bands, lock voltages and device stress
 # ==============================================================================
 
+import math
 import os
 import re
 import sys
@@ -12,11 +13,13 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from measure import spice                                           # noqa: E402
-from measure.waveform import MeasurementError, crossings, fit_quadratic, read_wrdata  # noqa: E402
+from measure.waveform import MeasurementError, average, crossings, read_wrdata  # noqa: E402
 from model.params import LoopParameters                             # noqa: E402
 from model.sequence import search_bands                             # noqa: E402
-from parts import (BENCH_PARTS, CLOCK_LOADS, F_REF, F_TARGET, N_DIV, VCTRL_CENTRE,  # noqa: E402
-                   VCTRL_POINTS, includes, logic, oscillator_core, say, trap_correction)
+from parts import (BENCH_PARTS, CLOCK_LOADS, F_REF, F_TARGET, HELD_NODES, N_DIV,  # noqa: E402
+                   HELD_FAR, HELD_MOVED, VCTRL_CENTRE, VCTRL_POINTS, coil_at, held_levels,
+                   held_start, held_trend, includes, logic,
+                   oscillator_core, oscillator_run, say, trap_correction)
 
 # ------------------------------------------------------------------------------
 # Bench settings
@@ -26,18 +29,16 @@ WINDOW        = (0.35, 0.85)     # lock window of vctrl
 SETTLE        = 2e-9             # measurement window after the start
 STOP          = 7e-9
 MAX_STEP      = 5e-12            # 50 steps a cycle
-COIL_L        = 1.0e-9           # tank coil of coils.lib
-COIL_R        = 2.3
-SWING_START   = 0.85             # differential peak, first run only
-COMMON_START  = 0.57             # tank common mode over vdd, first run only
 GATE_START    = 0.833            # vgate over vdd, first guess
-TAIL_START    = 0.2              # tail node, first run only
 GATE_EARLY    = (0.5e-9, 2e-9)   # varactor gates just after the start
 COUPLING      = 0.9              # varactor gate swing over tank swing
 DRIFT_SETTLED = 0.5e6            # first against second half of the window
 DRIFT_LIMIT   = 2e6              # the same, after ATTEMPTS runs
 ATTEMPTS      = 3
 CAL_TEMPS     = (-40.0, 125.0)   # calibration and run temperatures
+ROOM_TEMP     = 27.0
+RAIL_MARGIN   = 0.1              # outermost vctrl point inside either rail
+EXTRA_STEP    = 0.1              # largest step of the points past the window
 
 # Core devices as (drain, gate, source). The varactor's source and drain are
 # both vctrl, so it only has a gate-drain voltage.
@@ -63,7 +64,7 @@ BANK_NODES = [f"xbank.{side}{bit}" for bit in range(4) for side in ("dp", "dn")]
 
 
 def node_vectors():
-    nodes = {"tankp", "tankn", "vhold", "vgate"}
+    nodes = {"tankp", "tankn", "vhold", "vgate"} | set(HELD_NODES)
     for drain, gate, source in CORE_DEVICES.values():
         nodes |= {drain, gate, source}
     nodes.discard("0")
@@ -74,7 +75,7 @@ def node_vectors():
 # Deck
 # ------------------------------------------------------------------------------
 
-def quiet_start(common, gate, tail, swing, frequency, vgate):
+def quiet_start(start, inductance, resistance):
     """Initial conditions that start the tank at a given swing without a kick.
 
     A differential .ic of a few hundred millivolts drives an amp through the
@@ -83,15 +84,22 @@ def quiet_start(common, gate, tail, swing, frequency, vgate):
     nanoseconds. Here the coil starts with the peak current of a swing
     (differential peak) at frequency instead, the tank at its running common
     mode, the tail capacitor at its running level, vgate at its operating
-    point and the varactor gates centred on gate.
+    point and the varactor gates centred on gate. held gives the running
+    level of slow inner nodes (HELD_NODES) where an earlier run found them.
+
+    start is (common, gate, tail, swing, frequency, vgate, held). The
+    resistance must be the coil's at the run's temperature, because with its
+    tc1 the 27 C value starts a cold tank with too much current.
     """
-    half = 0.5 * COIL_R * swing / (2 * np.pi * frequency * COIL_L)
-    return (f".ic v(tankp)={common + half:.4f} v(tankn)={common - half:.4f}\n"
-            f".ic v(xvco.gp)={gate + COUPLING * half:.4f} v(xvco.gn)={gate - COUPLING * half:.4f}\n"
-            f".ic v(vgate)={vgate:.4f} v(tail)={tail:.4f} v(ip)=1.1 v(in)=0.9")
+    common, gate, tail, swing, frequency, vgate, held = start
+    half = 0.5 * resistance * swing / (2 * np.pi * frequency * inductance)
+    lines = [f".ic v(tankp)={common + half:.4f} v(tankn)={common - half:.4f}",
+             f".ic v(xvco.gp)={gate + COUPLING * half:.4f} v(xvco.gn)={gate - COUPLING * half:.4f}",
+             f".ic v(vgate)={vgate:.4f} v(tail)={tail:.4f} v(ip)=1.1 v(in)=0.9"]
+    return "\n".join(lines + [held_start(held)])
 
 
-def oscillator_deck(code, vctrl, start, temperature=None, transient=True):
+def oscillator_deck(code, vctrl, start, coil, temperature=None, transient=True):
     line = "" if temperature is None else f".temp {temperature:g}\n"
     vectors = " ".join(node_vectors())
     analysis = (f"tran 2p {STOP:.4e} 0 {MAX_STEP:.4e}\nwrdata out.txt {vectors}\nrusage all"
@@ -103,7 +111,7 @@ def oscillator_deck(code, vctrl, start, temperature=None, transient=True):
 * div2tspc clock input with its wire, estimated
 cclki  clki 0 {CLOCK_LOADS[0]}
 vctl   vctrl 0 {vctrl}
-{quiet_start(*start)}
+{quiet_start(start, *coil)}
 .options method=trap
 .control
 set num_threads=1
@@ -142,6 +150,15 @@ def settled_frequency(time, tank, start, stop):
     every = edges[(edges >= start) & (edges <= stop)]
     first, second = [(len(half) - 1) / (half[-1] - half[0]) for half in halves]
     return (len(every) - 1) / (every[-1] - every[0]), second - first
+
+
+def late_cycles(time, tank, start, stop):
+    """First and last rising edge of the whole cycles in the second half of [start, stop]."""
+    edges = crossings(time, tank, 0.0, "rise")
+    late = edges[(edges >= 0.5 * (start + stop)) & (edges <= stop)]
+    if len(late) < 2:
+        raise MeasurementError(f"{len(late)} rising edges in the second half of the window")
+    return float(late[0]), float(late[-1])
 
 
 def off_bits(code):
@@ -192,6 +209,7 @@ def measure_run(data, code, start=SETTLE, stop=STOP):
     gates = 0.5 * (data["v(xvco.gp)"] + data["v(xvco.gn)"])
     early = (time >= GATE_EARLY[0]) & (time <= GATE_EARLY[1])
     return {"f": f, "drift": drift,
+            "held": held_levels(data, *late_cycles(time, tank, start, stop)),
             "amplitude": 0.5 * float(np.ptp(tank[keep])),
             "common": float(np.mean(common[keep])),
             "vhold": float(np.mean(data["v(vhold)"][keep])),
@@ -234,22 +252,91 @@ def overlap_min(table):
     return worst
 
 
-def lock_voltage(freqs, low, high, target=F_TARGET):
-    """vctrl in [low, high] at which the quadratic through the three VCTRL_POINTS reaches target.
+def extra_points(vdd, upward):
+    """vctrl points past the window, at most EXTRA_STEP apart, out to RAIL_MARGIN from the rail."""
+    first, last = (VCTRL_POINTS[-1], vdd - RAIL_MARGIN) if upward else (VCTRL_POINTS[0], RAIL_MARGIN)
+    count = max(1, math.ceil(abs(last - first) / EXTRA_STEP - 1e-9))
+    return [round(first + (last - first) * step / count, 3) for step in range(1, count + 1)]
 
-    Where the fit folds over and reaches target twice, the crossing nearer
-    VCTRL_CENTRE is the one the loop settles at. A band that cannot reach
-    target drives vctrl to the rail, low or high, nearer to it.
+
+def tuning_points(points):
+    """(vctrl, f) pairs sorted by vctrl, at least three, finite and at distinct voltages."""
+    try:
+        pairs = sorted((float(v), float(f)) for v, f in points)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"unusable tuning points: {error}") from error
+    if len(pairs) < 3:
+        raise MeasurementError(f"{len(pairs)} tuning points, at least three needed")
+    if not all(np.isfinite(v) and np.isfinite(f) for v, f in pairs):
+        raise MeasurementError("a tuning point is not finite")
+    if len({v for v, _ in pairs}) != len(pairs):
+        raise MeasurementError("two tuning points share a vctrl")
+    return pairs
+
+
+def brackets(pairs, target):
+    """Indices i at which pairs[i] and pairs[i + 1] enclose target."""
+    return [index for index in range(len(pairs) - 1)
+            if (pairs[index][1] - target) * (pairs[index + 1][1] - target) <= 0]
+
+
+def lock_voltage(points, low, high, target=F_TARGET):
+    """vctrl at which the simulated tuning points reach target, and whether it railed.
+
+    The value is interpolated between the two points that enclose target, by
+    the quadratic through them and the nearer neighbour, and never leaves
+    that pair. Where the points enclose target more than once, the crossing
+    nearer VCTRL_CENTRE is the one the loop settles at. A band that reaches
+    target at no point drives vctrl to the rail, low or high, at whose end
+    the frequency comes nearer to it.
     """
-    f0, kv, k2 = fit_quadratic(list(zip(VCTRL_POINTS, freqs)), VCTRL_CENTRE)
-    roots = np.roots([k2, kv, f0 - target]) if k2 != 0 else np.array([(target - f0) / kv])
-    inside = [float(r.real) + VCTRL_CENTRE for r in np.atleast_1d(roots)
-              if abs(r.imag) < 1e-9 * max(1.0, abs(r.real))
-              and low <= r.real + VCTRL_CENTRE <= high]
-    if inside:
-        return min(inside, key=lambda v: abs(v - VCTRL_CENTRE))
-    return min((low, high), key=lambda v: abs(f0 + kv * (v - VCTRL_CENTRE)
-                                              + k2 * (v - VCTRL_CENTRE) ** 2 - target))
+    pairs = tuning_points(points)
+    found = brackets(pairs, target)
+    if not found:
+        nearer_top = abs(pairs[-1][1] - target) < abs(pairs[0][1] - target)
+        return (high if nearer_top else low), True
+
+    candidates = []
+    for index in found:
+        (v1, f1), (v2, f2) = pairs[index], pairs[index + 1]
+        if f1 == target or f2 == target:
+            candidates.append(v1 if f1 == target else v2)
+            continue
+        below = pairs[index - 1] if index > 0 else None
+        above = pairs[index + 2] if index + 2 < len(pairs) else None
+        if below is None or (above is not None and above[0] - v2 < v1 - below[0]):
+            neighbour = above
+        else:
+            neighbour = below
+        volts = np.array([v1, v2, neighbour[0]]) - v1
+        freqs = np.array([f1, f2, neighbour[1]]) - target
+        roots = np.roots(np.polyfit(volts, freqs, 2))
+        inside = [float(r.real) + v1 for r in np.atleast_1d(roots)
+                  if abs(r.imag) < 1e-9 and 0 <= r.real <= v2 - v1]
+        if len(inside) == 1:
+            candidates.append(inside[0])
+        else:
+            candidates.append(v1 + (v2 - v1) * (target - f1) / (f2 - f1))
+    return min(candidates, key=lambda v: abs(v - VCTRL_CENTRE)), False
+
+
+def amplitude_spread(amplitudes, room=ROOM_TEMP):
+    """The signed deviation (%) from the room amplitude farthest from zero, its band and temperature.
+
+    amplitudes[code][temperature] is the tank amplitude of one band.
+    """
+    deviations = {}
+    for code, levels in amplitudes.items():
+        if room not in levels or len(levels) < 2:
+            raise MeasurementError(f"band {code} lacks the {room:g} C amplitude or any other")
+        values = list(levels.values())
+        if not all(np.isfinite(value) and value > 0 for value in values):
+            raise MeasurementError(f"band {code} has an amplitude that is not finite and positive")
+        for temperature, value in levels.items():
+            if temperature != room:
+                deviations[(code, temperature)] = 100 * (value / levels[room] - 1)
+    code, temperature = farthest(deviations, 0.0)
+    return deviations[(code, temperature)], code, temperature
 
 
 def farthest(values, centre):
@@ -282,16 +369,17 @@ class Sweep:
 
     Each run starts from the running levels that the run before at the same
     vctrl ended with. The first run at a vctrl starts from those of the seed
-    sweep at the same band and vctrl, where there is one.
+    sweep at the same band and vctrl, where there is one, or else from the
+    same band's run at the nearest vctrl.
     """
 
     def __init__(self, folder, header, vdd, temperature, override=False, seed=None):
-        self.folder, self.header = folder, header
+        self.folder, self.header, self.vdd = folder, header, vdd
         self.temperature, self.override, self.seed = temperature, override, seed
-        self.start = (COMMON_START * vdd, GATE_START * vdd, TAIL_START, SWING_START, F_TARGET,
-                      GATE_START * vdd)
+        self.start = None
         self.starts = {}
         self.runs = {}
+        self.coil = None
         self.vgate = None
         self.wall = 0.0
         self.count = 0
@@ -304,7 +392,12 @@ class Sweep:
             line = self.temperature
         if not transient:
             name += "_op"
-        deck = oscillator_deck(code, vctrl, start, line, transient)
+        if self.coil is None:
+            try:
+                self.coil = coil_at(self.temperature)
+            except OSError as error:
+                raise MeasurementError(f"coil library: {error}") from error
+        deck = oscillator_deck(code, vctrl, start, self.coil, line, transient)
         result = spice.run(self.folder, name, deck, self.header, 5, transient)
         self.wall += result["wall"]
         self.count += 1
@@ -324,39 +417,73 @@ class Sweep:
         # no current then. It starts offset from their .ic by an amount that
         # changes little from one run to the next.
         found["start"] = (found["common"], start[1] + self.vgate - found["gate_early"],
-                          found["tail"], found["amplitude"], found["f"], self.vgate)
+                          found["tail"], found["amplitude"], found["f"], self.vgate,
+                          found["held"])
         self.start = self.starts[vctrl] = found["start"]
         return name, found
+
+    def settled_start(self, code, vctrl, start=None):
+        """Running levels after the amplitude loop has settled, from start or from cold.
+
+        The loop's tail gate moves by tens of millivolts from one vctrl point
+        or temperature to another, and a 7 ns run from the wrong level is
+        still ringing, so such a start first runs until the loop has settled.
+        """
+        gate, vgate = (GATE_START * self.vdd,) * 2 if start is None else (start[1], start[5])
+        state = self.settled(code, vctrl, start)["state"]
+        return (state["tank_cm"], gate, state["tail"], state["swing"], state["f"], vgate,
+                state["held"])
+
+    def settled(self, code, vctrl, start=None):
+        """A run of parts.oscillator_run, repeated until the tail gate stays within HELD_MOVED."""
+        warm = None
+        if start is not None:
+            common, _, tail, swing, frequency, _, held = start
+            warm = {"tank_cm": common, "tail": tail, "swing": swing, "f": frequency,
+                    "held": held}
+        found = oscillator_run(self.folder, self.header, code, vctrl, capacitance=False,
+                               warm=warm, temperature=self.temperature)
+        self.count += 1
+        return found
 
     def seeded(self, code, vctrl):
         """The seed's running levels at this band and vctrl, moved to this sweep's vgate."""
         if self.vgate is None:
             self.ngspice(code, vctrl, self.seed.start, transient=False)
-        common, gate, tail, swing, frequency, vgate = self.seed.runs[(code, vctrl)]["start"]
-        return (common, gate + self.vgate - vgate, tail, swing, frequency, self.vgate)
+        common, gate, tail, swing, frequency, vgate, held = self.seed.runs[(code, vctrl)]["start"]
+        return (common, gate + self.vgate - vgate, tail, swing, frequency, self.vgate, held)
 
     def run(self, code, vctrl):
         key = (code, vctrl)
         if key in self.runs:
             return self.runs[key]
 
-        # The varactor gates settle for tens of nanoseconds from a start
-        # that misses their running level by a few millivolts, and that level
-        # moves with vctrl and temperature. A run that is still drifting is
-        # repeated from the levels it ended with.
+        # The varactor gates and the amplitude loop settle for tens of
+        # nanoseconds from a start that misses their running levels, which
+        # move with band, vctrl and temperature. A run that is still drifting,
+        # or whose tail gate moved, is repeated from the levels it ended with,
+        # and the last attempt starts from a run settled by parts.
         if vctrl in self.starts:
             start = self.starts[vctrl]
+            before = self.runs.get((code - 2, vctrl)) if (code - 1, vctrl) in self.runs else None
+            if before is not None:
+                start = start[:6] + (held_trend(start[6], before["start"][6]),)
         elif self.seed is not None and key in self.seed.runs:
-            start = self.seeded(code, vctrl)
+            start = self.settled_start(code, vctrl, self.seeded(code, vctrl))
         elif any(other == code for other, _ in self.runs):
-            start = next(run["start"] for (other, _), run in self.runs.items() if other == code)
+            nearest = min((abs(other_vctrl - vctrl), other_vctrl) for other, other_vctrl in self.runs
+                          if other == code)[1]
+            start = self.settled_start(code, vctrl, self.runs[(code, nearest)]["start"])
         else:
-            start = self.start
+            start = self.settled_start(code, vctrl, self.start)
         for attempt in range(ATTEMPTS):
             name, found = self.simulate(code, vctrl, start)
+            moved = abs(found["held"][HELD_NODES[0]] - start[6][HELD_NODES[0]])
             start = found["start"]
-            if abs(found["drift"]) <= DRIFT_SETTLED:
+            if abs(found["drift"]) <= DRIFT_SETTLED and moved <= HELD_MOVED:
                 break
+            if abs(found["drift"]) > DRIFT_LIMIT or moved > HELD_FAR or attempt == ATTEMPTS - 2:
+                start = self.settled_start(code, vctrl, start)
         if abs(found["drift"]) > DRIFT_LIMIT:
             raise MeasurementError(f"{name}: frequency still moving by {found['drift'] / 1e6:.2f} "
                                    f"MHz across the window after {ATTEMPTS} runs")
@@ -372,8 +499,28 @@ class Sweep:
                 self.run(code, vctrl)
         return {code: [self.runs[(code, v)]["f"] for v in VCTRL_POINTS] for code in codes}
 
+    def tuning(self, code, target=F_TARGET):
+        """(vctrl, f) of a band at VCTRL_POINTS, and past them until target is enclosed.
+
+        Points are added one at a time above the window while every frequency
+        is below target, or below it while every frequency is above, out to
+        RAIL_MARGIN from the rail.
+        """
+        points = {vctrl: self.run(code, vctrl)["f"] for vctrl in VCTRL_POINTS}
+        for upward in (True, False):
+            for vctrl in extra_points(self.vdd, upward):
+                if brackets(sorted(points.items()), target):
+                    break
+                edge = max(points) if upward else min(points)
+                if (points[edge] < target) != upward:
+                    break
+                points[vctrl] = self.run(code, vctrl)["f"]
+        return points
+
     def vhold(self):
-        return float(np.mean([run["vhold"] for run in self.runs.values()]))
+        """Mean vhold over the runs at VCTRL_POINTS, the same set whatever points were added."""
+        levels = [run["vhold"] for (_, vctrl), run in self.runs.items() if vctrl in VCTRL_POINTS]
+        return float(np.mean(levels))
 
 
 # ------------------------------------------------------------------------------
@@ -407,6 +554,11 @@ def selectable_bands(corner, vdd, vhold, table, flags):
     params = LoopParameters(corner=corner, vdd=vdd, f_ref=F_REF, n_div=N_DIV, vhold=vhold,
                             bands=bands, notes=SEARCH_NOTE, **PLAN_VALUES)
     return sorted(result.band for result in search_bands(params))
+
+
+def lock_voltages(sweep, codes, vdd):
+    """code -> (lock voltage, railed) of each band, from the sweep's own runs."""
+    return {code: lock_voltage(sweep.tuning(code).items(), 0.0, vdd) for code in codes}
 
 
 def deciding_bands(chosen):
@@ -447,10 +599,8 @@ def calibration_drift(folder, header, vdd, corner, sweep, table):
         wanted |= needed
 
     cold, hot = CAL_TEMPS
-    return {"cold_hot": {code: lock_voltage(measured[hot][code], 0.0, vdd)
-                         for code in chosen[cold]},
-            "hot_cold": {code: lock_voltage(measured[cold][code], 0.0, vdd)
-                         for code in chosen[hot]},
+    return {"cold_hot": lock_voltages(sweeps[hot], chosen[cold], vdd),
+            "hot_cold": lock_voltages(sweeps[cold], chosen[hot], vdd),
             "sweeps": sweeps}
 
 
@@ -458,13 +608,32 @@ def calibration_drift(folder, header, vdd, corner, sweep, table):
 # Main
 # ------------------------------------------------------------------------------
 
-def lock_figures(figures, stem, locks, unit=""):
-    """The lock voltage farthest from the window's middle, its band, and the lowest and highest."""
-    worst = farthest(locks, 0.5 * sum(WINDOW))
-    figures[f"{stem}{unit}"] = locks[worst]
+def lock_figures(figures, stem, locks, vdd, unit=""):
+    """The lock voltage farthest from the window's middle, its band, the extremes and a rail flag.
+
+    locks holds code -> (voltage, railed).
+    """
+    voltages = {code: vlock for code, (vlock, _) in locks.items()}
+    worst = farthest(voltages, 0.5 * sum(WINDOW))
+    figures[f"{stem}{unit}"] = voltages[worst]
     figures[f"{stem}_band"] = worst
-    figures[f"{stem}_low{unit}"] = min(locks.values())
-    figures[f"{stem}_high{unit}"] = max(locks.values())
+    figures[f"{stem}_low{unit}"] = min(voltages.values())
+    figures[f"{stem}_high{unit}"] = max(voltages.values())
+    railed = sorted(code for code, (_, rail) in locks.items() if rail)
+    figures[f"{stem}_railed"] = int(bool(railed))
+    for code in railed:
+        say(f"  {stem}: band {code} reaches {F_TARGET / 1e9:g} GHz nowhere from {RAIL_MARGIN:g} "
+            f"to {vdd - RAIL_MARGIN:g} V and leaves vctrl at {voltages[code]:g} V")
+
+
+def temperature_sweeps(folder, header, vdd, sweep, drift):
+    """Sweeps at -40, 27 and 125 C, reusing the corner's and the calibration runs."""
+    sweeps = {each.temperature: each for each in [sweep, *drift["sweeps"].values()]}
+    for temperature in (CAL_TEMPS[0], ROOM_TEMP, CAL_TEMPS[1]):
+        if temperature not in sweeps:
+            sweeps[temperature] = Sweep(folder, header, vdd, temperature, override=True,
+                                        seed=sweep)
+    return sweeps
 
 
 def main():
@@ -479,6 +648,7 @@ def main():
     folder = spice.prepare(os.path.join(os.environ["SIGNOFF_DIR"], "osc"))
     figures = {}
 
+    # Band table
     say("bands")
     sweep = Sweep(folder, header, vdd, float(os.environ["SIGNOFF_TEMP"]))
     table = sweep.table(BANDS)
@@ -490,41 +660,60 @@ def main():
     figures["overlap_min_band"] = pair
     figures["vhold_v"] = sweep.vhold()
 
+    # Lock voltages at the corner
     say("bands the search can select")
     everything = {code: [True] * 3 for code in BANDS}
     chosen = selectable_bands(corner, vdd, sweep.vhold(), table, everything)
-    locks = {code: lock_voltage(table[code], 0.0, vdd) for code in chosen}
-    lock_figures(figures, "vctrl_lock", locks, "_v")
-    say(f"  bands {chosen}: " + ", ".join(f"{locks[c]:.3f} V" for c in chosen))
-    if any(vlock in (0.0, vdd) for vlock in locks.values()):
-        say("  a band out of reach leaves vctrl at the rail")
+    locks = lock_voltages(sweep, chosen, vdd)
+    say(f"  bands {chosen}: " + ", ".join(f"{locks[c][0]:.3f} V" for c in chosen))
+    lock_figures(figures, "vctrl_lock", locks, vdd, "_v")
 
+    # Device stress
     say("device voltages")
+    window_runs = {key: run for key, run in sweep.runs.items() if key[1] in VCTRL_POINTS}
     for name in ("bank_drain_max", "bank_drain_min", "core_vds_max", "core_vgd_max"):
-        (code, vctrl), value, where = worst_peak(sweep.runs, name, name == "bank_drain_min")
+        (code, vctrl), value, where = worst_peak(window_runs, name, name == "bank_drain_min")
         figures[f"{name}_v"] = value
         figures[f"{name}_band"] = code
         figures[f"{name}_vctrl_v"] = vctrl
         say(f"  {name}: {value:.3f} V at {where}, band {code}, vctrl {vctrl} V")
-    amplitudes = [run["amplitude"] for run in sweep.runs.values()]
+    amplitudes = [run["amplitude"] for run in window_runs.values()]
     figures["amplitude_min_v"] = min(amplitudes)
     figures["amplitude_max_v"] = max(amplitudes)
 
+    # Calibration drift
     say("calibration at one temperature end, run at the other")
     drift = calibration_drift(folder, header, vdd, corner, sweep, table)
-    lock_figures(figures, "lock_v_cal_cold_run_hot", drift["cold_hot"])
-    lock_figures(figures, "lock_v_cal_hot_run_cold", drift["hot_cold"])
+    lock_figures(figures, "lock_v_cal_cold_run_hot", drift["cold_hot"], vdd)
+    lock_figures(figures, "lock_v_cal_hot_run_cold", drift["hot_cold"], vdd)
     for case in ("cold_hot", "hot_cold"):
-        for code, vlock in drift[case].items():
+        for code, (vlock, railed) in drift[case].items():
             say(f"  {case.replace('_', ' to ')}: band {code} at {vlock:.3f} V"
-                + (" (out of reach, vctrl at the rail)" if vlock in (0.0, vdd) else ""))
+                + (" (out of reach, vctrl at the rail)" if railed else ""))
     cold, hot = CAL_TEMPS
     figures["cal_cold_temp_c"] = drift["sweeps"][cold].temperature
     figures["cal_hot_temp_c"] = drift["sweeps"][hot].temperature
     figures["vhold_cold_v"] = drift["sweeps"][cold].vhold()
     figures["vhold_hot_v"] = drift["sweeps"][hot].vhold()
 
-    sweeps = set(drift["sweeps"].values()) | {sweep}
+    # Amplitude over temperature, each from a run settled by its tail gate
+    say(f"amplitude at {VCTRL_CENTRE} V over temperature")
+    by_temperature = temperature_sweeps(folder, header, vdd, sweep, drift)
+    levels = {code: {temperature: each.settled(code, VCTRL_CENTRE,
+                                               each.run(code, VCTRL_CENTRE)["start"])["amplitude"]
+                     for temperature, each in by_temperature.items()} for code in chosen}
+    for code in chosen:
+        say(f"  band {code}: " + ", ".join(f"{levels[code][t]:.3f} V at {t:g} C"
+                                           for t in sorted(levels[code])))
+    spread, band, temperature = amplitude_spread(levels)
+    figures["amplitude_cold_v"] = levels[band][cold]
+    figures["amplitude_room_v"] = levels[band][ROOM_TEMP]
+    figures["amplitude_hot_v"] = levels[band][hot]
+    figures["amplitude_temperature_pct"] = spread
+    figures["amplitude_temperature_band"] = band
+    figures["amplitude_temperature_temp_c"] = temperature
+
+    sweeps = set(by_temperature.values())
     figures["drift_max_mhz"] = max(abs(run["drift"]) for each in sweeps
                                    for run in each.runs.values()) / 1e6
     figures["osc_runs"] = sum(each.count for each in sweeps)

@@ -4,7 +4,9 @@
 # ==============================================================================
 """Deck parts, oscillator runs and pump DC runs used by more than one bench."""
 
+import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -26,14 +28,26 @@ T_REF         = 1 / F_REF
 VCTRL_POINTS  = (0.35, 0.6, 0.85)
 VCTRL_CENTRE  = 0.6
 RAMP_MV       = 25          # vctrl ramp for the capacitance
-OSC_WINDOWS   = ((14e-9, 20e-9), (20e-9, 28e-9), (28e-9, 36e-9))   # hold, up, down
+OSC_WINDOWS   = ((74e-9, 80e-9), (80e-9, 88e-9), (88e-9, 96e-9))   # hold, up, down
 WARM_WINDOWS  = ((5e-9, 11e-9), (11e-9, 19e-9), (19e-9, 27e-9))    # the same from a warm start
-WARM_KICK     = 0.05        # tank imbalance of a warm start, each side
+COLD_SWING    = 0.5         # differential peak guessed for a cold start
+COLD_COMMON   = 0.68        # tank common mode guessed for a cold start
+COLD_TAIL     = 0.45        # tail gate guessed for a cold start, 0.35 to 0.56 V seen
+HELD_MOVED    = 2e-3        # tail gate move that repeats a warm run
+HELD_FAR      = 5e-3        # the same, repeated as a long run
+HELD_ATTEMPTS = 5
+TNOM          = 27.0        # temperature of the coil values
 OSC_STEP      = 5e-12       # largest time step of the oscillator runs
 LOGIC_LOAD    = "5f"        # fb into the controller, estimate
 FB_WIRE       = "5f"        # div8 output route to the pfd, as in div8
 OUTPUT_LOAD   = "100f"      # clock tree input, as planned
 CLOCK_LOADS   = ("10f", "16f")   # div2tspc and postdiv inputs with wire, estimated
+
+# The amplitude loop's tail gate, amplifier output and peak hold. A warm start
+# sets each to its running level from an earlier run at the corner, because
+# the loop takes 15 ns at typical and up to 100 ns at slow to settle from a
+# start that misses its tail gate by 10 mV.
+HELD_NODES    = ("xvco.nbias", "xvco.amp", "xvco.pk")
 
 # The extracted bank's resistor bodies are nets held to ground by 1e15 Ohm
 # alone, on which the ten-cycle run's operating point failed at fast. Every
@@ -122,9 +136,9 @@ def oscillator_core(code):
 
 def tank_circuit(bank):
     """The oscillator around the given bank lines, on tankp and tankn, with band bits b0 to b3."""
-    return f"""xbias  enable ib_vco ib_cml ib_cp vhold vgate vdd 0 bias
+    return f"""xbias  enable ib_vco ib_cml ib_cp vhold vamp vgate vdd 0 bias
 xdcp   ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.5u
-xvco   tankp tankn vctrl vgate ptrap ntrap tail ib_vco vdd 0 vco
+xvco   tankp tankn vctrl vgate ptrap ntrap tail ib_vco enable vhold vamp vdd 0 vco
 {bank}
 xlt    tankp tankn 0 coil_tank
 xltp   ptrap vdd 0 coil_trap_p
@@ -137,24 +151,124 @@ cclkq  clkq 0 {CLOCK_LOADS[1]}
 """
 
 
-def oscillator_deck(code, vctrl, capacitance=True, warm=None):
+def spice_number(token):
+    """A SPICE value such as 2.3, 1.0n or 5meg."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*",
+                         token.strip().lower())
+    if not match:
+        raise MeasurementError(f"{token!r} is not a SPICE value")
+    scale = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+             "k": 1e3, "meg": 1e6, "g": 1e9}[match.group(2)]
+    return float(match.group(1)) * scale
+
+
+def tank_coil(library, temperature):
+    """Inductance and series resistance at temperature of coil_tank in the coil library text."""
+    block = re.search(r"^\.subckt\s+coil_tank\b(.*?)^\.ends", library, re.M | re.S | re.I)
+    if not block:
+        raise MeasurementError("the coil library has no coil_tank subcircuit")
+    elements = {}
+    for line in block.group(1).splitlines():
+        words = line.split()
+        if words and words[0].lower() in ("l1", "r1"):
+            if len(words) < 4:
+                raise MeasurementError(f"coil_tank: {line.strip()!r} has no value")
+            options = dict(word.lower().split("=", 1) for word in words[4:] if "=" in word)
+            elements[words[0].lower()] = (spice_number(words[3]), options)
+    if set(elements) != {"l1", "r1"}:
+        raise MeasurementError("coil_tank lacks l1 or r1")
+    resistance, options = elements["r1"]
+    rise = temperature - TNOM
+    scale = 1 + spice_number(options.get("tc1", "0")) * rise \
+        + spice_number(options.get("tc2", "0")) * rise ** 2
+    return elements["l1"][0], resistance * scale
+
+
+def coil_at(temperature):
+    """Tank coil inductance and resistance of circuits/coils.lib at temperature."""
+    with open(os.path.join(ROOT, "circuits", "coils.lib")) as handle:
+        return tank_coil(handle.read(), temperature)
+
+
+def tank_start(common, swing, frequency, coil, prefix=""):
+    """.ic of the tank nodes that starts the coil at the peak current of swing.
+
+    A differential .ic drives its voltage over the coil's series resistance
+    at the operating point, so an imbalance of a few hundred millivolts
+    starts an amp in the coil and throws the amplitude loop off for tens of
+    nanoseconds. Here the imbalance is the one that carries the swing's own
+    peak current, a quarter cycle before its voltage peak.
+    """
+    inductance, resistance = coil
+    half = 0.5 * resistance * swing / (2 * np.pi * frequency * inductance)
+    return f".ic v({prefix}tankp)={common + half:.4f} v({prefix}tankn)={common - half:.4f}"
+
+
+def held_trend(last, before):
+    """HELD_NODES levels one band on from the two bands before, along their trend.
+
+    The tail current the loop needs changes by nearly the same step from one
+    band to the next, so the trend starts a band closer to its level than the
+    band before does.
+    """
+    return {node: 2 * last[node] - before[node] for node in last}
+
+
+def held_start(held, prefix=""):
+    """.ic of the HELD_NODES levels of a settled run, empty without them."""
+    if not held:
+        return ""
+    return ".ic " + " ".join(f"v({prefix}{node})={level:.4f}" for node, level in held.items())
+
+
+def held_levels(data, first, last, prefix=""):
+    """Mean of every HELD_NODES voltage between two times."""
+    levels = {}
+    for node in HELD_NODES:
+        name = f"v({prefix}{node})"
+        if name not in data:
+            raise MeasurementError(f"{name} was not saved")
+        levels[node] = average(data["time"], data[name], first, last)
+    return levels
+
+
+def warm_start(warm, temperature=None, prefix=""):
+    """.ic lines that start the oscillator near the settled state warm of oscillator_run, at
+    temperature or, without one, at the corner's."""
+    if temperature is None:
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+    coil = coil_at(temperature)
+    return "\n".join(line for line in (
+        tank_start(warm["tank_cm"], warm["swing"], warm["f"], coil, prefix),
+        f".ic v({prefix}tail)={warm['tail']:.4f}",
+        held_start(warm["held"], prefix)) if line)
+
+
+def oscillator_deck(code, vctrl, capacitance=True, warm=None, temperature=None, long=None):
     """The oscillator at one band and vctrl; without capacitance, a shorter run at constant vctrl.
 
-    warm holds the tank common mode and tail voltage of a settled run at the
-    corner (from oscillator_run), which start this run near its steady state.
+    warm holds the state of a settled run at the corner (from oscillator_run),
+    which starts this run near its steady state. A cold start, or a long
+    one, runs until the amplitude loop has settled from a guessed tail gate.
     """
+    if long is None:
+        long = warm is None
     high = vctrl + RAMP_MV / 1000
-    (_, start), (_, top), (_, stop) = WARM_WINDOWS if warm else OSC_WINDOWS
+    (_, start), (_, top), (_, stop) = OSC_WINDOWS if long else WARM_WINDOWS
     if capacitance:
         source = f"pwl(0 {vctrl} {start:.4e} {vctrl} {top:.4e} {high} {stop:.4e} {vctrl})"
     else:
         source, stop = f"{vctrl}", start
     if warm:
-        tank = warm["tank_cm"] + WARM_KICK, warm["tank_cm"] - WARM_KICK
-        initial = (f".ic v(tankp)={tank[0]:.4f} v(tankn)={tank[1]:.4f} v(tail)={warm['tail']:.4f}"
-                   " v(ip)=1.1 v(in)=0.9")
+        initial = warm_start(warm, temperature)
     else:
-        initial = ".ic v(tankp)=0.9 v(tankn)=0.3 v(ip)=1.1 v(in)=0.9"
+        initial = (tank_start(COLD_COMMON, COLD_SWING, F_TARGET, coil_at(TNOM)) +
+                   f"\n.ic v(xvco.nbias)={COLD_TAIL} v(xvco.amp)={COLD_TAIL}")
+    initial += "\n.ic v(ip)=1.1 v(in)=0.9"
+    if temperature is not None:
+        initial += f"\n.temp {temperature:g}"
+    vectors = ['v(tankp)', 'v(tankn)', 'v(tail)', 'v(vctrl)', 'i(vctl)']
+    vectors += [f"v({node})" for node in HELD_NODES]
     return f"""* oscillator at band {code}, vctrl {vctrl} V
 {includes()}
 {BENCH_PARTS}
@@ -163,7 +277,7 @@ def oscillator_deck(code, vctrl, capacitance=True, warm=None):
 cclki  clki 0 {CLOCK_LOADS[0]}
 vctl   vctrl 0 {source}
 {initial}
-{control(f'2p {stop:.4e} 0 {OSC_STEP:.0e}', ['v(tankp)', 'v(tankn)', 'v(tail)', 'v(vctrl)', 'i(vctl)'])}"""
+{control(f'2p {stop:.4e} 0 {OSC_STEP:.0e}', vectors)}"""
 
 
 def trap_correction(time, start, stop, frequency):
@@ -182,19 +296,36 @@ def trap_correction(time, start, stop, frequency):
     return 1 / (1 - (2 * np.pi * frequency) ** 2 * mean_square / 12)
 
 
-def oscillator_run(folder, header, code, vctrl, capacitance=True, warm=None):
+def oscillator_run(folder, header, code, vctrl, capacitance=True, warm=None, temperature=None):
     """Frequency and amplitude at one band and vctrl, and the vctrl capacitance unless told not to.
 
-    The returned state (tank common mode and tail voltage at the end of the
-    hold window) can start a later run warm.
+    The returned state (tank common mode, tail voltage, swing, frequency and
+    the HELD_NODES levels at the end of the hold window) can start a later run
+    warm. A warm run whose tail gate moved by more than HELD_MOVED is repeated
+    from the state it ended with, as a long run after a short one or after a
+    move of more than HELD_FAR.
     """
+    long = warm is None
+    for _ in range(HELD_ATTEMPTS):
+        found = oscillator_once(folder, header, code, vctrl, capacitance, warm, temperature, long)
+        moved = math.inf if warm is None else \
+            abs(found["state"]["held"][HELD_NODES[0]] - warm["held"][HELD_NODES[0]])
+        if moved <= HELD_MOVED:
+            return found
+        warm, long = found["state"], moved > HELD_FAR or not long
+    raise MeasurementError(f"band {code} at {vctrl} V: the tail gate still moved by "
+                           f"{moved * 1e3:.1f} mV after {HELD_ATTEMPTS} runs")
+
+
+def oscillator_once(folder, header, code, vctrl, capacitance, warm, temperature, long):
     name = f"osc_b{code}_v{int(round(vctrl * 1000))}"
-    result = spice.run(folder, name, oscillator_deck(code, vctrl, capacitance, warm), header, 10)
+    deck = oscillator_deck(code, vctrl, capacitance, warm, temperature, long)
+    result = spice.run(folder, name, deck, header, 10)
     data = read_wrdata(os.path.join(folder, "out.txt"))
     time = data["time"]
     tank = data["v(tankp)"] - data["v(tankn)"]
     edges = crossings(time, tank, 0.0, "rise")
-    windows = WARM_WINDOWS if warm else OSC_WINDOWS
+    windows = OSC_WINDOWS if long else WARM_WINDOWS
     windows = windows if capacitance else windows[:1]
     spans = [edges[(edges >= start) & (edges <= stop)] for start, stop in windows]
     if min(len(span) for span in spans) < 8:
@@ -205,10 +336,12 @@ def oscillator_run(folder, header, code, vctrl, capacitance=True, warm=None):
     f_hold = f_simulated * trap_correction(time, hold[0], hold[-1], f_simulated)
     _, swing = window(time, tank, *windows[0])
     late = hold[-9], hold[-1]
-    found = {"f": f_hold, "f_simulated": f_simulated, "cvctrl": None,
-             "amplitude": 0.5 * (np.max(swing) - np.min(swing)),
+    amplitude = 0.5 * (np.max(swing) - np.min(swing))
+    found = {"f": f_hold, "f_simulated": f_simulated, "cvctrl": None, "amplitude": amplitude,
              "state": {"tank_cm": average(time, 0.5 * (data["v(tankp)"] + data["v(tankn)"]), *late),
-                       "tail": average(time, data["v(tail)"], *late)},
+                       "tail": average(time, data["v(tail)"], *late),
+                       "swing": amplitude, "f": f_simulated,
+                       "held": held_levels(data, *late)},
              "seconds": result["seconds"], "points": result["points"]}
     say(f"  {name}: {f_hold / 1e9:.4f} GHz, {result['seconds']:.1f} s")
     if not capacitance:
@@ -236,7 +369,7 @@ def pump_deck(vdd):
 {includes()}
 {BENCH_PARTS}
 {logic('enable', 1)}
-xbias  enable ib_vco ib_cml ib_cp vhold vgate vdd 0 bias
+xbias  enable ib_vco ib_cml ib_cp vhold vamp vgate vdd 0 bias
 {bias_loads()}
 vup    up   0 {{vdd}}
 vupb   upb  0 0

@@ -175,7 +175,7 @@ def deck(netlist, cvar, stop, ref, fb, vforce, rforce, clear="0", step=COARSE_ST
 {logic('enable', 1)}{logic('pump_en', 1)}{logic('hold', 0)}
 vslip_clr slip_clr_drv 0 {clear}
 rslip_clr slip_clr_drv slip_clr 1k
-xbias  enable ib_vco ib_cml ib_cp vhold vgate vdd 0 bias
+xbias  enable ib_vco ib_cml ib_cp vhold vamp vgate vdd 0 bias
 {bias_loads()}
 vrefs  refs 0 {ref}
 xrefd  refs ref vbench 0 clock_driver

@@ -2,7 +2,7 @@
 * bias.sp                beta multiplier, mirrors, divider and varactor replica
 * ==============================================================================
 
-.subckt bias enable ib_vco ib_cml ib_cp vhold vgate vdd vss
+.subckt bias enable ib_vco ib_cml ib_cp vhold vamp vgate vdd vss
 
 * ------------------------------------------------------------------------------
 * Enable
@@ -62,12 +62,14 @@ xrep1   rep1    rep1    vss    vss  sg13_lv_nmos w=2u    l=1u    ng=1 m=24 rfmod
 * Divider
 * ------------------------------------------------------------------------------
 
-* Six equal units give vhold at 1/2 of vdd, 1.6 kOhm at vhold.
+* Six equal units give vhold at 1/2 of vdd, 1.6 kOhm at vhold, and vamp at
+* 2/3 of vdd. The vco's amplitude detector is biased at vhold and compares
+* with a follower on vamp, so the regulated swing follows vdd.
 * The top unit is 0.4 um short to make room for the 50 Ohm of the switch.
 xsw     top     disable vdd    vdd  sg13_lv_pmos w=40u   l=0.13u ng=8  $ 50 Ohm, 10 mV drop
 xrd1    top     upper   vss         rppd         w=2u    l=7.6u  b=0   $ unit less the switch
-xrd2    upper   middle  vss         rppd         w=2u    l=8u    b=0   $ unit, 1.07 kOhm
-xrd3    middle  vhold   vss         rppd         w=2u    l=8u    b=0   $ unit
+xrd2    upper   vamp    vss         rppd         w=2u    l=8u    b=0   $ unit, 1.07 kOhm
+xrd3    vamp    vhold   vss         rppd         w=2u    l=8u    b=0   $ unit
 xrd4    vhold   lower   vss         rppd         w=2u    l=8u    b=0   $ unit
 xrd5    lower   bottom  vss         rppd         w=2u    l=8u    b=0   $ unit
 xrd6    bottom  vss     vss         rppd         w=2u    l=8u    b=0   $ unit
@@ -91,7 +93,7 @@ Cwtop     top      vss  2f
 Cwupper   upper    vss  1f
 Cwrep2    rep2     vss  1f
 Cwrep1    rep1     vss  1f
-Cwmiddle  middle   vss  1f
+Cwvamp    vamp     vss  20f
 Cwlower   lower    vss  1f
 Cwbottom  bottom   vss  1f
 

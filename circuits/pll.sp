@@ -10,12 +10,13 @@
 * ------------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------------
-xbias     enable ib_vco ib_cml ib_cp vhold vgate vdd vss              bias
+xbias     enable ib_vco ib_cml ib_cp vhold vamp vgate vdd vss         bias
 
 * ------------------------------------------------------------------------------
 * Oscillator and bank
 * ------------------------------------------------------------------------------
-xvco      tankp tankn vctrl vgate ptrap ntrap tail ib_vco vdd vss    vco
+xvco      tankp tankn vctrl vgate ptrap ntrap tail ib_vco enable vhold vamp
++         vdd vss                                                     vco
 xbank     tankp tankn band0 band1 band2 band3 vdd vss                 bank
 xltank    tankp tankn vss                                             coil_tank
 xltrapp   ptrap vdd vss                                               coil_trap_p

@@ -46,7 +46,7 @@ The sources and their paths to the output are given in the following table.
      - Low-pass, N = 32
    * - Oscillator
      - Free-running phase noise from the impulse sensitivity function (ISF)
-       and device noise, section 4
+       and device noise, the amplitude loop included, section 4
      - High-pass
    * - R1
      - 4kT/R1 across R1 at the corner's temperature, through the filter's
@@ -71,10 +71,11 @@ the fraction squared would apply, so the pump figure is a bound there.
 ---------
 
 The budget by source at slow and typ is given in the following table, with
-the plan's allocation beside it. The shares add as squares. Every figure is
-an estimate from the model fitted to the block runs of the schematic with
-the extracted bank, from the budget bench at slow and typ of the clean-clone
-CI run of commit f342e50 on 2026-12-21.
+the plan's allocation beside it. The shares add as squares, and the
+amplitude loop's share is part of the oscillator's. Every figure is an
+estimate from the model fitted to the block runs of the schematic with the
+extracted bank, from the budget bench at slow and at typ (``signoff sim`` of
+bench budget) of the change that added the amplitude loop's noise.
 
 .. list-table::
    :header-rows: 1
@@ -87,48 +88,58 @@ CI run of commit f342e50 on 2026-12-21.
      - Figure
    * - Reference
      - 0.35
-     - 0.139
-     - 0.154
+     - 0.170
+     - 0.177
      - budget.jitter_ref_ps
    * - Oscillator
      - 0.30
-     - 0.068
-     - 0.044
+     - 0.242
+     - 0.238
      - budget.jitter_vco_ps
+   * - Of which amplitude loop
+     -
+     - 0.226
+     - 0.231
+     - budget.jitter_regulation_ps
    * - Pump
      - 0.30
-     - 0.288
-     - 0.249
+     - 0.289
+     - 0.244
      - budget.jitter_pump_ps
    * - R1
      - 0.25
-     - 0.163
-     - 0.142
+     - 0.179
+     - 0.148
      - budget.jitter_r1_ps
    * - Dividers and pfd (bound)
      - 0.20
-     - 0.129
-     - 0.146
+     - 0.162
+     - 0.170
      - budget.jitter_div_ps
    * - Total
      - 0.65
-     - 0.387
-     - 0.360
+     - 0.479
+     - 0.445
      - budget.jitter_ps
 
-The specification allows 1.5 ps at slow (10 kHz to 62.5 MHz). The pump
-sets the in-band floor (-112 dBc/Hz at 1 MHz at slow, -114 dBc/Hz at typ)
-and takes most of the budget at both corners, and its flicker noise lifts the total below 100 kHz.
-At slow the search ends in band 6 at 0.552 V (Kv 268 MHz/V, Icp 122 uA,
-R1 15.5 kOhm). At typ it can end in band 7 or 8, and band 7 at 0.506 V
-(Kv 315 MHz/V, Icp 145 uA, R1 13.8 kOhm) gives the figures. The total stays
-below the plan's 0.65 ps at both corners.
+The specification allows 1.5 ps at slow (10 kHz to 62.5 MHz), and the
+estimate is 0.479 ps. The pump still sets the in-band floor (-113.9 dBc/Hz
+at 1 MHz at slow, -115.5 dBc/Hz at typ), and the oscillator comes close to
+it at the output (-114.5 and -115.9 dBc/Hz at 1 MHz). The oscillator's
+share is now close to the pump's at both corners, and almost all of it
+comes from the amplitude loop (section 4.2). With the fixed tail current of
+the first design the oscillator gave 0.068 ps at slow and 0.044 ps at typ
+(clean-clone CI run of commit f342e50). The total stays below the plan's
+0.65 ps at both corners. At slow the search ends in band 6 at 0.527 V
+(Kv 362 MHz/V, Icp 144 uA, R1 15.5 kOhm), and at typ in band 8 at 0.550 V
+(Kv 377 MHz/V, Icp 166 uA, R1 13.8 kOhm).
 
 .. figure:: phase_noise_slow.png
    :width: 80 %
 
    Output phase noise by source at slow, an estimate (drawn by
-   ``doc/phase_noise.py`` from the arrays of the slow run named above).
+   ``doc/phase_noise.py`` from the arrays of the budget run at slow of the
+   clean-clone CI run of commit f342e50, which predates the amplitude loop).
 
 4 Oscillator
 ------------
@@ -137,41 +148,200 @@ below the plan's 0.65 ps at both corners.
 ~~~~~~~~~~
 
 The oscillator runs at the preset band and its lock voltage, on
-transistors with the bank and coils of the oscillator runs, started warm. In
-one transient for each source, 20 charge kicks of 50 fC (a 6 ps triangle)
-land 12 cycles apart, each a twentieth of a cycle later in the cycle than the
-one before. The zero crossings of the tank over five cycles before the kick
-and from six cycles after it are fitted by lines, and the step between them
-at the kick gives the phase shift. The phase shift per charge, at the phase
-of each kick, is the ISF in rad/C (Hajimiri and Lee's Gamma over the peak
-charge).
+transistors with the bank and coils of the oscillator runs. Each state of
+the traps (in place or shorted) first gets a settled start. A 40 ns run at
+the lock voltage starts from the preset band's run at 0.6 V, and 10 ns runs
+from the state each run ends with follow until one moves the tail gate by
+at most 1 mV. Every kick run starts from that state, and its tail gate must
+stay within 1 mV of its start level, averaged over each cycle, until the
+first kick at 6 ns. The largest move was 0.13 mV with the traps and
+0.21 mV without them at slow, and 0.20 and 0.12 mV at typ
+(budget.kick_tail_drift_mv and budget.kick_tail_drift_notrap_mv).
+
+In one transient for each source, 20 charge kicks of 50 fC (a 6 ps
+triangle) land 12 cycles apart, each a twentieth of a cycle later in the
+cycle than the one before. The zero crossings of the tank over five cycles
+before the kick and from six cycles after it are fitted by lines, and the
+step between them at the kick gives the phase shift. The phase shift per
+charge, at the phase of each kick, is the ISF in rad/C (Hajimiri and Lee's
+Gamma over the peak charge).
 
 Kicks are placed where the devices' drain noise flows: from ptrap into tankp
 (pMOS pair), from ntrap into tankp (nMOS pair), into the tail node (tail
 device), and into ptrap and ntrap (trap coils). The drain current noise of
-one transistor of each pair and of the tail device comes from .noise at 24
-bias points of one cycle of the same transient, with the terminals held at
-the node voltages of that point. Per Hajimiri and Lee, the white part
-enters through the mean of the ISF squared times the noise PSD over the
-cycle, and the flicker part through the square of the mean of the ISF
-times the noise amplitude. The second device of each pair is the first one
-half a cycle later and adds the same again. The series resistance of each
-coil adds a stationary noise current 4kT R / (R^2 + (omega L)^2), taken at
-the harmonics of the ISF from the first upwards. The tank coil's ISF is the
-pMOS kick less its mirror half a cycle later. The oscillator noise of the
-preset band stands for every band of the search, which lie within a bank
-step or two of it.
+one transistor of each pair and of the tail device, and the tail device's
+transconductance, come from .noise at 24 bias points of one cycle of the
+same transient, with the terminals held at the node voltages of that point.
+Per Hajimiri and Lee, the white part enters through the mean of the ISF
+squared times the noise PSD over the cycle, and the flicker part through the
+square of the mean of the ISF times the noise amplitude. The second device
+of each pair is the first one half a cycle later and adds the same again.
+The series resistance of each coil, at the run's temperature with its
+temperature coefficient (+0.39 %/K from 27 C), adds a stationary noise
+current 4kT R / (R^2 + (omega L)^2), taken at the harmonics of the ISF from
+the first upwards. The tank coil's ISF is the pMOS kick less its mirror half
+a cycle later. The oscillator noise of the preset band stands for every band
+of the search, which lie within a bank step or two of it.
 
-4.2 Phase noise with and without the traps
+4.2 Amplitude loop
+~~~~~~~~~~~~~~~~~~
+
+The amplitude loop sets the tail current, so its own noise reaches the tank
+as a slow noise current at the tail device's drain. Two kinds of run at each
+state of the traps measure it, and a closure combines them.
+
+- Loop run. The bias cell and the vco are held at the running levels of the
+  settled start (tank nodes at their common mode, tail, ptrap and ntrap at
+  their means). The detector's gates sit above vhold by the offset that
+  holds the tail gate at its running level (a bench servo that is open
+  above a few microhertz). The followers then carry the sink current, which
+  they carry on average at the peaks of the swing, and pk comes within
+  0.5 mV of its running level. The loop is open at the oscillator, since
+  the tank does not move. .ac gives the forward gain A(f) from pk to the
+  tail gate, and .noise gives the open-loop noise at the tail gate of the
+  followers, sinks, replica, amplifier, xrflt and bias cell, the divider
+  included as seen at the vamp and vhold pins.
+- Forced runs. Two oscillator runs of 24 ns hold the tail gate 5 mV above
+  and below its running level with a bench source. The change of pk over
+  the last 2 ns gives the plant K' = dv(pk)/dv(nbias), and the time at
+  which the difference of the two pk traces reaches 63 % of its final value
+  gives the lag of the oscillator and detector. The change of frequency
+  gives the pushing df/dv(nbias) as a check.
+- Closure. The loop gain is L(f) = -A(f) K' / (1 + j 2 pi f lag). The
+  closed-loop noise at the tail gate is the open-loop noise over
+  |1 + L(f)|^2.
+
+The closed-loop noise at the tail gate is slow against the carrier, so it
+enters as a cyclostationary current whose modulation is the tail device's
+transconductance at each of the 24 bias points. It reaches the phase
+through the mean over the cycle of the tail ISF times that
+transconductance, like flicker noise. The pushing of the forced runs gives
+the same path directly. With the traps the two agree within 2.1 dB at both
+corners, the pushing giving the higher figure. With the traps shorted they
+agree within 0.2 dB at typ, and at slow the ISF gives 5.5 dB more. The
+budget takes the ISF's figure.
+
+The loop figures with the traps in place are given in the following table.
+The forward gain and the plant are given in terms of tail current, with the
+tail device's mean transconductance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Amplitude loop
+     - slow
+     - typ
+     - Figure (budget.)
+   * - DC loop gain (dB)
+     - 26.4
+     - 33.7
+     - regulation_loop_gain_db
+   * - Crossover (MHz)
+     - 6.05
+     - 19.2
+     - regulation_crossover_mhz
+   * - Phase margin (degrees)
+     - 83.0
+     - 70.0
+     - regulation_phase_margin_deg
+   * - Forward gain at DC, pk to tail current (mS)
+     - -466
+     - -659
+     - regulation_forward_ms
+   * - Plant at DC, tail current to pk (V/mA)
+     - 0.045
+     - 0.074
+     - regulation_plant_v_per_ma
+   * - Lag of oscillator and detector (ns)
+     - 4.5
+     - 3.2
+     - regulation_lag_ns
+   * - Pushing, forced runs (MHz/V on the tail gate)
+     - -287
+     - -736
+     - regulation_pushing_mhz_per_v
+   * - Pushing, tail ISF (MHz/V on the tail gate)
+     - -226
+     - -585
+     - regulation_isf_pushing_mhz_per_v
+   * - Detector gate offset above vhold (mV)
+     - 117
+     - 146
+     - regulation_gate_offset_mv
+   * - Tail gate noise at 1 MHz, open loop (nV/rtHz)
+     - 269
+     - 310
+     - regulation_open_nv_rthz_1mhz
+   * - Tail gate noise at 1 MHz, closed loop (nV/rtHz)
+     - 43.2
+     - 16.0
+     - regulation_closed_nv_rthz_1mhz
+   * - Tail current noise at 1 MHz (nA/rtHz)
+     - 0.90
+     - 0.46
+     - regulation_tail_na_rthz_1mhz
+
+The open-loop noise at the tail gate at 1 MHz is given by part in the
+following table (traps in place, nV/rtHz, the figures
+budget.regulation_open_nv_rthz_1mhz_ with the part's name). The parts add as
+squares.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 34 16 16
+
+   * - Part
+     - Devices
+     - slow
+     - typ
+   * - Amplifier
+     - xmpb, xmot, xmpa, xmpo, xmla, xmlb
+     - 218
+     - 253
+   * - Detector
+     - xmdp, xmdn, xrdp, xrdn
+     - 111
+     - 127
+   * - Replica
+     - xmr
+     - 88
+     - 98
+   * - Sinks and their reference
+     - xmdk, xmrk, xmob, xmref
+     - 63
+     - 69
+   * - Divider
+     - xsw, xrd1 to xrd6
+     - 25
+     - 30
+   * - Rest of the bias cell
+     -
+     - 17
+     - 19
+   * - Filter resistor
+     - xrflt
+     - 2.0
+     - 2.3
+
+Below the crossover the loop holds pk on rep, so the tail current follows
+the noise of the detector, replica and amplifier referred to the
+amplifier's input, divided by the plant. That noise is mostly the flicker
+noise of their small devices, and through the pushing of the regulated tank
+it gives -103.6 dBc/Hz at 1 MHz at typ, 17.6 dB above the largest other
+part of the oscillator (the pMOS pair).
+
+4.3 Phase noise with and without the traps
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The traps of Yang, Zhang, Li and Min, "A 4.8 GHz CMOS Fully Integrated LC
 Balanced Oscillator with Symmetrical Noise Filter Technique and Large Tuning
 Range" (Chinese Journal of Semiconductors, 2005, section 3), sit at the
 sources of both pairs and resonate at twice the oscillation frequency. The
-bench repeats the oscillator with each trap coil replaced by a short. The
-free-running phase noise with and without the traps is given in the
-following table (estimates, runs named in section 3).
+bench repeats the oscillator, its settled start and its amplitude loop with
+each trap coil replaced by a short. The free-running phase noise with and
+without the traps is given in the following table (estimates, runs named in
+section 3).
 
 .. list-table::
    :header-rows: 1
@@ -182,25 +352,26 @@ following table (estimates, runs named in section 3).
      - 1 MHz
      - 10 MHz
    * - slow, traps
-     - -90.9
-     - -117.0
-     - -138.7
+     - -76.1
+     - -102.9
+     - -128.3
    * - slow, traps shorted
-     - -94.3
-     - -117.6
-     - -138.1
+     - -77.3
+     - -104.0
+     - -126.9
    * - typ, traps
-     - -94.0
-     - -120.0
-     - -141.5
+     - -76.2
+     - -103.4
+     - -125.9
    * - typ, traps shorted
-     - -89.9
-     - -116.5
-     - -138.5
+     - -76.0
+     - -103.2
+     - -125.6
 
 The specification's stretch row asks for at most -110 dBc/Hz at 1 MHz at
-typ (budget.vco_pn_1mhz_dbc), and the design targets -115 dBc/Hz. The
-contributions at 1 MHz are given by device in the following table.
+typ (budget.vco_pn_1mhz_dbc). It is missed by 6.6 dB, and the amplitude
+loop is the cause. The contributions at 1 MHz are given by source in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -211,70 +382,83 @@ contributions at 1 MHz are given by device in the following table.
      - slow, shorted
      - typ, traps
      - typ, shorted
+   * - Amplitude loop
+     - -103.2
+     - -104.4
+     - -103.6
+     - -103.4
    * - pMOS pair
-     - -119.4
+     - -118.4
+     - -118.8
      - -121.2
-     - -126.5
-     - -122.2
+     - -121.5
    * - nMOS pair
-     - -125.4
-     - -122.9
-     - -127.5
-     - -124.0
+     - -120.9
+     - -120.3
+     - -124.2
+     - -123.4
    * - Tail device
-     - -130.5
-     - -127.3
-     - -124.5
-     - -119.9
+     - -129.8
+     - -126.8
+     - -124.1
+     - -122.9
    * - Tank coil
-     - -123.7
-     - -125.3
-     - -126.5
-     - -126.7
+     - -119.2
+     - -119.3
+     - -122.7
+     - -122.6
    * - Trap coils, p and n
-     - -137.8, -138.1
+     - -133.5, -134.0
      - none
-     - -138.4, -138.8
+     - -135.6, -136.1
      - none
    * - Differential tank amplitude (V)
-     - 0.764
-     - 0.858
-     - 0.834
-     - 0.904
+     - 0.503
+     - 0.502
+     - 0.550
+     - 0.547
+   * - Amplitude loop crossover (MHz)
+     - 6.05
+     - 10.8
+     - 19.2
+     - 21.5
 
-At typ the traps lower the phase noise by 3.5 dB at 1 MHz. The pMOS pair's
-share falls by 4.3 dB, the nMOS pair's by 3.5 dB and the tail device's by
-4.6 dB, and the tank coil's is unchanged. At slow they gain nothing at
-1 MHz (0.6 dB worse), and 3.4 dB is lost at 100 kHz. The nMOS pair and the
-tail still gain 2.5 and 3.2 dB there, but the pMOS pair loses 1.8 dB and
-the tank coil 1.6 dB. With both traps the tank amplitude is lower at both
-corners (0.83 against 0.90 V at typ, 0.76 against 0.86 V at slow), and at
-slow the ptrap node swings 0.18 V peak to peak at twice the oscillation
-frequency. The trap coils are sized for the trap node capacitances at
-typical (``circuits/coils.lib``), and the bench does not show whether their
-resonance moves at slow. The 100 kHz figures rest on the DC part of the
-ISF, which the kick method gives less exactly than its rms, so they are
-rougher than the 1 MHz figures.
+Without the amplitude loop the other sources sum to -116.7 dBc/Hz with the
+traps and -116.5 dBc/Hz without them at typ, so the traps now gain 0.2 dB.
+The regulated swing is about two thirds of the fixed-tail swing (0.55
+against 0.83 V at typ), and every part of the core rises with it. At slow
+the other sources sum to -114.4 dBc/Hz with and without the traps, and with
+the amplitude loop the traps lose 1.0 dB, because the loop's plant and
+crossover differ between the two states. At 125 C the coils' series
+resistance is 1.38 times its 27 C value, and the tank coil's part at slow
+rises with it. The 100 kHz figures rest on the DC part of the ISF, which the
+kick method gives less exactly than its rms, so they are rougher than the
+1 MHz figures.
 
 The oscillator runs use the preset band and its lock voltage, band 6 at
-0.552 V at slow and band 8 at 0.667 V at typ.
+0.527 V at slow and band 8 at 0.550 V at typ.
 
 5 Limits of the estimate
 ------------------------
 
 The estimate leaves out the noise of the bank switches, the varactor's gate
-resistors and the coils' substrate resistors, the bias cell's noise at the
-tail gate (filtered by a 60 MHz pole), the low-frequency noise of the trap
-coils (a supply-like voltage of 4kTR on the pMOS sources), the reference
-buffer and the supply. The oscillator's part of the jitter is small at
-every corner, so these omissions move the jitter little. They matter more
-for the free-running figures of section 4.
+resistors and the coils' substrate resistors, the low-frequency noise of the
+trap coils (a supply-like voltage of 4kTR on the pMOS sources), the
+reference buffer and the supply. The amplitude loop also holds down the tail
+device's own slow noise below its crossover, which the budget does not take,
+so the tail device's figure is a bound. The loop run biases the detector's
+followers at DC with the sink current that they carry in pulses at the
+peaks. For devices in weak inversion both give the same mean noise. If the
+pulses reach moderate inversion the detector's part reads low, and the bench
+does not check this. The plant is taken as one gain with one lag, measured
+with steps of 5 mV on the tail gate.
 
 6 Commands
 ----------
 
 The bench runs at one corner with ``make budget CORNER=slow``
-(``signoff sim`` into ``build/budget/slow``). It takes 10 to 13 minutes,
-and saves the phase noise by source in ``phase_noise.npz`` in its run
-folder. The plot is redrawn from a run with
+(``signoff sim`` into ``build/budget/slow``). It took 20.5 minutes at slow
+and 13.0 minutes at typ with two ngspice runs at a time, and saves the phase
+noise by source in ``phase_noise.npz`` in its run folder. The plot is
+redrawn from a run with
 ``make phase-noise-plot RUN_DIR=build/budget/slow RUN="name of the run"``.

@@ -130,7 +130,11 @@ extracted bank with its switch fingers merged. The runs are these, all of
 ~~~~~~~~~~~~~~
 
 The bands cover 4.0 GHz with room at every crossing, and the divider on the
-tank divides in both end bands (run X1).
+tank divides in both end bands (run X1). Run X1 predates the amplitude loop
+of the oscillator and the coils' temperature coefficient. The block benches
+of the oscillator were not run again at the crossings since, because their
+15 ns runs from a kick end before the amplitude loop settles; the sign-off
+oscillator bench ran at ff_wcs_hot instead (section 4.2).
 
 .. list-table::
    :header-rows: 1
@@ -624,28 +628,40 @@ The block bench at the sign-off corners, before and after the change, is
 given in section 5. The design failures of the pump keep the attempts
 (note 16).
 
-4.2 Lock window after calibration, ff with wcs passives at 1.14 V (listed)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+4.2 Lock window after calibration, ff with wcs passives at 1.14 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The shortest oscillator bench shows the band edges only. The oscillator
 bench of the sign-off (``benches/osc.py``), which also calibrates at one end
 of the temperature range and runs at the other, ran at ff_wcs_hot on tree
-5dab9b8 on 2026-12-21 (extracted bank, 66 runs, 9.2 minutes). The bands
-span 3.533 to 4.299 GHz with at least 34 MHz of overlap, and every band the
-search can select locks at 0.379 to 0.588 V. Band 6, chosen at -40 C,
-cannot reach 4.0 GHz at 125 C, and vctrl goes to the rail. The bands
-chosen at 125 C lock at 0.370 to 0.485 V at -40 C. The same drift already
-fails at the fast corner (0.902 V at 125 C for the band chosen at -40 C),
-whose cause and three attempts the design failures of the bias block keep
-(note 5). No mend is small, so the case stays listed.
+5dab9b8 on 2026-12-21 (extracted bank, 66 runs, 9.2 minutes). Band 6,
+chosen at -40 C, could not reach 4.0 GHz at 125 C, and vctrl went to the
+rail. The tank amplitude then grew with the tail current from -40 to
+125 C, and the coils had no temperature coefficient (design failures of
+the oscillator, notes 12 and 13).
 
-4.3 High threshold of vmon at low supply (listed)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the amplitude loop in the oscillator and tc1 on the coils, the same
+bench ran again at ff_wcs_hot on 2026-12-21 on the working tree that the
+clean-clone CI run of this change signs off (extracted bank, 142 runs,
+9.8 minutes of ngspice). The bands span 3.530 to 4.420 GHz with at least
+51 MHz of overlap, and band 6, the only band the search can select, locks
+at 0.527 V. Chosen at -40 C it locks at 0.527 V at 125 C, and chosen at
+125 C it locks at 0.545 V at -40 C, so the loop holds lock from a
+calibration at either end. The amplitude of band 6 at 0.6 V is 0.521,
+0.514 and 0.499 V at -40, 27 and 125 C (-3.0 % at 125 C). The case is
+closed.
 
-The high threshold is 0.863 to 0.867 V at the four crossings at 1.14 V and
-0.959 V at ff_wcs. It stays outside 0.85 V, 13 mV at the least (ss_bcs),
-about three sigma of the input pair's offset. The thresholds are fractions
-of the supply, which the listed case of the vmon thresholds already covers.
+4.3 Thresholds of vmon against the window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The thresholds must lie between the lock window and the rails, the low one
+from 0.1 to 0.35 V and the high one from 0.85 V to vdd less 0.15 V. At the
+five crossings (run X2) the low threshold is 0.302 to 0.335 V and the high
+threshold 0.863 to 0.867 V at 1.14 V (0.99 V allowed) and 0.959 V at
+ff_wcs with 1.26 V (1.11 V allowed). The high threshold stays 13 mV above
+0.85 V at the least (ss_bcs), about three sigma of the input pair's offset.
+The model bench checks the same window at the three corners (rows
+vmon_low_threshold, vmon_high_threshold and vmon_high_headroom).
 
 4.4 Post-divider at slow and cold (listed)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -8,10 +8,11 @@ Loop model
 The loop model in ``model/`` describes the charge-pump loop as a sampled
 system, one step a reference period. It is built from the block measurements
 of one corner (``LoopParameters``). It gives the bandwidth and phase margin
-at every lock point that the band search can produce, the response to a
-phase step, the cold-start and relock times and the reference spur. An
-event-driven form of the same loop places every pfd, pump and divider edge
-at its exact time. It is the loop that the logic testbench closes around,
+at every lock point that the band search can produce, at the corner's own
+temperature and after a drift from either end of the temperature range. It
+also gives the response to a phase step, the cold-start and relock times and
+the reference spur. An event-driven form of the same loop places every pfd,
+pump and divider edge at its exact time. It is the loop that the logic testbench closes around,
 and the model's own transients use it too.
 
 1 Linear loop
@@ -20,12 +21,12 @@ and the model's own transients use it too.
 The linear loop follows Valenta, Baudoin and Villegas, "Phase Noise Behaviour
 of Fractional-N Synthesizers with Sigma-Delta Dithering for Multi-Radio
 Mobile Terminals" (PRIME 2008, section II). The pfd and pump have the gain
-Kd = Icp / 2 pi, the oscillator Ko = 2 pi Kv, and the divider 1/N, so that
-the open-loop gain of Eq. 2 is
+Kd = I_p / 2 pi, the oscillator Ko = 2 pi Kv, and the divider 1/N, so that
+the continuous open-loop gain of Eq. 2 is
 
 .. math::
 
-   L(s) = \frac{K_d K_o F(s)}{N s} = \frac{I_{cp} K_v F(s)}{N s}
+   L(s) = \frac{K_d K_o F(s)}{N s} = \frac{I_p K_v F(s)}{N s}
 
 The filter transimpedance is that of Eq. 3, with C1 as the capacitor in
 series with R1 (the paper names it C2) and with the varactor added to the
@@ -33,32 +34,57 @@ shunt capacitor:
 
 .. math::
 
-   F(s) = \frac{1 + s R_1 C_1}{s (C_1 + C_2') (1 + s R_1 C_1 C_2' / (C_1 + C_2'))},
-   \qquad C_2' = C_2 + C_{var}(band, v_{lock})
+   F(s) = \frac{1 + s R_1 C_1}{s (C_1 + C_2') (1 + s \tau_p)},
+   \qquad C_2' = C_2 + C_{var}(band, v_{lock}),
+   \qquad \tau_p = \frac{R_1 C_1 C_2'}{C_1 + C_2'}
 
 Kv is the slope of the band's tuning curve at the lock voltage. When the up
 and down currents differ, the loop settles where the pulse of the weaker
-side is the longer one, so only that side's width moves in lock and Icp is
-the smaller of the two currents at the lock voltage.
+side is the longer one, so only that side's width moves in lock. I_p is the
+pump gain near lock, the charge per cycle for each second of phase error.
+It is the smaller of the two DC currents at the lock voltage times the gain
+ratio g that the model bench measures at 0.6 V (section 6). The short
+pulses near lock do not carry exactly the DC current, so g can differ
+from 1.
 
-The sampled open-loop gain takes the pfd's sampling as a delay of half a
-reference period T and adds the divider delay t_div:
+The pump delivers its charge as a short pulse at each reference edge, so
+the loop is exactly described by the sampled gain L(z). A charge q on vctrl
+relaxes to q / (C1 + C2') with tau_p, and the fb time error that it leaves
+is the integral of Kv T / N times vctrl. The pfd sees that error one divider
+delay t_div before each reference edge. Summing these samples gives
+
+.. math::
+
+   L(z) = \frac{I_p K_v T}{N (C_1 + C_2')} \left[
+          \frac{T z^{-1}}{(1 - z^{-1})^2}
+        + \frac{(\tau_z - t_{div}) z^{-1}}{1 - z^{-1}}
+        - \frac{\tau_z e^{t_{div}/\tau_p} p z^{-1}}{1 - p z^{-1}} \right],
+   \qquad \tau_z = \frac{R_1 C_1^2}{C_1 + C_2'}, \qquad p = e^{-T/\tau_p}
+
+where T is the reference period. ``model.loop.sampled_open_loop`` builds
+L(z) from the state equations of the filter and the oscillator, which give
+the same function.
+
+The bandwidth f_c is the frequency below f_ref / 2 at which the magnitude of
+L(z) on the unit circle, z = exp(j 2 pi f T), is one. The phase margin is
+180 degrees plus the phase of L(z) at f_c, unwrapped from 1 kHz, where the
+two integrators put it at -180 degrees. A lag past -180 degrees gives a
+negative margin. Both are defined in ``model.loop.crossover`` and nowhere
+else, and they are the figures of record.
+
+The continuous gain with the pfd's sampling taken as a delay of half a
+period,
 
 .. math::
 
    L_T(j\omega) = L(j\omega) \, e^{-j\omega (T/2 + t_{div})}
 
-The bandwidth f_c is the frequency at which the magnitude of L_T is one, and
-the phase margin is 180 degrees plus the phase of L_T at f_c. Both are
-defined in ``model.loop.crossover`` and nowhere else.
-
-The exact sampled gain L(z), in which the charge Icp e lands on vctrl at each
-reference edge, is kept beside it as a check (``sampled_open_loop``). It
-agrees with L_T when R1 C1 C2' / (C1 + C2') is much shorter than T. With the
-first loop's values that time constant is 8 to 15 ns, mostly longer than T,
-so the filter already spreads each pulse over more than a period. L(z) then
-gives the same bandwidth within 0.5 % and a phase margin 3.1 to 4.2 degrees
-above that of L_T. The figure of record is that of L_T.
+approaches L(z) when tau_p is much shorter than T. With the first loop's
+values tau_p is 8 to 15 ns, mostly longer than T, so the filter already
+spreads each pulse over more than a period. L_T then gives the same
+bandwidth within 0.5 % but a phase margin 3.1 to 4.2 degrees below that of
+L(z). L_T is kept only for the noise transfers of the jitter budget
+(``model.loop.open_loop``).
 
 2 Event-driven loop
 -------------------
@@ -88,7 +114,9 @@ The pfd is a tri-state detector. The clk_ref edge sets UP and the fb edge
 sets DN, and both reset ``reset_pulse`` after the second of them rises. An
 edge that arrives while its output is already high is lost. The pump drives
 Icp_up(vctrl), Icp_down(vctrl) or their difference into vctrl, and both
-currents flow during the reset pulse.
+currents flow during the reset pulse. These are the DC currents, so the
+event-driven loop and the lock and relock times leave out the gain ratio of
+section 1.
 
 Between two events the pump current is constant, and the filter is solved in
 closed form. With d = vctrl - v(C1), the charge on C1 and C2' grows as I t,
@@ -155,6 +183,26 @@ band, and then closes the loop. Its time runs from the start of the hold,
 and it is also the worst over 16 fb phases and every band of the list. The
 hold switches are taken as ideal.
 
+The band is chosen once, at power-up, so a loop calibrated at one end of
+-40 to 125 C and run at the corner locks in a band that the corner's own
+search may never choose. The model bench therefore runs every band at vhold
+at each end of the range other than the corner's own temperature, with the
+corner's vhold, since vhold is a resistor ratio of the supply.
+``model.worst.search_bands_at`` finds the bands that the search can choose
+from those frequencies, and the bench measures their tuning curves at the
+corner. The bandwidth, phase margin and spur are also taken for each of
+these drifted bands at its lock voltage at the corner. A drifted band that
+cannot reach 4.0 GHz at the corner has no lock point, so the model gives
+none of these three figures and stops with an error. The lock and relock
+times keep to the bands of the corner's own search.
+
+A drifted band that locks outside 0.35 to 0.85 V takes its lock voltage and
+Kv from the tuning quadratic extended past the simulated points. The drift
+itself is judged by the oscillator bench's calibration rows. The reverse
+case, a band chosen at the corner's own temperature and run at the other
+end (for example ff at 1.26 V, chosen at -40 C and run at 125 C), is a lock
+point of no corner, and the model gives no figure for it.
+
 4 Lock criteria
 ---------------
 
@@ -193,7 +241,8 @@ The 125 MHz component of the vctrl ripple in lock, A, is taken from
 filter transient. For a waveform, A is the Fourier amplitude at f_ref over
 the whole reference periods at its end. The spur is that of narrowband FM,
 20 log10(Kv A / (2 f_ref)), with the Kv of each band the search can choose
-at its lock voltage. The worst is the highest.
+and of each drifted band (section 3) at its lock voltage. The worst is the
+highest.
 
 6 Parameters
 ------------
@@ -220,7 +269,17 @@ vmon_low, high      V       window comparator thresholds
 slip_threshold      s       pulse width that sets the slip flag
 ripple              V, s    null, {"amplitude"} or {"time", "vctrl"} of the ripple in lock
 notes               -       where the values come from
+gain_ratio          -       pump gain near lock over the smaller DC current, at 0.6 V, or
+                            null where it was not measured
 ==================  ======  =================================================================
+
+The gain ratio is the slope of the net charge per cycle against the fb
+offset, over two points 10 ps either side of the offset of zero net charge,
+divided by the smaller of the up and down DC currents at 0.6 V. The model
+bench takes it from the pump bench's own runs, with the same deck and
+points as the pump bench's gain figure. That figure divides by the mean of
+the two currents instead. The linear loop refuses parameters whose gain
+ratio is null.
 
 Each band's frequency and vctrl capacitance are quadratics through their
 three points, as are the pump currents. All are held flat outside 0.2 to
@@ -239,32 +298,32 @@ R1 of 13.8, 15.5 and 12.4 kOhm, and divider delays of 0.70, 0.98 and
 including wire loads. They are 19.07, 20.97 and 17.16 pF and 0.306, 0.336
 and 0.276 pF at typ, slow and fast. The other bands were built from the
 preset band with steps of 1.20, 1.30 and 1.05 % and Kv rising as the 1.4th
-power of frequency. Every tuning curve was taken as straight.
+power of frequency. Every tuning curve was taken as straight. That loop had
+no pump gain measurement, so the gain ratio is 1.
 
 The preset band's frequency at vhold is not in those figures, so it was
 swept over the whole interval in which the search keeps that band or a
-neighbour. The table gives the worst over that sweep, over the bands the
-search can choose, and over 16 fb phases. The generator of these parameters
-is ``tests/cases/model_first_cut.py``. No bench has yet filled the
-parameters at any corner, and no ripple was measured, so the spur was not
-computed.
+neighbour, in nine even steps from 31.25 MHz below 4.0 GHz to one band step
+above. The table gives the worst over that sweep, over the bands the search
+can choose, and over 16 fb phases. The generator of these parameters is
+``tests/cases/model_first_cut.py``. No ripple was measured, so the spur was
+not computed, and no drift was applied.
 
-Each corner's sweep took nine offsets. The results are listed in the
-following table.
+The results are listed in the following table.
 
 =======================================  ==================  ==================  ==================
 Figure (model, first-cut parameters)     typ                 slow                fast
 =======================================  ==================  ==================  ==================
 lock voltages the search can produce     0.44 to 0.71 V      0.36 to 0.70 V      0.50 to 0.74 V
-bandwidth, lowest and highest            2.69 to 2.76 MHz    2.19 to 2.25 MHz    3.01 to 3.08 MHz
-phase margin, worst                      59.5 deg            61.5 deg            56.5 deg
-  set by                                 band 6 at 0.44 V    band 5 at 0.36 V    band 7 at 0.50 V
+bandwidth of L(z), lowest and highest    2.70 to 2.77 MHz    2.20 to 2.26 MHz    3.02 to 3.12 MHz
 phase margin of L(z), worst              63.2 deg            64.6 deg            60.7 deg
-cold-start lock time, worst              6.11 us             6.54 us             5.97 us
+  set by                                 band 6 at 0.44 V    band 5 at 0.36 V    band 7 at 0.50 V
+phase margin of L_T, worst               59.5 deg            61.5 deg            56.5 deg
+cold-start lock time, worst              6.18 us             6.62 us             6.04 us
 relock time, worst                       1.38 us             1.62 us             1.27 us
 =======================================  ==================  ==================  ==================
 
 Every figure lies inside the specification's limits. The phase margin at
-fast is 1.5 degrees above its limit. It falls as the lock voltage falls,
+fast is 5.7 degrees above its limit. It falls as the lock voltage falls,
 because the varactor loads vctrl more there, so a fitted tuning curve that
 puts the lock lower or a Kv that is higher will move it first.

@@ -47,6 +47,9 @@ FIGURE_SOURCES = {
     "loop.power_mw": "schematic, extracted bank (ten-cycle run, every block on transistors)",
     "loop.locked":   "schematic, extracted bank (settling run with a fitted phase-domain "
                      "oscillator, and the ten-cycle run on transistors)",
+    "model.vmon_low_v":            "schematic (vmon block run of the model bench)",
+    "model.vmon_high_v":           "schematic (vmon block run of the model bench)",
+    "model.vmon_high_headroom_v":  "schematic (vmon block run of the model bench)",
 }
 
 

@@ -211,3 +211,76 @@ def coil_psd(resistance, inductance, kelvin):
     """Short-circuit noise current of a series R-L coil (A^2/Hz at f)."""
     return lambda f: 4 * BOLTZMANN * kelvin * resistance / (resistance ** 2
                                                               + (2 * math.pi * f * inductance) ** 2)
+
+
+# ------------------------------------------------------------------------------
+# Amplitude regulation loop
+# ------------------------------------------------------------------------------
+
+def regulation_loop(frequency, forward, plant, lag):
+    """Loop gain L(f) of the amplitude loop, positive real at DC for negative feedback.
+
+    forward is the amplifier's complex gain from the peak hold to the tail gate,
+    plant the peak hold's DC move per volt on the tail gate, and lag the time
+    constant of the oscillator and detector between them.
+    """
+    frequency = _positive_finite("frequency", frequency)
+    forward = np.asarray(forward, dtype=complex)
+    if forward.shape != frequency.shape or not np.all(np.isfinite(forward)):
+        raise MeasurementError("the forward gain must be one finite value a frequency")
+    if not (math.isfinite(plant) and math.isfinite(lag)) or plant == 0 or lag < 0:
+        raise MeasurementError(f"plant {plant} and lag {lag} are unusable")
+    return -forward * plant / (1 + 2j * math.pi * frequency * lag)
+
+
+def crossover(frequency, loop):
+    """Unity-gain frequency (Hz) of a loop gain and its phase margin (degrees)."""
+    frequency = _positive_finite("frequency", frequency)
+    loop = np.asarray(loop, dtype=complex)
+    if loop.shape != frequency.shape or not np.all(np.isfinite(loop)) or np.any(loop == 0):
+        raise MeasurementError("the loop gain must be one finite value a frequency")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("frequencies must rise")
+    level = np.log(np.abs(loop))
+    below = np.nonzero(level < 0)[0]
+    if level[0] <= 0 or len(below) == 0:
+        raise MeasurementError("the loop gain does not cross unity inside the sweep")
+    index = below[0]
+    fraction = level[index - 1] / (level[index - 1] - level[index])
+    logs = np.log(frequency[index - 1:index + 1])
+    unity = math.exp(logs[0] + fraction * (logs[1] - logs[0]))
+    phase = np.unwrap(np.angle(loop))
+    # the loop is positive at DC, so the margin is measured from -180 degrees
+    at = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+    return unity, 180 + math.degrees(at)
+
+
+def step_lag(times, values, final):
+    """Time at which a first-order step response from zero at t = 0 reaches 1 - 1/e of final."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.shape != values.shape or len(times) < 2 or not (
+            np.all(np.isfinite(times)) and np.all(np.isfinite(values))) or not math.isfinite(final):
+        raise MeasurementError("the step response is missing or garbled")
+    if final == 0 or np.any(np.diff(times) <= 0):
+        raise MeasurementError("the step response has no final value or its times do not rise")
+    scaled = values / final - (1 - math.exp(-1))
+    above = np.nonzero(scaled >= 0)[0]
+    if len(above) == 0:
+        raise MeasurementError("the step response never reaches 63 % of its final value")
+    index = above[0]
+    if index == 0:
+        return float(times[0] * (1 - math.exp(-1)) / (scaled[0] + 1 - math.exp(-1)))
+    fraction = scaled[index - 1] / (scaled[index - 1] - scaled[index])
+    return float(times[index - 1] + fraction * (times[index] - times[index - 1]))
+
+
+def pushing_ssb(offsets, pushing, psd):
+    """L(f) of a slow noise voltage psd (V^2/Hz at offsets) on a node that moves the
+    frequency by pushing (Hz/V)."""
+    offsets = _positive_finite("offset", offsets)
+    psd = np.asarray(psd, dtype=float)
+    if psd.shape != offsets.shape or np.any(~np.isfinite(psd)) or np.any(psd < 0) \
+            or not math.isfinite(pushing):
+        raise MeasurementError("the noise must be one finite value an offset")
+    return 0.5 * pushing ** 2 * psd / offsets ** 2

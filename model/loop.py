@@ -28,12 +28,14 @@ class ModelError(RuntimeError):
 # ------------------------------------------------------------------------------
 # Linear loop
 # ------------------------------------------------------------------------------
+CROSSOVER_LOW  = 1e3        # Hz, low end of the unity-gain search
+
 
 @dataclasses.dataclass(frozen=True)
 class LockPoint:
     """Small-signal values of the loop in one band at one control voltage."""
 
-    icp:    float       # A, the side whose pulse width moves in lock
+    icp:    float       # A, pump gain: charge per second of phase error
     kv:     float       # Hz/V
     r1:     float
     c1:     float
@@ -45,8 +47,11 @@ class LockPoint:
 
 def lock_point(params, band, vlock):
     # With up and down currents unequal, the loop settles where the weaker
-    # side's pulse is the longer one, so only that side's width moves.
-    icp = min(params.icp_up(vlock), params.icp_dn(vlock))
+    # side's pulse is the longer one, so only that side's width moves. The
+    # pump's measured gain near lock scales that current.
+    if params.gain_ratio is None:
+        raise ModelError("the parameters hold no measured pump gain, so the loop has no gain")
+    icp = params.gain_ratio * min(params.icp_up(vlock), params.icp_dn(vlock))
     kv = params.kv(band, vlock)
     if icp <= 0 or kv <= 0:
         raise ModelError(f"band {band} at {vlock:.3f} V has no loop gain "
@@ -70,34 +75,12 @@ def continuous_open_loop(point):
 
 
 def open_loop(point, frequency):
-    """Sampled open-loop gain at frequency (Hz): the continuous gain with the
-    pfd's sampling taken as a half-period delay and the divider delay."""
+    """Continuous open-loop gain at frequency (Hz), with the pfd's sampling taken
+    as a half-period delay and the divider delay. The noise transfers use it;
+    the loop figures come from L(z)."""
     frequency = np.asarray(frequency, dtype=float)
     gain = continuous_open_loop(point)(2j * np.pi * frequency)
     return gain * np.exp(-2j * np.pi * frequency * (0.5 * point.period + point.delay))
-
-
-def _unity_gain(response, high):
-    """Unity-gain frequency of response(frequencies) below high, and 180 degrees
-    plus its phase there, unwrapped from 1 kHz so that a lag past -180
-    degrees gives a negative margin."""
-    def log_gain(log_frequency):
-        return math.log(abs(response(np.array([math.exp(log_frequency)]))[0]))
-
-    low, high = math.log(1e3), math.log(high)
-    if log_gain(low) < 0 or log_gain(high) > 0:
-        raise ModelError("the open-loop gain does not cross unity between 1 kHz and "
-                         f"{math.exp(high):.4g} Hz")
-    bandwidth = math.exp(optimize.brentq(log_gain, low, high, xtol=1e-12))
-    sweep = np.geomspace(1e3, bandwidth, 2000)
-    phase = np.unwrap(np.angle(response(sweep)))
-    return bandwidth, 180 + math.degrees(phase[-1])
-
-
-def crossover(point):
-    """Bandwidth (Hz), the unity-gain frequency of the sampled open-loop
-    gain, and the phase margin (degrees) there."""
-    return _unity_gain(lambda frequencies: open_loop(point, frequencies), 0.5 / point.period)
 
 
 def sampled_open_loop(point):
@@ -119,12 +102,30 @@ def sampled_open_loop(point):
     return -point.icp * control.ss2tf(error)
 
 
-def sampled_crossover(point):
-    """Unity-gain frequency and phase margin of L(z) on the unit circle."""
+def crossover(point):
+    """Bandwidth (Hz), the unity-gain frequency of L(z) below f_ref / 2, and the
+    phase margin (degrees) there. A lag past -180 degrees gives a negative margin."""
     loop = sampled_open_loop(point)
-    return _unity_gain(lambda frequencies: np.ravel(loop(np.exp(2j * np.pi * frequencies
-                                                                * point.period))),
-                       0.4 / point.period)
+    nyquist = 0.5 / point.period
+
+    def response(frequencies):
+        return np.ravel(loop(np.exp(2j * np.pi * frequencies * point.period)))
+
+    def log_gain(log_frequency):
+        return math.log(abs(response(np.array([math.exp(log_frequency)]))[0]))
+
+    low, high = math.log(CROSSOVER_LOW), math.log(nyquist)
+    if log_gain(low) < 0 or log_gain(high) > 0:
+        raise ModelError("L(z) does not cross unity between "
+                         f"{CROSSOVER_LOW:g} and {nyquist:.4g} Hz")
+    bandwidth = math.exp(optimize.brentq(log_gain, low, high, xtol=1e-12))
+
+    # Two integrators put the phase at -180 degrees at the low end, which
+    # angle() may give as +180, so the unwrapped sweep is anchored there.
+    sweep = np.geomspace(CROSSOVER_LOW, bandwidth, 2000)
+    phase = np.unwrap(np.angle(response(sweep)))
+    phase -= 2 * math.pi * round((phase[0] + math.pi) / (2 * math.pi))
+    return bandwidth, 180 + math.degrees(phase[-1])
 
 
 def linear_step(point, phase_step, cycles):

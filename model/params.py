@@ -59,7 +59,9 @@ class LoopParameters:
     """Block measurements of one corner in SI units.
 
     The object is frozen, because the fitted curves are cached; use
-    dataclasses.replace() or shifted() for a changed copy.
+    dataclasses.replace() or shifted() for a changed copy. gain_ratio is
+    None where the pump gain was not measured, and the linear loop then
+    refuses to give a figure.
     """
 
     corner:          str
@@ -81,6 +83,7 @@ class LoopParameters:
     slip_threshold:  float
     ripple:          object
     notes:           str
+    gain_ratio:      float = None
 
     def __post_init__(self):
         self._check()
@@ -153,6 +156,8 @@ class LoopParameters:
             self._check_ripple(number)
         if not isinstance(self.notes, str):
             raise ParameterError("notes must be text")
+        if self.gain_ratio is not None:
+            number("gain_ratio", self.gain_ratio, 0, strict=True)
 
     def _check_ripple(self, number):
         ripple = self.ripple

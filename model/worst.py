@@ -7,6 +7,7 @@ import dataclasses
 import math
 
 from model.loop import ModelError, crossover, lock_point, ref_spur_dbc
+from model.params import VCTRL_POINTS
 from model.sequence import cold_start, relock, search_bands
 
 BANDWIDTH_WINDOW = (2e6, 6e6)   # Hz, the specification's bandwidth limits
@@ -66,17 +67,39 @@ def _reachable(params):
     return reachable
 
 
-def worst_bandwidth(params):
-    reachable = _reachable(params)
-    cases = [Case(crossover(lock_point(params, e.band, e.vlock))[0], e.band, e.vlock)
-             for e in reachable]
+def lock_points(params, drifted=()):
+    """(band, vlock) of every band the search can choose that reaches 4.0 GHz, and of
+    every drifted band, which must reach it."""
+    points = [(entry.band, entry.vlock) for entry in _reachable(params)]
+    for band in drifted:
+        vlock = params.lock_voltage(band)
+        if vlock is None:
+            raise ModelError(f"band {band}, chosen at the other end of the temperature range, "
+                             f"cannot reach {params.f_target:g} Hz at {params.corner}, so it "
+                             "has no bandwidth, phase margin or spur")
+        if (band, vlock) not in points:
+            points.append((band, vlock))
+    return points
+
+
+def search_bands_at(params, frequencies):
+    """Bands the search can choose where the bands run at frequencies (Hz, by code) at vhold."""
+    if len(frequencies) != len(params.bands):
+        raise ModelError(f"{len(frequencies)} frequencies for {len(params.bands)} bands")
+    bands = [dict(band, f=[float(frequency)] * len(VCTRL_POINTS))
+             for band, frequency in zip(params.bands, frequencies)]
+    return [entry.band for entry in search_bands(dataclasses.replace(params, bands=bands))]
+
+
+def worst_bandwidth(params, drifted=()):
+    cases = [Case(crossover(lock_point(params, band, vlock))[0], band, vlock)
+             for band, vlock in lock_points(params, drifted)]
     return nearest_edge(cases, *BANDWIDTH_WINDOW)
 
 
-def worst_phase_margin(params):
-    reachable = _reachable(params)
-    cases = [Case(crossover(lock_point(params, e.band, e.vlock))[1], e.band, e.vlock)
-             for e in reachable]
+def worst_phase_margin(params, drifted=()):
+    cases = [Case(crossover(lock_point(params, band, vlock))[1], band, vlock)
+             for band, vlock in lock_points(params, drifted)]
     return lowest(cases)
 
 
@@ -97,25 +120,27 @@ def worst_relock_time(params, fb_phases=None):
     return highest(cases)
 
 
-def worst_ref_spur(params):
-    reachable = _reachable(params)
-    return highest(Case(ref_spur_dbc(params, e.band, e.vlock), e.band, e.vlock)
-                   for e in reachable)
+def worst_ref_spur(params, drifted=()):
+    return highest(Case(ref_spur_dbc(params, band, vlock), band, vlock)
+                   for band, vlock in lock_points(params, drifted))
 
 
-def corner_figures(params, fb_phases=None):
+def corner_figures(params, fb_phases=None, drifted=()):
     """The model's figures of one corner, each with the band and lock voltage that set it.
 
-    Raises ModelError where a figure cannot be made, such as the spur without
-    a ripple or a corner where no band the search can choose reaches 4.0 GHz.
+    drifted holds the bands that the search chooses at the other end of the
+    temperature range; bandwidth, phase margin and spur also take each of
+    them at its lock voltage here. Raises ModelError where a figure cannot be
+    made, such as the spur without a ripple, a corner where no band the search
+    can choose reaches 4.0 GHz, or a drifted band that cannot reach it.
     """
     figures = {"search_bands": len(search_bands(params))}
     for name, case, scale in (
-            ("bandwidth_mhz", worst_bandwidth(params), 1e-6),
-            ("phase_margin_deg", worst_phase_margin(params), 1),
+            ("bandwidth_mhz", worst_bandwidth(params, drifted), 1e-6),
+            ("phase_margin_deg", worst_phase_margin(params, drifted), 1),
             ("lock_time_us", worst_lock_time(params, fb_phases), 1e6),
             ("relock_time_us", worst_relock_time(params, fb_phases), 1e6),
-            ("ref_spur_dbc", worst_ref_spur(params), 1)):
+            ("ref_spur_dbc", worst_ref_spur(params, drifted), 1)):
         figures[name] = case.value * scale
         figures[f"{name}_band"] = case.band
         figures[f"{name}_vlock_v"] = math.nan if case.vlock is None else case.vlock

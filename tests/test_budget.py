@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -221,3 +222,220 @@ def test_device_model_from_the_vco_netlist():
         budget.device_model(netlist, "xnothere")
     with pytest.raises(MeasurementError):
         budget.device_model(os.path.join(ROOT, "circuits", "lf.sp"), "xmp1")
+
+
+def test_gain_file_divides_output_by_input_noise():
+    frequency, gain = budget.gain_file(os.path.join(CASES, "noise_gain.txt"))
+    assert frequency[0] == 1e3
+    assert gain == pytest.approx([0.02, 0.02, 0.02], rel=1e-9)
+    with pytest.raises(MeasurementError):
+        budget.gain_file(os.path.join(CASES, "noise_gain_garbled.txt"))
+
+
+# ------------------------------------------------------------------------------
+# Coils at temperature
+# ------------------------------------------------------------------------------
+
+def test_coil_values_apply_both_temperature_coefficients():
+    library = os.path.join(CASES, "budget_coils.lib")
+    assert budget.coil_values("coil_plain", 125.0, library) == pytest.approx((1.2e-9, 2.0))
+    inductance, hot = budget.coil_values("coil_metal", 125.0, library)
+    assert inductance == pytest.approx(0.8e-9)
+    assert hot == pytest.approx(3.0 * (1 + 0.004 * 98 + 1e-5 * 98 ** 2), rel=1e-9)
+    _, cold = budget.coil_values("coil_metal", -40.0, library)
+    assert cold == pytest.approx(3.0 * (1 - 0.004 * 67 + 1e-5 * 67 ** 2), rel=1e-9)
+    assert budget.coil_values("coil_metal", 27.0, library)[1] == pytest.approx(3.0)
+
+
+def test_coil_values_refuse_what_they_cannot_read(tmp_path):
+    library = os.path.join(CASES, "budget_coils.lib")
+    for name in ("coil_old_form", "coil_no_resistor", "coil_missing"):
+        with pytest.raises(MeasurementError):
+            budget.coil_values(name, 125.0, library)
+    with pytest.raises(OSError):
+        budget.coil_values("coil_plain", 125.0, str(tmp_path / "missing.lib"))
+
+
+def test_project_coils_carry_the_metal_coefficient():
+    for name in budget.COILS.values():
+        _, room = budget.coil_values(name, 27.0)
+        _, hot = budget.coil_values(name, 125.0)
+        assert hot / room == pytest.approx(1 + 0.0039 * 98, rel=0.02)
+
+
+# ------------------------------------------------------------------------------
+# Settled starts
+# ------------------------------------------------------------------------------
+
+def settled_record(level, ramp, stop=12e-9):
+    """Tank at 4 GHz and a tail gate that ripples at twice that and moves by ramp(t)."""
+    time = np.arange(0, stop, 1 / CARRIER / 200)
+    phase = 2 * math.pi * CARRIER * time
+    data = {"time": time, "v(tankp)": 0.6 + 0.25 * np.sin(phase),
+            "v(tankn)": 0.6 - 0.25 * np.sin(phase), "v(ptrap)": np.full_like(time, 1.1),
+            "v(ntrap)": np.full_like(time, 0.14), "v(tail)": 0.13 + 0.05 * np.cos(2 * phase),
+            "v(xvco.nbias)": level + ramp(time) + 0.004 * np.cos(2 * phase),
+            "v(xvco.amp)": np.full_like(time, level), "v(xvco.pk)": np.full_like(time, 0.4)}
+    rises = budget.crossings(time, data["v(tankp)"] - data["v(tankn)"], 0.0, "rise")
+    return data, rises
+
+
+def test_cycle_drift_ignores_ripple_and_follows_a_ramp():
+    data, rises = settled_record(0.48, lambda t: 0.2e6 * t)
+    drift = budget.cycle_drift(data["time"], data["v(xvco.nbias)"], rises, 0.48, 6e-9)
+    last = rises[rises <= 6e-9][-2:]
+    assert drift == pytest.approx(0.2e6 * np.mean(last), abs=0.05e-3)
+    assert 1.0e-3 < drift < 1.3e-3
+
+
+def test_cycle_drift_takes_the_larger_move_in_either_order():
+    def dip(t):
+        return np.where(t < 3e-9, 0.3e-3, -0.8e-3)
+
+    def rise(t):
+        return np.where(t < 3e-9, -0.8e-3, 0.3e-3)
+    for ramp in (dip, rise):
+        data, rises = settled_record(0.48, ramp)
+        assert budget.cycle_drift(data["time"], data["v(xvco.nbias)"], rises, 0.48, 6e-9) == \
+            pytest.approx(0.8e-3, abs=0.05e-3)
+
+
+def test_cycle_drift_refuses_too_few_cycles_and_garbled_input():
+    data, rises = settled_record(0.48, lambda t: 0.0 * t)
+    with pytest.raises(MeasurementError):
+        budget.cycle_drift(data["time"], data["v(xvco.nbias)"], rises, 0.48, rises[0])
+    garbled = data["v(xvco.nbias)"].copy()
+    garbled[500] = math.nan
+    with pytest.raises(MeasurementError):
+        budget.cycle_drift(data["time"], garbled, rises, 0.48, 6e-9)
+
+
+def test_running_state_reads_the_last_eight_cycles():
+    data, _ = settled_record(0.48, lambda t: 0.0 * t)
+    state, levels = budget.running_state(data)
+    assert state["f"] == pytest.approx(CARRIER, rel=1e-4)
+    assert state["swing"] == pytest.approx(0.5, rel=1e-3)
+    assert state["tank_cm"] == pytest.approx(0.6, abs=1e-6)
+    assert state["tail"] == pytest.approx(0.13, abs=1e-4)
+    assert state["held"]["xvco.nbias"] == pytest.approx(0.48, abs=1e-5)
+    assert levels["v(ntrap)"] == pytest.approx(0.14)
+    short = {name: values[:300] for name, values in data.items()}
+    with pytest.raises(MeasurementError):
+        budget.running_state(short)
+
+
+# ------------------------------------------------------------------------------
+# Amplitude loop
+# ------------------------------------------------------------------------------
+
+def test_regulation_loop_is_positive_at_dc_and_lags_by_its_pole():
+    frequency = np.array([1.0, 1e6 / (2 * math.pi)])
+    loop = noise.regulation_loop(frequency, np.array([-20.0, -20.0]), 0.5, 1e-6)
+    assert loop[0] == pytest.approx(10.0, rel=1e-5)
+    assert abs(loop[1]) == pytest.approx(10 / math.sqrt(2), rel=1e-9)
+    assert math.degrees(np.angle(loop[1])) == pytest.approx(-45.0, abs=1e-6)
+    with pytest.raises(MeasurementError):
+        noise.regulation_loop(frequency, np.array([-20.0]), 0.5, 1e-6)
+    with pytest.raises(MeasurementError):
+        noise.regulation_loop(frequency, np.array([-20.0, math.nan]), 0.5, 1e-6)
+    with pytest.raises(MeasurementError):
+        noise.regulation_loop(frequency, np.array([-20.0, -20.0]), 0.0, 1e-6)
+
+
+def test_crossover_of_one_and_two_pole_loops():
+    frequency = np.geomspace(1e3, 1e10, 71)
+    one = 100 / (1 + 1j * frequency / 1e4)
+    unity, margin = noise.crossover(frequency, one)
+    assert unity == pytest.approx(1e4 * math.sqrt(9999), rel=0.02)
+    assert margin == pytest.approx(180 - math.degrees(math.atan(math.sqrt(9999))), abs=0.5)
+    two = one / (1 + 1j * frequency / 1e6)
+    unity, margin = noise.crossover(frequency, two)
+    fine = np.geomspace(1e5, 1e7, 200001)
+    exact = fine[np.argmin(np.abs(np.abs(100 / ((1 + 1j * fine / 1e4) * (1 + 1j * fine / 1e6)))
+                                  - 1))]
+    assert unity == pytest.approx(exact, rel=0.02)
+    assert margin == pytest.approx(180 - math.degrees(math.atan(exact / 1e4)
+                                                      + math.atan(exact / 1e6)), abs=1.0)
+    assert 50 < margin < 60
+
+
+def test_crossover_refuses_loops_that_never_cross():
+    frequency = np.geomspace(1e3, 1e6, 31)
+    with pytest.raises(MeasurementError):
+        noise.crossover(frequency, np.full(31, 2.0 + 0j))
+    with pytest.raises(MeasurementError):
+        noise.crossover(frequency, np.full(31, 0.5 + 0j))
+    with pytest.raises(MeasurementError):
+        noise.crossover(frequency[:-1], np.full(31, 2.0 + 0j))
+
+
+def test_step_lag_of_a_first_order_response():
+    times = np.arange(1, 97) * 0.25e-9
+    for final in (4.5e-3, -4.5e-3):
+        response = final * (1 - np.exp(-times / 3.5e-9))
+        assert noise.step_lag(times, response, final) == pytest.approx(3.5e-9, rel=0.01)
+    slow = 4.5e-3 * (1 - np.exp(-times / 7e-9))
+    assert noise.step_lag(times, slow, 4.5e-3) == pytest.approx(7e-9, rel=0.01)
+
+
+def test_step_lag_refuses_a_flat_or_garbled_response():
+    times = np.arange(1, 21) * 0.25e-9
+    with pytest.raises(MeasurementError):
+        noise.step_lag(times, np.full(20, 1e-3), 0.0)
+    with pytest.raises(MeasurementError):
+        noise.step_lag(times, np.full(20, 1e-4), 1e-3)
+    response = 1e-3 * (1 - np.exp(-times / 1e-9))
+    response[3] = math.nan
+    with pytest.raises(MeasurementError):
+        noise.step_lag(times, response, 1e-3)
+
+
+def test_pushing_turns_a_slow_noise_into_phase_noise():
+    offsets = np.array([1e5, 1e6])
+    ssb = noise.pushing_ssb(offsets, -3.6e8, np.array([1e-14, 1e-14]))
+    assert ssb[1] == pytest.approx(0.5 * 3.6e8 ** 2 * 1e-14 / 1e12, rel=1e-9)
+    assert ssb[0] == pytest.approx(100 * ssb[1], rel=1e-9)
+    with pytest.raises(MeasurementError):
+        noise.pushing_ssb(offsets, -3.6e8, np.array([1e-14]))
+
+
+def test_slow_tail_noise_enters_through_the_mean_of_isf_and_gain():
+    grid = 2 * math.pi * np.arange(24) / 24
+    isf = 0.2e12 + 0.5e12 * np.cos(grid)
+    gain = 0.03 * (1 + 0.5 * np.cos(grid))
+    offsets = np.array([1e6])
+    ssb = noise.cyclostationary_ssb(offsets, isf, np.zeros(24),
+                                    gain[:, None] ** 2 * np.array([[1e-14]]))
+    mean = 0.03 * (0.2e12 + 0.25 * 0.5e12)
+    assert ssb[0] == pytest.approx(0.5 * mean ** 2 * 1e-14 / (2 * math.pi * 1e6) ** 2, rel=1e-9)
+
+
+def test_regulation_closes_the_loop_on_the_open_noise():
+    frequency = np.geomspace(1e3, 1e10, 71)
+    forward = -22.0 / (1 + 1j * frequency / 3e5)
+    loop = {"frequency": frequency, "forward": forward, "open": np.full(71, 1e-13)}
+    found = budget.regulation({"plant": 0.9, "lag": 3.5e-9}, loop)
+    assert found["gain"][0].real == pytest.approx(19.8, rel=1e-3)
+    assert found["closed"][0] == pytest.approx(1e-13 / 20.8 ** 2, rel=0.01)
+    assert found["closed"][-1] == pytest.approx(1e-13, rel=0.01)
+    assert 5e6 < found["unity"] < 7e6
+    with pytest.raises(MeasurementError):
+        budget.regulation({"plant": -0.9, "lag": 3.5e-9}, loop)
+
+
+def test_noise_vectors_cover_the_loop_and_refuse_a_missing_device(tmp_path):
+    text = "".join(open(os.path.join(ROOT, "circuits", name)).read()
+                   for name in ("vco.sp", "bias.sp"))
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(text)
+    vectors = budget.noise_vectors(str(netlist))
+    assert set(vectors) == set(budget.LOOP_PARTS) | {"bias"}
+    assert "onoise_n.xvco.xmdp.nsg13_lv_nmos" in vectors["detector"]
+    assert "onoise_n.xvco.xmpo.nsg13_lv_pmos" in vectors["amplifier"]
+    assert vectors["filter"] == ["onoise_n.xvco.xrflt.nr1"]
+    assert "onoise_n.xbias.xrd3.nr1" in vectors["divider"]
+    assert all(name.startswith("onoise_n.xbias.") for name in vectors["bias"])
+    assert not set(vectors["bias"]) & set(vectors["divider"])
+    netlist.write_text(re.sub(r"^xmpo .*$", "", text, flags=re.M))
+    with pytest.raises(MeasurementError):
+        budget.noise_vectors(str(netlist))

@@ -8,8 +8,8 @@ import numpy as np
 import pytest
 
 from model.loop import (LockPoint, ModelError, crossover, edge_errors, linear_step, lock_point,
-                        overshoot, ref_spur_dbc, ripple_amplitude, sampled_crossover, settling,
-                        step_response)
+                        open_loop, overshoot, ref_spur_dbc, ripple_amplitude, sampled_open_loop,
+                        settling, step_response)
 from tests.cases.model_first_cut import first_cut
 
 T = 8e-9
@@ -22,50 +22,103 @@ HAND = LockPoint(icp=150e-6, kv=300e6, r1=13.8e3, c1=19e-12, c2=0.6e-12, n_div=3
                  period=T, delay=0.0)
 
 
+def impulse_sum(point, frequency):
+    """L(z) summed by hand from the fb time error that one charge impulse leaves.
+
+    A charge q on vctrl relaxes to q / (C1 + C2) with tau_p, so the fb time
+    error at t falls by Kv T q / (N (C1 + C2)) (t + tau_z' (1 - exp(-t / tau_p)))
+    with tau_z' = C1 tau_p / C2. The pfd samples it at n T - t_div for n >= 1,
+    and the geometric sums of those samples give L(z).
+    """
+    z = np.exp(-2j * np.pi * np.asarray(frequency, dtype=float) * point.period)
+    total = point.c1 + point.c2
+    tau = point.r1 * point.c1 * point.c2 / total
+    pole = math.exp(-point.period / tau)
+    gain = point.icp * point.kv * point.period / (point.n_div * total)
+    return gain * (point.period * z / (1 - z) ** 2 - point.delay * z / (1 - z)
+                   + point.c1 * tau / point.c2
+                   * (z / (1 - z) - math.exp(point.delay / tau) * pole * z / (1 - pole * z)))
+
+
 # ------------------------------------------------------------------------------
 # Loop gain
 # ------------------------------------------------------------------------------
 
-def test_crossover_and_margin_of_a_hand_worked_loop():
+def test_continuous_gain_of_a_hand_worked_loop():
+    gain = open_loop(HAND, 3.019e6)
+    assert abs(gain) == pytest.approx(1, abs=4e-3)
+    assert 180 + math.degrees(np.angle(gain)) == pytest.approx(65.63, abs=0.05)
+
+
+@pytest.mark.parametrize("delay", [0.0, 1e-9])
+def test_sampled_gain_is_the_impulse_sum(delay):
+    point = dataclasses.replace(HAND, delay=delay)
+    frequencies = np.array([1e5, 1e6, 3e6, 20e6, 60e6])
+    z = np.exp(2j * np.pi * frequencies * T)
+    exact = np.ravel(sampled_open_loop(point)(z))
+    assert np.allclose(exact, impulse_sum(point, frequencies), rtol=1e-6, atol=0)
+
+
+def test_crossover_is_that_of_the_sampled_gain():
+    # tau_p is a period, so L(z) has 3.7 degrees more than the continuous
+    # form; from impulse_sum, |L| = 1 at 3.0312 MHz with 69.32 degrees
     bandwidth, margin = crossover(HAND)
-    assert bandwidth == pytest.approx(3.019e6, rel=2e-3)
-    assert margin == pytest.approx(65.63, abs=0.05)
+    assert bandwidth == pytest.approx(3.0312e6, rel=1e-3)
+    assert margin == pytest.approx(69.32, abs=0.02)
+    assert abs(impulse_sum(HAND, bandwidth)) == pytest.approx(1, abs=1e-6)
 
 
-def test_divider_delay_costs_its_phase():
+def test_a_fast_filter_meets_the_continuous_form():
+    # With tau_p well under a period the charge lands as an impulse, and the
+    # half-period delay is the sampled loop's own phase lag. The continuous
+    # form gives 3.145 MHz and 74.53 degrees, L(z) 3.193 MHz and 74.82.
+    point = dataclasses.replace(HAND, c2=1e-15)
+    bandwidth, margin = crossover(point)
+    assert bandwidth == pytest.approx(3.193e6, rel=1e-3)
+    assert margin == pytest.approx(74.82, abs=0.02)
+    assert bandwidth == pytest.approx(3.145e6, rel=0.02)
+    assert margin == pytest.approx(74.53, abs=0.5)
+
+
+def test_divider_delay_costs_phase():
     bandwidth, margin = crossover(dataclasses.replace(HAND, delay=1e-9))
-    assert bandwidth == pytest.approx(3.019e6, rel=2e-3)
-    assert margin == pytest.approx(65.63 - 360 * 3.019e6 * 1e-9, abs=0.05)
+    assert bandwidth == pytest.approx(3.0249e6, rel=1e-3)
+    assert margin == pytest.approx(68.62, abs=0.02)
 
 
 def test_crossover_scales_with_pump_current():
     low, _ = crossover(dataclasses.replace(HAND, icp=75e-6))
-    assert 0.45 < low / 3.019e6 < 0.6
+    assert 0.45 < low / 3.0312e6 < 0.6
 
 
 def test_a_loop_lagging_past_180_degrees_has_a_negative_margin():
-    # about 40 MHz with 8 ns of sampling and divider delay: the phase passes -180
-    _, margin = crossover(dataclasses.replace(HAND, icp=15 * 150e-6, delay=3e-9))
-    assert margin < -10
+    # next to no zero: L(z) alone sits at -180 degrees, and the divider delay
+    # adds a lag; impulse_sum gives -0.886 degrees at 1.3585 MHz
+    point = dataclasses.replace(HAND, r1=10.0, c2=0.3e-12, delay=2e-9)
+    bandwidth, margin = crossover(point)
+    assert bandwidth == pytest.approx(1.3585e6, rel=1e-3)
+    assert margin == pytest.approx(-0.886, abs=0.01)
 
 
-def test_lock_point_takes_the_weaker_pump_side_and_the_varactor():
+def test_a_loop_without_a_crossing_fails():
+    with pytest.raises(ModelError):
+        crossover(dataclasses.replace(HAND, icp=1e-15))
+
+
+@pytest.mark.parametrize("up, down", [(147e-6, 140e-6), (140e-6, 147e-6)])
+def test_lock_point_takes_the_weaker_pump_side_the_gain_and_the_varactor(up, down):
     params = first_cut("typ")
-    params = dataclasses.replace(params, icp=dict(params.icp, dn=[140e-6] * 3))
+    params = dataclasses.replace(params, icp=dict(params.icp, up=[up] * 3, dn=[down] * 3),
+                                 gain_ratio=1.15)
     point = lock_point(params, 7, 0.6)
-    assert point.icp == pytest.approx(140e-6)
+    assert point.icp == pytest.approx(1.15 * 140e-6)
     assert point.c2 == pytest.approx(params.c2 + 0.57e-12)
     assert point.kv == pytest.approx(282e6)
 
 
-def test_exact_sampled_loop_agrees_in_the_limit_of_a_small_c2():
-    # With tau_p well under a period the charge lands as an impulse, and the
-    # half-period delay is the sampled loop's own phase lag.
-    point = dataclasses.replace(HAND, c2=1e-15)
-    bandwidth, margin = crossover(point)
-    exact_bandwidth, exact_margin = sampled_crossover(point)
-    assert exact_bandwidth == pytest.approx(bandwidth, rel=0.02)
-    assert exact_margin == pytest.approx(margin, abs=0.5)
+def test_lock_point_without_a_pump_gain_fails():
+    with pytest.raises(ModelError):
+        lock_point(dataclasses.replace(first_cut("typ"), gain_ratio=None), 7, 0.6)
 
 
 def test_event_loop_follows_the_linear_loop_for_a_small_step():

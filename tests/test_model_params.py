@@ -59,10 +59,23 @@ def test_missing_and_unknown_keys_fail():
         LoopParameters.from_dict(data)
 
 
+def test_gain_ratio_is_a_field_that_may_be_null(tmp_path):
+    data = first_cut("typ").to_dict()
+    del data["gain_ratio"]
+    with pytest.raises(ParameterError):
+        LoopParameters.from_dict(data)
+    params = dataclasses.replace(first_cut("typ"), gain_ratio=1.15)
+    params.to_json(tmp_path / "typ.json")
+    assert LoopParameters.from_json(tmp_path / "typ.json").gain_ratio == 1.15
+    data["gain_ratio"] = None
+    assert LoopParameters.from_dict(data).gain_ratio is None
+
+
 @pytest.mark.parametrize("field, value", [
     ("r1", float("nan")), ("c1", -19e-12), ("c2", 0.0), ("n_div", 32.0), ("restart_edges", True),
     ("reset_pulse", 5e-9), ("vmon_high", 0.2), ("ripple", {"amplitude": "8 mV"}),
-    ("ripple", {"time": [0, 1e-9], "vctrl": [0.6]})])
+    ("ripple", {"time": [0, 1e-9], "vctrl": [0.6]}), ("gain_ratio", 0.0),
+    ("gain_ratio", "1.15"), ("gain_ratio", float("inf"))])
 def test_garbled_values_fail(field, value):
     data = first_cut("typ").to_dict()
     data[field] = value

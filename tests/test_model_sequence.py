@@ -9,8 +9,8 @@ import pytest
 from model.loop import ModelError
 from model.params import VCTRL_POINTS
 from model.sequence import cold_start, relock, search, search_bands
-from model.worst import (Case, corner_figures, highest, lowest, nearest_edge, worst_lock_time,
-                         worst_phase_margin)
+from model.worst import (Case, corner_figures, highest, lowest, nearest_edge, search_bands_at,
+                         worst_bandwidth, worst_lock_time, worst_phase_margin, worst_ref_spur)
 from tests.cases.model_first_cut import first_cut
 
 T = 8e-9
@@ -103,12 +103,70 @@ def test_corner_figures_name_the_band_that_sets_each():
     params = dataclasses.replace(first_cut("typ"), ripple={"amplitude": 4e-3})
     figures = corner_figures(params, fb_phases=[0.0, 4e-9])
     assert figures["phase_margin_deg_band"] == 7 and figures["phase_margin_deg_measured"] == 1
-    assert figures["bandwidth_mhz"] == pytest.approx(2.725, abs=0.01)
+    assert figures["bandwidth_mhz"] == pytest.approx(2.738, abs=0.01)
     # 282 MHz/V x 4 mV / 250 MHz
     assert figures["ref_spur_dbc"] == pytest.approx(20 * math.log10(282e6 * 4e-3 / 250e6),
                                                     abs=0.01)
     with pytest.raises(ModelError):
         corner_figures(first_cut("typ"), fb_phases=[0.0])
+
+
+# ------------------------------------------------------------------------------
+# Bands chosen at another temperature
+# ------------------------------------------------------------------------------
+
+def drifted_corner():
+    """typ with band 12 reaching 4.0 GHz only at 0.85 V, at 100 MHz/V. The search
+    at vhold chooses band 7 alone, at 0.6 V."""
+    params = dataclasses.replace(first_cut("typ"), ripple={"amplitude": 4e-3})
+    bands = list(params.bands)
+    bands[12] = dict(bands[12], f=[3.95e9, 3.975e9, 4.0e9])
+    return dataclasses.replace(params, bands=bands)
+
+
+def test_search_at_other_frequencies():
+    params = drifted_corner()
+    at_hold = [params.frequency(code, params.vhold) for code in range(16)]
+    assert search_bands_at(params, at_hold) == [7]
+    # 1 % slower: band 7 reads 3.96 GHz and band 6 4.008 GHz
+    assert search_bands_at(params, [0.99 * f for f in at_hold]) == [6]
+    with pytest.raises(ModelError):
+        search_bands_at(params, at_hold[:15])
+
+
+@pytest.mark.parametrize("drifted", [[12, 9], [9, 12]])
+def test_a_drifted_band_sets_the_bandwidth(drifted):
+    params = drifted_corner()
+    assert worst_bandwidth(params).band == 7
+    assert worst_bandwidth(params).value == pytest.approx(2.738e6, rel=2e-3)
+    # Kv of 100 against 282 MHz/V puts the crossover near 1.11 MHz
+    worst = worst_bandwidth(params, drifted)
+    assert (worst.band, worst.vlock) == (12, pytest.approx(0.85))
+    assert worst.value == pytest.approx(1.114e6, rel=2e-3)
+
+
+@pytest.mark.parametrize("drifted", [[5, 9], [9, 5]])
+def test_a_drifted_band_sets_the_phase_margin_and_spur(drifted):
+    # band 5 locks at 0.269 V with 0.95 pF of varactor and 292 MHz/V
+    params = drifted_corner()
+    worst = worst_phase_margin(params, drifted)
+    assert (worst.band, worst.vlock) == (5, pytest.approx(0.2688, abs=1e-4))
+    assert worst.value == pytest.approx(61.06, abs=0.02)
+    assert worst_phase_margin(params).value == pytest.approx(65.38, abs=0.02)
+    spur = worst_ref_spur(params, drifted)
+    assert spur.band == 5
+    assert spur.value == pytest.approx(20 * math.log10(291.58e6 * 4e-3 / 250e6), abs=0.01)
+
+
+def test_a_drifted_band_out_of_reach_has_no_figure():
+    # band 10 needs 1.12 V at 268 MHz/V
+    params = drifted_corner()
+    assert params.lock_voltage(10) is None
+    for figure in (worst_bandwidth, worst_phase_margin, worst_ref_spur):
+        with pytest.raises(ModelError, match="band 10"):
+            figure(params, [9, 10])
+    with pytest.raises(ModelError, match="band 10"):
+        corner_figures(params, fb_phases=[0.0], drifted=[10])
 
 
 # ------------------------------------------------------------------------------

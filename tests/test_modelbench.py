@@ -239,7 +239,7 @@ def test_trap_correction_without_steps_fails():
 
 
 def centres(frequencies):
-    return {code: {"f": f} for code, f in enumerate(frequencies)}
+    return {code: {"f": f, "state": {"band": code}} for code, f in enumerate(frequencies)}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -312,7 +312,7 @@ def blocks():
                     "delays": {"div8": 0.35e-9, "div2tspc": 0.18e-9, "cml2cmos": 0.13e-9,
                                "div2cml": 0.04e-9}},
         "reset": {"up": 200e-12, "dn": 220e-12},
-        "ripple": {"ripple_h1": 0.4e-3, "offset": -15e-12},
+        "ripple": {"ripple_h1": 0.4e-3, "offset": -15e-12, "gain_ratio": 1.12},
     }
 
 
@@ -328,6 +328,7 @@ def test_loop_parameters_keep_up_and_down_apart():
     assert (params.vmon_low, params.vmon_high) == (0.33, 0.87)
     assert "slip threshold as planned" in params.notes
     assert params.notes.startswith("band 8 measured")
+    assert params.gain_ratio == 1.12
 
 
 def test_model_figures_name_each_worst_case(monkeypatch):
@@ -336,8 +337,15 @@ def test_model_figures_name_each_worst_case(monkeypatch):
                                   "relock_time_us", "ref_spur_dbc")):
         found.update({name: float(index), f"{name}_band": 7 + index % 2,
                       f"{name}_vlock_v": 0.5 + index / 100})
-    monkeypatch.setattr(loop, "corner_figures", lambda params: found)
-    figures = loop.model_figures(None)
+    passed = []
+
+    def fake_figures(params, drifted=()):
+        passed.append(list(drifted))
+        return found
+
+    monkeypatch.setattr(loop, "corner_figures", fake_figures)
+    figures = loop.model_figures(None, [11])
+    assert passed == [[11]]
     assert figures["phase_margin_deg"] == 1.0
     assert (figures["phase_margin_band"], figures["phase_margin_vlock_v"]) == (8, 0.51)
     assert (figures["ref_spur_band"], figures["ref_spur_vlock_v"]) == (7, 0.54)
@@ -357,6 +365,8 @@ def test_complete_bands_measures_until_the_search_set_is_known(monkeypatch):
         return [Entry(8), Entry(7)] + ([Entry(9)] if params.measured(7) else [])
 
     def fake_curve(folder, header, code, warm):
+        # each band starts from its own run at 0.6 V
+        assert warm == {"band": code}
         measured.append(code)
         return curve(4.4e9 - 50e6 * code, 300e6, 0.8e-12)
 
@@ -366,6 +376,133 @@ def test_complete_bands_measures_until_the_search_set_is_known(monkeypatch):
     params = loop.complete_bands("folder", "header", "typ", 1.2, found)
     assert measured == [7, 9]
     assert all(params.measured(code) for code in (7, 8, 9))
+
+
+def test_complete_bands_measures_the_extra_bands(monkeypatch):
+    found = blocks()
+    found["warm"] = {}
+    measured = []
+
+    def fake_curve(folder, header, code, warm):
+        measured.append(code)
+        return curve(4.4e9 - 50e6 * code, 300e6, 0.8e-12)
+
+    monkeypatch.setattr(loop, "measure_curve", fake_curve)
+    params = loop.complete_bands("folder", "header", "typ", 1.2, found, [12, 3])
+    assert 12 in measured and 3 in measured
+    assert params.measured(12) and params.measured(3)
+
+
+def test_block_figures_of_the_pump_gain_vmon_and_drifted_bands():
+    found = blocks()
+    found["curves"][12] = curve(3.95e9, 200e6, 0.5e-12)
+    params = loop.loop_parameters("typ", 1.2, found)
+    figures = loop.block_figures(found, params, [12])
+    assert figures["pump_gain_ratio"] == 1.12
+    assert figures["vmon_high_headroom_v"] == pytest.approx(1.2 - 0.87)
+    assert figures["vlock_v_b12"] == pytest.approx(0.85)
+    assert figures["kv_mhz_per_v_b12"] == pytest.approx(200)
+    assert "vlock_v_b12" not in loop.block_figures(found, params)
+
+
+@pytest.mark.parametrize("temperature, ends", [(27.0, [-40.0, 125.0]), (125.0, [-40.0]),
+                                               (-40.0, [125.0])])
+def test_drift_runs_the_other_ends(monkeypatch, tmp_path, temperature, ends):
+    # the bands run 1 % fast at -40 C and 1 % slow at 125 C
+    found = blocks()
+    params = loop.loop_parameters("typ", 1.2, found)
+    scale = {-40.0: 1.01, 125.0: 0.99}
+    runs = []
+
+    def fake_centres(folder, header, vctrl, end):
+        runs.append((vctrl, end))
+        return {code: {"f": scale[end] * params.frequency(code, params.vhold)}
+                for code in range(16)}, {}, 1.0
+
+    monkeypatch.setattr(loop, "measure_centres", fake_centres)
+    monkeypatch.setattr(loop, "check_temperature", lambda folder, end: None)
+    chosen = loop.drift_bands(str(tmp_path), "header", params, temperature)
+    assert runs == [(params.vhold, end) for end in ends]
+    # at vhold band 8 runs at 4.0 GHz; 1 % fast puts band 9 at 3.99 GHz,
+    # within one count, and 1 % slow leaves band 8 at 3.96 GHz, more than one
+    # count short, and band 7 at 4.01 GHz
+    expected = {-40.0: [8, 9], 125.0: [7]}
+    assert chosen == {end: expected[end] for end in ends}
+    figures = loop.drift_figures(params, chosen)
+    if -40.0 in ends:
+        assert (figures["cold_search_band_low"], figures["cold_search_band_high"]) == (8, 9)
+    if 125.0 in ends:
+        assert (figures["hot_search_band_low"], figures["hot_search_band_high"]) == (7, 7)
+    assert figures["drift_unreached_bands"] == 0
+
+
+def test_drift_figures_count_the_bands_out_of_reach():
+    found = blocks()
+    params = loop.loop_parameters("typ", 1.2, found)
+    # band 0 runs at 4.4 GHz, out of reach of 4.0 GHz at the corner
+    figures = loop.drift_figures(params, {-40.0: [0, 1], 125.0: [8]})
+    assert params.lock_voltage(0) is None and params.lock_voltage(8) is not None
+    assert figures["drift_unreached_bands"] == 2
+
+
+@pytest.mark.parametrize("case, temperature", [("model_drift_hot.log", 125.0),
+                                               ("model_drift_cold.log", -40.0)])
+def test_analysis_temperature_of_a_log(case, temperature):
+    with open(f"tests/cases/{case}") as handle:
+        assert set(loop.analysis_temperatures(handle.read())) == {temperature}
+
+
+def test_check_temperature_refuses_a_run_at_another_temperature(tmp_path):
+    with pytest.raises(MeasurementError):
+        loop.check_temperature(str(tmp_path), 125.0)
+    for name in ("model_drift_hot.log", "model_drift_cold.log"):
+        with open(f"tests/cases/{name}") as source:
+            (tmp_path / name).write_text(source.read())
+    with pytest.raises(MeasurementError, match="not 125 C"):
+        loop.check_temperature(str(tmp_path), 125.0)
+    (tmp_path / "model_drift_cold.log").unlink()
+    loop.check_temperature(str(tmp_path), 125.0)
+    (tmp_path / "model_drift_hot.log").write_text("Circuit: * typ\n")
+    with pytest.raises(MeasurementError):
+        loop.check_temperature(str(tmp_path), 125.0)
+
+
+class FakePump:
+    """Stands for the pump bench: a charge line of the given slope through zero at 3 ps."""
+
+    slope = 1.15 * 148e-6
+    locked_at = None
+
+    def __init__(self, folder, header, netlist, vdd, cvar):
+        pass
+
+    def zero_offset(self):
+        fine = [(offset, self.slope * (offset - 3e-12)) for offset in (-7e-12, 13e-12)]
+        return 3e-12, [], fine
+
+    def lock(self, offset):
+        type(self).locked_at = offset
+        return {"ripple_h1": 0.2e-3, "offset": offset, "seconds": 1.0}
+
+
+@pytest.mark.parametrize("scale, ratio", [(1, 1.15), (2, 2.30)])
+def test_ripple_run_takes_the_pump_gain_near_lock(monkeypatch, scale, ratio):
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setattr(FakePump, "slope", scale * 1.15 * 148e-6)
+    monkeypatch.setattr(FakePump, "locked_at", None)
+    monkeypatch.setattr(loop, "PumpBench", FakePump)
+    found = loop.ripple_run("folder", "header", 1.2, 0.57e-12, 148e-6)
+    assert found["gain_ratio"] == pytest.approx(ratio)
+    assert FakePump.locked_at == 3e-12
+    assert found["ripple_h1"] == 0.2e-3
+
+
+def test_ripple_run_refuses_a_falling_charge(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setattr(FakePump, "slope", -1.15 * 148e-6)
+    monkeypatch.setattr(loop, "PumpBench", FakePump)
+    with pytest.raises(MeasurementError):
+        loop.ripple_run("folder", "header", 1.2, 0.57e-12, 148e-6)
 
 
 # ------------------------------------------------------------------------------
@@ -403,8 +540,38 @@ def test_agreement_refuses_a_missing_fb_edge():
         loop.agreement(params, 7, params.vhold, refs, fbs)
 
 
-def test_bench_refuses_unknown_arguments(monkeypatch):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
-                 "SIGNOFF_CORNER"):
+SIGNOFF_NAMES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
+                 "SIGNOFF_CORNER", "SIGNOFF_TEMP")
+
+
+def test_bench_refuses_unknown_arguments(monkeypatch, capsys):
+    for name in SIGNOFF_NAMES:
         monkeypatch.setenv(name, "x")
     assert loop.main(["--fast"]) == 2
+    assert "unknown arguments" in capsys.readouterr().err
+
+
+def test_bench_needs_the_temperature(monkeypatch, capsys):
+    for name in SIGNOFF_NAMES:
+        monkeypatch.setenv(name, "x")
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    assert loop.main(["--model"]) == 2
+    assert "SIGNOFF_TEMP" in capsys.readouterr().err
+
+
+def test_measure_centres_starts_each_band_along_the_trend_of_its_neighbours(monkeypatch):
+    started = {}
+
+    def fake_run(folder, header, code, vctrl, capacitance, warm=None, temperature=None):
+        started[code] = None if warm is None else warm["held"]["xvco.nbias"]
+        return {"f": 4e9, "seconds": 1.0,
+                "state": {"held": {"xvco.nbias": 0.40 + 0.01 * code}}}
+
+    monkeypatch.setattr(loop, "oscillator_run", fake_run)
+    centres, _, _ = loop.measure_centres("folder", "header")
+    assert sorted(centres) == list(range(16))
+    assert started[loop.START_BAND] is None
+    # the first neighbours start from the first band, the next along the trend
+    assert started[9] == pytest.approx(0.48) and started[7] == pytest.approx(0.48)
+    assert started[10] == pytest.approx(0.50) and started[6] == pytest.approx(0.46)
+    assert started[0] == pytest.approx(0.40) and started[15] == pytest.approx(0.55)

@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 import osc
+import parts
 from measure.waveform import MeasurementError
 
 CASES = "tests/cases"
@@ -43,12 +44,76 @@ def test_log_without_a_temperature_fails():
 
 
 def test_quiet_start_drives_the_peak_coil_current():
-    line = osc.quiet_start(0.68, 1.0, 0.2, 0.8, 4e9, 1.0).splitlines()[0]
+    line = osc.quiet_start((0.68, 1.0, 0.2, 0.8, 4e9, 1.0, {}), 1e-9, 2.3).splitlines()[0]
     values = dict(item.split("=") for item in line.split()[1:])
     difference = float(values["v(tankp)"]) - float(values["v(tankn)"])
     # 0.8 V differential peak in a 1 nH coil at 4 GHz is about 32 mA
     assert difference / 2.3 == pytest.approx(0.8 / (2 * np.pi * 4e9 * 1e-9), rel=0.02)
     assert 0.5 * (float(values["v(tankp)"]) + float(values["v(tankn)"])) == pytest.approx(0.68)
+
+
+def test_quiet_start_scales_with_the_coil_resistance():
+    def difference(resistance):
+        line = osc.quiet_start((0.68, 1.0, 0.2, 0.8, 4e9, 1.0, {}), 1e-9, resistance)
+        values = dict(item.split("=") for item in line.splitlines()[0].split()[1:])
+        return float(values["v(tankp)"]) - float(values["v(tankn)"])
+    assert difference(3.18) / difference(1.70) == pytest.approx(3.18 / 1.70, rel=0.01)
+
+
+def test_quiet_start_sets_the_held_nodes():
+    start = (0.68, 1.0, 0.2, 0.8, 4e9, 1.0, {"xvco.nbias": 0.4731})
+    assert osc.quiet_start(start, 1e-9, 2.3).splitlines()[-1] == ".ic v(xvco.nbias)=0.4731"
+    assert "nbias" not in osc.quiet_start(start[:-1] + ({},), 1e-9, 2.3)
+
+
+COIL_TANK = """* tank coil
+.subckt coil_tank a b vss
+l1      a       m       1.0n
+r1      m       b       2.3 tc1=0.0039
+coxa    a       sa      40f
+rsuba   sa      vss     600
+.ends coil_tank
+
+.subckt coil_trap_p a b vss
+l1      a       m       0.78n
+r1      m       b       2.9 tc1=0.0039
+.ends coil_trap_p
+"""
+
+
+def test_tank_coil_resistance_follows_tc1():
+    assert parts.tank_coil(COIL_TANK, 27.0) == (pytest.approx(1.0e-9), pytest.approx(2.3))
+    assert parts.tank_coil(COIL_TANK, 125.0)[1] == pytest.approx(2.3 * (1 + 0.0039 * 98))
+    assert parts.tank_coil(COIL_TANK, -40.0)[1] == pytest.approx(2.3 * (1 - 0.0039 * 67))
+
+
+def test_tank_coil_without_tc1_is_flat():
+    flat = COIL_TANK.replace(" tc1=0.0039", "")
+    assert parts.tank_coil(flat, -40.0)[1] == pytest.approx(2.3)
+    assert parts.tank_coil(flat, 125.0)[1] == pytest.approx(2.3)
+
+
+def test_tank_coil_of_a_garbled_library_fails():
+    with pytest.raises(MeasurementError):
+        parts.tank_coil(COIL_TANK.replace(".subckt coil_tank", ".subckt coil_other"), 27.0)
+    with pytest.raises(MeasurementError):
+        parts.tank_coil(COIL_TANK.replace("2.3 tc1", "two tc1"), 27.0)
+    with pytest.raises(MeasurementError):
+        parts.tank_coil(COIL_TANK.replace("r1      m       b", "r9      m       b", 1), 27.0)
+
+
+def test_spice_numbers_with_suffixes():
+    assert parts.spice_number("1.0n") == pytest.approx(1e-9)
+    assert parts.spice_number("5meg") == pytest.approx(5e6)
+    assert parts.spice_number("40f") == pytest.approx(40e-15)
+    assert parts.spice_number("2.3") == 2.3
+    with pytest.raises(MeasurementError):
+        parts.spice_number("n1")
+
+
+def test_held_nodes_are_saved():
+    for node in osc.HELD_NODES:
+        assert f"v({node})" in osc.node_vectors()
 
 
 # ------------------------------------------------------------------------------
@@ -140,6 +205,50 @@ def test_core_voltages_take_the_magnitude():
     assert (value, device) == (pytest.approx(1.4), "xmvp")
 
 
+def test_held_level_is_the_mean_over_the_late_whole_cycles():
+    data = stress_data(7, [1.0] * 8)
+    time = data["time"]
+    # 0.40 V early, then 0.47 V with a ripple that only whole cycles cancel
+    for node in osc.HELD_NODES:
+        data[f"v({node})"] = np.where(time < 2e-9, 0.40, 0.47) + 0.05 * np.sin(2 * np.pi * 4e9 * time)
+    found = osc.measure_run(data, 7, 0, 4e-9)
+    assert found["held"] == {node: pytest.approx(0.47, abs=1e-3) for node in osc.HELD_NODES}
+
+
+def test_a_run_carries_its_held_levels_into_the_next(monkeypatch):
+    data = stress_data(7, [1.0] * 8)
+    for node in osc.HELD_NODES:
+        data[f"v({node})"] = np.full_like(data["time"], 0.4731)
+    decks = []
+
+    def fake_ngspice(self, code, vctrl, start, transient=True):
+        decks.append(osc.quiet_start(start, 1e-9, 2.3))
+        self.vgate = 1.0
+        return "fake", {"seconds": 1.0}
+
+    warms = []
+
+    def fake_settled(folder, header, code, vctrl, capacitance, warm, temperature):
+        # the settling run before the first run at each vctrl point
+        warms.append(warm)
+        held = {node: 0.4102 for node in osc.HELD_NODES}
+        return {"state": {"tank_cm": 0.68, "tail": 0.2, "swing": 0.55, "f": 4e9, "held": held}}
+
+    measure = osc.measure_run
+    monkeypatch.setattr(osc.Sweep, "ngspice", fake_ngspice)
+    monkeypatch.setattr(osc, "oscillator_run", fake_settled)
+    monkeypatch.setattr(osc, "read_wrdata", lambda path: data)
+    monkeypatch.setattr(osc, "measure_run", lambda found, code: measure(found, code, 0, 4e-9))
+    sweep = osc.Sweep("unused", "unused", 1.2, 27.0)
+    sweep.run(7, 0.35)
+    sweep.run(7, 0.6)
+    assert warms[0] is None
+    for node in osc.HELD_NODES:
+        assert f"v({node})=0.4102" in decks[0]
+        # the new vctrl point settles from the levels the run before ended with
+        assert warms[1]["held"][node] == pytest.approx(0.4731)
+
+
 def test_a_missing_vector_fails():
     data = stress_data(0, [1.0] * 8)
     del data["v(ptrap)"]
@@ -193,34 +302,166 @@ def test_overlap_needs_adjacent_ordered_bands():
         osc.overlap_min(table)
 
 
-def test_lock_voltage_of_a_quadratic():
-    curve = [4.0e9 + 300e6 * (v - 0.5) + 200e6 * (v - 0.5) ** 2 for v in osc.VCTRL_POINTS]
-    assert osc.lock_voltage(curve, 0.0, 1.2) == pytest.approx(0.5, abs=1e-6)
+def curve_points(curve, volts=osc.VCTRL_POINTS):
+    return [(v, curve(v)) for v in volts]
+
+
+def test_lock_voltage_of_a_rising_line():
+    points = curve_points(lambda v: 4.0e9 + 300e6 * (v - 0.47))
+    assert osc.lock_voltage(points, 0.0, 1.2) == (pytest.approx(0.47, abs=1e-6), False)
+
+
+def test_lock_voltage_of_a_bent_curve():
+    # 4.0 GHz at 0.5 V, bending over towards the top of the window
+    points = curve_points(lambda v: 4.0e9 + 500e6 * (v - 0.5) - 400e6 * (v - 0.5) ** 2)
+    assert osc.lock_voltage(points, 0.0, 1.2) == (pytest.approx(0.5, abs=1e-6), False)
 
 
 def test_lock_voltage_with_a_falling_curve():
-    curve = [4.1e9 - 400e6 * v for v in osc.VCTRL_POINTS]
-    assert osc.lock_voltage(curve, 0.0, 1.2) == pytest.approx(0.25, abs=1e-6)
+    points = curve_points(lambda v: 4.1e9 - 250e6 * v)
+    assert osc.lock_voltage(points, 0.0, 1.2) == (pytest.approx(0.4, abs=1e-6), False)
+
+
+def test_lock_voltage_between_added_points_uses_the_nearer_neighbour():
+    # the bracket is 0.85 to 0.933 V, so only 0.6 V can be its neighbour
+    volts = (0.35, 0.6, 0.85, 0.933, 1.017, 1.1)
+    points = curve_points(lambda v: 4.0e9 + 300e6 * (v - 0.9) - 200e6 * (v - 0.9) ** 2, volts)
+    assert osc.lock_voltage(points, 0.0, 1.2) == (pytest.approx(0.9, abs=1e-6), False)
+
+
+def test_lock_voltage_stays_inside_its_bracket():
+    # a knee between 0.6 and 0.85 V that a quadratic through three points misses
+    def knee(v):
+        return 3.90e9 + 20e6 * v if v < 0.8 else 3.916e9 + 1.6e9 * (v - 0.8)
+    points = curve_points(knee, (0.35, 0.6, 0.85, 0.933))
+    vlock, railed = osc.lock_voltage(points, 0.0, 1.2)
+    assert 0.85 <= vlock <= 0.933 and not railed
+
+
+def test_lock_voltage_in_either_order():
+    points = curve_points(lambda v: 4.0e9 + 300e6 * (v - 0.7) + 100e6 * (v - 0.7) ** 2)
+    assert osc.lock_voltage(points, 0.0, 1.2) == osc.lock_voltage(points[::-1], 0.0, 1.2)
+    assert osc.lock_voltage(points[::-1], 0.0, 1.2)[0] == pytest.approx(0.7, abs=1e-6)
 
 
 def test_lock_voltage_of_a_folded_curve_is_the_one_near_the_centre():
     # peak at 0.9 V, reaches 4.0 GHz at 0.7 and 1.1 V
-    curve = [4.04e9 - 1e9 * (v - 0.9) ** 2 for v in osc.VCTRL_POINTS]
-    assert osc.lock_voltage(curve, 0.0, 1.2) == pytest.approx(0.7, abs=1e-6)
+    volts = (0.35, 0.6, 0.85, 1.0, 1.15)
+    points = curve_points(lambda v: 4.04e9 - 1e9 * (v - 0.9) ** 2, volts)
+    assert osc.lock_voltage(points, 0.0, 1.2)[0] == pytest.approx(0.7, abs=0.01)
 
 
-def test_lock_voltage_out_of_reach_is_the_rail_it_drives_to():
-    fast = [4.3e9 + 300e6 * (v - 0.6) for v in osc.VCTRL_POINTS]
-    slow = [3.7e9 + 300e6 * (v - 0.6) for v in osc.VCTRL_POINTS]
-    assert osc.lock_voltage(fast, 0.0, 1.2) == 0.0
-    assert osc.lock_voltage(slow, 0.0, 1.2) == 1.2
+def test_lock_voltage_past_the_last_point_is_the_rail_not_an_extrapolation():
+    # the line reaches 4.0 GHz at 0.99 V, past the last point at 0.85 V
+    short = curve_points(lambda v: 4.0e9 + 300e6 * (v - 0.99))
+    assert osc.lock_voltage(short, 0.0, 1.2) == (1.2, True)
+    high = curve_points(lambda v: 4.0e9 + 300e6 * (v - 0.2))
+    assert osc.lock_voltage(high, 0.0, 1.2) == (0.0, True)
 
 
 def test_lock_voltage_of_a_garbled_curve_fails():
     with pytest.raises(MeasurementError):
-        osc.lock_voltage([4.0e9, float("nan"), 4.1e9], 0.0, 1.2)
+        osc.lock_voltage([(0.35, 4.0e9), (0.6, float("nan")), (0.85, 4.1e9)], 0.0, 1.2)
     with pytest.raises(MeasurementError):
-        osc.lock_voltage([4.0e9, 4.1e9], 0.0, 1.2)
+        osc.lock_voltage([(0.35, 4.0e9), (0.6, None), (0.85, 4.1e9)], 0.0, 1.2)
+    with pytest.raises(MeasurementError):
+        osc.lock_voltage([(0.35, 3.9e9), (0.85, 4.1e9)], 0.0, 1.2)
+    with pytest.raises(MeasurementError):
+        osc.lock_voltage([(0.35, 3.9e9), (0.6, 4.0e9), (0.6, 4.1e9)], 0.0, 1.2)
+
+
+def test_extra_points_end_a_margin_inside_the_rail():
+    assert osc.extra_points(1.2, True) == [0.933, 1.017, 1.1]
+    assert osc.extra_points(1.14, True) == [0.945, 1.04]
+    assert osc.extra_points(1.26, True)[-1] == 1.16
+    assert osc.extra_points(1.2, False) == [0.267, 0.183, 0.1]
+
+
+class TuningSweep(osc.Sweep):
+    """A sweep whose runs read a known curve instead of simulating."""
+
+    def __init__(self, curve, vdd=1.2):
+        super().__init__("unused", "unused", vdd, 27.0)
+        self.curve = curve
+
+    def run(self, code, vctrl):
+        self.runs[(code, vctrl)] = {"f": self.curve(vctrl), "vhold": vctrl}
+        return self.runs[(code, vctrl)]
+
+
+def test_tuning_adds_points_above_until_the_target_is_enclosed():
+    sweep = TuningSweep(lambda v: 4.0e9 + 300e6 * (v - 0.99))
+    points = sweep.tuning(7)
+    assert sorted(points) == [0.35, 0.6, 0.85, 0.933, 1.017]
+    assert osc.lock_voltage(points.items(), 0.0, 1.2) == (pytest.approx(0.99, abs=1e-6), False)
+
+
+def test_tuning_adds_points_below_for_a_band_too_fast():
+    sweep = TuningSweep(lambda v: 4.0e9 + 300e6 * (v - 0.3))
+    points = sweep.tuning(3)
+    assert sorted(points) == [0.267, 0.35, 0.6, 0.85]
+    assert osc.lock_voltage(points.items(), 0.0, 1.2)[0] == pytest.approx(0.3, abs=1e-6)
+
+
+def test_tuning_of_an_enclosed_target_adds_nothing():
+    sweep = TuningSweep(lambda v: 4.0e9 + 300e6 * (v - 0.6))
+    assert sorted(sweep.tuning(7)) == [0.35, 0.6, 0.85]
+
+
+def test_tuning_out_of_reach_runs_to_the_margin_and_rails():
+    sweep = TuningSweep(lambda v: 3.5e9 + 300e6 * v)
+    points = sweep.tuning(15)
+    assert max(points) == pytest.approx(1.1)
+    assert osc.lock_voltage(points.items(), 0.0, 1.2) == (1.2, True)
+
+
+def test_vhold_ignores_the_added_points():
+    sweep = TuningSweep(lambda v: 4.0e9 + 300e6 * (v - 0.99))
+    sweep.tuning(7)
+    assert sweep.vhold() == pytest.approx(0.6)
+
+
+def test_lock_figures_flag_a_railed_band():
+    figures = {}
+    osc.lock_figures(figures, "lock_v_cal_cold_run_hot", {6: (1.2, True), 7: (0.7, False)}, 1.2)
+    assert figures["lock_v_cal_cold_run_hot"] == 1.2
+    assert figures["lock_v_cal_cold_run_hot_band"] == 6
+    assert figures["lock_v_cal_cold_run_hot_railed"] == 1
+    figures = {}
+    osc.lock_figures(figures, "vctrl_lock", {6: (0.8, False), 7: (0.5, False)}, 1.2, "_v")
+    assert figures["vctrl_lock_v"] == 0.8
+    assert figures["vctrl_lock_railed"] == 0
+
+
+# ------------------------------------------------------------------------------
+# Amplitude over temperature
+# ------------------------------------------------------------------------------
+
+def test_amplitude_spread_is_signed():
+    rising = {7: {-40.0: 0.90, 27.0: 1.00, 125.0: 1.12}}
+    assert osc.amplitude_spread(rising) == (pytest.approx(12.0), 7, 125.0)
+    falling = {7: {-40.0: 1.15, 27.0: 1.00, 125.0: 0.92}}
+    assert osc.amplitude_spread(falling) == (pytest.approx(15.0), 7, -40.0)
+    sagging = {7: {-40.0: 1.02, 27.0: 1.00, 125.0: 0.80}}
+    assert osc.amplitude_spread(sagging) == (pytest.approx(-20.0), 7, 125.0)
+
+
+def test_amplitude_spread_picks_the_worst_band_in_both_orders():
+    mild = {-40.0: 0.97, 27.0: 1.00, 125.0: 1.04}
+    strong = {-40.0: 0.93, 27.0: 1.00, 125.0: 1.02}
+    for levels in ({7: mild, 8: strong}, {8: strong, 7: mild}):
+        assert osc.amplitude_spread(levels) == (pytest.approx(-7.0), 8, -40.0)
+
+
+def test_amplitude_spread_of_a_missing_or_garbled_amplitude_fails():
+    with pytest.raises(MeasurementError):
+        osc.amplitude_spread({7: {-40.0: 0.9, 125.0: 1.1}})
+    with pytest.raises(MeasurementError):
+        osc.amplitude_spread({7: {27.0: 1.0}})
+    with pytest.raises(MeasurementError):
+        osc.amplitude_spread({7: {-40.0: float("nan"), 27.0: 1.0, 125.0: 1.1}})
+    with pytest.raises(MeasurementError):
+        osc.amplitude_spread({})
 
 
 # ------------------------------------------------------------------------------

@@ -28,7 +28,7 @@ xbuf2p   enable  enb     logic logic sg13_lv_pmos w=4u l=0.13u ng=1
 * Bias under test with receiver loads
 * ------------------------------------------------------------------------------
 
-xbias    enable  ib_vco ib_cml ib_cp vhold vgate vdd 0 bias
+xbias    enable  ib_vco ib_cml ib_cp vhold vamp vgate vdd 0 bias
 
 vmvco    ib_vco  dvco    0
 vmcml    ib_cml  dcml    0
@@ -48,7 +48,7 @@ cgates   gates   0       4.2p
 * Copy for compliance, supply and divider resistance
 * ------------------------------------------------------------------------------
 
-xcopy    vcopy   cvco cml ccp chold cgate vcopy 0 bias
+xcopy    vcopy   cvco cml ccp chold camp cgate vcopy 0 bias
 
 vout     out     0       0.6
 vcvco    cvco    out     0

@@ -34,7 +34,7 @@ vdivsup  vdddiv  0       {vdd}
 * The bias block runs from its own source, so that vsupply carries the core
 * and the bank alone. vgate comes from its varactor replica.
 venable  enable  0       {vdd}
-xbias    enable  ibias   ibdiv   ibcp    vhold   vgate   vbsup   0   bias
+xbias    enable  ibias   ibdiv   ibcp    vhold   vamp    vgate   vbsup   0   bias
 xdcp     ibcp    ibcp    0       0       sg13_lv_nmos w=2u l=0.5u
 
 * ------------------------------------------------------------------------------
@@ -57,7 +57,7 @@ rband3   bsrc3   band3   1k
 * Oscillator, bank and tank coil
 * ------------------------------------------------------------------------------
 
-xvco     tankp tankn vctrl vgate ptrap ntrap tail ibias vdd 0   vco
+xvco     tankp tankn vctrl vgate ptrap ntrap tail ibias enable vhold vamp vdd 0 vco
 xbank    tankp tankn band0 band1 band2 band3 vdd 0              bank
 xltank   tankp tankn 0                                          coil_tank
 

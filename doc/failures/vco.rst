@@ -158,3 +158,240 @@ core read 4.02956, 4.03345 and 4.03444 GHz at 5, 2.5 and 1.25 ps, which this
 correction turns into 4.03494, 4.03480 and 4.03477 GHz. Other runs with 5 ps
 steps read every band 5 MHz low, which moves a lock voltage up by about
 17 mV at 300 MHz/V.
+
+12. Coil temperature coefficient alone
+======================================
+
+The coil library now gives the series resistance of every coil the
+temperature coefficient of the aluminium top metal (tc1 = 0.0039), and the
+core, bias and bank are unchanged. The figures below come from the
+oscillator bench at the three corners, on the schematic with the extracted
+bank, in the tree of commit 6aab3cb with and without tc1 in the coil
+library. The amplitude is the tank's differential peak at vctrl 0.6 V in
+each band that the search can select at the corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 14 14 14 22
+
+   * - Corner and band
+     - tc1
+     - -40 C (V)
+     - 27 C (V)
+     - 125 C (V)
+     - Farthest from 27 C (%)
+   * - typ, band 7
+     - none
+     - 0.675
+     - 0.834
+     - 0.971
+     - -19.1 at -40 C
+   * - typ, band 7
+     - 0.0039
+     - 0.822
+     - 0.834
+     - 0.809
+     - -3.1 at 125 C
+   * - typ, band 8
+     - none
+     - 0.652
+     - 0.817
+     - 0.961
+     - -20.2 at -40 C
+   * - typ, band 8
+     - 0.0039
+     - 0.800
+     - 0.817
+     - 0.797
+     - -2.4 at 125 C
+   * - slow, band 6
+     - none
+     - 0.494
+     - 0.641
+     - 0.774
+     - -22.9 at -40 C
+   * - slow, band 6
+     - 0.0039
+     - 0.612
+     - 0.645
+     - 0.588
+     - -8.8 at 125 C
+   * - fast, band 9
+     - none
+     - 0.848
+     - 1.010
+     - 1.137
+     - -16.0 at -40 C
+   * - fast, band 9
+     - 0.0039
+     - 1.009
+     - 1.013
+     - 0.978
+     - -3.4 at 125 C
+   * - fast, band 10
+     - none
+     - 0.838
+     - 1.005
+     - 1.135
+     - -16.6 at -40 C
+   * - fast, band 10
+     - 0.0039
+     - 0.998
+     - 1.005
+     - 0.973
+     - -3.2 at 125 C
+
+Without tc1 the amplitude grew with temperature at every corner, by 13 to
+21 % from 27 to 125 C, and fell by 16 to 23 % from 27 to -40 C. The tail
+current is PTAT and the coil loss was flat over temperature, so the swing
+followed the current. With tc1 the tank loss at 125 C is 1.38 times that
+at 27 C, which more than cancels the rise in current. The amplitude then
+falls by 2 to 9 % from 27 to 125 C and by 0.4 to 5.1 % from 27 to
+-40 C. The largest change left is band 6 at slow, -8.8 % at 125 C.
+
+The lock voltages of the bands chosen at one end of the temperature range
+and run at the other are given below. The worst band is given first and the
+other chosen bands in brackets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 36 36
+
+   * - Corner
+     - tc1
+     - Chosen at -40 C, run at 125 C (V)
+     - Chosen at 125 C, run at -40 C (V)
+   * - typ
+     - none
+     - 0.762, band 8 (band 7 at 0.539)
+     - 0.499, band 7 (band 8 at 0.650)
+   * - typ
+     - 0.0039
+     - 0.732, band 8 (band 7 at 0.532)
+     - 0.511, band 7 (band 8 at 0.676)
+   * - slow
+     - none
+     - 0.390, band 5 (band 6 at 0.560)
+     - 0.571, band 6
+   * - slow
+     - 0.0039
+     - 0.537, band 6
+     - 0.527, band 6
+   * - fast
+     - none
+     - 1.070, band 10 (band 9 at 0.658)
+     - 0.427, band 8 (band 9 at 0.547)
+   * - fast
+     - 0.0039
+     - 1.26, railed, band 10 (band 9 at 0.647)
+     - 0.441, band 8 (band 9 at 0.581)
+
+No other lock voltage railed. At typical and slow both cases stay inside
+0.35 to 0.85 V with and without tc1. At fast, band 10 chosen at -40 C
+reaches 4.0002 GHz at 1.083 V at 125 C without tc1. With tc1 it reaches
+only 3.9967 GHz at 1.16 V, the highest point the bench runs, so vctrl goes
+to the supply. The coefficient alone therefore leaves the fast corner
+outside the lock window after calibration.
+
+Every lock voltage is now interpolated between simulated vctrl points. A
+band that does not reach 4.0 GHz between 0.35 and 0.85 V is run at further
+points about 0.1 V apart, out to 0.1 V from the rail, and a band that
+reaches it at none of them is reported at the rail and flagged. In the fast
+run without tc1, a quadratic through the three window points would have put
+band 10 at 0.975 V instead of 1.070 V.
+
+The bench's quiet start (note 10) set the coil current through the 27 C
+resistance at first. With tc1 that current is 1.35 times too high at
+-40 C, and runs at -40 C still drifted by up to 1.90 MHz across the window
+after three attempts (slow, band 6 at 0.85 V). Band 7 at typical read
+0.845 V at -40 C, against 0.822 V from a start at the right current. The
+bench now takes the tank coil's resistance at the run's temperature from
+the coil library, and no run in the table drifted by more than 0.69 MHz.
+
+Amplitude regulation is in progress, and the figures of the regulated core
+follow.
+
+13. Amplitude loop: replica current and the temperature slope
+=============================================================
+
+The first amplitude loop had the replica follower's sink at twice the
+detector's (four units against two). In trial runs of the core with the
+bias block, the bank and the divider's input stage (250 ns from a warm
+start, band 7, 6 and 10 at 0.6 V, not kept as a bench) the amplitude fell
+with temperature by 4.4 to 6.4 % from 27 to 125 C and rose by 2.0 to 2.4 %
+from 27 to -40 C. With equal sinks it rose with temperature instead, by 1.7
+to 2.5 % at 125 C, at 0.56 to 0.66 V. The followers rectify the swing, and
+their mean gate-source voltage falls below that of a follower at DC by a
+term that grows with the thermal voltage, so a larger replica current
+moves the slope one way and a smaller one the other. A replica sink of 1.5
+times the detector's (three units against two) left 0.545, 0.545 and
+0.535 V at typ, 0.511, 0.509 and 0.498 V at slow and 0.580, 0.578 and
+0.572 V at fast, at -40, 27 and 125 C, within 2.2 % of 27 C. It was kept.
+A sink of four times (eight units) gave -20 to -31 % at 125 C.
+
+In the same trial runs the loop held the swing in bands 0 and 15 at 0.35
+and 0.85 V with ss devices at 1.14 V (-40 and 125 C), with ff devices at
+1.26 V and -40 C, and at ff, wcs passives, 1.14 V and 125 C, at 0.49 to
+0.56 V. Band 15 at 0.35 V with ss devices at 125 C is the exception. Its
+tail drain is down to 81 mV and the swing is 0.473 V, 5 % under band 6.
+Band 15 is not a band the search keeps at slow.
+
+14. Amplitude loop: warm starts of the benches
+==============================================
+
+With the loop in place the oscillator bench failed at typ and fast at the
+first run at 0.85 V ("frequency still moving by -7.39 MHz across the window
+after 3 runs"), and a first model bench failed its runs at the other
+temperature end. Each run started from the tail gate level of another
+vctrl point or temperature, which differs by 10 to 40 mV, and the loop
+rings for about 15 ns after a start that misses by 10 mV, twice the
+oscillator bench's 7 ns run. At slow the amplifier's pair is in moderate
+inversion, so with 70 mV between pk and rep it sinks only about 11 uA of
+its 34 uA, and the tail gate falls at 5 mV/ns. A cold start from the
+operating point, where the amplifier sits at the rail, was still moving
+after 80 ns.
+
+The benches now start every oscillator run from a settled state that
+carries the tail gate, the amplifier output and pk (HELD_NODES in
+benches/parts.py) with the tank coil's current at the swing's peak. A cold
+start sets the tail gate to 0.45 V and runs 80 ns. A warm run whose tail
+gate moved by more than 2 mV is repeated from where it ended, as a long run
+after a short one or when it moved by more than 5 mV, and each band starts
+along the trend of the two bands before it. The oscillator bench settles
+each new vctrl point and temperature this way before its short runs, and
+takes the amplitude over temperature from such settled runs. At slow the
+tail gate still creeps by about 2 mV in the last 100 ns of a 150 ns run
+(0.4765 to 0.4784 V, band 6 at 0.6 V), which moves the swing by under 1 %.
+
+15. Amplitude loop noise in the phase noise
+===========================================
+
+The jitter budget with the amplitude loop in the oscillator's noise (budget
+bench at typ, schematic with the extracted bank, an estimate) put the free
+running phase noise at -103.4 dBc/Hz at 1 MHz, against -120.0 dBc/Hz before
+the loop and the stretch row's -110 dBc/Hz. The loop alone gives -103.6
+dBc/Hz and every other source together -116.7 dBc/Hz. The loop holds pk at
+rep, so the noise of the detector, the replica, the amplifier and the
+divider taps, 34.8 nV/rtHz at pk at 1 MHz, becomes noise of the amplitude
+set point within the loop's 19 MHz bandwidth, and the frequency moves with
+the amplitude by about 110 MHz/V of swing. The pair and the loads of the
+amplifier gave half of that noise, the replica, the followers, their sinks
+and the 20 kOhm gate resistors the rest. The jitter at slow stays at
+0.479 ps, against 0.387 ps before, because the pump and the reference set
+most of it.
+
+Two attempts were made in trial decks (the budget bench's loop deck with
+the vco swapped, and 400 ns oscillator runs at -40, 27 and 125 C, not kept
+as benches). Scaling every device of the loop up in area and current (pair
+256/2 um at 41 uA a side, loads 16/4 um, followers 16/2 um at 27 uA, replica
+32/4 um at 41 uA, sinks 4/11.2 um, gate resistors 3 kOhm, coupling 0.8 pF,
+filter 7.2 pF) brought the noise at pk down to 13.9 nV/rtHz at 1 MHz, about
+-8 dB, which would give near -111 dBc/Hz in all. With the replica sink at
+1.5 times the detector's the amplitude then fell by 6.7 % from 27 to 125 C
+at typ. With the replica sink at 1.0 and 1.25 times it, the loop no longer
+settled at -40 C at typ and slow (pk against rep still swinging by 10 to
+30 mV after 400 ns), because the pair's 3 pF of gate capacitance on pk and
+rep slowed the detector. Neither was adopted, and the core stays as in
+notes 13 and 14. The phase noise row is a stretch row and gates nothing; it
+stays listed as missed. The levers left are a lower loop bandwidth with a
+fast start-up mode, and a detector with more signal per unit of noise.

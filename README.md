@@ -12,7 +12,13 @@ second-harmonic noise filter of Yang, Zhang, Li and Min, "A 4.8 GHz CMOS Fully
 Integrated LC Balanced Oscillator with Symmetrical Noise Filter Technique and
 Large Tuning Range" (Chinese Journal of Semiconductors, 2005, section 3): one
 LC trap at the pMOS sources and one at the nMOS sources, each resonating at
-8 GHz. A MOS varactor and a 4-bit switched-capacitor bank tune it.
+8 GHz. A MOS varactor and a 4-bit switched-capacitor bank tune it. An
+amplitude loop in the oscillator (a peak detector on the tank, a replica
+follower on a tap of the supply and an amplifier into the tail gate) holds
+the swing near 0.55 V differential peak from -40 to 125 C, so that the band
+chosen at power-up still locks after the die has warmed or cooled. The coils'
+series resistance carries the temperature coefficient of the aluminium top
+metal.
 
 ## 1 Block diagram
 
@@ -26,7 +32,7 @@ LC trap at the pMOS sources and one at the nMOS sources, each resonating at
                   v                                      v
   pll_ctrl (logic, clocked by ref)            cml2cmos --> postdiv --> clk_out 2/1/0.5 GHz
   band, hold, pump_en, div_rst, enable, out_sel, slip_clr
-                 bias: beta multiplier, mirrors, vhold, varactor replica for vgate
+                 bias: beta multiplier, mirrors, vhold, vamp, varactor replica for vgate
 ```
 
 Every analog block is a hand-written SPICE subcircuit in `circuits/`, one
@@ -167,9 +173,9 @@ The benches are listed in the following table.
 
 | Bench | Script | What it measures |
 |---|---|---|
-| osc | `benches/osc.py` | Every band at vctrl 0.35, 0.6 and 0.85 V, lock voltages, device voltages, the lock voltage after calibration at the other temperature end |
+| osc | `benches/osc.py` | Every band at vctrl 0.35, 0.6 and 0.85 V and at further points where a band needs them, lock voltages between simulated points, device voltages, the amplitude at -40, 27 and 125 C, the lock voltage after calibration at the other temperature end |
 | pump | `benches/pump.py` | pfd, pump and filter: static phase error (also under 30 mismatch samples), pump gain near lock, Icp, mismatch, slip threshold |
-| model | `benches/loop.py --model` | Block runs at the corner, then the loop model: bandwidth, phase margin, cold start, relock, reference spur |
+| model | `benches/loop.py --model` | Block runs at the corner, then the loop model: bandwidth and phase margin of the sampled loop gain with the measured pump gain, also at the lock points after calibration at the other temperature end, cold start, relock, reference spur, vmon thresholds |
 | loop | `benches/loop.py` | The model bench's runs, the settling run, the ten-cycle run on transistors, and the model against the settling run |
 | logic | `tb/run_logic.py` | pll_ctrl closed around the event-driven model in Icarus, and the reset test |
 | budget | `benches/budget.py` | Jitter and phase noise by source through the loop model, from the oscillator's impulse sensitivity and .noise of the core, pump and R1 (an estimate) |
