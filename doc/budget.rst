@@ -74,8 +74,8 @@ The budget by source at slow and typ is given in the following table, with
 the plan's allocation beside it. The shares add as squares, and the
 amplitude loop's share is part of the oscillator's. Every figure is an
 estimate from the model fitted to the block runs of the schematic with the
-extracted bank, from the budget bench at slow and at typ (``signoff sim`` of
-bench budget) of the change that added the amplitude loop's noise.
+extracted bank, from the budget bench at slow and at typ of the clean-clone
+CI run of commit 2da019e.
 
 .. list-table::
    :header-rows: 1
@@ -139,7 +139,7 @@ the first design the oscillator gave 0.068 ps at slow and 0.044 ps at typ
 
    Output phase noise by source at slow, an estimate (drawn by
    ``doc/phase_noise.py`` from the arrays of the budget run at slow of the
-   clean-clone CI run of commit f342e50, which predates the amplitude loop).
+   clean-clone CI run of commit 2da019e).
 
 4 Oscillator
 ------------

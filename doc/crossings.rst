@@ -641,8 +641,9 @@ rail. The tank amplitude then grew with the tail current from -40 to
 the oscillator, notes 12 and 13).
 
 With the amplitude loop in the oscillator and tc1 on the coils, the same
-bench ran again at ff_wcs_hot on 2026-12-21 on the working tree that the
-clean-clone CI run of this change signs off (extracted bank, 142 runs,
+bench ran again at ff_wcs_hot on 2026-12-21, on the circuits of commit
+2da019e with an earlier cut of its oscillator bench that settled the
+amplitude loop by frequency drift alone (extracted bank, 142 runs,
 9.8 minutes of ngspice). The bands span 3.530 to 4.420 GHz with at least
 51 MHz of overlap, and band 6, the only band the search can select, locks
 at 0.527 V. Chosen at -40 C it locks at 0.527 V at 125 C, and chosen at

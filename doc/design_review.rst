@@ -14,11 +14,14 @@ the logic's sequences and the run time of the longest run). The plan was then
 fixed. A second reading of the plan and the specification added the cases
 S-1 to S-3, a reading of the plan with the figures of the first transistor
 loop added DR-12 to DR-14, and a review of that first loop added the repairs
-R-1 to R-6. The tables below keep each finding with its severity, its fix and
+R-1 to R-6. A review of the landed loop with the extracted bank added R-7
+and R-8. The tables below keep each finding with its severity, its fix and
 the run that covers it.
 
-Every figure named here comes from the clean-clone CI run of commit af83b2a on 2026-12-20 (`signoff run
-signoff/lugtank.toml` on a clean clone), from the bench and corner given.
+Every figure of sections 2 and 3 comes from the clean-clone CI run of commit
+af83b2a on 2026-12-20 (`signoff run signoff/lugtank.toml` on a clean clone),
+from the bench and corner given. The figures of section 4 come from the
+clean-clone CI run of commit 2da019e on 2026-12-21.
 "Schematic" means the SPICE netlists of the blocks with estimated wire loads,
 not an extracted layout. Model figures come from the loop model fitted at each
 corner to block runs on the schematic.
@@ -233,3 +236,56 @@ The review of the first loop on transistors asked for the repairs below.
      - make loop judges the run by the bench's own closing lines and prints
        lock, static phase error and power with their corner.
      - benches/loop_summary.py and its pytest cases.
+
+4 Review of the landed loop
+---------------------------
+
+A review of the landed loop with the extracted bank (commit 6aab3cb) found
+the faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-7
+     - At fast the band chosen at -40 C needed more than 0.85 V at 125 C, and
+       the 0.990 V reported came from a quadratic through 0.35, 0.6 and
+       0.85 V solved past the last point. The coils had no temperature
+       coefficient, so the tank loss stayed flat while the PTAT tail current
+       grew the swing from 0.68 to 0.96 V, and the top of the tuning curve
+       flattened.
+     - blocks a limit
+     - The coils carry +0.39 %/K. An amplitude loop in the vco (followers on
+       the tank against a replica on vamp, an amplifier into the tail gate)
+       holds the swing near 0.55 V. The oscillator bench finds every lock
+       voltage between simulated points, adding points out to 0.1 V from
+       either rail, and reports a band that cannot reach 4.0 GHz at the
+       rail. Design failures of the oscillator, notes 12 to 15.
+     - Oscillator bench: band chosen at -40 C, locked at 125 C 0.548 /
+       0.534 / 0.681 V at typ / slow / fast; band chosen at 125 C, locked at
+       -40 C 0.706 / 0.540 / 0.524 V. Amplitude at -40 / 27 / 125 C 0.554 /
+       0.553 / 0.544 V at typ, 0.519 / 0.516 / 0.512 V at slow, 0.590 /
+       0.588 / 0.583 V at fast (at most 1.5 % from 27 C). ff, wcs passives,
+       1.14 V, outside CI: 0.527 and 0.545 V (doc/crossings.rst).
+   * - R-8
+     - The model took bandwidth and phase margin from the continuous gain
+       with a half-period delay and Icp at DC, and never took the lock
+       point of a band chosen at the other temperature end. The exact L(z)
+       gave 63.9 degrees at typ against the 60.1 reported, and the pump gain
+       near lock is 1.10 to 1.19 times Icp.
+     - wrong figure
+     - Bandwidth and phase margin come from L(z) on the unit circle, with the
+       pump gain measured near lock as the detector gain. The model bench
+       runs every band at vhold at the other temperature end, and the
+       bands the search would choose there join the worst-case sweep at
+       their lock voltage at the corner.
+     - Model bench: pump gain 1.137 / 1.186 / 1.104 at typ / slow / fast;
+       bandwidth 3.99 / 3.67 / 4.40 MHz, phase margin 63.2 / 62.6 / 63.2
+       degrees, the fast figures set by band 10 at 0.516 V, a band chosen at
+       125 C and run at -40 C.
+

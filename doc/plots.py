@@ -36,6 +36,16 @@ def tuning_point(job):
     return code, vctrl, result["f"]
 
 
+def corner_temperature(header_path):
+    """The .temp of a run's model header, which the oscillator's warm starts need."""
+    with open(header_path) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) == 2 and words[0].lower() == ".temp":
+                return words[1]
+    raise SystemExit(f"plots.py: {header_path} sets no .temp")
+
+
 def figures(log_path):
     found = {}
     with open(log_path) as handle:
@@ -51,6 +61,7 @@ def figures(log_path):
 def main(run_folder):
     run_folder = os.path.abspath(run_folder)
     os.environ["SIGNOFF_NETLIST"] = os.path.join(run_folder, "cells.spice")
+    os.environ["SIGNOFF_TEMP"] = corner_temperature(os.path.join(run_folder, "header.spice"))
     printed = figures(os.path.join(run_folder, "command.log"))
     band = int(printed["band"])
     label = "loop bench, " + run_folder[run_folder.find("build/"):]

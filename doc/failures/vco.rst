@@ -392,6 +392,13 @@ at typ. With the replica sink at 1.0 and 1.25 times it, the loop no longer
 settled at -40 C at typ and slow (pk against rep still swinging by 10 to
 30 mV after 400 ns), because the pair's 3 pF of gate capacitance on pk and
 rep slowed the detector. Neither was adopted, and the core stays as in
-notes 13 and 14. The phase noise row is a stretch row and gates nothing; it
-stays listed as missed. The levers left are a lower loop bandwidth with a
+notes 13 and 14. The phase noise row is a stretch row and gates nothing, and
+it stays listed as missed.
+
+The conversion itself does not come from the varactor. At typ, band 8 and
+vctrl 0.55 V, with the tail gate forced to 0.415 and 0.435 V in 40 ns
+trial runs, the swing moved from 0.472 to 0.606 V and the frequency by
+-101 MHz/V of swing. With the varactor replaced by two fixed 0.45 pF
+capacitors it moved by -153 MHz/V, so the core's own capacitance turns
+amplitude into frequency, and the varactor takes back part of it. The levers left are a lower loop bandwidth with a
 fast start-up mode, and a detector with more signal per unit of noise.
