@@ -17,8 +17,8 @@ from measure.waveform import MeasurementError, average, crossings, read_wrdata  
 from model.params import LoopParameters                             # noqa: E402
 from model.sequence import search_bands                             # noqa: E402
 from parts import (BENCH_PARTS, CLOCK_LOADS, F_REF, F_TARGET, HELD_NODES, N_DIV,  # noqa: E402
-                   HELD_FAR, HELD_MOVED, VCTRL_CENTRE, VCTRL_POINTS, coil_at, held_levels,
-                   held_start, held_trend, includes, logic,
+                   HELD_FAR, HELD_MOVED, VCTRL_CENTRE, VCTRL_POINTS, coil_at, coil_imbalance,
+                   held_levels, held_start, held_trend, includes, logic, tank_start,
                    oscillator_core, oscillator_run, say, trap_correction)
 
 # ------------------------------------------------------------------------------
@@ -92,8 +92,8 @@ def quiet_start(start, inductance, resistance):
     tc1 the 27 C value starts a cold tank with too much current.
     """
     common, gate, tail, swing, frequency, vgate, held = start
-    half = 0.5 * resistance * swing / (2 * np.pi * frequency * inductance)
-    lines = [f".ic v(tankp)={common + half:.4f} v(tankn)={common - half:.4f}",
+    half = coil_imbalance(swing, frequency, (inductance, resistance))
+    lines = [tank_start(common, swing, frequency, (inductance, resistance)),
              f".ic v(xvco.gp)={gate + COUPLING * half:.4f} v(xvco.gn)={gate - COUPLING * half:.4f}",
              f".ic v(vgate)={vgate:.4f} v(tail)={tail:.4f} v(ip)=1.1 v(in)=0.9"]
     return "\n".join(lines + [held_start(held)])

@@ -199,9 +199,15 @@ def tank_start(common, swing, frequency, coil, prefix=""):
     nanoseconds. Here the imbalance is the one that carries the swing's own
     peak current, a quarter cycle before its voltage peak.
     """
-    inductance, resistance = coil
-    half = 0.5 * resistance * swing / (2 * np.pi * frequency * inductance)
+    half = coil_imbalance(swing, frequency, coil)
     return f".ic v({prefix}tankp)={common + half:.4f} v({prefix}tankn)={common - half:.4f}"
+
+
+def coil_imbalance(swing, frequency, coil):
+    """Half the tank voltage that drives the peak coil current of swing through the coil's
+    series resistance."""
+    inductance, resistance = coil
+    return 0.5 * resistance * swing / (2 * np.pi * frequency * inductance)
 
 
 def held_trend(last, before):
