@@ -32,9 +32,9 @@ from model.params import LoopParameters, ParameterError                      # n
 from model.sequence import search_bands                                      # noqa: E402
 from model.worst import corner_figures, search_bands_at                      # noqa: E402
 from parts import (BANK_SHUNT, BENCH_PARTS, CLOCK_LOADS, F_REF, F_TARGET, LOGIC_LOAD, N_DIV,  # noqa: E402
-                   OUTPUT_LOAD, T_REF, VCTRL_CENTRE, VCTRL_POINTS, bias_loads, band_logic,
-                   control, held_trend, includes, logic, oscillator_core, oscillator_run,
-                   pump_run, say, warm_start)
+                   OUTPUT_LOAD, T_REF, VCTRL_CENTRE, VCTRL_POINTS, analysis_temperatures,
+                   bias_loads, band_logic, control, held_trend, includes, logic, oscillator_core,
+                   oscillator_run, pump_run, say, warm_start)
 from pump import Bench as PumpBench                                          # noqa: E402
 from pump import gain_ratio                                                  # noqa: E402
 
@@ -738,14 +738,6 @@ def complete_bands(folder, header, corner, vdd, blocks, extra=()):
 # ------------------------------------------------------------------------------
 # Bands chosen at the other temperature ends
 # ------------------------------------------------------------------------------
-
-def analysis_temperatures(log):
-    """Every temperature at which an ngspice log reports an analysis."""
-    found = re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", log)
-    if not found:
-        raise MeasurementError("the log names no analysis temperature")
-    return [float(value) for value in found]
-
 
 def check_temperature(folder, temperature):
     """Every run logged in folder must have been simulated at temperature."""

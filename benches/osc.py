@@ -5,7 +5,6 @@
 
 import math
 import os
-import re
 import sys
 
 import numpy as np
@@ -17,7 +16,8 @@ from measure.waveform import MeasurementError, average, crossings, read_wrdata  
 from model.params import LoopParameters                             # noqa: E402
 from model.sequence import search_bands                             # noqa: E402
 from parts import (BENCH_PARTS, CLOCK_LOADS, F_REF, F_TARGET, HELD_NODES, N_DIV,  # noqa: E402
-                   HELD_FAR, HELD_MOVED, VCTRL_CENTRE, VCTRL_POINTS, coil_at, coil_imbalance,
+                   HELD_FAR, HELD_MOVED, VCTRL_CENTRE, VCTRL_POINTS, analysis_temperatures,
+                   coil_at, coil_imbalance,
                    held_levels, held_start, held_trend, includes, logic, tank_start,
                    oscillator_core, oscillator_run, say, trap_correction)
 
@@ -124,14 +124,6 @@ echo "vgate_dc = $&v(vgate)"
 .endc
 .end
 """
-
-
-def analysis_temperatures(log):
-    """Every temperature that ngspice reports an analysis at."""
-    found = re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", log)
-    if not found:
-        raise MeasurementError("the log names no analysis temperature")
-    return [float(value) for value in found]
 
 
 # ------------------------------------------------------------------------------

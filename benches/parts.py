@@ -151,6 +151,14 @@ cclkq  clkq 0 {CLOCK_LOADS[1]}
 """
 
 
+def analysis_temperatures(log):
+    """Every temperature that ngspice reports an analysis at."""
+    found = re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", log)
+    if not found:
+        raise MeasurementError("the log names no analysis temperature")
+    return [float(value) for value in found]
+
+
 def spice_number(token):
     """A SPICE value such as 2.3, 1.0n or 5meg."""
     match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*",

@@ -449,7 +449,7 @@ def test_drift_figures_count_the_bands_out_of_reach():
                                                ("model_drift_cold.log", -40.0)])
 def test_analysis_temperature_of_a_log(case, temperature):
     with open(f"tests/cases/{case}") as handle:
-        assert set(loop.analysis_temperatures(handle.read())) == {temperature}
+        assert set(parts.analysis_temperatures(handle.read())) == {temperature}
 
 
 def test_check_temperature_refuses_a_run_at_another_temperature(tmp_path):

@@ -35,12 +35,12 @@ def test_bench_refuses_to_run_outside_signoff():
 
 def test_analysis_temperatures_are_read_from_the_log():
     with open(os.path.join(CASES, "osc_temperature.log")) as handle:
-        assert osc.analysis_temperatures(handle.read()) == [-40.0]
+        assert parts.analysis_temperatures(handle.read()) == [-40.0]
 
 
 def test_log_without_a_temperature_fails():
     with pytest.raises(MeasurementError):
-        osc.analysis_temperatures("Doing analysis at TEMP\nno temperature here\n")
+        parts.analysis_temperatures("Doing analysis at TEMP\nno temperature here\n")
 
 
 def test_quiet_start_drives_the_peak_coil_current():
