@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from measure import spice                                           # noqa: E402
-from measure.waveform import MeasurementError, average, crossings, read_wrdata  # noqa: E402
+from measure.waveform import MeasurementError, crossings, read_wrdata  # noqa: E402
 from model.params import LoopParameters                             # noqa: E402
 from model.sequence import search_bands                             # noqa: E402
 from parts import (BENCH_PARTS, CLOCK_LOADS, F_REF, F_TARGET, HELD_NODES, N_DIV,  # noqa: E402
@@ -435,7 +435,8 @@ class Sweep:
                     "held": held}
         found = oscillator_run(self.folder, self.header, code, vctrl, capacitance=False,
                                warm=warm, temperature=self.temperature)
-        self.count += 1
+        self.count += found["runs"]
+        self.wall += found["wall"]
         return found
 
     def seeded(self, code, vctrl):

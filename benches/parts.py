@@ -315,16 +315,19 @@ def oscillator_run(folder, header, code, vctrl, capacitance=True, warm=None, tem
 
     The returned state (tank common mode, tail voltage, swing, frequency and
     the HELD_NODES levels at the end of the hold window) can start a later run
-    warm. A warm run whose tail gate moved by more than HELD_MOVED is repeated
+    warm. runs and wall give the ngspice runs made and their wall time. A warm run whose tail gate moved by more than HELD_MOVED is repeated
     from the state it ended with, as a long run after a short one or after a
     move of more than HELD_FAR.
     """
     long = warm is None
-    for _ in range(HELD_ATTEMPTS):
+    wall = 0.0
+    for attempt in range(HELD_ATTEMPTS):
         found = oscillator_once(folder, header, code, vctrl, capacitance, warm, temperature, long)
+        wall += found["wall"]
         moved = math.inf if warm is None else \
             abs(found["state"]["held"][HELD_NODES[0]] - warm["held"][HELD_NODES[0]])
         if moved <= HELD_MOVED:
+            found["runs"], found["wall"] = attempt + 1, wall
             return found
         warm, long = found["state"], moved > HELD_FAR or not long
     raise MeasurementError(f"band {code} at {vctrl} V: the tail gate still moved by "
@@ -356,7 +359,7 @@ def oscillator_once(folder, header, code, vctrl, capacitance, warm, temperature,
                        "tail": average(time, data["v(tail)"], *late),
                        "swing": amplitude, "f": f_simulated,
                        "held": held_levels(data, *late)},
-             "seconds": result["seconds"], "points": result["points"]}
+             "seconds": result["seconds"], "points": result["points"], "wall": result["wall"]}
     say(f"  {name}: {f_hold / 1e9:.4f} GHz, {result['seconds']:.1f} s")
     if not capacitance:
         return found

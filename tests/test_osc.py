@@ -232,7 +232,8 @@ def test_a_run_carries_its_held_levels_into_the_next(monkeypatch):
         # the settling run before the first run at each vctrl point
         warms.append(warm)
         held = {node: 0.4102 for node in osc.HELD_NODES}
-        return {"state": {"tank_cm": 0.68, "tail": 0.2, "swing": 0.55, "f": 4e9, "held": held}}
+        return {"state": {"tank_cm": 0.68, "tail": 0.2, "swing": 0.55, "f": 4e9, "held": held},
+                "runs": 2, "wall": 3.0}
 
     measure = osc.measure_run
     monkeypatch.setattr(osc.Sweep, "ngspice", fake_ngspice)
@@ -247,6 +248,8 @@ def test_a_run_carries_its_held_levels_into_the_next(monkeypatch):
         assert f"v({node})=0.4102" in decks[0]
         # the new vctrl point settles from the levels the run before ended with
         assert warms[1]["held"][node] == pytest.approx(0.4731)
+    # every ngspice run of the settling runs counts, two each here
+    assert sweep.count == 2 * len(warms) and sweep.wall == pytest.approx(3.0 * len(warms))
 
 
 def test_a_missing_vector_fails():

@@ -66,7 +66,7 @@ def fake_runs(monkeypatch, levels):
         level = levels[len(calls)]
         calls.append((None if warm is None else warm["held"]["xvco.nbias"], long))
         held = {node: level for node in parts.HELD_NODES}
-        return {"state": {"held": held}, "f": 4e9}
+        return {"state": {"held": held}, "f": 4e9, "wall": 2.0}
 
     monkeypatch.setattr(parts, "oscillator_once", once)
     return calls
@@ -78,6 +78,7 @@ def test_a_cold_run_is_followed_by_warm_runs_until_the_tail_gate_stays(monkeypat
     # cold and long, then long again after 20.5 mV, done after 1.6 mV
     assert calls == [(None, True), (0.40, True), (0.4205, True)]
     assert found["state"]["held"]["xvco.nbias"] == 0.4221
+    assert (found["runs"], found["wall"]) == (3, 6.0)
 
 
 def test_a_warm_run_that_moved_repeats_long_and_one_that_never_stays_fails(monkeypatch):

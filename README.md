@@ -170,8 +170,9 @@ loop bench, which repeats the model bench's runs before its settling and
 ten-cycle runs, 24 to 29 minutes. The loop benches only started when the
 oscillator, model and budget benches had freed their slots, and the fault
 on the V/I resistor reruns the model bench at every corner. The oscillator
-bench took 6 to 7 minutes of ngspice a corner and the budget bench 14 to
-22 minutes.
+bench took 18 to 19 minutes of wall time a corner (its own count of 6 to 7
+minutes of ngspice left out the runs that settle the amplitude loop, which
+it now counts), and the budget bench 14 to 22 minutes.
 
 The project also needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`,
 KLayout (drawing and DRC), Magic and Netgen (extraction and LVS, run by
