@@ -31,9 +31,8 @@ from model.params import ParameterError                                    # noq
 from model.sequence import search_bands                                    # noqa: E402
 from loop import (complete_bands, measure_blocks, measure_oscillator, preset_lock,  # noqa: E402
                   read_sweep, report)
-from parts import (BENCH_PARTS, CLOCK_LOADS, F_TARGET, HELD_NODES, TNOM, bias_loads,  # noqa: E402
-                   control, held_levels, includes, logic, oscillator_core, say, spice_number,
-                   warm_start)
+from parts import (BENCH_PARTS, CLOCK_LOADS, F_TARGET, HELD_NODES, bias_loads, coil_at,  # noqa: E402
+                   control, held_levels, includes, logic, oscillator_core, say, warm_start)
 
 # ------------------------------------------------------------------------------
 # Bench settings
@@ -77,7 +76,6 @@ DEVICES = {"pmos": ("xmp1", "tankp", "tankn", "ptrap", "vdd"),
            "tail": ("xmtail", "tail", "xvco.nbias", "0", "0")}
 TWINS = {"pmos": 2, "nmos": 2, "tail": 1}
 COILS = {"tank": "coil_tank", "ptrap": "coil_trap_p", "ntrap": "coil_trap_n"}
-COIL_LIBRARY = os.path.join(spice.ROOT, "circuits", "coils.lib")
 TAIL_GATE = "xvco.nbias"
 WAVES = ["v(tankp)", "v(tankn)", "v(ptrap)", "v(ntrap)", "v(tail)"] + \
         [f"v({node})" for node in HELD_NODES]
@@ -127,26 +125,6 @@ def device_model(netlist, instance):
     if not words or len(words) < 6:
         raise MeasurementError(f"no transistor {instance} in the vco subcircuit")
     return " ".join(words[5:])
-
-
-def coil_values(name, temperature, library=COIL_LIBRARY):
-    """Series L and R of a coil of the coil library at temperature (C), with its tc1 and tc2."""
-    lines = subckt_lines(library, name)
-    try:
-        inductance = spice_number(lines["l1"][3])
-        resistance = spice_number(lines["r1"][3])
-        options = dict(word.lower().split("=", 1) for word in lines["r1"][4:])
-    except (KeyError, IndexError, ValueError) as error:
-        raise MeasurementError(f"coil {name} has no plain l1 and r1") from error
-    unknown = set(options) - {"tc1", "tc2"}
-    if unknown:
-        raise MeasurementError(f"coil {name}: r1 has {', '.join(sorted(unknown))}")
-    rise = temperature - TNOM
-    scale = 1 + spice_number(options.get("tc1", "0")) * rise \
-        + spice_number(options.get("tc2", "0")) * rise ** 2
-    if inductance <= 0 or resistance * scale <= 0:
-        raise MeasurementError(f"coil {name}: L {inductance} and R {resistance * scale}")
-    return inductance, resistance * scale
 
 
 def noise_vectors(netlist):
@@ -584,7 +562,7 @@ def oscillator_noise(found, kelvin):
     if "ptrap" in isf:
         coils.update(ptrap=isf["ptrap"], ntrap=isf["ntrap"])
     for coil, shape in coils.items():
-        inductance, resistance = coil_values(COILS[coil], kelvin - 273.15)
+        inductance, resistance = coil_at(kelvin - 273.15, COILS[coil])
         parts[f"coil_{coil}"] = noise.stationary_ssb(OFFSETS, shape, carrier,
                                                      noise.coil_psd(resistance, inductance, kelvin))
     return sum(parts.values()), parts
@@ -799,7 +777,7 @@ def main(arguments):
     figures["pump_off_na_rthz_1mhz"] = math.sqrt(np.interp(1e6, OFFSETS, pumps[worst][1][1])) * 1e9
     figures["divider_floor_dbc"] = DIVIDER_FLOOR
     for coil, name in COILS.items():
-        figures[f"coil_{coil}_r_ohm"] = coil_values(name, kelvin - 273.15)[1]
+        figures[f"coil_{coil}_r_ohm"] = coil_at(kelvin - 273.15, name)[1]
     for state, tag in (("traps", ""), ("notraps", "_notrap")):
         runs = states[state]["runs"]
         figures[f"kick_frequency{tag}_ghz"] = runs["pmos"]["frequency"] / 1e9

@@ -37,6 +37,7 @@ HELD_MOVED    = 2e-3        # tail gate move that repeats a warm run
 HELD_FAR      = 5e-3        # the same, repeated as a long run
 HELD_ATTEMPTS = 5
 TNOM          = 27.0        # temperature of the coil values
+COIL_LIBRARY  = os.path.join(ROOT, "circuits", "coils.lib")
 OSC_STEP      = 5e-12       # largest time step of the oscillator runs
 LOGIC_LOAD    = "5f"        # fb into the controller, estimate
 FB_WIRE       = "5f"        # div8 output route to the pfd, as in div8
@@ -170,32 +171,42 @@ def spice_number(token):
     return float(match.group(1)) * scale
 
 
-def tank_coil(library, temperature):
-    """Inductance and series resistance at temperature of coil_tank in the coil library text."""
-    block = re.search(r"^\.subckt\s+coil_tank\b(.*?)^\.ends", library, re.M | re.S | re.I)
+def coil_values(library, name, temperature):
+    """Series L and R at temperature (C) of coil name in the coil library text, with its
+    tc1 and tc2."""
+    block = re.search(rf"^\.subckt\s+{re.escape(name)}\b(.*?)^\.ends", library,
+                      re.M | re.S | re.I)
     if not block:
-        raise MeasurementError("the coil library has no coil_tank subcircuit")
+        raise MeasurementError(f"the coil library has no {name} subcircuit")
     elements = {}
     for line in block.group(1).splitlines():
-        words = line.split()
+        words = line.split("$")[0].split()
         if words and words[0].lower() in ("l1", "r1"):
             if len(words) < 4:
-                raise MeasurementError(f"coil_tank: {line.strip()!r} has no value")
-            options = dict(word.lower().split("=", 1) for word in words[4:] if "=" in word)
-            elements[words[0].lower()] = (spice_number(words[3]), options)
+                raise MeasurementError(f"{name}: {line.strip()!r} has no value")
+            elements[words[0].lower()] = (spice_number(words[3]), words[4:])
     if set(elements) != {"l1", "r1"}:
-        raise MeasurementError("coil_tank lacks l1 or r1")
-    resistance, options = elements["r1"]
+        raise MeasurementError(f"{name} lacks l1 or r1")
+    (inductance, _), (resistance, extra) = elements["l1"], elements["r1"]
+    try:
+        options = dict(word.lower().split("=", 1) for word in extra)
+    except ValueError as error:
+        raise MeasurementError(f"{name}: r1 has {' '.join(extra)!r}") from error
+    unknown = set(options) - {"tc1", "tc2"}
+    if unknown:
+        raise MeasurementError(f"{name}: r1 has {', '.join(sorted(unknown))}")
     rise = temperature - TNOM
     scale = 1 + spice_number(options.get("tc1", "0")) * rise \
         + spice_number(options.get("tc2", "0")) * rise ** 2
-    return elements["l1"][0], resistance * scale
+    if inductance <= 0 or resistance * scale <= 0:
+        raise MeasurementError(f"{name}: L {inductance} and R {resistance * scale}")
+    return inductance, resistance * scale
 
 
-def coil_at(temperature):
-    """Tank coil inductance and resistance of circuits/coils.lib at temperature."""
-    with open(os.path.join(ROOT, "circuits", "coils.lib")) as handle:
-        return tank_coil(handle.read(), temperature)
+def coil_at(temperature, name="coil_tank", library=COIL_LIBRARY):
+    """Inductance and series resistance at temperature of a coil of the coil library file."""
+    with open(library) as handle:
+        return coil_values(handle.read(), name, temperature)
 
 
 def tank_start(common, swing, frequency, coil, prefix=""):

@@ -15,6 +15,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
 
 import budget                                                               # noqa: E402
+import parts                                                                # noqa: E402
 from measure import noise                                                   # noqa: E402
 from measure.waveform import MeasurementError                               # noqa: E402
 from model.loop import lock_point                                           # noqa: E402
@@ -238,28 +239,28 @@ def test_gain_file_divides_output_by_input_noise():
 
 def test_coil_values_apply_both_temperature_coefficients():
     library = os.path.join(CASES, "budget_coils.lib")
-    assert budget.coil_values("coil_plain", 125.0, library) == pytest.approx((1.2e-9, 2.0))
-    inductance, hot = budget.coil_values("coil_metal", 125.0, library)
+    assert parts.coil_at(125.0, "coil_plain", library) == pytest.approx((1.2e-9, 2.0))
+    inductance, hot = parts.coil_at(125.0, "coil_metal", library)
     assert inductance == pytest.approx(0.8e-9)
     assert hot == pytest.approx(3.0 * (1 + 0.004 * 98 + 1e-5 * 98 ** 2), rel=1e-9)
-    _, cold = budget.coil_values("coil_metal", -40.0, library)
+    _, cold = parts.coil_at(-40.0, "coil_metal", library)
     assert cold == pytest.approx(3.0 * (1 - 0.004 * 67 + 1e-5 * 67 ** 2), rel=1e-9)
-    assert budget.coil_values("coil_metal", 27.0, library)[1] == pytest.approx(3.0)
+    assert parts.coil_at(27.0, "coil_metal", library)[1] == pytest.approx(3.0)
 
 
 def test_coil_values_refuse_what_they_cannot_read(tmp_path):
     library = os.path.join(CASES, "budget_coils.lib")
     for name in ("coil_old_form", "coil_no_resistor", "coil_missing"):
         with pytest.raises(MeasurementError):
-            budget.coil_values(name, 125.0, library)
+            parts.coil_at(125.0, name, library)
     with pytest.raises(OSError):
-        budget.coil_values("coil_plain", 125.0, str(tmp_path / "missing.lib"))
+        parts.coil_at(125.0, "coil_plain", str(tmp_path / "missing.lib"))
 
 
 def test_project_coils_carry_the_metal_coefficient():
     for name in budget.COILS.values():
-        _, room = budget.coil_values(name, 27.0)
-        _, hot = budget.coil_values(name, 125.0)
+        _, room = parts.coil_at(27.0, name)
+        _, hot = parts.coil_at(125.0, name)
         assert hot / room == pytest.approx(1 + 0.0039 * 98, rel=0.02)
 
 

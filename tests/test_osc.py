@@ -81,25 +81,29 @@ r1      m       b       2.9 tc1=0.0039
 """
 
 
+def tank_coil(library, temperature):
+    return parts.coil_values(library, "coil_tank", temperature)
+
+
 def test_tank_coil_resistance_follows_tc1():
-    assert parts.tank_coil(COIL_TANK, 27.0) == (pytest.approx(1.0e-9), pytest.approx(2.3))
-    assert parts.tank_coil(COIL_TANK, 125.0)[1] == pytest.approx(2.3 * (1 + 0.0039 * 98))
-    assert parts.tank_coil(COIL_TANK, -40.0)[1] == pytest.approx(2.3 * (1 - 0.0039 * 67))
+    assert tank_coil(COIL_TANK, 27.0) == (pytest.approx(1.0e-9), pytest.approx(2.3))
+    assert tank_coil(COIL_TANK, 125.0)[1] == pytest.approx(2.3 * (1 + 0.0039 * 98))
+    assert tank_coil(COIL_TANK, -40.0)[1] == pytest.approx(2.3 * (1 - 0.0039 * 67))
 
 
 def test_tank_coil_without_tc1_is_flat():
     flat = COIL_TANK.replace(" tc1=0.0039", "")
-    assert parts.tank_coil(flat, -40.0)[1] == pytest.approx(2.3)
-    assert parts.tank_coil(flat, 125.0)[1] == pytest.approx(2.3)
+    assert tank_coil(flat, -40.0)[1] == pytest.approx(2.3)
+    assert tank_coil(flat, 125.0)[1] == pytest.approx(2.3)
 
 
 def test_tank_coil_of_a_garbled_library_fails():
     with pytest.raises(MeasurementError):
-        parts.tank_coil(COIL_TANK.replace(".subckt coil_tank", ".subckt coil_other"), 27.0)
+        tank_coil(COIL_TANK.replace(".subckt coil_tank", ".subckt coil_other"), 27.0)
     with pytest.raises(MeasurementError):
-        parts.tank_coil(COIL_TANK.replace("2.3 tc1", "two tc1"), 27.0)
+        tank_coil(COIL_TANK.replace("2.3 tc1", "two tc1"), 27.0)
     with pytest.raises(MeasurementError):
-        parts.tank_coil(COIL_TANK.replace("r1      m       b", "r9      m       b", 1), 27.0)
+        tank_coil(COIL_TANK.replace("r1      m       b", "r9      m       b", 1), 27.0)
 
 
 def test_spice_numbers_with_suffixes():
