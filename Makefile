@@ -7,6 +7,8 @@ BENCH   ?= osc
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 RUNPATH := PATH=$(abspath $(VENV))/bin:$$PATH PDK=ihp-sg13g2
+# signoff sim prints only its verdict, so each bench's progress lines are shown as they come
+SIM      = $(RUNPATH) $(PYTHON) benches/progress.py
 KIT     := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 KLAYOUT := KLAYOUT_PATH=$(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
@@ -43,8 +45,8 @@ build/bank/bank_merged.spice: build/bank/bank.spice layout/merge_fingers.py
 # The bank's own sign-off, then the oscillator and loop on the extracted bank
 bank: setup layout
 	$(RUNPATH) signoff run signoff/bank.toml
-	-$(RUNPATH) signoff sim signoff/lugtank.toml osc --corner typ -j 1 --out build/bank/osc-typ
-	-$(RUNPATH) signoff sim signoff/lugtank.toml loop --corner typ -j 2 --out build/bank/loop-typ
+	-$(SIM) build/bank/osc-typ -- signoff sim signoff/lugtank.toml osc --corner typ -j 1 --out build/bank/osc-typ
+	-$(SIM) build/bank/loop-typ -- signoff sim signoff/lugtank.toml loop --corner typ -j 2 --out build/bank/loop-typ
 	$(PYTHON) benches/loop_summary.py build/bank/loop-typ typ
 
 # ------------------------------------------------------------------------------
@@ -56,17 +58,17 @@ test: setup
 # signoff sim exits non-zero while a row is missed, so the loop targets judge
 # the run by the bench's own closing lines (benches/loop_summary.py).
 loop: setup layout
-	-$(RUNPATH) signoff sim signoff/lugtank.toml loop --corner $(CORNER) -j 2 --out build/loop/$(CORNER)
+	-$(SIM) build/loop/$(CORNER) -- signoff sim signoff/lugtank.toml loop --corner $(CORNER) -j 2 --out build/loop/$(CORNER)
 	$(PYTHON) benches/loop_summary.py build/loop/$(CORNER) $(CORNER)
 
 corners: setup layout
-	-$(RUNPATH) signoff sim signoff/lugtank.toml loop -j 6 --out build/loop/corners
+	-$(SIM) build/loop/corners -- signoff sim signoff/lugtank.toml loop -j 6 --out build/loop/corners
 	for corner in typ slow fast; do \
 	    $(PYTHON) benches/loop_summary.py build/loop/corners $$corner || exit 1; done
 
 # One sign-off bench at one corner, e.g. make sim BENCH=osc CORNER=slow
 sim: setup layout
-	$(RUNPATH) signoff sim signoff/lugtank.toml $(BENCH) --corner $(CORNER) -j 1 --out build/sim/$(BENCH)-$(CORNER)
+	$(SIM) build/sim/$(BENCH)-$(CORNER) -- signoff sim signoff/lugtank.toml $(BENCH) --corner $(CORNER) -j 1 --out build/sim/$(BENCH)-$(CORNER)
 
 logic: setup
 	$(RUNPATH) python3 tb/run_logic.py
@@ -85,7 +87,7 @@ flow:
 
 # Jitter budget at one corner, e.g. make budget CORNER=slow
 budget: setup layout
-	-$(RUNPATH) signoff sim signoff/lugtank.toml budget --corner $(CORNER) -j 1 --out build/budget/$(CORNER)
+	-$(SIM) build/budget/$(CORNER) -- signoff sim signoff/lugtank.toml budget --corner $(CORNER) -j 1 --out build/budget/$(CORNER)
 
 # Phase noise by source from a budget run, e.g. RUN_DIR=build/budget/slow RUN="CI run of 1a2b3c4"
 RUN_DIR ?= build/signoff/lugtank/spec/budget/slow

@@ -31,8 +31,10 @@ from model.params import ParameterError                                    # noq
 from model.sequence import search_bands                                    # noqa: E402
 from loop import (complete_bands, measure_blocks, measure_oscillator, preset_lock,  # noqa: E402
                   read_sweep, report)
-from parts import (BENCH_PARTS, CLOCK_LOADS, F_TARGET, HELD_NODES, bias_loads, coil_at,  # noqa: E402
-                   control, held_levels, includes, logic, oscillator_core, say, warm_start)
+from parts import (BENCH_PARTS, CLOCK_LOADS, COLD_RUNS, F_TARGET, HELD_NODES,  # noqa: E402
+                   TAIL_GATE, bias_loads, coil_at, control, find_tail_gate, held_levels,
+                   includes, logic, loop_error, oscillator_core, say, tail_gate_source,
+                   warm_start)
 
 # ------------------------------------------------------------------------------
 # Bench settings
@@ -52,10 +54,7 @@ KICK_STEP     = 5e-12       # largest time step of the kick runs, as the oscilla
 KICK_DRIFT    = 1e-3        # tail gate move allowed before the first kick
 BIAS_POINTS   = 24          # device bias points over one cycle
 
-SETTLE_LONG   = 40e-9       # first run at the kick point
-SETTLE_SHORT  = 10e-9       # runs that confirm it
-SETTLE_FAR    = 5e-3        # tail gate move that repeats a long run
-SETTLE_TRIES  = 5
+SETTLE_RUN    = 10e-9       # held runs that find the tail gate at the kick point
 FORCED_STEP   = 5e-3        # tail gate either side of its running level
 FORCED_RUN    = 24e-9
 FORCED_WINDOW = 2e-9        # end of a forced run, where its levels are read
@@ -76,7 +75,6 @@ DEVICES = {"pmos": ("xmp1", "tankp", "tankn", "ptrap", "vdd"),
            "tail": ("xmtail", "tail", "xvco.nbias", "0", "0")}
 TWINS = {"pmos": 2, "nmos": 2, "tail": 1}
 COILS = {"tank": "coil_tank", "ptrap": "coil_trap_p", "ntrap": "coil_trap_n"}
-TAIL_GATE = "xvco.nbias"
 WAVES = ["v(tankp)", "v(tankn)", "v(ptrap)", "v(ntrap)", "v(tail)"] + \
         [f"v({node})" for node in HELD_NODES]
 
@@ -168,7 +166,7 @@ def kick_times(period):
                      for k in range(KICKS)])
 
 
-def oscillator_text(code, vctrl, state, warm, stop, title, sources=""):
+def oscillator_text(code, vctrl, state, warm, stop, title, sources="", waves=WAVES):
     """The oscillator of the kick runs at one band and vctrl, started from warm, with
     extra bench sources."""
     core = oscillator_core(code)
@@ -187,7 +185,7 @@ vctl   vctrl 0 {vctrl:.4f}
 {sources}
 {warm_start(warm)}
 .ic v(ip)=1.1 v(in)=0.9
-{control(f'1p {stop:.4e} 0 {KICK_STEP:.0e}', WAVES)}"""
+{control(f'1p {stop:.4e} 0 {KICK_STEP:.0e}', waves)}"""
 
 
 def kick_deck(code, vctrl, state, source, warm, period):
@@ -238,28 +236,37 @@ def cycle_drift(time, values, edges, start, stop):
 
 
 def settle(folder, code, vctrl, state, warm):
-    """Settled state and node levels of the kick circuit at vctrl, from a start at warm.
+    """State and node levels of the kick circuit at vctrl where the amplitude loop rests,
+    from a start at warm.
 
-    The first run is long because warm comes from another vctrl or from the
-    circuit with the traps. Short runs then repeat until one moves the tail gate
-    by at most KICK_DRIFT, which a kick run started from its end will also keep.
+    The tail gate is held for each run and moved by parts.find_tail_gate, from
+    warm's level. warm comes from another vctrl or from the circuit with the
+    traps, so the search takes as many runs as from a cold start.
     """
     name = f"settle_b{code}_{state}"
-    stop, moved = SETTLE_LONG, math.inf
-    for _ in range(SETTLE_TRIES):
+    start = [warm]
+
+    def held(level):
+        begin = dict(start[0], held={node: value for node, value in start[0]["held"].items()
+                                     if node != TAIL_GATE})
         with slots:
-            result = spice.run(folder, name, oscillator_text(code, vctrl, state, warm, stop,
-                                                             "settling run"),
+            result = spice.run(folder, name, oscillator_text(code, vctrl, state, begin,
+                                                             SETTLE_RUN, "tail gate held",
+                                                             tail_gate_source(level)),
                                os.environ["SIGNOFF_HEADER"], 10)
-        found, levels = running_state(read_wrdata(os.path.join(folder, "out.txt")))
-        moved = abs(found["held"][TAIL_GATE] - warm["held"][TAIL_GATE])
-        say(f"  {name}: {stop * 1e9:.0f} ns, tail gate {found['held'][TAIL_GATE]:.4f} V "
-            f"(moved {moved * 1e3:.2f} mV), {result['seconds']:.1f} s")
-        if stop == SETTLE_SHORT and moved <= KICK_DRIFT:
-            return found, levels
-        warm, stop = found, SETTLE_LONG if moved > SETTLE_FAR else SETTLE_SHORT
-    raise MeasurementError(f"{name}: the tail gate still moved by {moved * 1e3:.1f} mV "
-                           f"after {SETTLE_TRIES} runs")
+        data = read_wrdata(os.path.join(folder, "out.txt"))
+        found, levels = running_state(data)
+        rises = crossings(data["time"], data["v(tankp)"] - data["v(tankn)"], 0.0, "rise")
+        error = loop_error(data, rises[-9], rises[-1])
+        found["held"].update({TAIL_GATE: level, "xvco.amp": level})
+        start[0] = found
+        say(f"  {name}: tail gate {level:.4f} V, error {error * 1e3:+.2f} mV, "
+            f"{result['seconds']:.1f} s")
+        return error, (found, levels)
+
+    _, (found, levels), _, _ = find_tail_gate(held, warm["held"][TAIL_GATE], runs=COLD_RUNS,
+                                              near=False)
+    return found, levels
 
 
 def bias_points(data):

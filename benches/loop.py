@@ -29,12 +29,13 @@ from model.loop import ModelError, edge_errors, step_response                # n
 from model.loop import overshoot as model_overshoot                          # noqa: E402
 from model.loop import settling as model_settling                            # noqa: E402
 from model.params import LoopParameters, ParameterError                      # noqa: E402
-from model.sequence import search_bands                                      # noqa: E402
-from model.worst import corner_figures, search_bands_at                      # noqa: E402
-from parts import (BANK_SHUNT, BENCH_PARTS, CLOCK_LOADS, F_REF, F_TARGET, LOGIC_LOAD, N_DIV,  # noqa: E402
-                   OUTPUT_LOAD, T_REF, VCTRL_CENTRE, VCTRL_POINTS, analysis_temperatures,
-                   bias_loads, band_logic, control, held_trend, includes, logic, oscillator_core,
-                   oscillator_run, pump_run, say, warm_start)
+from model.sequence import FIRST_TRIAL, search_bands                         # noqa: E402
+from model.worst import corner_figures, search_bands_at, search_trials_at    # noqa: E402
+from parts import (BANK_SHUNT, BENCH_PARTS, CLOCK_LOADS, F_REF, F_RESOLVED, F_TARGET,  # noqa: E402
+                   GATE_SLOPE, LOGIC_LOAD, N_DIV, OUTPUT_LOAD, T_REF, TAIL_GATE, VCTRL_CENTRE,
+                   VCTRL_POINTS, analysis_temperatures, bias_loads, band_logic, control,
+                   held_trend, includes, logic, oscillator_core, oscillator_run, pump_run, say,
+                   warm_start)
 from pump import Bench as PumpBench                                          # noqa: E402
 from pump import gain_ratio                                                  # noqa: E402
 
@@ -58,9 +59,10 @@ ENABLE_AT     = 5e-9        # bias run: enable rises
 BIAS_RUN      = 1e-6
 BIAS_BAND     = 0.02        # bias running: mirror currents within 2 % of their final values
 SETTLE_TAIL   = 100e-9      # bias run: the final values are taken over this
-GROWTH_RUN    = 300e-9      # the amplitude loop comes down from full tail current
+GROWTH_RUNS   = (120e-9, 300e-9)   # the amplitude loop comes down from full tail current
 GROWTH_BAND   = 0.1         # oscillator running: swing within 10 % of its final value
 GROWTH_TAIL   = 20e-9
+GROWTH_FLAT   = 0.01        # a short growth run serves where its last GROWTH_TAIL is this flat
 ENVELOPE_SPAN = 0.5e-9
 RESTART_AT    = 3e-9        # divider run: div_rst falls
 DIVIDER_RUN   = 17e-9
@@ -116,6 +118,17 @@ def settled_at(time, values, tolerance, tail):
     return float(time[outside[-1] + 1])
 
 
+def flat(time, values, tail, tolerance):
+    """Whether every value of the last tail seconds lies within tolerance of their mean."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    last = values[time >= time[-1] - tail]
+    if len(last) < 2 or not np.all(np.isfinite(last)):
+        raise MeasurementError("no usable values in the last window")
+    mean = float(np.mean(last))
+    return mean != 0 and float(np.max(np.abs(last / mean - 1))) <= tolerance
+
+
 def restart_edges(time, rst, clock, fb, level):
     """Clock rising edges from rst falling up to the one that raises the first fb edge."""
     release = crossings(time, rst, level, "fall")
@@ -165,26 +178,50 @@ def measure_centres(folder, header, vctrl=VCTRL_CENTRE, temperature=None):
     """Every band at vctrl, frequency only, from a cold start of the first trial band.
 
     Each band starts warm from its neighbour nearer the first trial band,
-    whose amplitude loop has settled at nearly the same tail current.
+    with the tail gate along the trend of the two bands before.
     """
     first = oscillator_run(folder, header, START_BAND, vctrl, capacitance=False,
                            temperature=temperature)
     centres = {START_BAND: first}
+    slope = first["slope"]
     for order in (range(START_BAND + 1, len(BANDS)), range(START_BAND - 1, -1, -1)):
         warm, before = first["state"], None
         for code in order:
             if before is not None:
                 warm = dict(warm, held=held_trend(warm["held"], before["held"]))
             centres[code] = oscillator_run(folder, header, code, vctrl, capacitance=False,
-                                           warm=warm, temperature=temperature)
+                                           warm=warm, temperature=temperature, slope=slope)
+            slope = centres[code]["slope"]
             before, warm = centres[code - order.step]["state"], centres[code]["state"]
     return dict(sorted(centres.items())), first["state"], first["seconds"]
 
 
-def measure_curve(folder, header, code, warm):
+def measure_curve(folder, header, code, warm, slope=GATE_SLOPE, offsets=None):
     """One band at the three vctrl points, with the vctrl capacitance, from the band's
-    own run at 0.6 V."""
-    return {vctrl: oscillator_run(folder, header, code, vctrl, warm=warm) for vctrl in VCTRL_POINTS}
+    own run at 0.6 V.
+
+    The 0.6 V point ramps from the tail gate found there. The others search
+    from it, moved by offsets (vctrl -> tail gate less that at 0.6 V), those
+    of a band measured before, where there is one.
+    """
+    order = [VCTRL_CENTRE] + [vctrl for vctrl in VCTRL_POINTS if vctrl != VCTRL_CENTRE]
+    curve = {}
+    for vctrl in order:
+        start = warm if vctrl == VCTRL_CENTRE else curve[VCTRL_CENTRE]["state"]
+        if offsets and vctrl != VCTRL_CENTRE:
+            held = dict(start["held"])
+            held[TAIL_GATE] += offsets[vctrl]
+            start = dict(start, held=held)
+        curve[vctrl] = oscillator_run(folder, header, code, vctrl, warm=start, slope=slope,
+                                      settled=vctrl == VCTRL_CENTRE)
+        slope = curve[vctrl]["slope"]
+    return {vctrl: curve[vctrl] for vctrl in VCTRL_POINTS}
+
+
+def gate_offsets(curve):
+    """Tail gate at each vctrl point less that at 0.6 V, of one measured band."""
+    return {vctrl: curve[vctrl]["tail_gate"] - curve[VCTRL_CENTRE]["tail_gate"]
+            for vctrl in VCTRL_POINTS}
 
 
 def preset_band(centres):
@@ -236,7 +273,7 @@ xdcp   ib_cp ib_cp 0 0 sg13_lv_nmos w=4u l=2u
 {control(f'1n {BIAS_RUN:.4e} 0 1n', ['v(enable)', 'i(vmvco)', 'i(vmcml)', 'v(vhold)'])}"""
 
 
-def growth_deck():
+def growth_deck(stop):
     # The tank starts balanced. The divider's initial state is its only
     # imbalance, about 1 mV, close to a start from noise.
     return f"""* oscillator growth with the bias on
@@ -246,7 +283,7 @@ def growth_deck():
 cclki  clki 0 {CLOCK_LOADS[0]}
 vctl   vctrl 0 {{vdd/2}}
 .ic v(ip)=1.1 v(in)=0.9
-{control(f'5p {GROWTH_RUN:.4e} 0 10p', ['v(tankp)', 'v(tankn)'])}"""
+{control(f'5p {stop:.4e} 0 10p', ['v(tankp)', 'v(tankn)'])}"""
 
 
 def start_run(folder, header, vdd):
@@ -267,11 +304,20 @@ def start_run(folder, header, vdd):
     vhold = average(time, data["v(vhold)"], time[-1] - SETTLE_TAIL, time[-1])
     seconds = result["seconds"]
 
-    result = spice.run(folder, "growth", growth_deck(), header, 5)
-    data = read_wrdata(os.path.join(folder, "out.txt"))
-    centres, swings = envelope(data["time"], data["v(tankp)"] - data["v(tankn)"], ENVELOPE_SPAN)
-    growth = settled_at(centres, swings, GROWTH_BAND, GROWTH_TAIL) - ENVELOPE_SPAN / 2
-    seconds += result["seconds"]
+    # The shorter run serves where the swing has settled within it. At slow
+    # the loop brings the swing down from full tail current at about 1.5 mV/ns
+    # for some 200 ns, which settled_at's own test does not catch in 120 ns.
+    for stop in GROWTH_RUNS:
+        result = spice.run(folder, "growth", growth_deck(stop), header, 10)
+        seconds += result["seconds"]
+        data = read_wrdata(os.path.join(folder, "out.txt"))
+        centres, swings = envelope(data["time"], data["v(tankp)"] - data["v(tankn)"],
+                                   ENVELOPE_SPAN)
+        if stop != GROWTH_RUNS[-1] and not flat(centres, swings, GROWTH_TAIL, GROWTH_FLAT):
+            say(f"  growth run of {stop * 1e9:.0f} ns: the swing still moves at its end")
+            continue
+        growth = settled_at(centres, swings, GROWTH_BAND, GROWTH_TAIL) - ENVELOPE_SPAN / 2
+        break
     say(f"  start-up: bias {bias * 1e9:.1f} ns, oscillator {growth * 1e9:.1f} ns, {seconds:.1f} s")
     return {"bias": bias, "growth": growth, "bias_start": bias + growth, "vhold": vhold,
             "seconds": seconds}
@@ -651,8 +697,9 @@ def measure_oscillator(folder, header):
     blocks["preset"] = preset_band(blocks["centres"])
     say(f"band {blocks['preset']} at the three vctrl points")
     preset = blocks["preset"]
-    blocks["curves"] = {preset: measure_curve(folder, header, preset,
-                                              blocks["centres"][preset]["state"])}
+    centre = blocks["centres"][preset]
+    blocks["curves"] = {preset: measure_curve(folder, header, preset, centre["state"],
+                                              centre["slope"])}
     return blocks
 
 
@@ -730,8 +777,12 @@ def complete_bands(folder, header, corner, vdd, blocks, extra=()):
             return params
         for code in missing:
             say(f"band {code} at the three vctrl points")
+            nearest = blocks["curves"][min(blocks["curves"],
+                                           key=lambda other: (abs(other - code), other))]
             blocks["curves"][code] = measure_curve(folder, header, code,
-                                                   blocks["centres"][code]["state"])
+                                                   blocks["centres"][code]["state"],
+                                                   nearest[VCTRL_CENTRE]["slope"],
+                                                   gate_offsets(nearest))
     raise MeasurementError("the bands of the search did not settle")
 
 
@@ -756,22 +807,49 @@ def other_ends(temperature):
     return [end for end in CAL_TEMPS if end != temperature]
 
 
-def drift_bands(folder, header, params, temperature):
+def drift_bands(folder, header, params, temperature, centres):
     """Bands that the search chooses at each end of the range other than the corner's own
-    temperature, from every band run at vhold there.
+    temperature, from the trial codes that it visits there, run at vhold.
 
     vhold is a resistor ratio of the supply, so the corner's own value serves
-    at either end.
+    at either end. Each trial starts from the corner's run of its band at
+    0.6 V, its tail gate moved by the offset of the trial before.
     """
     chosen = {}
     for end in other_ends(temperature):
-        say(f"every band at vhold, {end:g} C")
+        say(f"the search's trial bands at vhold, {end:g} C")
         runs = spice.prepare(os.path.join(folder, f"drift_{end:g}c"))
-        centres, _, _ = measure_centres(runs, header, params.vhold, end)
+        measured, offset, slope = {}, 0.0, centres[START_BAND]["slope"]
+        pending = [FIRST_TRIAL]
+        while pending:
+            for code in pending:
+                warm = centres[code]["state"]
+                warm = dict(warm, held=dict(warm["held"], **{
+                    TAIL_GATE: warm["held"][TAIL_GATE] + offset}))
+                measured[code] = oscillator_run(runs, header, code, params.vhold,
+                                                capacitance=False, warm=warm, temperature=end,
+                                                slope=slope, far=not measured)
+                slope = measured[code]["slope"]
+                offset = measured[code]["tail_gate"] - centres[code]["tail_gate"]
+            frequencies = scaled_centres(centres, measured)
+            pending = sorted(set(search_trials_at(params, frequencies, F_RESOLVED))
+                             - set(measured))
         check_temperature(runs, end)
-        chosen[end] = search_bands_at(params, [centres[code]["f"] for code in BANDS])
-        say(f"  the search chooses {chosen[end]} at {end:g} C")
+        chosen[end] = search_bands_at(params, frequencies, F_RESOLVED)
+        say(f"  the search tries {sorted(measured)} and chooses {chosen[end]} at {end:g} C")
     return chosen
+
+
+def scaled_centres(centres, measured):
+    """Frequency of every band: as measured where it was run, else its corner frequency
+    scaled by the ratio of the nearest band run."""
+    if not measured:
+        raise MeasurementError("no band measured to scale the others from")
+    frequencies = []
+    for code in BANDS:
+        nearest = min(measured, key=lambda other: (abs(other - code), other))
+        frequencies.append(centres[code]["f"] * measured[nearest]["f"] / centres[nearest]["f"])
+    return frequencies
 
 
 def drift_figures(params, chosen):
@@ -907,7 +985,8 @@ def main(arguments):
                                     header, vdd, code, vstart, blocks["curves"][code][nearest]["state"])
 
     measure_blocks(folder, header, vdd, blocks)
-    chosen = drift_bands(folder, header, loop_parameters(corner, vdd, blocks), temperature)
+    chosen = drift_bands(folder, header, loop_parameters(corner, vdd, blocks), temperature,
+                         blocks["centres"])
     drifted = sorted(set().union(*chosen.values()))
     params = complete_bands(folder, header, corner, vdd, blocks, drifted)
     params.to_json(os.path.join(os.environ["SIGNOFF_DIR"], "params.json"))

@@ -6,20 +6,22 @@
 import math
 import os
 import sys
+from time import monotonic
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from measure import spice                                           # noqa: E402
-from measure.waveform import MeasurementError, crossings, read_wrdata  # noqa: E402
+from measure.waveform import MeasurementError, average, crossings, read_wrdata  # noqa: E402
 from model.params import LoopParameters                             # noqa: E402
-from model.sequence import search_bands                             # noqa: E402
-from parts import (BENCH_PARTS, CLOCK_LOADS, F_REF, F_TARGET, HELD_NODES, N_DIV,  # noqa: E402
-                   HELD_FAR, HELD_MOVED, VCTRL_CENTRE, VCTRL_POINTS, analysis_temperatures,
-                   coil_at, coil_imbalance,
-                   held_levels, held_start, held_trend, includes, logic, tank_start,
-                   oscillator_core, oscillator_run, say, trap_correction)
+from model.sequence import FIRST_TRIAL, search_bands, search_trials   # noqa: E402
+from parts import (BENCH_PARTS, CLOCK_LOADS, COLD_COMMON, COLD_RUNS, COLD_SWING,  # noqa: E402
+                   COLD_TAIL, F_REF, F_RESOLVED, F_TARGET, GATE_FAR, GATE_RUNS, GATE_SLOPE,
+                   HELD_NODES, N_DIV, TAIL_GATE, VCTRL_CENTRE, VCTRL_POINTS,
+                   analysis_temperatures, coil_at, coil_imbalance, find_tail_gate, held_levels, held_start, held_trend, includes, logic,
+                   loop_error, tank_start, tail_gate_source, oscillator_core, say,
+                   trap_correction)
 
 # ------------------------------------------------------------------------------
 # Bench settings
@@ -28,13 +30,15 @@ BANDS         = range(16)
 WINDOW        = (0.35, 0.85)     # lock window of vctrl
 SETTLE        = 2e-9             # measurement window after the start
 STOP          = 7e-9
+LONG_STOP     = 10e-9            # a run from a start farther than GATE_FAR from its level
 MAX_STEP      = 5e-12            # 50 steps a cycle
 GATE_START    = 0.833            # vgate over vdd, first guess
 GATE_EARLY    = (0.5e-9, 2e-9)   # varactor gates just after the start
 COUPLING      = 0.9              # varactor gate swing over tank swing
 DRIFT_SETTLED = 0.5e6            # first against second half of the window
 DRIFT_LIMIT   = 2e6              # the same, after ATTEMPTS runs
-ATTEMPTS      = 3
+ATTEMPTS      = 3                # runs at one tail gate level while the frequency drifts
+CLOSED_RUN    = 20e-9            # closed amplitude loop from a found level
 CAL_TEMPS     = (-40.0, 125.0)   # calibration and run temperatures
 ROOM_TEMP     = 27.0
 RAIL_MARGIN   = 0.1              # outermost vctrl point inside either rail
@@ -62,9 +66,16 @@ SEARCH_NOTE = "oscillator bench: bands and vhold measured, cvar not, the rest pl
 
 BANK_NODES = [f"xbank.{side}{bit}" for bit in range(4) for side in ("dp", "dn")]
 
+# AC-coupled nodes whose DC level settles over tens of nanoseconds through
+# their bias resistors: the detector gates and the bank's drains. Each starts
+# at its running mean plus its share of the tank side's imbalance at the
+# start (+1 tankp, -1 tankn), so that no DC step is left to settle.
+COUPLED = {"xvco.dgp": 1, "xvco.dgn": -1,
+           **{node: 1 if ".dp" in node else -1 for node in BANK_NODES}}
+
 
 def node_vectors():
-    nodes = {"tankp", "tankn", "vhold", "vgate"} | set(HELD_NODES)
+    nodes = {"tankp", "tankn", "vhold", "vgate"} | set(HELD_NODES) | set(COUPLED)
     for drain, gate, source in CORE_DEVICES.values():
         nodes |= {drain, gate, source}
     nodes.discard("0")
@@ -87,31 +98,43 @@ def quiet_start(start, inductance, resistance):
     point and the varactor gates centred on gate. held gives the running
     level of slow inner nodes (HELD_NODES) where an earlier run found them.
 
-    start is (common, gate, tail, swing, frequency, vgate, held). The
-    resistance must be the coil's at the run's temperature, because with its
-    tc1 the 27 C value starts a cold tank with too much current.
+    start is (common, gate, tail, swing, frequency, vgate, held), and
+    after a first run also coupled, the COUPLED nodes' (mean, share of the
+    tank side's swing). The resistance must be the coil's at the run's
+    temperature, because with its tc1 the 27 C value starts a cold tank with
+    too much current.
     """
-    common, gate, tail, swing, frequency, vgate, held = start
+    common, gate, tail, swing, frequency, vgate, held = start[:7]
+    coupled = start[7] if len(start) > 7 else {}
     half = coil_imbalance(swing, frequency, (inductance, resistance))
     lines = [tank_start(common, swing, frequency, (inductance, resistance)),
              f".ic v(xvco.gp)={gate + COUPLING * half:.4f} v(xvco.gn)={gate - COUPLING * half:.4f}",
              f".ic v(vgate)={vgate:.4f} v(tail)={tail:.4f} v(ip)=1.1 v(in)=0.9"]
+    if coupled:
+        lines.append(".ic " + " ".join(f"v({node})={mean + COUPLED[node] * share * half:.4f}"
+                                       for node, (mean, share) in coupled.items()))
     return "\n".join(lines + [held_start(held)])
 
 
-def oscillator_deck(code, vctrl, start, coil, temperature=None, transient=True):
+def oscillator_deck(code, vctrl, start, coil, temperature=None, transient=True, held=True,
+                    stop=STOP):
+    """The oscillator from start, with its tail gate held at start's level unless held is
+    false, when the amplitude loop runs closed."""
     line = "" if temperature is None else f".temp {temperature:g}\n"
     vectors = " ".join(node_vectors())
-    analysis = (f"tran 2p {STOP:.4e} 0 {MAX_STEP:.4e}\nwrdata out.txt {vectors}\nrusage all"
+    analysis = (f"tran 2p {stop:.4e} 0 {MAX_STEP:.4e}\nwrdata out.txt {vectors}\nrusage all"
                 if transient else "")
-    return f"""* oscillator at band {code}, vctrl {vctrl} V
+    level = start[6][TAIL_GATE]
+    source = f"{tail_gate_source(level)}\n" if held else ""
+    how = "held at" if held else "from"
+    return f"""* oscillator at band {code}, vctrl {vctrl} V, tail gate {how} {level:.4f} V
 {includes()}
 {BENCH_PARTS}
 {line}{logic('enable', 1)}{oscillator_core(code)}
 * div2tspc clock input with its wire, estimated
 cclki  clki 0 {CLOCK_LOADS[0]}
 vctl   vctrl 0 {vctrl}
-{quiet_start(start, *coil)}
+{source}{quiet_start(start, *coil)}
 .options method=trap
 .control
 set num_threads=1
@@ -142,6 +165,23 @@ def settled_frequency(time, tank, start, stop):
     every = edges[(edges >= start) & (edges <= stop)]
     first, second = [(len(half) - 1) / (half[-1] - half[0]) for half in halves]
     return (len(every) - 1) / (every[-1] - every[0]), second - first
+
+
+def coupled_levels(data, late):
+    """Mean of each COUPLED node over the late cycles, and its swing over that of its
+    tank side there."""
+    keep = (data["time"] >= late[0]) & (data["time"] <= late[1])
+    found = {}
+    for node, side in COUPLED.items():
+        name = f"v({node})"
+        if name not in data:
+            raise MeasurementError(f"{name} was not saved")
+        tank = np.ptp(data["v(tankp)" if side > 0 else "v(tankn)"][keep])
+        if not tank > 0:
+            raise MeasurementError("the tank does not swing in the window")
+        found[node] = (average(data["time"], data[name], *late),
+                       float(np.ptp(data[name][keep]) / tank))
+    return found
 
 
 def late_cycles(time, tank, start, stop):
@@ -200,8 +240,14 @@ def measure_run(data, code, start=SETTLE, stop=STOP):
     common = 0.5 * (data["v(tankp)"] + data["v(tankn)"])
     gates = 0.5 * (data["v(xvco.gp)"] + data["v(xvco.gn)"])
     early = (time >= GATE_EARLY[0]) & (time <= GATE_EARLY[1])
-    return {"f": f, "drift": drift,
-            "held": held_levels(data, *late_cycles(time, tank, start, stop)),
+    edges = crossings(time, tank, 0.0, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 9:
+        raise MeasurementError(f"{len(edges)} rising edges in the window, at least 9 needed")
+    error = loop_error(data, edges[-9], edges[-1])
+    late = late_cycles(time, tank, start, stop)
+    return {"f": f, "drift": drift, "error": error, "held": held_levels(data, *late),
+            "coupled": coupled_levels(data, late),
             "amplitude": 0.5 * float(np.ptp(tank[keep])),
             "common": float(np.mean(common[keep])),
             "vhold": float(np.mean(data["v(vhold)"][keep])),
@@ -357,12 +403,15 @@ def worst_peak(runs, name, lowest=False):
 # ------------------------------------------------------------------------------
 
 class Sweep:
-    """Oscillator runs at one header and temperature.
+    """Oscillator runs at one header and temperature, each with its tail gate held.
 
-    Each run starts from the running levels that the run before at the same
-    vctrl ended with. The first run at a vctrl starts from those of the seed
-    sweep at the same band and vctrl, where there is one, or else from the
-    same band's run at the nearest vctrl.
+    Each point starts from the running levels that the run before at the
+    same vctrl ended with, its tail gate along the trend of the two bands
+    before. The first run at a vctrl starts from the seed sweep's run at the
+    same band and vctrl, where there is one, moved by the tail gate offset
+    between the two sweeps, or else from the same band's run at the nearest
+    vctrl. A secant over held runs (parts.find_tail_gate) then brings the
+    tail gate to where the amplitude loop rests.
     """
 
     def __init__(self, folder, header, vdd, temperature, override=False, seed=None):
@@ -373,10 +422,13 @@ class Sweep:
         self.runs = {}
         self.coil = None
         self.vgate = None
+        self.slope = GATE_SLOPE
+        self.offset = None
+        self._cold = None
         self.wall = 0.0
         self.count = 0
 
-    def ngspice(self, code, vctrl, start, transient=True):
+    def ngspice(self, code, vctrl, start, transient=True, held=True, stop=STOP):
         name = f"osc_b{code}_v{int(round(vctrl * 1000))}"
         line = None
         if self.override:
@@ -384,12 +436,14 @@ class Sweep:
             line = self.temperature
         if not transient:
             name += "_op"
+        elif not held:
+            name += "_closed"
         if self.coil is None:
             try:
                 self.coil = coil_at(self.temperature)
             except OSError as error:
                 raise MeasurementError(f"coil library: {error}") from error
-        deck = oscillator_deck(code, vctrl, start, self.coil, line, transient)
+        deck = oscillator_deck(code, vctrl, start, self.coil, line, transient, held, stop)
         result = spice.run(self.folder, name, deck, self.header, 5, transient)
         self.wall += result["wall"]
         self.count += 1
@@ -399,91 +453,136 @@ class Sweep:
         self.vgate = spice.values(result["log"], ["vgate_dc"])["vgate_dc"]
         return name, result
 
-    def simulate(self, code, vctrl, start):
-        name, result = self.ngspice(code, vctrl, start)
+    def simulate(self, code, vctrl, start, stop=STOP):
+        name, result = self.ngspice(code, vctrl, start, stop=stop)
         data = read_wrdata(os.path.join(self.folder, "out.txt"))
-        found = measure_run(data, code)
+        found = measure_run(data, code, stop - (STOP - SETTLE), stop)
         found["seconds"] = result["seconds"]
+        found["held"].update({TAIL_GATE: start[6][TAIL_GATE], "xvco.amp": start[6][TAIL_GATE]})
 
         # The gates' mean over a cycle must settle at vgate, which carries
         # no current then. It starts offset from their .ic by an amount that
         # changes little from one run to the next.
         found["start"] = (found["common"], start[1] + self.vgate - found["gate_early"],
                           found["tail"], found["amplitude"], found["f"], self.vgate,
-                          found["held"])
-        self.start = self.starts[vctrl] = found["start"]
+                          found["held"], found["coupled"])
         return name, found
 
-    def settled_start(self, code, vctrl, start=None):
-        """Running levels after the amplitude loop has settled, from start or from cold.
-
-        The loop's tail gate moves by tens of millivolts from one vctrl point
-        or temperature to another, and a 7 ns run from the wrong level is
-        still ringing, so such a start first runs until the loop has settled.
-        """
-        gate, vgate = (GATE_START * self.vdd,) * 2 if start is None else (start[1], start[5])
-        state = self.settled(code, vctrl, start)["state"]
-        return (state["tank_cm"], gate, state["tail"], state["swing"], state["f"], vgate,
-                state["held"])
-
-    def settled(self, code, vctrl, start=None):
-        """A run of parts.oscillator_run, repeated until the tail gate stays within HELD_MOVED."""
-        warm = None
-        if start is not None:
-            common, _, tail, swing, frequency, _, held = start
-            warm = {"tank_cm": common, "tail": tail, "swing": swing, "f": frequency,
-                    "held": held}
-        found = oscillator_run(self.folder, self.header, code, vctrl, capacitance=False,
-                               warm=warm, temperature=self.temperature)
-        self.count += found["runs"]
-        self.wall += found["wall"]
-        return found
+    @property
+    def cold_start(self):
+        """A guessed start for the first run of a sweep without a seed."""
+        if self._cold is None:
+            gate = GATE_START * self.vdd
+            held = {TAIL_GATE: COLD_TAIL, "xvco.amp": COLD_TAIL}
+            self._cold = (COLD_COMMON, gate, 0.3, COLD_SWING, F_TARGET, gate, held)
+        return self._cold
 
     def seeded(self, code, vctrl):
-        """The seed's running levels at this band and vctrl, moved to this sweep's vgate."""
+        """The seed's running levels at this band and vctrl, moved to this sweep's vgate
+        and by the tail gate offset of the last point both sweeps share."""
         if self.vgate is None:
-            self.ngspice(code, vctrl, self.seed.start, transient=False)
-        common, gate, tail, swing, frequency, vgate, held = self.seed.runs[(code, vctrl)]["start"]
-        return (common, gate + self.vgate - vgate, tail, swing, frequency, self.vgate, held)
+            self.ngspice(code, vctrl, self.seed.runs[(code, vctrl)]["start"], transient=False)
+        start = self.seed.runs[(code, vctrl)]["start"]
+        common, gate, tail, swing, frequency, vgate, held = start[:7]
+        held = dict(held)
+        if self.offset is not None:
+            held[TAIL_GATE] += self.offset
+        return (common, gate + self.vgate - vgate, tail, swing, frequency, self.vgate,
+                held) + start[7:]
+
+    def first_start(self, code, vctrl):
+        """The start of a point's first run. The bank drains' levels travel only within a
+        band, since another code switches other bits."""
+        start = self.nearest_start(code, vctrl)
+        if len(start) > 7 and start is not self.cold_start:
+            kept = {node: level for node, level in start[7].items() if node not in BANK_NODES}
+            same = any(start is run["start"] for (other, _), run in self.runs.items()
+                       if other == code)
+            if self.seed is not None and (code, vctrl) in self.seed.runs:
+                same = same or start[7] is self.seed.runs[(code, vctrl)]["start"][7]
+            start = start[:7] + ((start[7] if same else kept),)
+        return start
+
+    def nearest_start(self, code, vctrl):
+        if (code - 1, vctrl) in self.runs:
+            start = self.runs[(code - 1, vctrl)]["start"]
+            before = self.runs.get((code - 2, vctrl))
+            if before is not None:
+                start = start[:6] + (held_trend(start[6], before["start"][6]),) + start[7:]
+            return start
+        if self.seed is not None and (code, vctrl) in self.seed.runs:
+            return self.seeded(code, vctrl)
+        if vctrl in self.starts:
+            return self.starts[vctrl]
+        if any(other == code for other, _ in self.runs):
+            nearest = min((abs(other_vctrl - vctrl), other_vctrl) for other, other_vctrl in self.runs
+                          if other == code)[1]
+            return self.runs[(code, nearest)]["start"]
+        return self.start or self.cold_start
 
     def run(self, code, vctrl):
         key = (code, vctrl)
         if key in self.runs:
             return self.runs[key]
 
-        # The varactor gates and the amplitude loop settle for tens of
-        # nanoseconds from a start that misses their running levels, which
-        # move with band, vctrl and temperature. A run that is still drifting,
-        # or whose tail gate moved, is repeated from the levels it ended with,
-        # and the last attempt starts from a run settled by parts.
-        if vctrl in self.starts:
-            start = self.starts[vctrl]
-            before = self.runs.get((code - 2, vctrl)) if (code - 1, vctrl) in self.runs else None
-            if before is not None:
-                start = start[:6] + (held_trend(start[6], before["start"][6]),)
-        elif self.seed is not None and key in self.seed.runs:
-            start = self.settled_start(code, vctrl, self.seeded(code, vctrl))
-        elif any(other == code for other, _ in self.runs):
-            nearest = min((abs(other_vctrl - vctrl), other_vctrl) for other, other_vctrl in self.runs
-                          if other == code)[1]
-            start = self.settled_start(code, vctrl, self.runs[(code, nearest)]["start"])
-        else:
-            start = self.settled_start(code, vctrl, self.start)
-        for attempt in range(ATTEMPTS):
-            name, found = self.simulate(code, vctrl, start)
-            moved = abs(found["held"][HELD_NODES[0]] - start[6][HELD_NODES[0]])
-            start = found["start"]
-            if abs(found["drift"]) <= DRIFT_SETTLED and moved <= HELD_MOVED:
+        start = [self.first_start(code, vctrl)]
+        start_point = start[0]
+        cold = start[0] is self.cold_start or (self.seed is not None and self.offset is None)
+
+        # A start far from its level, or from a guess, takes a longer run for
+        # the tank and detector to settle before the window.
+        def held(level):
+            begin = start[0]
+            far = cold and begin is start_point or abs(level - begin[6][TAIL_GATE]) > GATE_FAR
+            name, found = self.simulate(code, vctrl, begin[:6] + (dict(begin[6], **{
+                TAIL_GATE: level, "xvco.amp": level}),) + begin[7:], LONG_STOP if far else STOP)
+            say(f"    {name}: tail gate {level:.4f} V, error {found['error'] * 1e3:+.2f} mV")
+            start[0] = found["start"]
+            return found["error"], (name, found)
+
+        level, (name, found), self.slope, count = find_tail_gate(
+            held, start[0][6][TAIL_GATE], self.slope, runs=COLD_RUNS if cold else GATE_RUNS,
+            near=not cold)
+
+        # The varactor gates settle for several nanoseconds from a start that
+        # misses their running level, so a run that still drifts is repeated
+        # at the same level from where it ended.
+        for attempt in range(ATTEMPTS - 1):
+            if abs(found["drift"]) <= DRIFT_SETTLED:
                 break
-            if abs(found["drift"]) > DRIFT_LIMIT or moved > HELD_FAR or attempt == ATTEMPTS - 2:
-                start = self.settled_start(code, vctrl, start)
+            name, found = self.simulate(code, vctrl, found["start"])
+            count += 1
         if abs(found["drift"]) > DRIFT_LIMIT:
             raise MeasurementError(f"{name}: frequency still moving by {found['drift'] / 1e6:.2f} "
-                                   f"MHz across the window after {ATTEMPTS} runs")
+                                   f"MHz across the window after {ATTEMPTS} runs at one level")
+        found["tail_gate"], found["runs"] = level, count
         self.runs[key] = found
-        say(f"  {name}: {found['f'] / 1e9:.4f} GHz, {found['amplitude']:.3f} V, "
-            f"drift {found['drift'] / 1e6:+.2f} MHz, {found['seconds']:.1f} s, run {attempt + 1}")
+        self.start = self.starts[vctrl] = found["start"]
+        if self.seed is not None and key in self.seed.runs:
+            self.offset = level - self.seed.runs[key]["tail_gate"]
+        say(f"  {name}: {found['f'] / 1e9:.4f} GHz, {found['amplitude']:.3f} V, tail gate "
+            f"{level:.4f} V, drift {found['drift'] / 1e6:+.2f} MHz, {found['seconds']:.1f} s, "
+            f"{count} run{'s' if count > 1 else ''}")
         return found
+
+    def closed(self, code, vctrl):
+        """The tail gate's largest move, over whole cycles, in a run of the closed amplitude
+        loop started from the held point (code, vctrl), and its move at the end."""
+        point = self.run(code, vctrl)
+        name, _ = self.ngspice(code, vctrl, point["start"], held=False, stop=CLOSED_RUN)
+        data = read_wrdata(os.path.join(self.folder, "out.txt"))
+        time = data["time"]
+        edges = crossings(time, data["v(tankp)"] - data["v(tankn)"], 0.0, "rise")
+        if len(edges) < 9:
+            raise MeasurementError(f"{name}: {len(edges)} cycles in the closed-loop run")
+        means = np.array([average(time, data[f"v({TAIL_GATE})"], first, last)
+                          for first, last in zip(edges[:-1], edges[1:])]) - point["tail_gate"]
+        if not np.all(np.isfinite(means)):
+            raise MeasurementError(f"{name}: the tail gate is garbled")
+        end = average(time, data[f"v({TAIL_GATE})"], edges[-9], edges[-1]) - point["tail_gate"]
+        say(f"  {name}: tail gate moved at most {np.max(np.abs(means)) * 1e3:.2f} mV, "
+            f"{end * 1e3:+.2f} mV at the end")
+        return float(np.max(np.abs(means))), float(end)
 
     def table(self, codes):
         """Frequencies of codes at VCTRL_POINTS, run one vctrl point at a time."""
@@ -520,33 +619,62 @@ class Sweep:
 # Band search
 # ------------------------------------------------------------------------------
 
-def filled_table(measured, reference):
-    """Every band at one temperature: measured bands as run, the rest scaled from reference.
+def scaled_table(centres, reference):
+    """Every band at one temperature from the bands run at VCTRL_CENTRE there.
 
-    Each unmeasured band takes the frequency ratio of the nearest measured
-    band at the same vctrl point. Returns the table and the measured flags.
+    Each band takes its tuning curve in reference, scaled by the ratio of
+    its own frequency at VCTRL_CENTRE in centres where it was run, or else by
+    that of the nearest band run. Returns the table and the measured flags.
     """
-    if not measured:
+    if not centres:
         raise MeasurementError("no band measured to scale the others from")
+    middle = VCTRL_POINTS.index(VCTRL_CENTRE)
     table, flags = {}, {}
     for code in BANDS:
-        if code in measured:
-            table[code], flags[code] = list(measured[code]), [True] * 3
-            continue
-        nearest = min(measured, key=lambda other: (abs(other - code), other))
-        ratio = np.asarray(measured[nearest]) / np.asarray(reference[nearest])
-        table[code] = list(np.asarray(reference[code]) * ratio)
-        flags[code] = [False] * 3
+        nearest = min(centres, key=lambda other: (abs(other - code), other))
+        ratio = centres[nearest] / reference[nearest][middle]
+        table[code] = list(np.asarray(reference[code], dtype=float) * ratio)
+        flags[code] = [code in centres and point == VCTRL_CENTRE for point in VCTRL_POINTS]
     return table, flags
+
+
+def search_parameters(corner, vdd, vhold, table, flags):
+    bands = [{"f": [float(f) for f in table[code]], "cvar": [0.0] * 3,
+              "measured": list(flags[code])} for code in BANDS]
+    return LoopParameters(corner=corner, vdd=vdd, f_ref=F_REF, n_div=N_DIV, vhold=vhold,
+                          bands=bands, notes=SEARCH_NOTE, **PLAN_VALUES)
 
 
 def selectable_bands(corner, vdd, vhold, table, flags):
     """Codes that the band search can end on, by the model's search rule."""
-    bands = [{"f": [float(f) for f in table[code]], "cvar": [0.0] * 3,
-              "measured": list(flags[code])} for code in BANDS]
-    params = LoopParameters(corner=corner, vdd=vdd, f_ref=F_REF, n_div=N_DIV, vhold=vhold,
-                            bands=bands, notes=SEARCH_NOTE, **PLAN_VALUES)
-    return sorted(result.band for result in search_bands(params))
+    params = search_parameters(corner, vdd, vhold, table, flags)
+    return sorted(result.band for result in search_bands(params, margin=F_RESOLVED))
+
+
+def searched_bands(corner, vdd, sweep, reference):
+    """Codes that the band search can end on at the sweep's temperature.
+
+    Only the trial codes that the search visits, and the next lower band of
+    the chosen, are run, at VCTRL_CENTRE. The other bands are scaled from
+    reference (scaled_table), and the search's outcome never rests on them.
+    """
+    sweep.run(FIRST_TRIAL, VCTRL_CENTRE)
+    while True:
+        centres = {code: run["f"] for (code, vctrl), run in sweep.runs.items()
+                   if vctrl == VCTRL_CENTRE}
+        params = search_parameters(corner, vdd, sweep.vhold(), *scaled_table(centres, reference))
+        missing = sorted(set(search_trials(params, margin=F_RESOLVED)) - set(centres))
+        if not missing:
+            break
+        for code in missing:
+            sweep.run(code, VCTRL_CENTRE)
+    chosen = sorted(result.band for result in search_bands(params, margin=F_RESOLVED))
+    for code in sorted(deciding_bands(chosen) - set(centres)):
+        sweep.run(code, VCTRL_CENTRE)
+    say(f"  at {sweep.temperature:g} C the search tries "
+        f"{sorted(search_trials(params, margin=F_RESOLVED))} and "
+        f"can end on {chosen}")
+    return chosen
 
 
 def lock_voltages(sweep, codes, vdd):
@@ -562,39 +690,25 @@ def deciding_bands(chosen):
 def calibration_drift(folder, header, vdd, corner, sweep, table):
     """Lock voltages of the bands chosen at one end of the temperature range and run at the other.
 
-    The corner's own temperature reuses its sweep. At the other end the
-    bands that decide the search at either temperature are run at every
-    vctrl point, and the rest of the table is scaled from the corner.
+    The corner's own temperature reuses its sweep and its whole band table.
+    At the other end the search runs on its own trial codes (searched_bands),
+    and only the bands chosen at the opposite end are run at every vctrl point.
     """
-    sweeps, measured = {}, {}
+    sweeps, chosen = {}, {}
     for temperature in CAL_TEMPS:
         if temperature == sweep.temperature:
-            sweeps[temperature], measured[temperature] = sweep, dict(table)
+            sweeps[temperature] = sweep
+            everything = {code: [True] * 3 for code in BANDS}
+            chosen[temperature] = selectable_bands(corner, vdd, sweep.vhold(), table, everything)
         else:
             sweeps[temperature] = Sweep(folder, header, vdd, temperature, override=True,
                                         seed=sweep)
-            measured[temperature] = {}
-
-    everything = {code: [True] * 3 for code in BANDS}
-    wanted = deciding_bands(selectable_bands(corner, vdd, sweep.vhold(), table, everything))
-    while True:
-        chosen, needed = {}, set()
-        for temperature in CAL_TEMPS:
-            missing = sorted(wanted - set(measured[temperature]))
-            if missing:
-                measured[temperature].update(sweeps[temperature].table(missing))
-            filled, flags = filled_table(measured[temperature], table)
-            chosen[temperature] = selectable_bands(corner, vdd, sweeps[temperature].vhold(),
-                                                   filled, flags)
-            needed |= deciding_bands(chosen[temperature])
-        if needed <= wanted:
-            break
-        wanted |= needed
+            chosen[temperature] = searched_bands(corner, vdd, sweeps[temperature], table)
 
     cold, hot = CAL_TEMPS
     return {"cold_hot": lock_voltages(sweeps[hot], chosen[cold], vdd),
             "hot_cold": lock_voltages(sweeps[cold], chosen[hot], vdd),
-            "sweeps": sweeps}
+            "sweeps": sweeps, "chosen": chosen}
 
 
 # ------------------------------------------------------------------------------
@@ -635,6 +749,7 @@ def main():
         if not os.environ.get(name):
             say(f"osc.py: {name} is not set; run it through signoff")
             return 2
+    started = monotonic()
     header = os.environ["SIGNOFF_HEADER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ["SIGNOFF_CORNER"]
@@ -657,6 +772,7 @@ def main():
     say("bands the search can select")
     everything = {code: [True] * 3 for code in BANDS}
     chosen = selectable_bands(corner, vdd, sweep.vhold(), table, everything)
+    preset = min(chosen, key=lambda code: (abs(table[code][1] - F_TARGET), code))
     locks = lock_voltages(sweep, chosen, vdd)
     say(f"  bands {chosen}: " + ", ".join(f"{locks[c][0]:.3f} V" for c in chosen))
     lock_figures(figures, "vctrl_lock", locks, vdd, "_v")
@@ -689,11 +805,10 @@ def main():
     figures["vhold_cold_v"] = drift["sweeps"][cold].vhold()
     figures["vhold_hot_v"] = drift["sweeps"][hot].vhold()
 
-    # Amplitude over temperature, each from a run settled by its tail gate
+    # Amplitude over temperature, each at the tail gate where the loop rests
     say(f"amplitude at {VCTRL_CENTRE} V over temperature")
     by_temperature = temperature_sweeps(folder, header, vdd, sweep, drift)
-    levels = {code: {temperature: each.settled(code, VCTRL_CENTRE,
-                                               each.run(code, VCTRL_CENTRE)["start"])["amplitude"]
+    levels = {code: {temperature: each.run(code, VCTRL_CENTRE)["amplitude"]
                      for temperature, each in by_temperature.items()} for code in chosen}
     for code in chosen:
         say(f"  band {code}: " + ", ".join(f"{levels[code][t]:.3f} V at {t:g} C"
@@ -706,11 +821,24 @@ def main():
     figures["amplitude_temperature_band"] = band
     figures["amplitude_temperature_temp_c"] = temperature
 
+    # The held runs stand for the closed loop only where it rests at their
+    # level, which one closed-loop run a corner shows.
+    say("closed amplitude loop from a found level")
+    largest, end = sweep.closed(preset, VCTRL_CENTRE)
+    figures["closed_loop_band"] = preset
+    figures["closed_loop_tail_move_mv"] = largest * 1e3
+    figures["closed_loop_tail_end_mv"] = end * 1e3
+
     sweeps = set(by_temperature.values())
+    gates = [run["tail_gate"] for each in sweeps for run in each.runs.values()]
+    figures["tail_gate_low_v"] = min(gates)
+    figures["tail_gate_high_v"] = max(gates)
+    figures["osc_points"] = sum(len(each.runs) for each in sweeps)
     figures["drift_max_mhz"] = max(abs(run["drift"]) for each in sweeps
                                    for run in each.runs.values()) / 1e6
     figures["osc_runs"] = sum(each.count for each in sweeps)
     figures["osc_run_minutes"] = sum(each.wall for each in sweeps) / 60
+    figures["osc_minutes"] = (monotonic() - started) / 60
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -27,15 +27,15 @@ N_DIV         = 32
 T_REF         = 1 / F_REF
 VCTRL_POINTS  = (0.35, 0.6, 0.85)
 VCTRL_CENTRE  = 0.6
+# A short oscillator run reads a band's frequency to about 1 MHz, so where the
+# benches choose bands by the search rule, a band within that of either end of
+# the count boundary is taken to end the search either way.
+F_RESOLVED    = 1e6
 RAMP_MV       = 25          # vctrl ramp for the capacitance
-OSC_WINDOWS   = ((74e-9, 80e-9), (80e-9, 88e-9), (88e-9, 96e-9))   # hold, up, down
-WARM_WINDOWS  = ((5e-9, 11e-9), (11e-9, 19e-9), (19e-9, 27e-9))    # the same from a warm start
+WARM_WINDOWS  = ((4e-9, 10e-9), (10e-9, 18e-9), (18e-9, 26e-9))    # hold, up, down
 COLD_SWING    = 0.5         # differential peak guessed for a cold start
 COLD_COMMON   = 0.68        # tank common mode guessed for a cold start
 COLD_TAIL     = 0.45        # tail gate guessed for a cold start, 0.35 to 0.56 V seen
-HELD_MOVED    = 2e-3        # tail gate move that repeats a warm run
-HELD_FAR      = 5e-3        # the same, repeated as a long run
-HELD_ATTEMPTS = 5
 TNOM          = 27.0        # temperature of the coil values
 COIL_LIBRARY  = os.path.join(ROOT, "circuits", "coils.lib")
 OSC_STEP      = 5e-12       # largest time step of the oscillator runs
@@ -45,10 +45,27 @@ OUTPUT_LOAD   = "100f"      # clock tree input, as planned
 CLOCK_LOADS   = ("10f", "16f")   # div2tspc and postdiv inputs with wire, estimated
 
 # The amplitude loop's tail gate, amplifier output and peak hold. A warm start
-# sets each to its running level from an earlier run at the corner, because
-# the loop takes 15 ns at typical and up to 100 ns at slow to settle from a
-# start that misses its tail gate by 10 mV.
+# sets each to its running level from an earlier run at the corner.
 HELD_NODES    = ("xvco.nbias", "xvco.amp", "xvco.pk")
+TAIL_GATE     = "xvco.nbias"
+
+# Each oscillator run holds the tail gate with a bench source, and a secant
+# over such runs finds the level at which the amplifier drives no current
+# into it through the filter resistor, where the closed loop rests. The error
+# is the amplifier's output less the tail gate, because the source's own
+# current rings from step to step. pk less rep is not the error: the
+# amplifier's offset puts that zero 1.7 mV of tail gate (2 % of swing) below
+# the closed loop's level at typical, band 9, 0.6 V.
+GATE_SOURCE   = "vtailgate"
+GATE_SLOPE    = -0.8        # amplifier output less tail gate, over tail gate, first guess
+GATE_RESOLVED = 0.6e-3      # V, tail gate distance from the zero that ends a search
+GATE_BASE     = 1.5e-3      # V, least step whose secant replaces the slope
+GATE_RUNS     = 10          # held runs a search may take
+COLD_RUNS     = 12          # the same from a cold start
+GATE_RANGE    = (0.2, 0.9)  # V, tail gate levels a search may try
+GATE_FAR      = 3e-3        # V, step after which a run has not settled
+GATE_STEP     = 8e-3        # V, largest step of a search
+GATE_SLOPES   = (-4.0, -0.15)   # secants outside these come from runs not yet settled
 
 # The extracted bank's resistor bodies are nets held to ground by 1e15 Ohm
 # alone, on which the ten-cycle run's operating point failed at fast. Every
@@ -269,39 +286,51 @@ def warm_start(warm, temperature=None, prefix=""):
         held_start(warm["held"], prefix)) if line)
 
 
-def oscillator_deck(code, vctrl, capacitance=True, warm=None, temperature=None, long=None):
-    """The oscillator at one band and vctrl; without capacitance, a shorter run at constant vctrl.
+def tail_gate_source(level, prefix=""):
+    """The bench source that holds the amplitude loop's tail gate at level."""
+    return f"{GATE_SOURCE} {prefix}{TAIL_GATE} 0 dc {level:.5f}"
 
-    warm holds the state of a settled run at the corner (from oscillator_run),
-    which starts this run near its steady state. A cold start, or a long
-    one, runs until the amplitude loop has settled from a guessed tail gate.
+
+def oscillator_deck(code, vctrl, capacitance=True, warm=None, temperature=None, level=None,
+                    held=True):
+    """The oscillator at one band and vctrl with its tail gate held at level, or started
+    there with the amplitude loop closed; without capacitance, a shorter run at
+    constant vctrl.
+
+    warm holds the state of an earlier run at the corner (from oscillator_run),
+    which starts this run near its steady state. Without it the tank starts
+    from a guessed swing.
     """
-    if long is None:
-        long = warm is None
     high = vctrl + RAMP_MV / 1000
-    (_, start), (_, top), (_, stop) = OSC_WINDOWS if long else WARM_WINDOWS
+    (_, start), (_, top), (_, stop) = WARM_WINDOWS
     if capacitance:
         source = f"pwl(0 {vctrl} {start:.4e} {vctrl} {top:.4e} {high} {stop:.4e} {vctrl})"
     else:
         source, stop = f"{vctrl}", start
+    if level is None:
+        level = COLD_TAIL if warm is None else warm["held"][TAIL_GATE]
     if warm:
-        initial = warm_start(warm, temperature)
+        initial = warm_start(dict(warm, held=dict(warm["held"], **{TAIL_GATE: level})),
+                             temperature)
     else:
-        initial = (tank_start(COLD_COMMON, COLD_SWING, F_TARGET, coil_at(TNOM)) +
-                   f"\n.ic v(xvco.nbias)={COLD_TAIL} v(xvco.amp)={COLD_TAIL}")
+        coil = coil_at(float(os.environ["SIGNOFF_TEMP"]) if temperature is None else temperature)
+        initial = (tank_start(COLD_COMMON, COLD_SWING, F_TARGET, coil) +
+                   f"\n.ic v({TAIL_GATE})={level:.5f} v(xvco.amp)={level:.5f}")
     initial += "\n.ic v(ip)=1.1 v(in)=0.9"
     if temperature is not None:
         initial += f"\n.temp {temperature:g}"
     vectors = ['v(tankp)', 'v(tankn)', 'v(tail)', 'v(vctrl)', 'i(vctl)']
     vectors += [f"v({node})" for node in HELD_NODES]
-    return f"""* oscillator at band {code}, vctrl {vctrl} V
+    hold = f"{tail_gate_source(level)}\n" if held else ""
+    how = "held at" if held else "from"
+    return f"""* oscillator at band {code}, vctrl {vctrl} V, tail gate {how} {level:.4f} V
 {includes()}
 {BENCH_PARTS}
 {logic('enable', 1)}{oscillator_core(code)}
 * div2tspc clock input with its wire, estimated
 cclki  clki 0 {CLOCK_LOADS[0]}
 vctl   vctrl 0 {source}
-{initial}
+{hold}{initial}
 {control(f'2p {stop:.4e} 0 {OSC_STEP:.0e}', vectors)}"""
 
 
@@ -321,40 +350,106 @@ def trap_correction(time, start, stop, frequency):
     return 1 / (1 - (2 * np.pi * frequency) ** 2 * mean_square / 12)
 
 
-def oscillator_run(folder, header, code, vctrl, capacitance=True, warm=None, temperature=None):
+def find_tail_gate(run, level, slope=GATE_SLOPE, resolved=GATE_RESOLVED, runs=GATE_RUNS,
+                   bounds=GATE_RANGE, base=GATE_BASE, near=True):
+    """Tail gate level at which the amplitude loop's error is zero, by a secant.
+
+    run(level) makes one run with the tail gate held at level and returns
+    (error, found), the error being loop_error's, which falls as the gate
+    rises. Each step takes the secant of the last two runs, or slope where
+    there is no second run yet, where the two lie less than base apart, so
+    that the error's own scatter of a few tenths of a millivolt would set
+    it, or where the secant falls outside GATE_SLOPES, as it can while a run
+    from a cold start still settles. No step is longer than GATE_STEP, since
+    far from its zero the amplifier's output is at a rail. The search ends at the
+    first run whose error, over the slope, puts the zero within resolved of
+    its level, and fails after runs runs or on a level outside bounds. A run
+    whose start lay more than GATE_FAR from its level still settles, so it
+    never ends the search: the first run unless near, and any run after a
+    longer step. Two settled runs that lie either side of the zero within
+    twice resolved of each other also end it, at the one with the smaller
+    error, because the error's scatter can keep either from resolved alone.
+    Returns (level, found, slope, runs made).
+    """
+    low, high = bounds
+    points = []
+    while len(points) < runs:
+        if not low <= level <= high:
+            raise MeasurementError(f"the tail gate search left {low:g} to {high:g} V "
+                                   f"at {level:.4f} V")
+        error, found = run(level)
+        if not math.isfinite(error):
+            raise MeasurementError(f"no usable loop error at a tail gate of {level:.4f} V")
+        settled = near if not points else abs(level - points[-1][0]) <= GATE_FAR
+        points.append((level, error, found, settled))
+        if len(points) >= 2:
+            (first, before, earlier, steady), (last, after) = points[-2], points[-1][:2]
+            secant = (after - before) / (last - first) if last != first else 0.0
+            if abs(last - first) >= base and GATE_SLOPES[0] <= secant <= GATE_SLOPES[1]:
+                slope = secant
+
+            # two settled runs close either side of the zero: the nearer serves
+            if settled and steady and before * after <= 0 and abs(last - first) <= 2 * resolved:
+                if abs(before) < abs(after):
+                    return first, earlier, slope, len(points)
+                return last, found, slope, len(points)
+        if settled and abs(error / slope) <= resolved:
+            return level, found, slope, len(points)
+        level -= max(-GATE_STEP, min(GATE_STEP, error / slope))
+    raise MeasurementError(f"the tail gate search found no zero in {runs} runs: "
+                           + ", ".join(f"{v:.4f} V {e * 1e3:+.2f} mV" for v, e, _, _ in points))
+
+
+def oscillator_run(folder, header, code, vctrl, capacitance=True, warm=None, temperature=None,
+                   slope=GATE_SLOPE, far=False, settled=False):
     """Frequency and amplitude at one band and vctrl, and the vctrl capacitance unless told not to.
 
-    The returned state (tank common mode, tail voltage, swing, frequency and
-    the HELD_NODES levels at the end of the hold window) can start a later run
-    warm. runs and wall give the ngspice runs made and their wall time. A warm run whose tail gate moved by more than HELD_MOVED is repeated
-    from the state it ended with, as a long run after a short one or after a
-    move of more than HELD_FAR.
+    The tail gate is held for each run, and find_tail_gate moves it to where
+    the amplitude loop rests, from warm's level or a cold guess. The vctrl
+    ramp then runs with the loop closed from that level, because the loop
+    follows the swing's change with vctrl faster than the PLL moves vctrl.
+    Where warm is settled, already this point's own rest, the ramp needs no
+    search. The returned state (tank common mode, tail voltage, swing,
+    frequency and the HELD_NODES levels at the end of the hold window, amp at
+    the tail gate as in the closed loop) can start a later run warm. runs and
+    wall give the ngspice runs made and their wall time, and slope the last
+    secant. A warm start from another temperature is far, and its search may
+    take as many runs as a cold start.
     """
-    long = warm is None
-    wall = 0.0
-    for attempt in range(HELD_ATTEMPTS):
-        found = oscillator_once(folder, header, code, vctrl, capacitance, warm, temperature, long)
-        wall += found["wall"]
-        moved = math.inf if warm is None else \
-            abs(found["state"]["held"][HELD_NODES[0]] - warm["held"][HELD_NODES[0]])
-        if moved <= HELD_MOVED:
-            found["runs"], found["wall"] = attempt + 1, wall
-            return found
-        warm, long = found["state"], moved > HELD_FAR or not long
-    raise MeasurementError(f"band {code} at {vctrl} V: the tail gate still moved by "
-                           f"{moved * 1e3:.1f} mV after {HELD_ATTEMPTS} runs")
+    made = []
+    start = [warm]
+    level = COLD_TAIL if warm is None else warm["held"][TAIL_GATE]
+
+    def held(level):
+        found = oscillator_once(folder, header, code, vctrl, False, start[0], temperature, level)
+        made.append(found)
+        start[0] = found["state"]
+        return found["error"], found
+
+    if not (capacitance and settled and warm is not None):
+        level, found, slope, _ = find_tail_gate(
+            held, level, slope, runs=COLD_RUNS if warm is None or far else GATE_RUNS,
+            near=warm is not None and not far)
+        found["state"]["held"].update({TAIL_GATE: level, "xvco.amp": level})
+    if capacitance:
+        found = oscillator_once(folder, header, code, vctrl, True, start[0], temperature, level,
+                                held=False)
+        made.append(found)
+    found.update(runs=len(made), wall=sum(each["wall"] for each in made), slope=slope,
+                 tail_gate=level)
+    return found
 
 
-def oscillator_once(folder, header, code, vctrl, capacitance, warm, temperature, long):
+def oscillator_once(folder, header, code, vctrl, capacitance, warm, temperature, level,
+                    held=True):
     name = f"osc_b{code}_v{int(round(vctrl * 1000))}"
-    deck = oscillator_deck(code, vctrl, capacitance, warm, temperature, long)
+    deck = oscillator_deck(code, vctrl, capacitance, warm, temperature, level, held)
     result = spice.run(folder, name, deck, header, 10)
     data = read_wrdata(os.path.join(folder, "out.txt"))
     time = data["time"]
     tank = data["v(tankp)"] - data["v(tankn)"]
     edges = crossings(time, tank, 0.0, "rise")
-    windows = OSC_WINDOWS if long else WARM_WINDOWS
-    windows = windows if capacitance else windows[:1]
+    windows = WARM_WINDOWS if capacitance else WARM_WINDOWS[:1]
     spans = [edges[(edges >= start) & (edges <= stop)] for start, stop in windows]
     if min(len(span) for span in spans) < 8:
         raise MeasurementError(f"{name}: the oscillator gave {[len(s) for s in spans]} cycles "
@@ -365,13 +460,17 @@ def oscillator_once(folder, header, code, vctrl, capacitance, warm, temperature,
     _, swing = window(time, tank, *windows[0])
     late = hold[-9], hold[-1]
     amplitude = 0.5 * (np.max(swing) - np.min(swing))
+    error = loop_error(data, *late) if held else None
     found = {"f": f_hold, "f_simulated": f_simulated, "cvctrl": None, "amplitude": amplitude,
+             "error": error,
              "state": {"tank_cm": average(time, 0.5 * (data["v(tankp)"] + data["v(tankn)"]), *late),
                        "tail": average(time, data["v(tail)"], *late),
                        "swing": amplitude, "f": f_simulated,
                        "held": held_levels(data, *late)},
              "seconds": result["seconds"], "points": result["points"], "wall": result["wall"]}
-    say(f"  {name}: {f_hold / 1e9:.4f} GHz, {result['seconds']:.1f} s")
+    say(f"  {name}: {f_hold / 1e9:.4f} GHz, {amplitude:.3f} V, tail gate "
+        + (f"{level:.4f} V, error {error * 1e3:+.2f} mV" if held else
+           f"from {level:.4f} V, loop closed") + f", {result['seconds']:.1f} s")
     if not capacitance:
         return found
 
@@ -385,6 +484,17 @@ def oscillator_once(folder, header, code, vctrl, capacitance, warm, temperature,
              for span in (up, down)]
     found["cvctrl"] = (charge[0] - charge[1]) / (volts[0] - volts[1])
     return found
+
+
+def loop_error(data, first, last, prefix=""):
+    """Mean of the amplifier's output less the tail gate between two times, the drop
+    across the filter resistor that the amplifier drives into the held gate."""
+    names = [f"v({prefix}xvco.amp)", f"v({prefix}{TAIL_GATE})"]
+    for name in names:
+        if name not in data:
+            raise MeasurementError(f"{name} was not saved")
+    output, gate = (average(data["time"], data[name], first, last) for name in names)
+    return output - gate
 
 
 # ------------------------------------------------------------------------------

@@ -115,30 +115,45 @@ class SearchBand:
     measured:   bool        # all three tuning points of the band were simulated
 
 
-def search_bands(params, threshold=THRESHOLD):
-    """Every band the search can end on, whatever the count quantisation and
-    the restart phase make of a trial band within one count of the threshold."""
-    sure = params.f_target * threshold / COUNT_CYCLES
-    never = params.f_target * (threshold - 1) / COUNT_CYCLES
+def _walk(params, threshold, margin):
+    """Codes the search can end on and the trial codes it can visit on the way there,
+    whatever the count quantisation and the restart phase make of a trial band within
+    one count of the threshold, or within margin (Hz) of either end of that count."""
+    sure = params.f_target * threshold / COUNT_CYCLES + margin
+    never = params.f_target * (threshold - 1) / COUNT_CYCLES - margin
     outcomes = []
     for code in range(BAND_COUNT):
         f_hold = params.frequency(code, params.vhold)
         outcomes.append({True} if f_hold >= sure else {False} if f_hold < never
                         else {True, False})
 
-    found = set()
+    found, trials = set(), set()
 
     def walk(code, bit):
         if bit < 0:
             found.add(code)
             return
         trial = code | (1 << bit)
+        trials.add(trial)
         for fast in outcomes[trial]:
             walk(trial if fast else code, bit - 1)
 
     walk(0, 3)
+    return found, trials
+
+
+def search_bands(params, threshold=THRESHOLD, margin=0.0):
+    """Every band the search can end on."""
+    found, _ = _walk(params, threshold, margin)
     return [SearchBand(band=code, vlock=params.lock_voltage(code), measured=params.measured(code))
             for code in sorted(found)]
+
+
+def search_trials(params, threshold=THRESHOLD, margin=0.0):
+    """Every trial code the search can count on, in order; the search's outcome rests on
+    the frequencies of these bands alone."""
+    _, trials = _walk(params, threshold, margin)
+    return sorted(trials)
 
 
 # ------------------------------------------------------------------------------

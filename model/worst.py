@@ -8,7 +8,7 @@ import math
 
 from model.loop import ModelError, crossover, lock_point, ref_spur_dbc
 from model.params import VCTRL_POINTS
-from model.sequence import cold_start, relock, search_bands
+from model.sequence import cold_start, relock, search_bands, search_trials
 
 BANDWIDTH_WINDOW = (2e6, 6e6)   # Hz, the specification's bandwidth limits
 
@@ -82,13 +82,24 @@ def lock_points(params, drifted=()):
     return points
 
 
-def search_bands_at(params, frequencies):
-    """Bands the search can choose where the bands run at frequencies (Hz, by code) at vhold."""
+def _at(params, frequencies):
     if len(frequencies) != len(params.bands):
         raise ModelError(f"{len(frequencies)} frequencies for {len(params.bands)} bands")
     bands = [dict(band, f=[float(frequency)] * len(VCTRL_POINTS))
              for band, frequency in zip(params.bands, frequencies)]
-    return [entry.band for entry in search_bands(dataclasses.replace(params, bands=bands))]
+    return dataclasses.replace(params, bands=bands)
+
+
+def search_bands_at(params, frequencies, margin=0.0):
+    """Bands the search can choose where the bands run at frequencies (Hz, by code) at vhold,
+    each known to within margin (Hz)."""
+    return [entry.band for entry in search_bands(_at(params, frequencies), margin=margin)]
+
+
+def search_trials_at(params, frequencies, margin=0.0):
+    """Trial codes the search can visit where the bands run at frequencies (Hz, by code)
+    at vhold, each known to within margin (Hz)."""
+    return search_trials(_at(params, frequencies), margin=margin)
 
 
 def worst_bandwidth(params, drifted=()):

@@ -239,7 +239,9 @@ def test_trap_correction_without_steps_fails():
 
 
 def centres(frequencies):
-    return {code: {"f": f, "state": {"band": code}} for code, f in enumerate(frequencies)}
+    return {code: {"f": f, "slope": -0.8, "tail_gate": 0.40 + 0.002 * code,
+                   "state": {"band": code, "held": {"xvco.nbias": 0.40 + 0.002 * code}}}
+            for code, f in enumerate(frequencies)}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -251,7 +253,8 @@ def test_preset_band_is_the_nearest_to_4_ghz(order):
 def curve(f_centre, slope, cvar, warp=0.0):
     """Tuning points; warp is the share by which the simulated frequency reads low."""
     return {v: {"f": f_centre + slope * (v - 0.6), "cvctrl": cvar * (1.5 - v),
-                "f_simulated": (f_centre + slope * (v - 0.6)) * (1 - warp)}
+                "f_simulated": (f_centre + slope * (v - 0.6)) * (1 - warp),
+                "slope": -0.8, "tail_gate": 0.42 + 0.01 * (v - 0.6)}
             for v in parts.VCTRL_POINTS}
 
 
@@ -364,9 +367,11 @@ def test_complete_bands_measures_until_the_search_set_is_known(monkeypatch):
         # the search reaches band 9 only once band 9's own curve is in
         return [Entry(8), Entry(7)] + ([Entry(9)] if params.measured(7) else [])
 
-    def fake_curve(folder, header, code, warm):
-        # each band starts from its own run at 0.6 V
-        assert warm == {"band": code}
+    def fake_curve(folder, header, code, warm, slope, offsets):
+        # each band starts from its own run at 0.6 V, with the gate offsets of
+        # the nearest band measured before
+        assert warm["band"] == code
+        assert offsets == {v: pytest.approx(0.01 * (v - 0.6)) for v in parts.VCTRL_POINTS}
         measured.append(code)
         return curve(4.4e9 - 50e6 * code, 300e6, 0.8e-12)
 
@@ -383,7 +388,7 @@ def test_complete_bands_measures_the_extra_bands(monkeypatch):
     found["warm"] = {}
     measured = []
 
-    def fake_curve(folder, header, code, warm):
+    def fake_curve(folder, header, code, warm, slope, offsets):
         measured.append(code)
         return curve(4.4e9 - 50e6 * code, 300e6, 0.8e-12)
 
@@ -414,15 +419,30 @@ def test_drift_runs_the_other_ends(monkeypatch, tmp_path, temperature, ends):
     scale = {-40.0: 1.01, 125.0: 0.99}
     runs = []
 
-    def fake_centres(folder, header, vctrl, end):
-        runs.append((vctrl, end))
-        return {code: {"f": scale[end] * params.frequency(code, params.vhold)}
-                for code in range(16)}, {}, 1.0
+    def fake_run(folder, header, code, vctrl, capacitance, warm, temperature, slope, far):
+        # only the first trial at each end starts from the other temperature
+        assert far == (not any(each == temperature for _, _, each, _ in runs))
+        runs.append((code, vctrl, temperature, warm["held"]["xvco.nbias"]))
+        # 5 mV more tail gate at -40 C and 5 mV less at 125 C
+        gate = found["centres"][code]["tail_gate"] + (0.005 if temperature < 0 else -0.005)
+        return {"f": scale[temperature] * params.frequency(code, params.vhold), "slope": slope,
+                "tail_gate": gate}
 
-    monkeypatch.setattr(loop, "measure_centres", fake_centres)
+    monkeypatch.setattr(loop, "oscillator_run", fake_run)
     monkeypatch.setattr(loop, "check_temperature", lambda folder, end: None)
-    chosen = loop.drift_bands(str(tmp_path), "header", params, temperature)
-    assert runs == [(params.vhold, end) for end in ends]
+    chosen = loop.drift_bands(str(tmp_path), "header", params, temperature, found["centres"])
+    assert {end for _, _, end, _ in runs} == set(ends)
+    assert all(vctrl == params.vhold for _, vctrl, _, _ in runs)
+    for end in ends:
+        codes = [code for code, _, each, _ in runs if each == end]
+        # the first trial starts at the corner's level, the next moved by its offset
+        first, *later = [gate for _, _, each, gate in runs if each == end]
+        assert codes[0] == 8 and first == pytest.approx(found["centres"][8]["tail_gate"])
+        assert all(abs(gate - found["centres"][code]["tail_gate"]) == pytest.approx(0.005)
+                   for code, gate in zip(codes[1:], later))
+        # only the trial codes of the search are run, each once
+        assert len(codes) == len(set(codes)) <= 5 and set(codes) <= {8, 4, 12, 6, 10, 14, 9, 11,
+                                                                     7, 5, 13, 15, 1, 2, 3}
     # at vhold band 8 runs at 4.0 GHz; 1 % fast puts band 9 at 3.99 GHz,
     # within one count, and 1 % slow leaves band 8 at 3.96 GHz, more than one
     # count short, and band 7 at 4.01 GHz
@@ -561,10 +581,13 @@ def test_bench_needs_the_temperature(monkeypatch, capsys):
 
 def test_measure_centres_starts_each_band_along_the_trend_of_its_neighbours(monkeypatch):
     started = {}
+    slopes = []
 
-    def fake_run(folder, header, code, vctrl, capacitance, warm=None, temperature=None):
+    def fake_run(folder, header, code, vctrl, capacitance, warm=None, temperature=None,
+                 slope=parts.GATE_SLOPE):
         started[code] = None if warm is None else warm["held"]["xvco.nbias"]
-        return {"f": 4e9, "seconds": 1.0,
+        slopes.append(slope)
+        return {"f": 4e9, "seconds": 1.0, "slope": -0.5 - 0.01 * code,
                 "state": {"held": {"xvco.nbias": 0.40 + 0.01 * code}}}
 
     monkeypatch.setattr(loop, "oscillator_run", fake_run)
@@ -575,3 +598,33 @@ def test_measure_centres_starts_each_band_along_the_trend_of_its_neighbours(monk
     assert started[9] == pytest.approx(0.48) and started[7] == pytest.approx(0.48)
     assert started[10] == pytest.approx(0.50) and started[6] == pytest.approx(0.46)
     assert started[0] == pytest.approx(0.40) and started[15] == pytest.approx(0.55)
+    # each run takes the secant slope of the run before
+    assert slopes[:3] == [parts.GATE_SLOPE, pytest.approx(-0.58), pytest.approx(-0.59)]
+
+
+def test_measure_curve_ramps_the_centre_at_once_and_searches_the_rest(monkeypatch):
+    calls = []
+
+    def fake_run(folder, header, code, vctrl, warm, slope, settled):
+        calls.append((vctrl, warm["held"]["xvco.nbias"], settled))
+        return {"f": 4e9, "slope": slope, "tail_gate": 0.42, "state": warm}
+
+    monkeypatch.setattr(loop, "oscillator_run", fake_run)
+    warm = {"held": {"xvco.nbias": 0.42}}
+    loop.measure_curve("folder", "header", 8, warm)
+    # the centre first at its own rest, then the other points searched from it
+    assert calls == [(0.6, 0.42, True), (0.35, 0.42, False), (0.85, 0.42, False)]
+    calls.clear()
+    loop.measure_curve("folder", "header", 8, warm, offsets={0.35: 0.002, 0.6: 0.0, 0.85: -0.018})
+    assert calls == [(0.6, 0.42, True), (0.35, pytest.approx(0.422), False),
+                     (0.85, pytest.approx(0.402), False)]
+
+
+def test_flat_tells_a_creeping_swing_from_a_settled_one():
+    time = np.linspace(0, 120e-9, 241)
+    creeping = 0.77 - 1.5e6 * time
+    assert not loop.flat(time, creeping, 20e-9, 0.01)
+    settled = 0.55 + 0.05 * np.exp(-time / 10e-9)
+    assert loop.flat(time, settled, 20e-9, 0.01)
+    with pytest.raises(MeasurementError):
+        loop.flat(time, np.full_like(time, np.nan), 20e-9, 0.01)

@@ -66,6 +66,16 @@ def test_quiet_start_sets_the_held_nodes():
     assert "nbias" not in osc.quiet_start(start[:-1] + ({},), 1e-9, 2.3)
 
 
+def test_quiet_start_puts_the_coupled_nodes_on_the_tank_phase():
+    # each at its mean, moved by its share of the half imbalance on its tank side
+    held = {"xvco.nbias": 0.4731}
+    coupled = {"xvco.dgp": (0.6, 0.83), "xbank.dn3": (0.96, 0.9)}
+    lines = osc.quiet_start((0.68, 1.0, 0.2, 0.8, 4e9, 1.0, held, coupled), 1e-9, 2.3).splitlines()
+    half = 0.5 * 2.3 * 0.8 / (2 * np.pi * 4e9 * 1e-9)
+    assert f".ic v(xvco.dgp)={0.6 + 0.83 * half:.4f} v(xbank.dn3)={0.96 - 0.9 * half:.4f}" in lines
+    assert lines[-1] == ".ic v(xvco.nbias)=0.4731"
+
+
 COIL_TANK = """* tank coil
 .subckt coil_tank a b vss
 l1      a       m       1.0n
@@ -116,8 +126,17 @@ def test_spice_numbers_with_suffixes():
 
 
 def test_held_nodes_are_saved():
-    for node in osc.HELD_NODES:
+    for node in osc.HELD_NODES + tuple(osc.COUPLED):
         assert f"v({node})" in osc.node_vectors()
+
+
+def test_held_deck_holds_the_tail_gate_and_the_closed_one_does_not(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    start = (0.68, 1.0, 0.2, 0.5, 4e9, 1.0, {"xvco.nbias": 0.4731, "xvco.amp": 0.4731})
+    held = osc.oscillator_deck(7, 0.6, start, (1e-9, 2.3))
+    closed = osc.oscillator_deck(7, 0.6, start, (1e-9, 2.3), held=False, stop=20e-9)
+    assert "vtailgate xvco.nbias 0 dc 0.47310" in held and "vtailgate" not in closed
+    assert "tran 2p 7.0000e-09" in held and "tran 2p 2.0000e-08" in closed
 
 
 # ------------------------------------------------------------------------------
@@ -213,47 +232,83 @@ def test_held_level_is_the_mean_over_the_late_whole_cycles():
     data = stress_data(7, [1.0] * 8)
     time = data["time"]
     # 0.40 V early, then 0.47 V with a ripple that only whole cycles cancel
-    for node in osc.HELD_NODES:
+    for node in osc.HELD_NODES + ("xvco.dgp",):
         data[f"v({node})"] = np.where(time < 2e-9, 0.40, 0.47) + 0.05 * np.sin(2 * np.pi * 4e9 * time)
     found = osc.measure_run(data, 7, 0, 4e-9)
     assert found["held"] == {node: pytest.approx(0.47, abs=1e-3) for node in osc.HELD_NODES}
+    # 0.47 V late, and a late swing of 0.1 V against the tank side's 0.9 V
+    assert found["coupled"]["xvco.dgp"] == (pytest.approx(0.47, abs=1e-3),
+                                            pytest.approx(0.1 / 0.9, rel=0.02))
 
 
-def test_a_run_carries_its_held_levels_into_the_next(monkeypatch):
+def test_loop_error_is_the_amplifier_output_over_the_last_cycles():
     data = stress_data(7, [1.0] * 8)
-    for node in osc.HELD_NODES:
-        data[f"v({node})"] = np.full_like(data["time"], 0.4731)
-    decks = []
+    time = data["time"]
+    data["v(xvco.amp)"] = np.where(time < 2.75e-9, 0.40, 0.4725) + 0.01 * np.sin(2 * np.pi * 4e9 * time)
+    found = osc.measure_run(data, 7, 0, 4e-9)
+    # the last eight cycles end at 3.75 ns: 1 ns at 0.4725 V of 2 ns, the rest at 0.40 V
+    assert found["error"] == pytest.approx(0.5 * (0.4725 + 0.40) - 0.47, abs=2e-4)
 
-    def fake_ngspice(self, code, vctrl, start, transient=True):
-        decks.append(osc.quiet_start(start, 1e-9, 2.3))
+
+def fake_points(monkeypatch, zero):
+    """Sweep.ngspice and the waveforms of a run whose loop error is zero at zero(code, vctrl)."""
+    decks = []
+    state = {}
+
+    def fake_ngspice(self, code, vctrl, start, transient=True, held=True, stop=osc.STOP):
+        decks.append((code, vctrl, start[6]["xvco.nbias"], stop))
+        state["error"] = -0.8 * (start[6]["xvco.nbias"] - zero(code, vctrl))
         self.vgate = 1.0
         return "fake", {"seconds": 1.0}
 
-    warms = []
-
-    def fake_settled(folder, header, code, vctrl, capacitance, warm, temperature):
-        # the settling run before the first run at each vctrl point
-        warms.append(warm)
-        held = {node: 0.4102 for node in osc.HELD_NODES}
-        return {"state": {"tank_cm": 0.68, "tail": 0.2, "swing": 0.55, "f": 4e9, "held": held},
-                "runs": 2, "wall": 3.0}
+    def fake_data(path):
+        data = stress_data(7, [1.0] * 8)
+        data["v(xvco.amp)"] = data["v(xvco.nbias)"] + state["error"]
+        return data
 
     measure = osc.measure_run
     monkeypatch.setattr(osc.Sweep, "ngspice", fake_ngspice)
-    monkeypatch.setattr(osc, "oscillator_run", fake_settled)
-    monkeypatch.setattr(osc, "read_wrdata", lambda path: data)
-    monkeypatch.setattr(osc, "measure_run", lambda found, code: measure(found, code, 0, 4e-9))
+    monkeypatch.setattr(osc, "read_wrdata", fake_data)
+    monkeypatch.setattr(osc, "measure_run", lambda data, code, start, stop: measure(data, code, 0, 4e-9))
+    return decks
+
+
+def test_a_point_searches_its_tail_gate_from_the_run_before(monkeypatch):
+    decks = fake_points(monkeypatch, lambda code, vctrl: 0.42 + 0.002 * code)
     sweep = osc.Sweep("unused", "unused", 1.2, 27.0)
-    sweep.run(7, 0.35)
-    sweep.run(7, 0.6)
-    assert warms[0] is None
-    for node in osc.HELD_NODES:
-        assert f"v({node})=0.4102" in decks[0]
-        # the new vctrl point settles from the levels the run before ended with
-        assert warms[1]["held"][node] == pytest.approx(0.4731)
-    # every ngspice run of the settling runs counts, two each here
-    assert sweep.count == 2 * len(warms) and sweep.wall == pytest.approx(3.0 * len(warms))
+    first = sweep.run(7, 0.35)
+    # a cold start from the guessed level, with longer runs after far steps
+    assert decks[0] == (7, 0.35, parts.COLD_TAIL, osc.LONG_STOP)
+    assert first["tail_gate"] == pytest.approx(0.434, abs=0.6e-3)
+    assert first["runs"] == len(decks)
+    decks.clear()
+    sweep.run(8, 0.35)
+    # the next band starts at the level found and closes in the short runs
+    assert decks[0][2] == pytest.approx(first["tail_gate"]) and decks[0][3] == osc.STOP
+    assert sweep.runs[(8, 0.35)]["tail_gate"] == pytest.approx(0.436, abs=0.6e-3)
+    sweep.run(9, 0.35)
+    # band 10 starts along the trend of bands 8 and 9 and needs one run
+    decks.clear()
+    sweep.run(10, 0.35)
+    assert len(decks) == 1 and decks[0][2] == pytest.approx(0.440, abs=0.6e-3)
+    assert sweep.count == 0  # ngspice is faked, so no run counts
+
+
+def test_a_seeded_sweep_moves_by_the_offset_of_the_last_shared_point(monkeypatch):
+    decks = fake_points(monkeypatch, lambda code, vctrl: 0.42 + 0.002 * code)
+    seed = osc.Sweep("unused", "unused", 1.2, 27.0)
+    for code in (4, 8, 12):
+        seed.run(code, 0.6)
+    decks[:] = []
+    fake_points(monkeypatch, lambda code, vctrl: 0.44 + 0.002 * code)
+    decks = fake_points(monkeypatch, lambda code, vctrl: 0.44 + 0.002 * code)
+    hot = osc.Sweep("unused", "unused", 1.2, 125.0, override=True, seed=seed)
+    hot.run(8, 0.6)
+    decks.clear()
+    hot.run(4, 0.6)
+    # 20 mV above the seed at band 8, so band 4 starts 20 mV above the seed's
+    assert decks[0][2] == pytest.approx(seed.runs[(4, 0.6)]["tail_gate"] + 0.02, abs=0.6e-3)
+    assert len(decks) == 1
 
 
 def test_a_missing_vector_fails():
@@ -509,16 +564,48 @@ def test_worst_peak_skips_runs_without_the_figure_and_fails_on_none():
 # Band search
 # ------------------------------------------------------------------------------
 
-def test_filled_table_scales_from_the_nearest_measured_band():
+def test_scaled_table_scales_from_the_nearest_band_run():
     reference = steady_table()
-    measured = {7: [f * 0.99 for f in reference[7]], 8: [f * 0.98 for f in reference[8]]}
-    table, flags = osc.filled_table(measured, reference)
-    assert table[7] == measured[7] and flags[7] == [True] * 3
+    centres = {7: reference[7][1] * 0.99, 9: reference[9][1] * 0.98}
+    table, flags = osc.scaled_table(centres, reference)
+    assert table[7] == pytest.approx([f * 0.99 for f in reference[7]])
+    assert flags[7] == [False, True, False] and flags[8] == [False] * 3
     assert table[0] == pytest.approx([f * 0.99 for f in reference[0]])
     assert table[15] == pytest.approx([f * 0.98 for f in reference[15]])
-    assert flags[0] == [False] * 3
+    # a tie goes to the lower code
+    assert table[8] == pytest.approx([f * 0.99 for f in reference[8]])
     with pytest.raises(MeasurementError):
-        osc.filled_table({}, reference)
+        osc.scaled_table({}, reference)
+
+
+class TrialSweep:
+    """Runs at VCTRL_CENTRE of a band table, recording the codes run."""
+
+    def __init__(self, table, temperature=125.0):
+        self.table, self.temperature = table, temperature
+        self.runs, self.order = {}, []
+
+    def run(self, code, vctrl):
+        self.order.append(code)
+        self.runs[(code, vctrl)] = {"f": self.table[code][1]}
+        return self.runs[(code, vctrl)]
+
+    def vhold(self):
+        return 0.6
+
+
+def test_searched_bands_run_the_trial_codes_and_the_next_band_alone():
+    # 1.24 % slow at the other end: band 7 at 4.0095 GHz is kept, and band 8
+    # at 3.960 GHz fails by more than one count
+    reference = steady_table(top=4.41e9)
+    hot = {code: [f * 0.98756 for f in reference[code]] for code in osc.BANDS}
+    sweep = TrialSweep(hot)
+    assert osc.searched_bands("typ", 1.2, sweep, reference) == [7]
+    assert sorted(sweep.order) == [4, 6, 7, 8]
+    # the same table as the reference needs no band beyond the trials and band 9
+    sweep = TrialSweep(reference)
+    assert osc.searched_bands("typ", 1.2, sweep, reference) == [8]
+    assert sorted(sweep.order) == [8, 9, 10, 12]
 
 
 def test_deciding_bands_add_the_next_lower_band():
@@ -541,3 +628,25 @@ def test_search_within_one_count_of_the_threshold_can_end_on_either_band():
     assert osc.selectable_bands("typ", 1.2, 0.6, table, flags) == [8, 9]
 
 
+
+
+def test_bank_drain_levels_stay_within_their_band(monkeypatch):
+    decks = fake_points(monkeypatch, lambda code, vctrl: 0.42 + 0.002 * code)
+    sweep = osc.Sweep("unused", "unused", 1.2, 27.0)
+    sweep.run(3, 0.35)
+    coupled = sweep.runs[(3, 0.35)]["start"][7]
+    assert set(coupled) == set(osc.COUPLED)
+    # band 4 switches other bits, so only the detector gates carry over
+    assert set(sweep.first_start(4, 0.35)[7]) == {"xvco.dgp", "xvco.dgn"}
+    # band 3 at another vctrl keeps them all
+    assert sweep.first_start(3, 0.6)[7] is coupled
+
+
+def test_search_takes_a_band_within_the_resolution_of_the_count_boundary_either_way():
+    # band 9 at 31.5 MHz below 4.0 GHz lies 0.25 MHz past one count (31.25 MHz),
+    # inside the bench's 1 MHz, so the search may end on it; at 33 MHz it may not
+    flags = {code: [True] * 3 for code in osc.BANDS}
+    near = steady_table(top=4.4185e9)
+    assert osc.selectable_bands("typ", 1.2, 0.6, near, flags) == [8, 9]
+    far = steady_table(top=4.417e9)
+    assert osc.selectable_bands("typ", 1.2, 0.6, far, flags) == [8]

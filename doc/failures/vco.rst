@@ -402,3 +402,62 @@ trial runs, the swing moved from 0.472 to 0.606 V and the frequency by
 capacitors it moved by -153 MHz/V, so the core's own capacitance turns
 amplitude into frequency, and the varactor takes back part of it. The levers left are a lower loop bandwidth with a
 fast start-up mode, and a detector with more signal per unit of noise.
+
+16. Oscillator runs that waited for the amplitude loop
+======================================================
+
+With the amplitude loop in the core, every oscillator run of the benches
+had to wait for the loop to settle. A run that started 10 mV off its tail
+gate rang for about 15 ns, and each new band, vctrl point or temperature
+was first run for 40 to 150 ns until the tail gate moved by under 2 mV
+(note 14). In the clean-clone CI run of 4ac2b2d these runs took 60 to
+75 % of the ngspice time of the oscillator and model benches, and CI took
+131 minutes.
+
+The benches now break the loop for each run. A bench source holds the tail
+gate (xvco.nbias) for the length of one run, and a secant over such runs
+(find_tail_gate in benches/parts.py) moves it to where the closed loop
+rests. The error is the amplifier's output less the tail gate, the drop
+across the 2 kOhm filter resistor, which is zero only where the amplifier
+drives no current into the tail gate. pk less rep was tried first as the
+error. At typ, band 9, 0.6 V its zero lay at a tail gate of 0.4248 V, while
+a 40 ns run of the closed loop came to rest at 0.4265 V with pk 3.3 mV
+above rep, the amplifier's own offset. The swing at the first level is 2 %
+smaller. The held source's current was tried as well, but it rings from
+time step to time step by about 1.5 uA, against 0.4 uA for each millivolt
+of tail gate.
+
+A run whose start lies more than 3 mV of tail gate from its level, or
+comes from a guess or from another temperature, has not settled by its
+window, so it never ends a search, and the run after it confirms or
+corrects it. The error of a settled run still scatters by 0.2 to 0.3 mV,
+which is about 0.6 mV of tail gate at 125 C, where the loop gain is lower.
+A search therefore also ends at two settled runs close to either side of
+the zero. The vctrl ramp of a capacitance run then runs closed from the
+level found, because the loop follows the swing's change with vctrl faster
+than the PLL moves vctrl. With the tail gate held through the ramp, band 9
+at typ read 0.493 pF of vctrl capacitance at 0.6 V, against 0.474 pF closed.
+A closed ramp started 2 mV above the level read 0.416 pF, the value before
+the change, because the loop still settled during the ramp.
+
+The detector gates and the bank's drains are AC-coupled nodes whose DC
+level settles through their resistors over tens of nanoseconds. The
+oscillator bench starts each at its running mean plus its share of the tank
+side's imbalance at the start. A bank drain's level carries over only
+within its band, because another code switches other bits. A start that
+carried them from band 3 to band 4 at typ left a search that never closed.
+
+A band whose frequency at vhold lies within 1 MHz of either end of the
+count boundary is taken to end the search either way, because a 7 ns run
+reads a frequency only to about that. At typ, band 9 at 125 C read
+3.9686 GHz, 0.15 MHz under the boundary of 3.96875 GHz, so without this
+rule the band chosen hot and run cold became band 8 alone (0.591 V) where
+the bench before had also taken band 9 (0.706 V).
+
+Frequencies of a 7 ns run still read high against longer runs. At typ,
+band 0 at 0.6 V fell by 1.9 MHz over a 30 ns run from the same start, held
+or closed, as vgate and the varactor gates settled over tens of
+nanoseconds after the tank started. Starting the bank drains and the
+varactor gates at their running levels did not change it. The bench
+before the change read the same way, so frequencies agree between the two
+only to 1 to 2 MHz.

@@ -130,12 +130,12 @@ listed first.
 
 | Command | What it does |
 |---|---|
-| `make loop CORNER=typ` | The loop bench at one corner (typ, slow or fast): block measurements, the model, the settling run and the ten-cycle run. It ends by printing lock, static phase error and power with their corner, and exits non-zero only when a run fails. |
+| `make loop CORNER=typ` | The loop bench at one corner (typ, slow or fast): block measurements, the model, the settling run and the ten-cycle run. It shows the bench's progress lines as they come, ends by printing lock, static phase error and power with their corner, and exits non-zero only when a run fails. |
 | `make test` | The pytest cases of the measurement code, the model and the logic bench's helpers. |
 | `make layout` | Draws the bank into `build/bank/bank.gds`, extracts it and merges the switch fingers. |
 | `make bank` | The bank's own sign-off (DRC, LVS, extraction, code steps), then the osc and loop benches at typ on the extracted bank. |
 | `make corners` | The loop bench at typ, slow and fast. |
-| `make sim BENCH=osc CORNER=slow` | One sign-off bench (osc, pump, model, loop or logic) at one corner. |
+| `make sim BENCH=osc CORNER=slow` | One sign-off bench (osc, pump, model, loop, budget or logic) at one corner, with its progress lines as they come. |
 | `make logic` | The logic bench: pll_ctrl in Icarus closed around the loop model. |
 | `make bench BENCH=pump CORNER=slow` | One block bench of `benches/blocks/` at one corner. |
 | `make signoff` | The whole sign-off run of both configurations, as CI runs it. |
@@ -183,14 +183,22 @@ The benches are listed in the following table.
 
 | Bench | Script | What it measures |
 |---|---|---|
-| osc | `benches/osc.py` | Every band at vctrl 0.35, 0.6 and 0.85 V and at further points where a band needs them, lock voltages between simulated points, device voltages, the amplitude at -40, 27 and 125 C, the lock voltage after calibration at the other temperature end |
+| osc | `benches/osc.py` | Every band at vctrl 0.35, 0.6 and 0.85 V and at further points where a band needs them, lock voltages between simulated points, device voltages, the amplitude at -40, 27 and 125 C, the lock voltage after calibration at the other temperature end, where only the search's trial bands are run; a closed-loop run from a level found with the tail gate held |
 | pump | `benches/pump.py` | pfd, pump and filter: static phase error (also under 30 mismatch samples), pump gain near lock, Icp, mismatch, slip threshold |
-| model | `benches/loop.py --model` | Block runs at the corner, then the loop model: bandwidth and phase margin of the sampled loop gain with the measured pump gain, also at the lock points after calibration at the other temperature end, cold start, relock, reference spur, vmon thresholds |
+| model | `benches/loop.py --model` | Block runs at the corner, then the loop model: bandwidth and phase margin of the sampled loop gain with the measured pump gain, also at the lock points after calibration at the other temperature end (from the search's trial bands run there), cold start, relock, reference spur, vmon thresholds |
 | loop | `benches/loop.py` | The model bench's runs, the settling run, the ten-cycle run on transistors, and the model against the settling run |
 | logic | `tb/run_logic.py` | pll_ctrl closed around the event-driven model in Icarus, and the reset test |
 | budget | `benches/budget.py` | Jitter and phase noise by source through the loop model, from the oscillator's impulse sensitivity and .noise of the core, pump and R1 (an estimate) |
 | flow | `flow/run.py` | pll_ctrl through the stock OpenROAD flow: routing, DRC and antenna violations, setup and hold slack at slow and fast with a 5 % derate, core area |
 | bank | `benches/bank.py` | The extracted bank alone in the tank at 4 GHz: differential capacitance of all 16 codes and the largest deviation of a code step from the mean step (configuration `signoff/bank.toml`) |
+
+No oscillator run waits for the amplitude loop to settle. Each run holds the
+loop's tail gate with a bench source, and a secant over runs of 7 to 10 ns
+(`find_tail_gate` in `benches/parts.py`) moves it to the level at which the
+amplifier drives no current into the filter resistor, where the closed loop
+rests. The vctrl ramp of a capacitance run then runs with the loop closed
+from that level. One closed-loop run a corner in the oscillator bench shows
+that the loop stays at the level found (row amplitude_loop_rest).
 
 ## 5 Documents
 
