@@ -12,7 +12,7 @@ SIM      = $(RUNPATH) $(PYTHON) benches/progress.py
 KIT     := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 KLAYOUT := KLAYOUT_PATH=$(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: setup test layout gds bank layout-plot flow budget phase-noise-plot crossings datasheet loop corners sim logic bench signoff results plots clean
+.PHONY: setup test layout gds bank layout-plot flow budget phase-noise-plot crossings datasheet loop corners sim logic bench signoff results plots compare clean
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -113,6 +113,11 @@ results: setup
 # Tuning curve and lock transient from a loop run, e.g. RUN=build/signoff/lugtank/spec/loop/typ
 plots: setup
 	$(RUNPATH) $(PYTHON) doc/plots.py $(RUN)
+
+# Figures of the osc and model benches in two runs side by side, each run given as a
+# bench log with {bench} and {corner}, e.g. BEFORE=old/spec/{bench}/{corner}/command.log
+compare:
+	python3 doc/compare_runs.py "$(BEFORE)" "$(AFTER)" $(OUT) osc model $(if $(NOTE),--note "$(NOTE)")
 
 # Layout picture from a built GDS, e.g. GDS=build/bank/bank.gds RUN="CI run of 1a2b3c4"
 GDS ?= build/bank/bank.gds

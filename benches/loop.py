@@ -35,7 +35,7 @@ from parts import (BANK_SHUNT, BENCH_PARTS, CLOCK_LOADS, F_REF, F_RESOLVED, F_TA
                    GATE_SLOPE, LOGIC_LOAD, N_DIV, OUTPUT_LOAD, T_REF, TAIL_GATE, VCTRL_CENTRE,
                    VCTRL_POINTS, analysis_temperatures, bias_loads, band_logic, control,
                    held_trend, includes, logic, oscillator_core, oscillator_run, pump_run, say,
-                   warm_start)
+                   search_parameters, warm_start)
 from pump import Bench as PumpBench                                          # noqa: E402
 from pump import gain_ratio                                                  # noqa: E402
 
@@ -178,21 +178,31 @@ def measure_centres(folder, header, vctrl=VCTRL_CENTRE, temperature=None):
     """Every band at vctrl, frequency only, from a cold start of the first trial band.
 
     Each band starts warm from its neighbour nearer the first trial band,
-    with the tail gate along the trend of the two bands before.
+    with the tail gate along the trend of the two bands before. The bands
+    above and below the first run side by side, each in a run folder of its
+    own.
     """
     first = oscillator_run(folder, header, START_BAND, vctrl, capacitance=False,
                            temperature=temperature)
-    centres = {START_BAND: first}
-    slope = first["slope"]
-    for order in (range(START_BAND + 1, len(BANDS)), range(START_BAND - 1, -1, -1)):
-        warm, before = first["state"], None
+
+    def side(order, name):
+        place = spice.prepare(os.path.join(folder, f"centres_{name}"))
+        found, warm, before, slope = {START_BAND: first}, first["state"], None, first["slope"]
         for code in order:
             if before is not None:
                 warm = dict(warm, held=held_trend(warm["held"], before["held"]))
-            centres[code] = oscillator_run(folder, header, code, vctrl, capacitance=False,
-                                           warm=warm, temperature=temperature, slope=slope)
-            slope = centres[code]["slope"]
-            before, warm = centres[code - order.step]["state"], centres[code]["state"]
+            found[code] = oscillator_run(place, header, code, vctrl, capacitance=False,
+                                         warm=warm, temperature=temperature, slope=slope)
+            slope = found[code]["slope"]
+            before, warm = found[code - order.step]["state"], found[code]["state"]
+        return found
+
+    centres = {}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(side, range(START_BAND + 1, len(BANDS)), "up"),
+                pool.submit(side, range(START_BAND - 1, -1, -1), "down")]
+        for job in jobs:
+            centres.update(job.result())
     return dict(sorted(centres.items())), first["state"], first["seconds"]
 
 
@@ -705,12 +715,13 @@ def measure_oscillator(folder, header):
 
 def measure_blocks(folder, header, vdd, blocks):
     """The other block measurements of the model, added to blocks."""
+    if "start" not in blocks:
+        say("start-up")
+        blocks["start"] = start_run(folder, header, vdd)
     say("pump and filter")
     blocks["currents"], blocks["r1"], _ = pump_run(folder, header, vdd)
     blocks["filter"] = filter_run(folder, header, vdd)
     blocks["vmon"] = vmon_run(folder, header, vdd)
-    say("start-up")
-    blocks["start"] = start_run(folder, header, vdd)
     say("divider")
     swing = blocks["curves"][blocks["preset"]][VCTRL_CENTRE]["amplitude"]
     blocks["divider"] = divider_run(folder, header, vdd, swing)
@@ -852,6 +863,15 @@ def scaled_centres(centres, measured):
     return frequencies
 
 
+def drift_parameters(corner, vdd, blocks):
+    """Loop parameters for the band search at the other temperature ends: the bands at
+    0.6 V, vhold from the start-up run, the rest plan values."""
+    table = {code: [run["f"]] * len(VCTRL_POINTS) for code, run in blocks["centres"].items()}
+    flags = {code: [vctrl == VCTRL_CENTRE for vctrl in VCTRL_POINTS] for code in table}
+    return search_parameters(corner, vdd, float(blocks["start"]["vhold"]), table, flags,
+                             "model bench: band search at the other temperature ends")
+
+
 def drift_figures(params, chosen):
     figures = {}
     for end, bands in chosen.items():
@@ -984,9 +1004,18 @@ def main(arguments):
         ten_job = background.submit(ten_cycle_runs, spice.prepare(os.path.join(folder, "ten_cycle")),
                                     header, vdd, code, vstart, blocks["curves"][code][nearest]["state"])
 
+    # The search at the other temperature ends needs only the bands at 0.6 V
+    # and vhold, so it runs beside the other block runs in its own folders.
+    say("start-up")
+    blocks["start"] = start_run(folder, header, vdd)
+    drift_pool = ThreadPoolExecutor(max_workers=1)
+    drift_job = drift_pool.submit(drift_bands, folder, header,
+                                  drift_parameters(corner, vdd, blocks), temperature,
+                                  blocks["centres"])
     measure_blocks(folder, header, vdd, blocks)
-    chosen = drift_bands(folder, header, loop_parameters(corner, vdd, blocks), temperature,
-                         blocks["centres"])
+    complete_bands(folder, header, corner, vdd, blocks)
+    chosen = drift_job.result()
+    drift_pool.shutdown()
     drifted = sorted(set().union(*chosen.values()))
     params = complete_bands(folder, header, corner, vdd, blocks, drifted)
     params.to_json(os.path.join(os.environ["SIGNOFF_DIR"], "params.json"))

@@ -14,14 +14,13 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from measure import spice                                           # noqa: E402
 from measure.waveform import MeasurementError, average, crossings, read_wrdata  # noqa: E402
-from model.params import LoopParameters                             # noqa: E402
 from model.sequence import FIRST_TRIAL, search_bands, search_trials   # noqa: E402
 from parts import (BENCH_PARTS, CLOCK_LOADS, COLD_COMMON, COLD_RUNS, COLD_SWING,  # noqa: E402
-                   COLD_TAIL, F_REF, F_RESOLVED, F_TARGET, GATE_FAR, GATE_RUNS, GATE_SLOPE,
-                   HELD_NODES, N_DIV, TAIL_GATE, VCTRL_CENTRE, VCTRL_POINTS,
-                   analysis_temperatures, coil_at, coil_imbalance, find_tail_gate, held_levels, held_start, held_trend, includes, logic,
-                   loop_error, tank_start, tail_gate_source, oscillator_core, say,
-                   trap_correction)
+                   COLD_TAIL, F_RESOLVED, F_TARGET, GATE_FAR, GATE_RUNS, GATE_SLOPE,
+                   HELD_NODES, TAIL_GATE, VCTRL_CENTRE, VCTRL_POINTS, analysis_temperatures,
+                   coil_at, coil_imbalance, find_tail_gate, held_levels, held_start, held_trend,
+                   includes, logic, loop_error, oscillator_core, say, search_parameters,
+                   tail_gate_source, tank_start, trap_correction)
 
 # ------------------------------------------------------------------------------
 # Bench settings
@@ -56,12 +55,6 @@ CORE_DEVICES = {
     "xmvn":   ("vctrl",  "xvco.gn",     "vctrl"),
 }
 
-# The search reads only the bands and vhold. The rest of the parameters
-# are the plan's values, which the parameter checks need.
-PLAN_VALUES = {"icp": {"vctrl": list(VCTRL_POINTS), "up": [150e-6] * 3, "dn": [150e-6] * 3},
-               "r1": 13.8e3, "c1": 19e-12, "c2": 0.3e-12, "divider_delay": 0.7e-9,
-               "restart_edges": 1, "bias_start": 0.5e-6, "reset_pulse": 200e-12,
-               "vmon_low": 0.33, "vmon_high": 0.87, "slip_threshold": 1e-9, "ripple": None}
 SEARCH_NOTE = "oscillator bench: bands and vhold measured, cvar not, the rest plan values"
 
 BANK_NODES = [f"xbank.{side}{bit}" for bit in range(4) for side in ("dp", "dn")]
@@ -638,16 +631,9 @@ def scaled_table(centres, reference):
     return table, flags
 
 
-def search_parameters(corner, vdd, vhold, table, flags):
-    bands = [{"f": [float(f) for f in table[code]], "cvar": [0.0] * 3,
-              "measured": list(flags[code])} for code in BANDS]
-    return LoopParameters(corner=corner, vdd=vdd, f_ref=F_REF, n_div=N_DIV, vhold=vhold,
-                          bands=bands, notes=SEARCH_NOTE, **PLAN_VALUES)
-
-
 def selectable_bands(corner, vdd, vhold, table, flags):
     """Codes that the band search can end on, by the model's search rule."""
-    params = search_parameters(corner, vdd, vhold, table, flags)
+    params = search_parameters(corner, vdd, vhold, table, flags, SEARCH_NOTE)
     return sorted(result.band for result in search_bands(params, margin=F_RESOLVED))
 
 
@@ -662,7 +648,8 @@ def searched_bands(corner, vdd, sweep, reference):
     while True:
         centres = {code: run["f"] for (code, vctrl), run in sweep.runs.items()
                    if vctrl == VCTRL_CENTRE}
-        params = search_parameters(corner, vdd, sweep.vhold(), *scaled_table(centres, reference))
+        params = search_parameters(corner, vdd, sweep.vhold(), *scaled_table(centres, reference),
+                                   SEARCH_NOTE)
         missing = sorted(set(search_trials(params, margin=F_RESOLVED)) - set(centres))
         if not missing:
             break

@@ -15,6 +15,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from measure import spice                                           # noqa: E402
 from measure.waveform import MeasurementError, average, crossings, read_wrdata, window  # noqa: E402
+from model.params import LoopParameters                             # noqa: E402
 
 ROOT = spice.ROOT
 
@@ -64,13 +65,29 @@ GATE_RUNS     = 10          # held runs a search may take
 COLD_RUNS     = 12          # the same from a cold start
 GATE_RANGE    = (0.2, 0.9)  # V, tail gate levels a search may try
 GATE_FAR      = 3e-3        # V, step after which a run has not settled
-GATE_STEP     = 8e-3        # V, largest step of a search
+GATE_STEP     = 20e-3       # V, largest step of a search
 GATE_SLOPES   = (-4.0, -0.15)   # secants outside these come from runs not yet settled
+
+# The band search reads only the bands and vhold. The rest of the parameters
+# are the plan's values, which the parameter checks need.
+PLAN_VALUES = {"icp": {"vctrl": list(VCTRL_POINTS), "up": [150e-6] * 3, "dn": [150e-6] * 3},
+               "r1": 13.8e3, "c1": 19e-12, "c2": 0.3e-12, "divider_delay": 0.7e-9,
+               "restart_edges": 1, "bias_start": 0.5e-6, "reset_pulse": 200e-12,
+               "vmon_low": 0.33, "vmon_high": 0.87, "slip_threshold": 1e-9, "ripple": None}
 
 # The extracted bank's resistor bodies are nets held to ground by 1e15 Ohm
 # alone, on which the ten-cycle run's operating point failed at fast. Every
 # deck with the bank shunts each node with 1e12 Ohm (1 pA/V) instead.
 BANK_SHUNT    = ".options rshunt=1e12"
+
+
+def search_parameters(corner, vdd, vhold, table, flags, notes):
+    """Loop parameters for the band search alone: table[code] holds a band's frequencies at
+    VCTRL_POINTS and flags[code] which of them were measured."""
+    bands = [{"f": [float(f) for f in table[code]], "cvar": [0.0] * len(VCTRL_POINTS),
+              "measured": list(flags[code])} for code in sorted(table)]
+    return LoopParameters(corner=corner, vdd=vdd, f_ref=F_REF, n_div=N_DIV, vhold=vhold,
+                          bands=bands, notes=notes, **PLAN_VALUES)
 
 
 def say(text):

@@ -149,12 +149,13 @@ the first design the oscillator gave 0.068 ps at slow and 0.044 ps at typ
 
 The oscillator runs at the preset band and its lock voltage, on
 transistors with the bank and coils of the oscillator runs. Each state of
-the traps (in place or shorted) first gets a settled start. A 40 ns run at
-the lock voltage starts from the preset band's run at 0.6 V, and 10 ns runs
-from the state each run ends with follow until one moves the tail gate by
-at most 1 mV. Every kick run starts from that state, and its tail gate must
-stay within 1 mV of its start level, averaged over each cycle, until the
-first kick at 6 ns. The largest move was 0.13 mV with the traps and
+the traps (in place or shorted) first gets a settled start. Runs of 10 ns
+at the lock voltage hold the amplitude loop's tail gate with a bench source,
+from the level of the preset band's run at 0.6 V, and a secant over them
+finds the level at which the amplifier drives no current into the tail
+gate, where the closed loop rests. Every kick run starts from that state
+with the loop closed, and its tail gate must stay within 1 mV of its start
+level, averaged over each cycle, until the first kick at 6 ns. The largest move was 0.13 mV with the traps and
 0.21 mV without them at slow, and 0.20 and 0.12 mV at typ
 (budget.kick_tail_drift_mv and budget.kick_tail_drift_notrap_mv).
 

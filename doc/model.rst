@@ -185,12 +185,16 @@ hold switches are taken as ideal.
 
 The band is chosen once, at power-up, so a loop calibrated at one end of
 -40 to 125 C and run at the corner locks in a band that the corner's own
-search may never choose. The model bench therefore runs every band at vhold
-at each end of the range other than the corner's own temperature, with the
-corner's vhold, since vhold is a resistor ratio of the supply.
-``model.worst.search_bands_at`` finds the bands that the search can choose
-from those frequencies, and the bench measures their tuning curves at the
-corner. The bandwidth, phase margin and spur are also taken for each of
+search may never choose. The model bench therefore runs the search's trial
+bands at vhold at each end of the range other than the corner's own
+temperature, with the corner's vhold, since vhold is a resistor ratio of the
+supply. ``model.worst.search_trials_at`` names the trial bands that the
+search can visit, from the bands run so far and the rest scaled from the
+corner, until every band it visits has been run. A band within 1 MHz of
+either end of the count boundary, the resolution of a short oscillator run,
+is taken to end the search either way. ``model.worst.search_bands_at`` then
+finds the bands that the search can choose, and the bench measures their
+tuning curves at the corner. The bandwidth, phase margin and spur are also taken for each of
 these drifted bands at its lock voltage at the corner. A drifted band that
 cannot reach 4.0 GHz at the corner has no lock point, so the model gives
 none of these three figures and stops with an error. The lock and relock

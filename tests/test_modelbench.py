@@ -2,6 +2,7 @@
 # test_modelbench.py     known-answer cases for the model bench measurements
 # ==============================================================================
 import math
+import os
 
 import numpy as np
 import pytest
@@ -579,27 +580,30 @@ def test_bench_needs_the_temperature(monkeypatch, capsys):
     assert "SIGNOFF_TEMP" in capsys.readouterr().err
 
 
-def test_measure_centres_starts_each_band_along_the_trend_of_its_neighbours(monkeypatch):
-    started = {}
-    slopes = []
+def test_measure_centres_starts_each_band_along_the_trend_of_its_neighbours(monkeypatch,
+                                                                            tmp_path):
+    started, slopes, folders = {}, {}, {}
 
     def fake_run(folder, header, code, vctrl, capacitance, warm=None, temperature=None,
                  slope=parts.GATE_SLOPE):
         started[code] = None if warm is None else warm["held"]["xvco.nbias"]
-        slopes.append(slope)
+        slopes[code], folders[code] = slope, os.path.basename(folder)
         return {"f": 4e9, "seconds": 1.0, "slope": -0.5 - 0.01 * code,
                 "state": {"held": {"xvco.nbias": 0.40 + 0.01 * code}}}
 
     monkeypatch.setattr(loop, "oscillator_run", fake_run)
-    centres, _, _ = loop.measure_centres("folder", "header")
+    centres, _, _ = loop.measure_centres(str(tmp_path), "header")
     assert sorted(centres) == list(range(16))
     assert started[loop.START_BAND] is None
     # the first neighbours start from the first band, the next along the trend
     assert started[9] == pytest.approx(0.48) and started[7] == pytest.approx(0.48)
     assert started[10] == pytest.approx(0.50) and started[6] == pytest.approx(0.46)
     assert started[0] == pytest.approx(0.40) and started[15] == pytest.approx(0.55)
-    # each run takes the secant slope of the run before
-    assert slopes[:3] == [parts.GATE_SLOPE, pytest.approx(-0.58), pytest.approx(-0.59)]
+    # each run takes the secant slope of the run before it on its side
+    assert slopes[8] == parts.GATE_SLOPE and slopes[9] == slopes[7] == pytest.approx(-0.58)
+    assert slopes[10] == pytest.approx(-0.59) and slopes[6] == pytest.approx(-0.57)
+    # the two sides run in folders of their own
+    assert folders[9] == "centres_up" and folders[7] == "centres_down"
 
 
 def test_measure_curve_ramps_the_centre_at_once_and_searches_the_rest(monkeypatch):
@@ -628,3 +632,12 @@ def test_flat_tells_a_creeping_swing_from_a_settled_one():
     assert loop.flat(time, settled, 20e-9, 0.01)
     with pytest.raises(MeasurementError):
         loop.flat(time, np.full_like(time, np.nan), 20e-9, 0.01)
+
+
+def test_drift_parameters_take_the_bands_at_0_6_v_and_vhold_of_the_start_up_run():
+    found = blocks()
+    found["start"]["vhold"] = 0.6012
+    params = loop.drift_parameters("typ", 1.2, found)
+    assert params.vhold == 0.6012
+    assert params.frequency(9, 0.6012) == pytest.approx(found["centres"][9]["f"])
+    assert params.measured(9) is False

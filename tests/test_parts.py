@@ -83,7 +83,7 @@ def test_secant_finds_a_known_zero():
 
 
 def test_secant_steps_at_most_its_largest_step_toward_a_far_zero():
-    # 45 mV away: saturated steps of 8 mV, then the secant
+    # 45 mV away: a saturated step of GATE_STEP, then the secant
     run, levels = plant(0.495)
     level, _, _, count = parts.find_tail_gate(run, 0.45)
     assert level == pytest.approx(0.495, abs=0.6e-3)

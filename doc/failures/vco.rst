@@ -445,7 +445,8 @@ level settles through their resistors over tens of nanoseconds. The
 oscillator bench starts each at its running mean plus its share of the tank
 side's imbalance at the start. A bank drain's level carries over only
 within its band, because another code switches other bits. A start that
-carried them from band 3 to band 4 at typ left a search that never closed.
+carried them from band 3 to band 4 at typ left a search that had not
+closed after six runs.
 
 A band whose frequency at vhold lies within 1 MHz of either end of the
 count boundary is taken to end the search either way, because a 7 ns run
@@ -453,6 +454,24 @@ reads a frequency only to about that. At typ, band 9 at 125 C read
 3.9686 GHz, 0.15 MHz under the boundary of 3.96875 GHz, so without this
 rule the band chosen hot and run cold became band 8 alone (0.591 V) where
 the bench before had also taken band 9 (0.706 V).
+
+A search takes no step longer than 20 mV, because far from its zero the
+amplifier's output sits at a rail and the error no longer tells the
+distance. An 8 mV bound took ten runs from the cold guess at fast, and
+without a bound a secant through two unsettled runs at -40 C threw the
+search at slow out of the tail gate's range.
+
+At the other end of the temperature range the oscillator bench now runs
+only the search's own trial bands at 0.6 V, with the band below the one
+chosen, instead of the bands that decide the search at all three vctrl
+points, and then the three points of the bands that the drift rows use.
+The model bench runs the search's trial bands at vhold there instead of all
+16 bands. The start-up figure takes a 120 ns growth run where the swing's
+last 20 ns lie within 1 % of their mean, and the 300 ns run otherwise. At
+slow the loop brings the swing down from 0.77 V at full tail current to
+0.50 V over some 250 ns, at about 1.5 mV/ns near 100 ns. settled_at's own
+test passed a 120 ns run there and gave 65.5 ns of growth against 163.5 ns
+from the 300 ns run.
 
 Frequencies of a 7 ns run still read high against longer runs. At typ,
 band 0 at 0.6 V fell by 1.9 MHz over a 30 ns run from the same start, held

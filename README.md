@@ -146,6 +146,7 @@ listed first.
 | `make budget CORNER=slow` | The jitter budget by source at one corner (an estimate). |
 | `make phase-noise-plot RUN_DIR=build/budget/slow RUN="..."` | Redraws `doc/phase_noise_slow.png` from a budget run. |
 | `make crossings` | The block benches at the crossings of the ranges, outside CI (`doc/crossings.rst`). |
+| `make compare BEFORE=... AFTER=... OUT=...` | Writes an RST table of every figure of the osc and model benches in two runs, before and after, at each corner. |
 | `make datasheet RUN="..."` | Writes `doc/datasheet.rst` from the last sign-off run, with the area report. |
 
 ## 4 Sign-off
