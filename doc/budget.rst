@@ -155,9 +155,15 @@ from the level of the preset band's run at 0.6 V, and a secant over them
 finds the level at which the amplifier drives no current into the tail
 gate, where the closed loop rests. Every kick run starts from that state
 with the loop closed, and its tail gate must stay within 1 mV of its start
-level, averaged over each cycle, until the first kick at 6 ns. The largest move was 0.13 mV with the traps and
-0.21 mV without them at slow, and 0.20 and 0.12 mV at typ
-(budget.kick_tail_drift_mv and budget.kick_tail_drift_notrap_mv).
+level, averaged over each cycle, until the first kick at 6 ns. In the
+clean-clone CI run of 98be868 the largest move was 0.31 mV with the traps
+and 0.26 mV without them at slow, and 0.43 and 0.05 mV at typ
+(budget.kick_tail_drift_mv and budget.kick_tail_drift_notrap_mv). Until
+that run the settled start came from closed-loop runs of 40 and 10 ns, as
+in the run of 2da019e that the tables of this document come from. In the run
+of 98be868 every jitter share of the table of section 3 lay within
+0.004 ps of its figure there (0.478 ps in all at slow, 0.444 ps at typ),
+and L(1 MHz) of the free-running oscillator at typ read -103.5 dBc/Hz.
 
 In one transient for each source, 20 charge kicks of 50 fC (a 6 ps
 triangle) land 12 cycles apart, each a twentieth of a cycle later in the

@@ -15,13 +15,15 @@ fixed. A second reading of the plan and the specification added the cases
 S-1 to S-3, a reading of the plan with the figures of the first transistor
 loop added DR-12 to DR-14, and a review of that first loop added the repairs
 R-1 to R-6. A review of the landed loop with the extracted bank added R-7
-and R-8. The tables below keep each finding with its severity, its fix and
-the run that covers it.
+and R-8, and a reading of the amplitude-regulated core R-12 and DR-23. The
+tables below keep each finding with its severity, its fix and the run that
+covers it.
 
 Every figure of sections 2 and 3 comes from the clean-clone CI run of commit
 af83b2a on 2026-12-20 (`signoff run signoff/lugtank.toml` on a clean clone),
 from the bench and corner given. The figures of section 4 come from the
-clean-clone CI run of commit 2da019e on 2026-12-21.
+clean-clone CI run of commit 2da019e on 2026-12-21, and those of section 5
+from that of commit 98be868 on the same day.
 "Schematic" means the SPICE netlists of the blocks with estimated wire loads,
 not an extracted layout. Model figures come from the loop model fitted at each
 corner to block runs on the schematic.
@@ -281,11 +283,66 @@ the faults below.
      - wrong figure
      - Bandwidth and phase margin come from L(z) on the unit circle, with the
        pump gain measured near lock as the detector gain. The model bench
-       runs every band at vhold at the other temperature end, and the
-       bands the search would choose there join the worst-case sweep at
-       their lock voltage at the corner.
+       runs the bands of the search at vhold at the other temperature end
+       (every band until R-12), and the bands the search would choose
+       there join the worst-case sweep at their lock voltage at the corner.
      - Model bench: pump gain 1.137 / 1.186 / 1.104 at typ / slow / fast;
        bandwidth 3.99 / 3.67 / 4.40 MHz, phase margin 63.2 / 62.6 / 63.2
        degrees, the fast figures set by band 10 at 0.516 V, a band chosen at
        125 C and run at -40 C.
 
+
+5 Review of the amplitude-regulated core
+----------------------------------------
+
+A reading of the landed amplitude loop (commit 4ac2b2d) and its CI time
+found the faults below. R-11 and the plan's cases DR-20 to DR-22, on the
+loop's phase noise and its boost from the controller, stand open with the
+narrow amplitude loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-12
+     - A clean-clone CI run of 4ac2b2d took 131 minutes on 8 cores, 74 for
+       the rows and 56 for the faults, against the 30-minute aim and a
+       120-minute limit. 60 to 75 % of the oscillator and model benches'
+       ngspice time went to runs of 40 to 150 ns that waited for the
+       amplitude loop to settle, the loop bench started 36 minutes in, and
+       the fault on the V/I resistor reran the model bench at every corner
+       after the rows.
+     - blocks every landing
+     - The closed-loop rows stand first in the locked limits, so the loop
+       bench starts first. Every oscillator run holds the tail gate with a
+       bench source, and a secant over runs of 7 to 10 ns finds the level
+       at which the loop rests. At the other temperature end only the
+       search's trial bands are run. The model bench runs the bands above
+       and below its first band side by side, and its search at the other
+       temperature ends beside its other block runs. Design failures of the
+       oscillator, note 16.
+     - CI time, README section 4: 36 minutes (rows 1572 s, faults 515 s).
+       Row amplitude_loop_rest: the tail gate of a 20 ns closed-loop run
+       from the level found moved by at most 0.29 / 0.66 / 0.16 mV at typ /
+       slow / fast.
+   * - DR-23
+     - Two to four secant runs a band would add 32 to 64 runs a corner,
+       and a start-up run from a cold bias 0.5 to 0.9 us of simulated time.
+     - costs the CI budget
+     - The secant's run at 0.6 V is the band's sweep point, and a run that
+       lands within 0.6 mV of the zero after a short step ends its search,
+       so most points take one or two runs. At the other temperature end
+       only the trial bands at 0.6 V and the drift rows' bands at three
+       points are run. The start-up growth run is 120 ns where the swing
+       has settled within it and 300 ns at slow.
+     - Oscillator bench: 130 / 138 / 120 runs of 7 to 10 ns for 62 / 55 / 58
+       points at typ / slow / fast, 17.4 / 17.2 / 15.5 minutes of ngspice
+       with more threads than cores. Before the change, run six side by
+       side on the same machine: 104 / 92 / 102 runs and 17.9 / 16.9 / 17.1
+       minutes, the count leaving out the settling runs of 40 to 150 ns
+       made through the shared parts.

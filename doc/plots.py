@@ -32,7 +32,8 @@ def tuning_point(job):
     from measure import spice
     run_folder, code, vctrl = job
     folder = spice.prepare(os.path.join(run_folder, "plots", f"b{code}_v{vctrl}"))
-    result = parts.oscillator_run(folder, os.path.join(run_folder, "header.spice"), code, vctrl)
+    result = parts.oscillator_run(folder, os.path.join(run_folder, "header.spice"), code, vctrl,
+                                  capacitance=False)
     return code, vctrl, result["f"]
 
 

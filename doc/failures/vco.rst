@@ -480,3 +480,40 @@ nanoseconds after the tank started. Starting the bank drains and the
 varactor gates at their running levels did not change it. The bench
 before the change read the same way, so frequencies agree between the two
 only to 1 to 2 MHz.
+
+The figures of the oscillator and model benches before and after the change
+are compared in the tables that follow. The model bench's figures agree
+within 1.1 mV of lock voltage and 0.4 MHz of frequency at every corner. The
+oscillator bench's lock voltages at typ and slow agree within 9.1 mV, its
+band edges within 4.2 MHz, and its amplitudes within 0.8 % at typ and fast
+and 1.7 % at slow. Several figures moved further, for reasons that were run
+down:
+
+- Lock voltages at fast. vctrl_lock fell from 0.630 to 0.524 V, and the
+  lowest lock voltage of the band chosen cold and run hot from 0.681 to
+  0.524 V. Band 11 at vhold lies within 1 MHz of the count boundary there
+  (4.0036 GHz in the model bench's run at vhold, about 4.000 GHz from the
+  oscillator bench's points), so by the 1 MHz rule the search can also end
+  on band 10, which locks at 0.524 V.
+- Vctrl capacitance. Band 10 at fast read 0.588 pF at its lock point
+  against 0.499 pF before, and band 9 at typ 0.370 against 0.321 pF, so the
+  phase margin at fast fell from 63.2 to 61.9 degrees. The ramp before
+  started from a loop that was still settling, which reads low, as the
+  run 2 mV above the level shows.
+- Amplitudes at slow. The lowest amplitude rose from 0.463 to 0.484 V
+  (band 15 at 0.35 V), and amplitude_temperature went from -0.75 to
+  -2.45 %. An 80 ns closed-loop run of band 15 from the level found held
+  its tail gate within 0.8 mV and the swing at 0.483 V, where the tail
+  drain is down to 79 mV, so the figure before came from a loop still
+  slewing toward it. The 27 C amplitude of band 6 reads 1.2 % higher.
+- Bank drains. The highest off-drain voltage rose by 29 mV at typ and
+  64 mV at fast (1.305 V against the 1.6 V limit), because the drains now
+  start at their running level, where before they carried a DC step from
+  the operating point (10 to 15 mV at typ) through the whole window.
+
+A change of a search's path alone moves the oscillator bench's figures by
+as much: with the largest step raised from 8 to 20 mV, the fast corner's
+lock voltages moved by up to 1.2 mV, its band edges by 0.75 MHz, its
+amplitudes by 0.45 % and its highest bank drain by 19 mV.
+
+.. include:: vco_held_runs.rst
