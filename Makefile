@@ -97,6 +97,7 @@ phase-noise-plot: setup
 # Block benches at the crossings of the ranges, outside CI
 crossings: setup layout
 	$(RUNPATH) $(PYTHON) benches/crossings.py
+	$(RUNPATH) $(PYTHON) benches/startup_crossings.py
 
 # Datasheet from the last sign-off run, e.g. make datasheet RUN="CI run of 1a2b3c4"
 datasheet: setup

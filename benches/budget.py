@@ -33,8 +33,7 @@ from loop import (complete_bands, measure_blocks, measure_oscillator, preset_loc
                   read_sweep, report)
 from parts import (BENCH_PARTS, CLOCK_LOADS, COLD_RUNS, F_TARGET, HELD_NODES,  # noqa: E402
                    TAIL_GATE, bias_loads, coil_at, control, find_tail_gate, held_levels,
-                   includes, logic, loop_error, oscillator_core, say, tail_gate_source,
-                   warm_start)
+                   includes, logic, loop_error, oscillator_core, rest_offset, say, warm_start)
 
 # ------------------------------------------------------------------------------
 # Bench settings
@@ -81,12 +80,16 @@ WAVES = ["v(tankp)", "v(tankn)", "v(ptrap)", "v(ntrap)", "v(tail)"] + \
 # Parts of the amplitude loop whose noise is listed apart, by subcircuit and
 # instance. The bias cell's other devices form one more part.
 LOOP_PARTS = {
-    "detector":  ("vco", ("xmdp", "xmdn", "xrdp", "xrdn")),
-    "sinks":     ("vco", ("xmdk", "xmrk", "xmob", "xmref")),
-    "replica":   ("vco", ("xmr",)),
-    "amplifier": ("vco", ("xmpb", "xmot", "xmpa", "xmpo", "xmla", "xmlb")),
-    "filter":    ("vco", ("xrflt",)),
-    "divider":   ("bias", ("xsw", "xrd1", "xrd2", "xrd3", "xrd4", "xrd5", "xrd6")),
+    "detector":        ("vco", ("xmdp", "xmdn", "xrdp", "xrdn")),
+    "sinks":           ("vco", ("xmdk", "xmrk", "xmref")),
+    "replica":         ("vco", ("xmr",)),
+    "transconductor":  ("vco", ("xmnr", "xrsr", "xmnf", "xmnd", "xmnt", "xmna", "xmnb",
+                                "xmnla", "xmnlb")),
+    "boost":           ("vco", ("xmbr", "xmbd", "xmbt", "xmba", "xmbb", "xmbla", "xmblb",
+                                "xmblc", "xmbka", "xmbkb", "xmbkc", "xmbpa", "xmbpb",
+                                "xmbsp", "xmbsn")),
+    "gate_switches":   ("vco", ("xoff", "xmpre", "xmcon")),
+    "divider":         ("bias", ("xsw", "xrd1", "xrd2", "xrd3", "xrd4", "xrd5", "xrd6")),
 }
 INSTANCES = {"vco": "xvco", "bias": "xbias"}
 
@@ -239,32 +242,32 @@ def settle(folder, code, vctrl, state, warm):
     """State and node levels of the kick circuit at vctrl where the amplitude loop rests,
     from a start at warm.
 
-    The tail gate is held for each run and moved by parts.find_tail_gate, from
-    warm's level. warm comes from another vctrl or from the circuit with the
+    Each run starts the tail gate at a level, which parts.find_tail_gate moves
+    from warm's. warm comes from another vctrl or from the circuit with the
     traps, so the search takes as many runs as from a cold start.
     """
     name = f"settle_b{code}_{state}"
+    header = os.environ["SIGNOFF_HEADER"]
     start = [warm]
 
-    def held(level):
-        begin = dict(start[0], held={node: value for node, value in start[0]["held"].items()
-                                     if node != TAIL_GATE})
+    def once(level):
+        begin = dict(start[0], held=dict(start[0]["held"], **{TAIL_GATE: level}))
         with slots:
+            offset = rest_offset(folder, header, level)
             result = spice.run(folder, name, oscillator_text(code, vctrl, state, begin,
-                                                             SETTLE_RUN, "tail gate held",
-                                                             tail_gate_source(level)),
-                               os.environ["SIGNOFF_HEADER"], 10)
+                                                             SETTLE_RUN, "tail gate from a level"),
+                               header, 10)
         data = read_wrdata(os.path.join(folder, "out.txt"))
         found, levels = running_state(data)
         rises = crossings(data["time"], data["v(tankp)"] - data["v(tankn)"], 0.0, "rise")
-        error = loop_error(data, rises[-9], rises[-1])
-        found["held"].update({TAIL_GATE: level, "xvco.amp": level})
+        error = loop_error(data, rises[-9], rises[-1], offset)
+        found["held"][TAIL_GATE] = level
         start[0] = found
         say(f"  {name}: tail gate {level:.4f} V, error {error * 1e3:+.2f} mV, "
             f"{result['seconds']:.1f} s")
         return error, (found, levels)
 
-    _, (found, levels), _, _ = find_tail_gate(held, warm["held"][TAIL_GATE], runs=COLD_RUNS,
+    _, (found, levels), _, _ = find_tail_gate(once, warm["held"][TAIL_GATE], runs=COLD_RUNS,
                                               near=False)
     return found, levels
 
@@ -450,11 +453,11 @@ def loop_deck(netlist, levels, vctrl, vdd, vectors):
     return f"""* amplitude loop gain and noise at the running point
 .include {netlist}
 {BENCH_PARTS}
-{logic('enable', 1)}
+{logic('enable', 1)}{logic('amp_fast', 0)}
 xbias  enable ib_vco ib_cml ib_cp bias_hold vamp vgate vdd 0 bias
 xdcp   ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.5u
 xdcml  ib_cml ib_cml 0 0 sg13_lv_nmos w=10u l=0.5u
-xvco   tankp tankn vctrl vgate ptrap ntrap tail ib_vco enable vhold vamp vdd 0 vco
+xvco   tankp tankn vctrl vgate ptrap ntrap tail ib_vco enable amp_fast vhold vamp vdd 0 vco
 vtankp tankp 0 dc {tank:.5f}
 vtankn tankn 0 dc {tank:.5f}
 vctl   vctrl 0 dc {vctrl:.4f}
@@ -590,7 +593,7 @@ def regulation_figures(found, tag):
     open_noise = log_interp(OFFSETS, loop["frequency"], loop["open"])
     figures = {
         f"regulation{tag}_loop_gain_db": 20 * math.log10(abs(closed["gain"][0])),
-        f"regulation{tag}_crossover_mhz": closed["unity"] / 1e6,
+        f"regulation{tag}_crossover_khz": closed["unity"] / 1e3,
         f"regulation{tag}_phase_margin_deg": closed["margin"],
         f"regulation{tag}_forward_v_per_v": float(loop["forward"][0].real),
         f"regulation{tag}_forward_ms": float(loop["forward"][0].real) * transconductance * 1e3,
@@ -765,6 +768,11 @@ def main(arguments):
     figures["trap_gain_db"] = figures["vco_pn_1mhz_notrap_dbc"] - figures["vco_pn_1mhz_dbc"]
     for part, ssb in vco_parts.items():
         figures[f"vco_pn_1mhz_{part}_dbc"] = at_offset(ssb, 1e6)
+    for parts, tag in ((vco_parts, ""), (notrap_parts, "_notrap")):
+        rest = sum(ssb for part, ssb in parts.items() if part != "regulation")
+        figures[f"vco_pn_1mhz{tag}_core_dbc"] = at_offset(rest, 1e6)
+        figures[f"regulation{tag}_noise_margin_db"] = at_offset(rest, 1e6) - \
+            at_offset(parts["regulation"], 1e6)
     for part, ssb in notrap_parts.items():
         figures[f"vco_pn_1mhz_notrap_{part}_dbc"] = at_offset(ssb, 1e6)
     for name, ssb in chosen["sources"].items():

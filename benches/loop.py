@@ -34,8 +34,10 @@ from model.worst import corner_figures, search_bands_at, search_trials_at    # n
 from parts import (BANK_SHUNT, BENCH_PARTS, CLOCK_LOADS, F_REF, F_RESOLVED, F_TARGET,  # noqa: E402
                    GATE_SLOPE, LOGIC_LOAD, N_DIV, OUTPUT_LOAD, T_REF, TAIL_GATE, VCTRL_CENTRE,
                    VCTRL_POINTS, analysis_temperatures, bias_loads, band_logic, control,
-                   held_trend, includes, logic, oscillator_core, oscillator_run, pump_run, say,
-                   search_parameters, warm_start)
+                   held_trend, includes, logic, oscillator_core, oscillator_once, oscillator_run,
+                   plant_slope, pump_run, read_sweep,
+                   regulation_gains, say, search_parameters, startup_figures, startup_report,
+                   startup_run, STARTUP_BAND, warm_start)
 from pump import Bench as PumpBench                                          # noqa: E402
 from pump import gain_ratio                                                  # noqa: E402
 
@@ -59,11 +61,6 @@ ENABLE_AT     = 5e-9        # bias run: enable rises
 BIAS_RUN      = 1e-6
 BIAS_BAND     = 0.02        # bias running: mirror currents within 2 % of their final values
 SETTLE_TAIL   = 100e-9      # bias run: the final values are taken over this
-GROWTH_RUNS   = (120e-9, 300e-9)   # the amplitude loop comes down from full tail current
-GROWTH_BAND   = 0.1         # oscillator running: swing within 10 % of its final value
-GROWTH_TAIL   = 20e-9
-GROWTH_FLAT   = 0.01        # a short growth run serves where its last GROWTH_TAIL is this flat
-ENVELOPE_SPAN = 0.5e-9
 RESTART_AT    = 3e-9        # divider run: div_rst falls
 DIVIDER_RUN   = 17e-9
 DIVIDER_STEP  = 5e-12
@@ -77,24 +74,6 @@ CAL_TEMPS     = (-40.0, 125.0)   # C, ends of the range at which the band may be
 # ------------------------------------------------------------------------------
 # Waveform measurements of the block runs
 # ------------------------------------------------------------------------------
-
-def envelope(time, values, span):
-    """Half the peak-to-peak swing in consecutive windows of span: (window centres, swings)."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if len(time) < 2 or time[-1] - time[0] < 2 * span:
-        raise MeasurementError("the waveform is shorter than two envelope windows")
-    edges = np.arange(time[0], time[-1] - span / 2, span)
-    index = np.searchsorted(time, edges)
-    centres, swings = [], []
-    for first, last, start in zip(index[:-1], index[1:], edges[:-1]):
-        if last - first < 4:
-            raise MeasurementError(f"fewer than four samples in the window at {start:g} s")
-        chunk = values[first:last]
-        centres.append(start + span / 2)
-        swings.append(0.5 * (chunk.max() - chunk.min()))
-    return np.asarray(centres), np.asarray(swings)
-
 
 def settled_at(time, values, tolerance, tail):
     """Time from which values stay within tolerance of their final value.
@@ -116,17 +95,6 @@ def settled_at(time, values, tolerance, tail):
     if len(outside) == 0:
         raise MeasurementError("already settled at the start, so no settling time")
     return float(time[outside[-1] + 1])
-
-
-def flat(time, values, tail, tolerance):
-    """Whether every value of the last tail seconds lies within tolerance of their mean."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    last = values[time >= time[-1] - tail]
-    if len(last) < 2 or not np.all(np.isfinite(last)):
-        raise MeasurementError("no usable values in the last window")
-    mean = float(np.mean(last))
-    return mean != 0 and float(np.max(np.abs(last / mean - 1))) <= tolerance
 
 
 def restart_edges(time, rst, clock, fb, level):
@@ -283,26 +251,8 @@ xdcp   ib_cp ib_cp 0 0 sg13_lv_nmos w=4u l=2u
 {control(f'1n {BIAS_RUN:.4e} 0 1n', ['v(enable)', 'i(vmvco)', 'i(vmcml)', 'v(vhold)'])}"""
 
 
-def growth_deck(stop):
-    # The tank starts balanced. The divider's initial state is its only
-    # imbalance, about 1 mV, close to a start from noise.
-    return f"""* oscillator growth with the bias on
-{includes()}
-{BENCH_PARTS}
-{logic('enable', 1)}{oscillator_core(START_BAND)}
-cclki  clki 0 {CLOCK_LOADS[0]}
-vctl   vctrl 0 {{vdd/2}}
-.ic v(ip)=1.1 v(in)=0.9
-{control(f'5p {stop:.4e} 0 10p', ['v(tankp)', 'v(tankn)'])}"""
-
-
 def start_run(folder, header, vdd):
-    """Enable to the bias currents within 2 %, plus the oscillator's growth to 90 % of its swing.
-
-    The two are run apart, because the oscillator needs short steps for the
-    whole bias start-up otherwise. The sum is an upper bound, since the
-    oscillator starts growing before the bias has settled.
-    """
+    """Enable to the bias currents within 2 %, and vhold."""
     result = spice.run(folder, "bias", bias_deck(), header, 5)
     data = read_wrdata(os.path.join(folder, "out.txt"))
     time = data["time"]
@@ -312,25 +262,34 @@ def start_run(folder, header, vdd):
     bias = max(settled_at(time, data[name], BIAS_BAND, SETTLE_TAIL)
                for name in ("i(vmvco)", "i(vmcml)")) - enabled[0]
     vhold = average(time, data["v(vhold)"], time[-1] - SETTLE_TAIL, time[-1])
-    seconds = result["seconds"]
+    say(f"  bias {bias * 1e9:.1f} ns, {result['seconds']:.1f} s")
+    return {"bias": bias, "vhold": vhold, "seconds": result["seconds"]}
 
-    # The shorter run serves where the swing has settled within it. At slow
-    # the loop brings the swing down from full tail current at about 1.5 mV/ns
-    # for some 200 ns, which settled_at's own test does not catch in 120 ns.
-    for stop in GROWTH_RUNS:
-        result = spice.run(folder, "growth", growth_deck(stop), header, 10)
-        seconds += result["seconds"]
-        data = read_wrdata(os.path.join(folder, "out.txt"))
-        centres, swings = envelope(data["time"], data["v(tankp)"] - data["v(tankn)"],
-                                   ENVELOPE_SPAN)
-        if stop != GROWTH_RUNS[-1] and not flat(centres, swings, GROWTH_TAIL, GROWTH_FLAT):
-            say(f"  growth run of {stop * 1e9:.0f} ns: the swing still moves at its end")
-            continue
-        growth = settled_at(centres, swings, GROWTH_BAND, GROWTH_TAIL) - ENVELOPE_SPAN / 2
-        break
-    say(f"  start-up: bias {bias * 1e9:.1f} ns, oscillator {growth * 1e9:.1f} ns, {seconds:.1f} s")
-    return {"bias": bias, "growth": growth, "bias_start": bias + growth, "vhold": vhold,
-            "seconds": seconds}
+
+def amplitude_start(folder, header, blocks):
+    """The start-up run from enable with amp_fast, the oscillator's start after enable
+    (bias plus the swing within 2 % of its boosted rest) and the model's amplitude state.
+
+    The bias and the swing are run apart, because the oscillator needs short
+    steps for the whole bias start-up otherwise. The sum is an upper bound,
+    since the oscillator starts growing before the bias has settled. The
+    narrow loop's time constant comes from its transconductance and the
+    secant's slope at the start-up band.
+    """
+    centre = blocks["centres"][STARTUP_BAND]
+    time, tank, seconds = startup_run(folder, header)
+    found = startup_figures(time, tank, centre["amplitude"])
+    startup_report(found)
+    level = centre["tail_gate"]
+    place = spice.prepare(os.path.join(folder, "plant"))
+    slope = plant_slope(lambda gate: oscillator_once(place, header, STARTUP_BAND, VCTRL_CENTRE,
+                                                      False, centre["state"], None, gate)["error"],
+                        level)
+    gains = regulation_gains(folder, header, level, slope)
+    return {"growth": found["settle"], "bias_start": blocks["start"]["bias"] + found["settle"],
+            "amp_start": found["start"], "amp_tau_fast": found["tau_fast"],
+            "amp_tau_narrow": gains["tau_narrow"], "amp_pushing": found["pushing"],
+            "amp_step": found["step"], "startup_seconds": seconds}
 
 
 def pfd_instance(name, ref, fb, outputs):
@@ -451,20 +410,6 @@ wrdata down.txt v(vctrl) v(vlow) v(vhigh)
 .endc
 .end
 """
-
-
-def read_sweep(path):
-    """Columns of a wrdata file of a DC sweep, by name."""
-    try:
-        with open(path) as handle:
-            names = handle.readline().split()
-            rows = np.loadtxt(handle, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasurementError(f"{path}: {error}") from error
-    if not names or rows.shape[0] < 2 or rows.shape[1] != len(names) \
-            or not np.all(np.isfinite(rows)):
-        raise MeasurementError(f"{path}: {len(names)} names over {rows.shape} values")
-    return {name: rows[:, index] for index, name in enumerate(names)}
 
 
 def vmon_thresholds(sweeps, vdd):
@@ -609,13 +554,13 @@ def ten_cycle_deck(code, vlock, warm, ref_source, stop):
     return f"""* every block on transistors, started in lock
 {includes()}
 {BENCH_PARTS}
-{logic('enable', 1)}{band_logic(code)}{logic('hold', 0)}{logic('pump_en', 1)}
+{logic('enable', 1)}{logic('amp_fast', 0)}{band_logic(code)}{logic('hold', 0)}{logic('pump_en', 1)}
 {logic('os0', 0)}{logic('os1', 0)}
 vrst   rst_drv 0 pwl(0 {{vdd}} {RELEASE_TIME:.4e} {{vdd}} {RELEASE_TIME + 50e-12:.4e} 0)
 rrst   rst_drv rst 1k
 {ref_source}
 xrefb  refin ref vbench 0 clock_driver
-xpll   ref fb clk_out enable b0 b1 b2 b3 hold pump_en rst os0 os1 slip slip_clr vlow vhigh vdd 0 pll
+xpll   ref fb clk_out enable amp_fast b0 b1 b2 b3 hold pump_en rst os0 os1 slip slip_clr vlow vhigh vdd 0 pll
 {BANK_SHUNT}
 cslip  slip 0 {LOGIC_LOAD}
 cvlow  vlow 0 {LOGIC_LOAD}
@@ -718,6 +663,7 @@ def measure_blocks(folder, header, vdd, blocks):
     if "start" not in blocks:
         say("start-up")
         blocks["start"] = start_run(folder, header, vdd)
+        blocks["start"].update(amplitude_start(folder, header, blocks))
     say("pump and filter")
     blocks["currents"], blocks["r1"], _ = pump_run(folder, header, vdd)
     blocks["filter"] = filter_run(folder, header, vdd)
@@ -770,6 +716,10 @@ def loop_parameters(corner, vdd, blocks):
         divider_delay=float(blocks["divider"]["delay"]),
         restart_edges=int(blocks["divider"]["restart_edges"]),
         bias_start=float(blocks["start"]["bias_start"]),
+        amp_start=float(blocks["start"]["amp_start"]),
+        amp_tau_fast=float(blocks["start"]["amp_tau_fast"]),
+        amp_tau_narrow=float(blocks["start"]["amp_tau_narrow"]),
+        amp_pushing=float(blocks["start"]["amp_pushing"]),
         reset_pulse=float(np.mean([blocks["reset"]["up"], blocks["reset"]["dn"]])),
         vmon_low=float(vmon["low"]), vmon_high=float(vmon["high"]),
         slip_threshold=SLIP_PLANNED,
@@ -913,6 +863,11 @@ def block_figures(blocks, params, drifted=()):
     figures["divider_delay_ps"] = params.divider_delay * 1e12
     figures["restart_edges"] = params.restart_edges
     figures["bias_start_ns"] = params.bias_start * 1e9
+    figures["amplitude_settle_ns"] = blocks["start"]["growth"] * 1e9
+    figures["amp_start_pct"] = params.amp_start * 100
+    figures["amp_tau_fast_ns"] = params.amp_tau_fast * 1e9
+    figures["amp_tau_narrow_us"] = params.amp_tau_narrow * 1e6
+    figures["amp_pushing_mhz"] = params.amp_pushing / 1e6
     figures["reset_pulse_ps"] = params.reset_pulse * 1e12
     figures["ripple_mv"] = params.ripple["amplitude"] * 1e3
     figures["ripple_offset_ps"] = blocks["ripple"]["offset"] * 1e12
@@ -1006,13 +961,16 @@ def main(arguments):
 
     # The search at the other temperature ends needs only the bands at 0.6 V
     # and vhold, so it runs beside the other block runs in its own folders.
-    say("start-up")
+    say("bias start-up")
     blocks["start"] = start_run(folder, header, vdd)
-    drift_pool = ThreadPoolExecutor(max_workers=1)
+    say("start-up from enable and the search at the other temperature ends, in the background")
+    drift_pool = ThreadPoolExecutor(max_workers=2)
+    start_job = drift_pool.submit(amplitude_start, folder, header, blocks)
     drift_job = drift_pool.submit(drift_bands, folder, header,
                                   drift_parameters(corner, vdd, blocks), temperature,
                                   blocks["centres"])
     measure_blocks(folder, header, vdd, blocks)
+    blocks["start"].update(start_job.result())
     complete_bands(folder, header, corner, vdd, blocks)
     chosen = drift_job.result()
     drift_pool.shutdown()

@@ -6,6 +6,7 @@
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from time import monotonic
 
 import numpy as np
@@ -19,8 +20,10 @@ from parts import (BENCH_PARTS, CLOCK_LOADS, COLD_COMMON, COLD_RUNS, COLD_SWING,
                    COLD_TAIL, F_RESOLVED, F_TARGET, GATE_FAR, GATE_RUNS, GATE_SLOPE,
                    HELD_NODES, TAIL_GATE, VCTRL_CENTRE, VCTRL_POINTS, analysis_temperatures,
                    coil_at, coil_imbalance, find_tail_gate, held_levels, held_start, held_trend,
-                   includes, logic, loop_error, oscillator_core, say, search_parameters,
-                   tail_gate_source, tank_start, trap_correction)
+                   includes, logic, loop_error, oscillator_core, plant_slope, regulation_gains,
+                   rest_offset,
+                   say, search_parameters, startup_figures, startup_report, startup_run,
+                   STARTUP_BAND, tank_start, trap_correction)
 
 # ------------------------------------------------------------------------------
 # Bench settings
@@ -109,25 +112,21 @@ def quiet_start(start, inductance, resistance):
     return "\n".join(lines + [held_start(held)])
 
 
-def oscillator_deck(code, vctrl, start, coil, temperature=None, transient=True, held=True,
-                    stop=STOP):
-    """The oscillator from start, with its tail gate held at start's level unless held is
-    false, when the amplitude loop runs closed."""
+def oscillator_deck(code, vctrl, start, coil, temperature=None, transient=True, stop=STOP):
+    """The oscillator from start, its tail gate started at start's level."""
     line = "" if temperature is None else f".temp {temperature:g}\n"
     vectors = " ".join(node_vectors())
     analysis = (f"tran 2p {stop:.4e} 0 {MAX_STEP:.4e}\nwrdata out.txt {vectors}\nrusage all"
                 if transient else "")
     level = start[6][TAIL_GATE]
-    source = f"{tail_gate_source(level)}\n" if held else ""
-    how = "held at" if held else "from"
-    return f"""* oscillator at band {code}, vctrl {vctrl} V, tail gate {how} {level:.4f} V
+    return f"""* oscillator at band {code}, vctrl {vctrl} V, tail gate from {level:.4f} V
 {includes()}
 {BENCH_PARTS}
 {line}{logic('enable', 1)}{oscillator_core(code)}
 * div2tspc clock input with its wire, estimated
 cclki  clki 0 {CLOCK_LOADS[0]}
 vctl   vctrl 0 {vctrl}
-{source}{quiet_start(start, *coil)}
+{quiet_start(start, *coil)}
 .options method=trap
 .control
 set num_threads=1
@@ -224,7 +223,7 @@ def device_peaks(data, code, start, stop):
     return peaks
 
 
-def measure_run(data, code, start=SETTLE, stop=STOP):
+def measure_run(data, code, offset, start=SETTLE, stop=STOP):
     time = data["time"]
     tank = data["v(tankp)"] - data["v(tankn)"]
     f, drift = settled_frequency(time, tank, start, stop)
@@ -237,7 +236,7 @@ def measure_run(data, code, start=SETTLE, stop=STOP):
     edges = edges[(edges >= start) & (edges <= stop)]
     if len(edges) < 9:
         raise MeasurementError(f"{len(edges)} rising edges in the window, at least 9 needed")
-    error = loop_error(data, edges[-9], edges[-1])
+    error = loop_error(data, edges[-9], edges[-1], offset)
     late = late_cycles(time, tank, start, stop)
     return {"f": f, "drift": drift, "error": error, "held": held_levels(data, *late),
             "coupled": coupled_levels(data, late),
@@ -421,7 +420,7 @@ class Sweep:
         self.wall = 0.0
         self.count = 0
 
-    def ngspice(self, code, vctrl, start, transient=True, held=True, stop=STOP):
+    def ngspice(self, code, vctrl, start, transient=True, tag="", stop=STOP):
         name = f"osc_b{code}_v{int(round(vctrl * 1000))}"
         line = None
         if self.override:
@@ -429,14 +428,13 @@ class Sweep:
             line = self.temperature
         if not transient:
             name += "_op"
-        elif not held:
-            name += "_closed"
+        name += tag
         if self.coil is None:
             try:
                 self.coil = coil_at(self.temperature)
             except OSError as error:
                 raise MeasurementError(f"coil library: {error}") from error
-        deck = oscillator_deck(code, vctrl, start, self.coil, line, transient, held, stop)
+        deck = oscillator_deck(code, vctrl, start, self.coil, line, transient, stop)
         result = spice.run(self.folder, name, deck, self.header, 5, transient)
         self.wall += result["wall"]
         self.count += 1
@@ -449,9 +447,11 @@ class Sweep:
     def simulate(self, code, vctrl, start, stop=STOP):
         name, result = self.ngspice(code, vctrl, start, stop=stop)
         data = read_wrdata(os.path.join(self.folder, "out.txt"))
-        found = measure_run(data, code, stop - (STOP - SETTLE), stop)
+        level = start[6][TAIL_GATE]
+        offset = rest_offset(self.folder, self.header, level, self.temperature)
+        found = measure_run(data, code, offset, stop - (STOP - SETTLE), stop)
         found["seconds"] = result["seconds"]
-        found["held"].update({TAIL_GATE: start[6][TAIL_GATE], "xvco.amp": start[6][TAIL_GATE]})
+        found["held"][TAIL_GATE] = level
 
         # The gates' mean over a cycle must settle at vgate, which carries
         # no current then. It starts offset from their .ic by an amount that
@@ -466,7 +466,7 @@ class Sweep:
         """A guessed start for the first run of a sweep without a seed."""
         if self._cold is None:
             gate = GATE_START * self.vdd
-            held = {TAIL_GATE: COLD_TAIL, "xvco.amp": COLD_TAIL}
+            held = {TAIL_GATE: COLD_TAIL}
             self._cold = (COLD_COMMON, gate, 0.3, COLD_SWING, F_TARGET, gate, held)
         return self._cold
 
@@ -528,7 +528,7 @@ class Sweep:
             begin = start[0]
             far = cold and begin is start_point or abs(level - begin[6][TAIL_GATE]) > GATE_FAR
             name, found = self.simulate(code, vctrl, begin[:6] + (dict(begin[6], **{
-                TAIL_GATE: level, "xvco.amp": level}),) + begin[7:], LONG_STOP if far else STOP)
+                TAIL_GATE: level}),) + begin[7:], LONG_STOP if far else STOP)
             say(f"    {name}: tail gate {level:.4f} V, error {found['error'] * 1e3:+.2f} mV")
             start[0] = found["start"]
             return found["error"], (name, found)
@@ -548,7 +548,7 @@ class Sweep:
         if abs(found["drift"]) > DRIFT_LIMIT:
             raise MeasurementError(f"{name}: frequency still moving by {found['drift'] / 1e6:.2f} "
                                    f"MHz across the window after {ATTEMPTS} runs at one level")
-        found["tail_gate"], found["runs"] = level, count
+        found["tail_gate"], found["runs"], found["slope"] = level, count, self.slope
         self.runs[key] = found
         self.start = self.starts[vctrl] = found["start"]
         if self.seed is not None and key in self.seed.runs:
@@ -559,10 +559,10 @@ class Sweep:
         return found
 
     def closed(self, code, vctrl):
-        """The tail gate's largest move, over whole cycles, in a run of the closed amplitude
-        loop started from the held point (code, vctrl), and its move at the end."""
+        """The tail gate's largest move, over whole cycles, in a CLOSED_RUN run started from
+        the found point (code, vctrl), and its move at the end."""
         point = self.run(code, vctrl)
-        name, _ = self.ngspice(code, vctrl, point["start"], held=False, stop=CLOSED_RUN)
+        name, _ = self.ngspice(code, vctrl, point["start"], tag="_closed", stop=CLOSED_RUN)
         data = read_wrdata(os.path.join(self.folder, "out.txt"))
         time = data["time"]
         edges = crossings(time, data["v(tankp)"] - data["v(tankn)"], 0.0, "rise")
@@ -743,6 +743,10 @@ def main():
     folder = spice.prepare(os.path.join(os.environ["SIGNOFF_DIR"], "osc"))
     figures = {}
 
+    # The start-up run from enable runs beside the sweeps.
+    pool = ThreadPoolExecutor(max_workers=1)
+    startup = pool.submit(startup_run, folder, header)
+
     # Band table
     say("bands")
     sweep = Sweep(folder, header, vdd, float(os.environ["SIGNOFF_TEMP"]))
@@ -808,13 +812,48 @@ def main():
     figures["amplitude_temperature_band"] = band
     figures["amplitude_temperature_temp_c"] = temperature
 
-    # The held runs stand for the closed loop only where it rests at their
-    # level, which one closed-loop run a corner shows.
-    say("closed amplitude loop from a found level")
+    # Each run stands for the closed loop only while its tail gate stays where
+    # the run starts it, which one longer run a corner shows.
+    say("amplitude loop from a found level")
     largest, end = sweep.closed(preset, VCTRL_CENTRE)
     figures["closed_loop_band"] = preset
     figures["closed_loop_tail_move_mv"] = largest * 1e3
     figures["closed_loop_tail_end_mv"] = end * 1e3
+
+    # Loop gains at the preset band, with the plant from two runs either side
+    point = sweep.runs[(preset, VCTRL_CENTRE)]
+
+    def error_at(level):
+        start = point["start"]
+        _, found = sweep.simulate(preset, VCTRL_CENTRE, start[:6] + (dict(start[6], **{
+            TAIL_GATE: level}),) + start[7:], LONG_STOP)
+        return found["error"]
+
+    slope = plant_slope(error_at, point["tail_gate"])
+    gains = regulation_gains(folder, header, point["tail_gate"], slope)
+    figures["regulation_crossover_khz"] = gains["crossover_narrow"] / 1e3
+    figures["regulation_boost_crossover_mhz"] = gains["crossover_boost"] / 1e6
+    figures["regulation_gm_us"] = gains["gm_narrow"] * 1e6
+    figures["regulation_boost_gm_ms"] = gains["gm_boost"] * 1e3
+    figures["regulation_plant_v_per_v"] = -slope
+    figures["tail_gate_capacitance_pf"] = gains["capacitance"] * 1e12
+    say(f"  band {preset}: crossover {gains['crossover_narrow'] / 1e3:.1f} kHz, boosted "
+        f"{gains['crossover_boost'] / 1e6:.2f} MHz")
+
+    # Start-up from enable, against the narrow loop's rest of the same band
+    say("start-up from enable")
+    time, tank, seconds = startup.result()
+    pool.shutdown()
+    found = startup_figures(time, tank, sweep.run(STARTUP_BAND, VCTRL_CENTRE)["amplitude"])
+    startup_report(found)
+    figures["amplitude_settle_us"] = found["settle"] * 1e6
+    figures["amplitude_boost_step_pct"] = found["step"] * 100
+    figures["amplitude_boost_kick_pct"] = found["kick"] * 100
+    figures["amplitude_boost_rest_pct"] = found["rested"] * 100
+    figures["startup_band"] = STARTUP_BAND
+    figures["startup_boost_tau_ns"] = found["tau_fast"] * 1e9
+    figures["startup_pushing_mhz"] = found["pushing"] / 1e6
+    figures["startup_run_minutes"] = seconds / 60
 
     sweeps = set(by_temperature.values())
     gates = [run["tail_gate"] for each in sweeps for run in each.runs.values()]

@@ -8,13 +8,15 @@ import math
 import os
 import re
 import sys
+import threading
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from measure import spice                                           # noqa: E402
-from measure.waveform import MeasurementError, average, crossings, read_wrdata, window  # noqa: E402
+from measure.waveform import (MeasurementError, average, crossings, read_columns,  # noqa: E402
+                              read_wrdata, window)
 from model.params import LoopParameters                             # noqa: E402
 
 ROOT = spice.ROOT
@@ -45,20 +47,21 @@ FB_WIRE       = "5f"        # div8 output route to the pfd, as in div8
 OUTPUT_LOAD   = "100f"      # clock tree input, as planned
 CLOCK_LOADS   = ("10f", "16f")   # div2tspc and postdiv inputs with wire, estimated
 
-# The amplitude loop's tail gate, amplifier output and peak hold. A warm start
-# sets each to its running level from an earlier run at the corner.
-HELD_NODES    = ("xvco.nbias", "xvco.amp", "xvco.pk")
+# The amplitude loop's tail gate, peak hold and replica. A warm start sets
+# each to its running level from an earlier run at the corner.
+HELD_NODES    = ("xvco.nbias", "xvco.pk", "xvco.rep")
 TAIL_GATE     = "xvco.nbias"
 
-# Each oscillator run holds the tail gate with a bench source, and a secant
-# over such runs finds the level at which the amplifier drives no current
-# into it through the filter resistor, where the closed loop rests. The error
-# is the amplifier's output less the tail gate, because the source's own
-# current rings from step to step. pk less rep is not the error: the
-# amplifier's offset puts that zero 1.7 mV of tail gate (2 % of swing) below
-# the closed loop's level at typical, band 9, 0.6 V.
-GATE_SOURCE   = "vtailgate"
-GATE_SLOPE    = -0.8        # amplifier output less tail gate, over tail gate, first guess
+# The narrow transconductor charges the tail gate's 61 pF with nanoamperes,
+# so in a run of tens of nanoseconds the gate stays within microvolts of
+# where the run starts it. Each run starts it at a level, and a secant over
+# such runs finds the level at which the transconductor's output current is
+# zero, where the loop rests. The error is rep less pk plus the
+# transconductor's rest offset at that level, from an operating point of
+# the vco at each temperature, because the offset (0.2 to 1.6 mV of pk,
+# growing with the gate) would otherwise move the found level by up to
+# 2 mV at slow.
+GATE_SLOPE    = -2.0        # error over tail gate, first guess
 GATE_RESOLVED = 0.6e-3      # V, tail gate distance from the zero that ends a search
 GATE_BASE     = 1.5e-3      # V, least step whose secant replaces the slope
 GATE_RUNS     = 10          # held runs a search may take
@@ -73,7 +76,9 @@ GATE_SLOPES   = (-4.0, -0.15)   # secants outside these come from runs not yet s
 PLAN_VALUES = {"icp": {"vctrl": list(VCTRL_POINTS), "up": [150e-6] * 3, "dn": [150e-6] * 3},
                "r1": 13.8e3, "c1": 19e-12, "c2": 0.3e-12, "divider_delay": 0.7e-9,
                "restart_edges": 1, "bias_start": 0.5e-6, "reset_pulse": 200e-12,
-               "vmon_low": 0.33, "vmon_high": 0.87, "slip_threshold": 1e-9, "ripple": None}
+               "vmon_low": 0.33, "vmon_high": 0.87, "slip_threshold": 1e-9, "ripple": None,
+               "amp_start": 0.0, "amp_tau_fast": 40e-9, "amp_tau_narrow": 8e-6,
+               "amp_pushing": 0.0}
 
 # The extracted bank's resistor bodies are nets held to ground by 1e15 Ohm
 # alone, on which the ten-cycle run's operating point failed at fast. Every
@@ -163,17 +168,19 @@ rusage all
 # Oscillator runs
 # ------------------------------------------------------------------------------
 
-def oscillator_core(code):
-    """Bias, core, bank, coils and the divider's CML stage and converters, with enable left to the deck."""
+def oscillator_core(code, boost=None, vco_enable="enable"):
+    """Bias, core, bank, coils and the divider's CML stage and converters, with enable left to the
+    deck and amp_fast low unless boost gives its source."""
     return f"{band_logic(code)}\n" + tank_circuit(
-        f"xbank  tankp tankn b0 b1 b2 b3 vdd 0 bank\n{BANK_SHUNT}")
+        f"xbank  tankp tankn b0 b1 b2 b3 vdd 0 bank\n{BANK_SHUNT}", boost, vco_enable)
 
 
-def tank_circuit(bank):
-    """The oscillator around the given bank lines, on tankp and tankn, with band bits b0 to b3."""
-    return f"""xbias  enable ib_vco ib_cml ib_cp vhold vamp vgate vdd 0 bias
+def tank_circuit(bank, boost=None, vco_enable="enable"):
+    """The oscillator around the given bank lines, on tankp and tankn, with band bits b0 to b3,
+    amp_fast low unless boost gives its source, and the vco on vco_enable."""
+    return f"""{boost or logic('amp_fast', 0)}xbias  enable ib_vco ib_cml ib_cp vhold vamp vgate vdd 0 bias
 xdcp   ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.5u
-xvco   tankp tankn vctrl vgate ptrap ntrap tail ib_vco enable vhold vamp vdd 0 vco
+xvco   tankp tankn vctrl vgate ptrap ntrap tail ib_vco {vco_enable} amp_fast vhold vamp vdd 0 vco
 {bank}
 xlt    tankp tankn 0 coil_tank
 xltp   ptrap vdd 0 coil_trap_p
@@ -303,16 +310,9 @@ def warm_start(warm, temperature=None, prefix=""):
         held_start(warm["held"], prefix)) if line)
 
 
-def tail_gate_source(level, prefix=""):
-    """The bench source that holds the amplitude loop's tail gate at level."""
-    return f"{GATE_SOURCE} {prefix}{TAIL_GATE} 0 dc {level:.5f}"
-
-
-def oscillator_deck(code, vctrl, capacitance=True, warm=None, temperature=None, level=None,
-                    held=True):
-    """The oscillator at one band and vctrl with its tail gate held at level, or started
-    there with the amplitude loop closed; without capacitance, a shorter run at
-    constant vctrl.
+def oscillator_deck(code, vctrl, capacitance=True, warm=None, temperature=None, level=None):
+    """The oscillator at one band and vctrl with its tail gate started at level; without
+    capacitance, a shorter run at constant vctrl.
 
     warm holds the state of an earlier run at the corner (from oscillator_run),
     which starts this run near its steady state. Without it the tank starts
@@ -332,22 +332,20 @@ def oscillator_deck(code, vctrl, capacitance=True, warm=None, temperature=None, 
     else:
         coil = coil_at(float(os.environ["SIGNOFF_TEMP"]) if temperature is None else temperature)
         initial = (tank_start(COLD_COMMON, COLD_SWING, F_TARGET, coil) +
-                   f"\n.ic v({TAIL_GATE})={level:.5f} v(xvco.amp)={level:.5f}")
+                   f"\n.ic v({TAIL_GATE})={level:.5f}")
     initial += "\n.ic v(ip)=1.1 v(in)=0.9"
     if temperature is not None:
         initial += f"\n.temp {temperature:g}"
     vectors = ['v(tankp)', 'v(tankn)', 'v(tail)', 'v(vctrl)', 'i(vctl)']
     vectors += [f"v({node})" for node in HELD_NODES]
-    hold = f"{tail_gate_source(level)}\n" if held else ""
-    how = "held at" if held else "from"
-    return f"""* oscillator at band {code}, vctrl {vctrl} V, tail gate {how} {level:.4f} V
+    return f"""* oscillator at band {code}, vctrl {vctrl} V, tail gate from {level:.4f} V
 {includes()}
 {BENCH_PARTS}
 {logic('enable', 1)}{oscillator_core(code)}
 * div2tspc clock input with its wire, estimated
 cclki  clki 0 {CLOCK_LOADS[0]}
 vctl   vctrl 0 {source}
-{hold}{initial}
+{initial}
 {control(f'2p {stop:.4e} 0 {OSC_STEP:.0e}', vectors)}"""
 
 
@@ -371,14 +369,14 @@ def find_tail_gate(run, level, slope=GATE_SLOPE, resolved=GATE_RESOLVED, runs=GA
                    bounds=GATE_RANGE, base=GATE_BASE, near=True):
     """Tail gate level at which the amplitude loop's error is zero, by a secant.
 
-    run(level) makes one run with the tail gate held at level and returns
+    run(level) makes one run with the tail gate started at level and returns
     (error, found), the error being loop_error's, which falls as the gate
     rises. Each step takes the secant of the last two runs, or slope where
     there is no second run yet, where the two lie less than base apart, so
     that the error's own scatter of a few tenths of a millivolt would set
     it, or where the secant falls outside GATE_SLOPES, as it can while a run
     from a cold start still settles. No step is longer than GATE_STEP, since
-    far from its zero the amplifier's output is at a rail. The search ends at the
+    far from its zero the swing is limited by the core rather than the tail. The search ends at the
     first run whose error, over the slope, puts the zero within resolved of
     its level, and fails after runs runs or on a level outside bounds. A run
     whose start lay more than GATE_FAR from its level still settles, so it
@@ -421,23 +419,21 @@ def oscillator_run(folder, header, code, vctrl, capacitance=True, warm=None, tem
                    slope=GATE_SLOPE, far=False, settled=False):
     """Frequency and amplitude at one band and vctrl, and the vctrl capacitance unless told not to.
 
-    The tail gate is held for each run, and find_tail_gate moves it to where
-    the amplitude loop rests, from warm's level or a cold guess. The vctrl
-    ramp then runs with the loop closed from that level, because the loop
-    follows the swing's change with vctrl faster than the PLL moves vctrl.
-    Where warm is settled, already this point's own rest, the ramp needs no
-    search. The returned state (tank common mode, tail voltage, swing,
-    frequency and the HELD_NODES levels at the end of the hold window, amp at
-    the tail gate as in the closed loop) can start a later run warm. runs and
-    wall give the ngspice runs made and their wall time, and slope the last
-    secant. A warm start from another temperature is far, and its search may
-    take as many runs as a cold start.
+    Each run starts the tail gate at a level, and find_tail_gate moves it to
+    where the amplitude loop rests, from warm's level or a cold guess. The
+    vctrl ramp then runs from that level. Where warm is settled, already this
+    point's own rest, the ramp needs no search. The returned state (tank
+    common mode, tail voltage, swing, frequency and the HELD_NODES levels at
+    the end of the hold window, the tail gate at its start) can start a later
+    run warm. runs and wall give the ngspice runs made and their wall time,
+    and slope the last secant. A warm start from another temperature is far,
+    and its search may take as many runs as a cold start.
     """
     made = []
     start = [warm]
     level = COLD_TAIL if warm is None else warm["held"][TAIL_GATE]
 
-    def held(level):
+    def once(level):
         found = oscillator_once(folder, header, code, vctrl, False, start[0], temperature, level)
         made.append(found)
         start[0] = found["state"]
@@ -445,22 +441,20 @@ def oscillator_run(folder, header, code, vctrl, capacitance=True, warm=None, tem
 
     if not (capacitance and settled and warm is not None):
         level, found, slope, _ = find_tail_gate(
-            held, level, slope, runs=COLD_RUNS if warm is None or far else GATE_RUNS,
+            once, level, slope, runs=COLD_RUNS if warm is None or far else GATE_RUNS,
             near=warm is not None and not far)
-        found["state"]["held"].update({TAIL_GATE: level, "xvco.amp": level})
+        found["state"]["held"][TAIL_GATE] = level
     if capacitance:
-        found = oscillator_once(folder, header, code, vctrl, True, start[0], temperature, level,
-                                held=False)
+        found = oscillator_once(folder, header, code, vctrl, True, start[0], temperature, level)
         made.append(found)
     found.update(runs=len(made), wall=sum(each["wall"] for each in made), slope=slope,
                  tail_gate=level)
     return found
 
 
-def oscillator_once(folder, header, code, vctrl, capacitance, warm, temperature, level,
-                    held=True):
+def oscillator_once(folder, header, code, vctrl, capacitance, warm, temperature, level):
     name = f"osc_b{code}_v{int(round(vctrl * 1000))}"
-    deck = oscillator_deck(code, vctrl, capacitance, warm, temperature, level, held)
+    deck = oscillator_deck(code, vctrl, capacitance, warm, temperature, level)
     result = spice.run(folder, name, deck, header, 10)
     data = read_wrdata(os.path.join(folder, "out.txt"))
     time = data["time"]
@@ -477,7 +471,7 @@ def oscillator_once(folder, header, code, vctrl, capacitance, warm, temperature,
     _, swing = window(time, tank, *windows[0])
     late = hold[-9], hold[-1]
     amplitude = 0.5 * (np.max(swing) - np.min(swing))
-    error = loop_error(data, *late) if held else None
+    error = loop_error(data, *late, rest_offset(folder, header, level, temperature))
     found = {"f": f_hold, "f_simulated": f_simulated, "cvctrl": None, "amplitude": amplitude,
              "error": error,
              "state": {"tank_cm": average(time, 0.5 * (data["v(tankp)"] + data["v(tankn)"]), *late),
@@ -485,9 +479,9 @@ def oscillator_once(folder, header, code, vctrl, capacitance, warm, temperature,
                        "swing": amplitude, "f": f_simulated,
                        "held": held_levels(data, *late)},
              "seconds": result["seconds"], "points": result["points"], "wall": result["wall"]}
-    say(f"  {name}: {f_hold / 1e9:.4f} GHz, {amplitude:.3f} V, tail gate "
-        + (f"{level:.4f} V, error {error * 1e3:+.2f} mV" if held else
-           f"from {level:.4f} V, loop closed") + f", {result['seconds']:.1f} s")
+    say(f"  {name}: {f_hold / 1e9:.4f} GHz, {amplitude:.3f} V, tail gate from {level:.4f} V, "
+        f"error {error * 1e3:+.2f} mV" + (", vctrl ramp" if capacitance else "")
+        + f", {result['seconds']:.1f} s")
     if not capacitance:
         return found
 
@@ -503,15 +497,267 @@ def oscillator_once(folder, header, code, vctrl, capacitance, warm, temperature,
     return found
 
 
-def loop_error(data, first, last, prefix=""):
-    """Mean of the amplifier's output less the tail gate between two times, the drop
-    across the filter resistor that the amplifier drives into the held gate."""
-    names = [f"v({prefix}xvco.amp)", f"v({prefix}{TAIL_GATE})"]
+def loop_error(data, first, last, offset, prefix=""):
+    """Mean of rep less pk between two times plus the transconductor's rest offset, which
+    is zero where its output current is."""
+    names = [f"v({prefix}xvco.rep)", f"v({prefix}xvco.pk)"]
     for name in names:
         if name not in data:
             raise MeasurementError(f"{name} was not saved")
-    output, gate = (average(data["time"], data[name], first, last) for name in names)
-    return output - gate
+    replica, peak = (average(data["time"], data[name], first, last) for name in names)
+    return replica - peak + offset
+
+
+# ------------------------------------------------------------------------------
+# Narrow transconductor at DC
+# ------------------------------------------------------------------------------
+OFFSET_LEVELS = (0.2, 0.9, 0.01)    # V, tail gate sweep of the offset table
+OFFSET_STEP   = 1e-3                # V, pk step for the transconductance
+GATE_AC       = 100e3               # Hz, where the tail gate's capacitance is read
+PLANT_STEP    = 3e-3                # V, tail gate either side of a found level for the plant
+
+_tables = {}
+_tables_lock = threading.Lock()
+
+
+def transconductor_deck(vdd):
+    """The vco at DC with pk held by a bench source, swept over the tail gate at pk = rep
+    and at pk 1 mV lower, with amp_fast low and high, and the tail gate's capacitance."""
+    low, high, step = OFFSET_LEVELS
+    return f"""* narrow transconductor output current against the tail gate
+{includes()}
+{BENCH_PARTS}
+{logic('enable', 1)}{logic('amp_fast', 0)}
+xbias  enable ib_vco ib_cml ib_cp vhold vamp vgate vdd 0 bias
+xdcp   ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.5u
+xdcml  ib_cml ib_cml 0 0 sg13_lv_nmos w=10u l=0.5u
+xvco   tankp tankn vctrl vgate ptrap ntrap tail ib_vco enable amp_fast vhold vamp vdd 0 vco
+vtankp tankp 0 dc {COLD_COMMON}
+vtankn tankn 0 dc {COLD_COMMON}
+vctl   vctrl 0 dc {VCTRL_CENTRE}
+vptrap ptrap 0 dc {{vdd}}
+vntrap ntrap 0 dc 0.15
+vtail  tail  0 dc 0.15
+vpk    xvco.pk 0 dc 0.3
+vgate  {TAIL_GATE} 0 dc {COLD_TAIL} ac 1
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let replica = v(xvco.rep)
+echo "replica = $&replica"
+alter vpk dc = $&replica
+dc vgate {low} {high} {step}
+let balanced = i(vgate)
+wrdata offset_balanced.txt balanced
+let lower = op1.replica - {OFFSET_STEP}
+alter vpk dc = $&lower
+dc vgate {low} {high} {step}
+let lowered = i(vgate)
+wrdata offset_lowered.txt lowered
+ac lin 1 {GATE_AC:g} {GATE_AC:g}
+let capacitance = abs(imag(i(vgate))) / (2 * pi * {GATE_AC:g})
+echo "capacitance = $&capacitance"
+alter vamp_fast dc = {vdd}
+alter vpk dc = $&op1.replica
+dc vgate {low} {high} {step}
+let boosted = i(vgate)
+wrdata offset_boosted.txt boosted
+alter vpk dc = $&dc1.lower
+dc vgate {low} {high} {step}
+let boosted_lowered = i(vgate)
+wrdata offset_boosted_lowered.txt boosted_lowered
+.endc
+.end
+"""
+
+
+def read_sweep(path):
+    """Columns of a wrdata file of a DC sweep, by name."""
+    return read_columns(path)
+
+
+def transconductor_table(folder, header, temperature=None):
+    """Tail gate levels, rest offset (pk less rep where the output current is zero) and
+    transconductance of the narrow transconductor, the boosted transconductance and
+    the tail gate's capacitance at temperature, from one run a temperature and header."""
+    if temperature is None:
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+    key = (header, float(temperature))
+    with _tables_lock:
+        if key not in _tables:
+            place = spice.prepare(os.path.join(folder, f"transconductor_{temperature:g}"))
+            deck = transconductor_deck(float(os.environ["SIGNOFF_VDD"])).replace(
+                "\n.control", f"\n.temp {temperature:g}\n.control", 1)
+            result = spice.run(place, "transconductor", deck, header, 5, transient=False)
+            names = ("balanced", "lowered", "boosted", "boosted_lowered")
+            sweeps = [read_sweep(os.path.join(place, f"offset_{name}.txt")) for name in names]
+            for sweep, name in zip(sweeps, names):
+                if set(sweep) != {"v-sweep", name}:
+                    raise MeasurementError(f"the {name} sweep has columns {sorted(sweep)}")
+            levels = sweeps[0]["v-sweep"]
+            if len(levels) < 10 or np.any(np.diff(levels) <= 0) or \
+                    any(not np.array_equal(levels, sweep["v-sweep"]) for sweep in sweeps):
+                raise MeasurementError("the transconductor sweep is short or garbled")
+            currents = [sweep[name] for sweep, name in zip(sweeps, names)]
+            gm, boosted = ((currents[k + 1] - currents[k]) / OFFSET_STEP for k in (0, 2))
+            capacitance = spice.values(result["log"], ["capacitance"])["capacitance"]
+            _tables[key] = {"level": levels, "balanced": currents[0], "gm": gm,
+                            "gm_boost": boosted, "capacitance": capacitance}
+        return _tables[key]
+
+
+def table_value(table, name, level):
+    """One column of a transconductor table at a tail gate level inside its sweep."""
+    if not table["level"][0] <= level <= table["level"][-1]:
+        raise MeasurementError(f"tail gate {level:.4f} V lies outside the transconductor table")
+    return float(np.interp(level, table["level"], table[name]))
+
+
+def plant_slope(run, level, step=PLANT_STEP):
+    """The loop error's slope over the tail gate from two runs either side of level.
+
+    run(level) returns the error of one run started there. The secant's own
+    slope may come from another point or from the first guess where a
+    search ends at its first run, so the loop gains take this one.
+    """
+    above, below = run(level + step), run(level - step)
+    slope = (above - below) / (2 * step)
+    if not GATE_SLOPES[0] <= slope <= GATE_SLOPES[1]:
+        raise MeasurementError(f"the loop error moves {slope:g} V/V with the tail gate at "
+                               f"{level:.4f} V, outside {GATE_SLOPES}")
+    return slope
+
+
+def regulation_gains(folder, header, level, slope, temperature=None):
+    """Narrow and boosted transconductance at a tail gate level, the tail gate's
+    capacitance, and each loop's crossover and time constant with the plant
+    d(rep - pk)/d(gate) = -slope, which the secant measures."""
+    table = transconductor_table(folder, header, temperature)
+    found = {"capacitance": table["capacitance"]}
+    for name, tag in (("gm", "narrow"), ("gm_boost", "boost")):
+        gm = table_value(table, name, level)
+        rate = -slope * gm / table["capacitance"]
+        if not rate > 0:
+            raise MeasurementError(f"the {tag} amplitude loop has no gain at a tail gate of "
+                                   f"{level:.4f} V: transconductance {gm:g} S, slope {slope:g}")
+        found.update({f"gm_{tag}": gm, f"crossover_{tag}": rate / (2 * math.pi),
+                      f"tau_{tag}": 1 / rate})
+    return found
+
+
+def rest_offset(folder, header, level, temperature=None):
+    """The narrow transconductor's rest offset at a tail gate level, for loop_error."""
+    table = transconductor_table(folder, header, temperature)
+    gm = table_value(table, "gm", level)
+    if not gm > 0:
+        raise MeasurementError(f"the narrow transconductor has no gain at {level:.4f} V")
+    return table_value(table, "balanced", level) / gm
+
+
+# ------------------------------------------------------------------------------
+# Start-up run
+# ------------------------------------------------------------------------------
+STARTUP_BAND    = 8          # the band register's reset code
+STARTUP_ENABLE  = 2e-9       # vco enable rises, the bias already running
+STARTUP_FALL    = 0.3e-6     # amp_fast falls, as hold falls after the search, here early
+STARTUP_AFTER   = 40e-9      # run past the fall
+STARTUP_SETTLED = 0.02       # amplitude within this of its boosted rest
+STARTUP_WINDOW  = 5e-9       # where the boosted rest and the step are read
+STARTUP_FIT     = (0.2, 0.02)   # deviations between which the settling is fitted
+STARTUP_KICK    = 50e-15     # charge into tankp at enable, which breaks the tank's symmetry
+
+
+def startup_deck(code, vctrl):
+    """The core from enable with the bias running and amp_fast high from enable to
+    STARTUP_FALL, as the controller drives it from enable until hold falls."""
+    stop = STARTUP_FALL + STARTUP_AFTER
+    rise = STARTUP_ENABLE + 50e-12
+    fall = STARTUP_FALL + 50e-12
+    width = 50e-12
+    sources = (f"vvcoen vcoen_drv 0 pwl(0 0 {STARTUP_ENABLE:.4e} 0 {rise:.4e} {{vdd}})\n"
+               "rvcoen vcoen_drv vcoen 1k\n")
+    boost = (f"vamp_fast amp_fast_drv 0 pwl(0 0 {STARTUP_ENABLE:.4e} 0 {rise:.4e} {{vdd}} "
+             f"{STARTUP_FALL:.4e} {{vdd}} {fall:.4e} 0)\nramp_fast amp_fast_drv amp_fast 1k\n")
+    kick = f"ikick  0 tankp pulse(0 {STARTUP_KICK / width:.4e} {rise:.4e} 1p 1p {width:.4e})"
+    vectors = ["v(tankp)", "v(tankn)", f"v({TAIL_GATE})", "v(xvco.pk)", "v(xvco.rep)"]
+    return f"""* oscillator from enable at band {code}, vctrl {vctrl} V, amp_fast as at start-up
+{includes()}
+{BENCH_PARTS}
+{logic('enable', 1)}{sources}{oscillator_core(code, boost, "vcoen")}
+* div2tspc clock input with its wire, estimated
+cclki  clki 0 {CLOCK_LOADS[0]}
+vctl   vctrl 0 {vctrl}
+{kick}
+{control(f'2p {stop:.4e} 0 {OSC_STEP:.0e}', vectors)}"""
+
+
+def startup_figures(time, tank, rest):
+    """Settling of the swing from enable with amp_fast, and the step when it falls.
+
+    rest is the swing where the narrow loop rests (a run at the level the
+    secant finds). Swings are half the peak-to-peak over STARTUP_WINDOW, as
+    in the other oscillator runs. The step is the larger, with its sign, of
+    the swing just after the fall and the narrow loop's rest, each against
+    the boosted swing before the fall, since the narrow loop carries the
+    swing from the one to the other over microseconds.
+    """
+    def swing(start, stop):
+        keep = (time >= start) & (time <= stop)
+        if np.count_nonzero(keep) < 20:
+            raise MeasurementError(f"no samples of the start-up run between {start:g} and {stop:g} s")
+        return 0.5 * float(np.ptp(tank[keep]))
+
+    boosted = swing(STARTUP_FALL - STARTUP_WINDOW, STARTUP_FALL)
+    after = swing(time[-1] - STARTUP_WINDOW, time[-1])
+    edges = crossings(time, tank, 0.0, "rise")
+    edges = edges[edges > STARTUP_ENABLE]
+    if len(edges) < 20 or boosted < 0.1:
+        raise MeasurementError(f"the core did not start: {len(edges)} cycles, swing {boosted:.3f} V")
+    centres = 0.5 * (edges[:-1] + edges[1:])
+    swings = np.array([0.5 * float(np.ptp(tank[(time >= a) & (time <= b)]))
+                       for a, b in zip(edges[:-1], edges[1:])])
+    rates = 1 / np.diff(edges)
+    deviation = swings / boosted - 1
+    boosting = centres < STARTUP_FALL
+    outside = np.nonzero(boosting & (np.abs(deviation) > STARTUP_SETTLED))[0]
+    settled = edges[outside[-1] + 1] if len(outside) else edges[0]
+    if settled > STARTUP_FALL - STARTUP_WINDOW:
+        raise MeasurementError(f"the swing had not settled {STARTUP_WINDOW * 1e9:g} ns before "
+                               "amp_fast fell")
+
+    # first-order fit of the approach, and the frequency's pushing by the swing
+    high, low = STARTUP_FIT
+    fit = boosting & (np.abs(deviation) <= high) & (np.abs(deviation) >= low) & \
+        (centres > edges[0] + 2e-9)
+    if np.count_nonzero(fit) < 8:
+        raise MeasurementError("too few cycles to fit the boosted settling")
+    slope = np.polyfit(centres[fit], np.log(np.abs(deviation[fit])), 1)[0]
+    if not slope < 0:
+        raise MeasurementError("the boosted swing does not approach its rest")
+    later = boosting & (centres > centres[fit][0])
+    pushing = np.polyfit(deviation[later], rates[later], 1)[0]
+    kick, rested = after / boosted - 1, rest / boosted - 1
+    return {"settle": settled - STARTUP_ENABLE, "boosted": boosted, "after": after,
+            "rest": rest, "kick": kick, "rested": rested,
+            "step": kick if abs(kick) > abs(rested) else rested,
+            "tau_fast": -1 / slope, "pushing": float(pushing), "start": boosted / rest - 1}
+
+
+def startup_run(folder, header, code=STARTUP_BAND, vctrl=VCTRL_CENTRE):
+    """Time and tank voltage of a run from enable at a band and vctrl, and its seconds."""
+    place = spice.prepare(os.path.join(folder, "startup"))
+    result = spice.run(place, f"startup_b{code}", startup_deck(code, vctrl), header, 20)
+    data = read_wrdata(os.path.join(place, "out.txt"))
+    return data["time"], data["v(tankp)"] - data["v(tankn)"], result["seconds"]
+
+
+def startup_report(found, code=STARTUP_BAND):
+    say(f"  startup_b{code}: within {STARTUP_SETTLED:.0%} {found['settle'] * 1e6:.3f} us after "
+        f"enable, {found['boosted']:.3f} V boosted, {found['after']:.3f} V after amp_fast "
+        f"falls, {found['rest']:.3f} V at the narrow loop's rest, time constant "
+        f"{found['tau_fast'] * 1e9:.1f} ns, pushing {found['pushing'] / 1e6:+.1f} MHz")
 
 
 # ------------------------------------------------------------------------------

@@ -4,8 +4,8 @@
 * The leaf subcircuits and the coil models are included by the deck that uses
 * this file, so that a drawn leaf can replace its schematic.
 
-.subckt pll ref fb clk_out enable band0 band1 band2 band3 hold pump_en div_rst
-+ out_sel0 out_sel1 slip slip_clr vlow vhigh vdd vss
+.subckt pll ref fb clk_out enable amp_fast band0 band1 band2 band3 hold pump_en
++ div_rst out_sel0 out_sel1 slip slip_clr vlow vhigh vdd vss
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -15,8 +15,8 @@ xbias     enable ib_vco ib_cml ib_cp vhold vamp vgate vdd vss         bias
 * ------------------------------------------------------------------------------
 * Oscillator and bank
 * ------------------------------------------------------------------------------
-xvco      tankp tankn vctrl vgate ptrap ntrap tail ib_vco enable vhold vamp
-+         vdd vss                                                     vco
+xvco      tankp tankn vctrl vgate ptrap ntrap tail ib_vco enable amp_fast
++         vhold vamp vdd vss                                          vco
 xbank     tankp tankn band0 band1 band2 band3 vdd vss                 bank
 xltank    tankp tankn vss                                             coil_tank
 xltrapp   ptrap vdd vss                                               coil_trap_p

@@ -2,7 +2,7 @@
 * vco.sp                 complementary LC core with traps and amplitude loop
 * ==============================================================================
 
-.subckt vco tankp tankn vctrl vgate ptrap ntrap tail ibias enable vhold vamp vdd vss
+.subckt vco tankp tankn vctrl vgate ptrap ntrap tail ibias enable amp_fast vhold vamp vdd vss
 
 * ------------------------------------------------------------------------------
 * Core
@@ -26,49 +26,111 @@ xcfix   tankp   tankn   cap_cmim w=18u l=18u                            $ 0.49 p
 * swing less a gate-source voltage. The replica follower sits on vamp, one
 * sixth of vdd above the followers' gate bias, and the loop brings pk to its
 * level, so the swing is a fraction of vdd and the thresholds cancel. The
-* replica's sink is 1.5 times the detector's, which cancels the temperature
-* drift of the followers' rectified gate-source voltage.
+* replica's sink is 7/6 of the detector's, which cancels the temperature
+* drift of the followers' rectified gate-source voltage at this current.
 xcdp    tankp   dgp     cap_cmim w=8u l=8u                              $ 96 fF, passes most of the swing to the follower's gate
 xcdn    tankn   dgn     cap_cmim w=8u l=8u                              $ matches xcdp
 xrdp    dgp     vhold   vss          rppd w=0.5u l=38u b=0              $ 20 kOhm, 2.4 ns with the gate, 0.6 % of the tank loss
 xrdn    dgn     vhold   vss          rppd w=0.5u l=38u b=0              $ matches xrdp
 xmdp    vdd     dgp     pk      vss  sg13_lv_nmos w=4u l=0.5u ng=1      $ small, the tank sees under 20 fF through xcdp
 xmdn    vdd     dgn     pk      vss  sg13_lv_nmos w=4u l=0.5u ng=1      $ matches xmdp
-xmdk    pk      ibias   vss     vss  sg13_lv_nmos w=1u l=2.8u ng=1 m=2  $ two 3.4 uA units, pk falls at 30 V/us
-xcpk    pk      vss     cap_cmim w=12u l=12u                            $ 0.22 pF, 2 mV of ripple at 8 GHz
+xmdk    pk      ibias   vss     vss  sg13_lv_nmos w=1u l=2.8u ng=1 m=6  $ six 3.4 uA units, pk settles within 2 ns
+xcpk    pk      vss     cap_cmim w=12u l=12u                            $ 0.22 pF, about 5 mV of ripple at 8 GHz
 
 xmr     vdd     vamp    rep     vss  sg13_lv_nmos w=4u l=0.5u ng=1      $ matches one follower
-xmrk    rep     ibias   vss     vss  sg13_lv_nmos w=1u l=2.8u ng=1 m=3  $ three units, 1.5 times the detector
+xmrk    rep     ibias   vss     vss  sg13_lv_nmos w=1u l=2.8u ng=1 m=7  $ seven units, 7/6 of the detector
 xcrep   rep     vss     cap_cmim w=12u l=12u                            $ matches xcpk
 
 * ------------------------------------------------------------------------------
-* Amplifier
+* Narrow transconductor
 * ------------------------------------------------------------------------------
 
-* pk and rep sit at 0.2 to 0.5 V, so the pair is pMOS. Its output moves
-* the tail gate, and the tail filter's capacitor is the dominant pole of the
-* amplitude loop. At enable the swing is zero, rep lies above pk and the
-* output starts at the rail, so the core starts with full tail current.
-xmob    pb      ibias   vss     vss  sg13_lv_nmos w=1u l=2.8u ng=1 m=8  $ eight units, 28 uA
-xmpb    pb      pb      vdd     vdd  sg13_lv_pmos w=4u l=1u ng=1        $ mirror input
-xmot    ot      pb      vdd     vdd  sg13_lv_pmos w=8u l=1u ng=2        $ 42 uA pair tail at typical
-xmpa    da      rep     ot      vdd  sg13_lv_pmos w=8u l=0.5u ng=1      $ leaves 0.19 V to the tail at slow and cold
-xmpo    amp     pk      ot      vdd  sg13_lv_pmos w=8u l=0.5u ng=1      $ matches xmpa
-xmla    da      da      vss     vss  sg13_lv_nmos w=2u l=1u ng=1        $ mirror load
-xmlb    amp     da      vss     vss  sg13_lv_nmos w=2u l=1u ng=1        $ matches xmla
+* The loop's crossover lies near 20 kHz, far below the offsets where the
+* core's phase noise counts, so the transconductor's own noise is integrated
+* on the tail-gate capacitor. The pair runs in weak inversion, where it gives
+* the most transconductance for its noise, and the long mirror runs near
+* strong inversion, where it adds the least. The loop rests where the output
+* current is zero, a few millivolts from pk = rep as the gate moves away from
+* the mirror's own level (about 11 mV/V at 125 C). At enable the swing is
+* zero, rep lies above pk and the pair sources its whole tail current.
+xmnr    pn      nbias   rsr     vss  sg13_lv_nmos w=2u l=0.35u ng=1     $ tail replica, its current rises with the gate
+xrsr    rsr     vss     vss          rppd w=0.5u l=80u b=0              $ 42 kOhm, sets the replica to 2 to 4 uA
+xmnf    pn      ibias   vss     vss  sg13_lv_nmos w=0.3u l=6u ng=1      $ 0.2 uA floor, so the loop never latches off
+xmnd    pn      pn      vdd     vdd  sg13_lv_pmos w=2u l=4u ng=1 m=10   $ ten units, so the tail is a tenth
+xmnt    on      pn      vdd     vdd  sg13_lv_pmos w=2u l=4u ng=1        $ about 250 nA pair tail at typical
+xmna    dn      rep     on      vdd  sg13_lv_pmos w=8u l=2u ng=1        $ weak inversion, about 3.8 uS
+xmnb    nbias   pk      on      vdd  sg13_lv_pmos w=8u l=2u ng=1        $ matches xmna
+xmnla   dn      dn      vss     vss  sg13_lv_nmos w=1u l=40u ng=1       $ near strong inversion, low noise
+xmnlb   nbias   dn      vss     vss  sg13_lv_nmos w=1u l=40u ng=1       $ matches xmnla
+
+* ------------------------------------------------------------------------------
+* Boost transconductor
+* ------------------------------------------------------------------------------
+
+* While amp_fast is high a second pair with 450 uA of tail drives the same
+* gate, so the loop settles within a few hundred nanoseconds. Both pair
+* currents are folded into nMOS diodes and mirrored to the gate, the pull-up
+* through a pMOS mirror, because at enable pk sits 0.2 V below rep and a
+* pair drain tied to the gate could not raise it past pk plus a gate-source
+* voltage. Off, each output is cut from the gate by a switch whose far side
+* is pulled past the gate's level, which keeps the off switch reverse
+* biased. An output pair left on the gate leaked 72 nA into it at 125 C,
+* against the narrow pair's 60 nA.
+xinvfn  fastb   amp_fast vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1   $ minimum logic
+xinvfp  fastb   amp_fast vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1   $ twice the nMOS for mobility
+xmbr    pb      ibias   sb      vss  sg13_lv_nmos w=36u l=0.35u ng=9    $ 4.5 times xmref, 450 uA
+xmbs    sb      amp_fast vss    vss  sg13_lv_nmos w=30u l=0.13u ng=6    $ switch, 25 mV drop
+xmbd    pb      pb      vdd     vdd  sg13_lv_pmos w=90u l=0.35u ng=9    $ mirror input
+xmbu    pb      amp_fast vdd    vdd  sg13_lv_pmos w=1u  l=0.13u ng=1    $ holds the tail off
+xmbt    ob      pb      vdd     vdd  sg13_lv_pmos w=90u l=0.35u ng=9    $ 450 uA pair tail, the gate rises at 3 V/us or more
+xmba    da      rep     ob      vdd  sg13_lv_pmos w=120u l=0.5u ng=12   $ low overdrive, headroom for the tail
+xmbb    db      pk      ob      vdd  sg13_lv_pmos w=120u l=0.5u ng=12   $ matches xmba
+
+* pull-down from the rep side, pull-up from the pk side
+* Each copy's drain is held near its diode's by a cascode, the pull-up's
+* diode-connected and the pull-down's gated from pu, so the copies match
+* where the gate runs. Simple mirrors left the boosted loop resting 10 to
+* 15 mV of pk away from the narrow one. Below about 0.4 V of gate the
+* pull-down's cascode leaves saturation, which moves the boosted rest up by
+* about 2 mV of pk at fast, and the pull-up copy is drawn 2 % small to
+* split that between the corners.
+xmbla   da      da      vss     vss  sg13_lv_nmos w=72u l=1u ng=12      $ diode, 0.35 V at 225 uA
+xmblb   kb      da      vss     vss  sg13_lv_nmos w=72u l=1u ng=12      $ matches xmbla
+xmblc   bn      pu      kb      vss  sg13_lv_nmos w=72u l=1u ng=12      $ cascode, holds kb near da
+xmbka   db      db      vss     vss  sg13_lv_nmos w=72u l=1u ng=12      $ matches xmbla
+xmbkb   kc      db      vss     vss  sg13_lv_nmos w=72u l=1u ng=12      $ matches xmbla
+xmbkc   pu      pu      kc      vss  sg13_lv_nmos w=72u l=1u ng=12      $ diode cascode, holds kc near db
+xmbpa   pu      pu      vdd     vdd  sg13_lv_pmos w=144u l=1u ng=12     $ pMOS mirror input
+xmbpb   bp      pu      vdd     vdd  sg13_lv_pmos w=141u l=1u ng=12     $ 2 % under xmbpa, centres the boosted rest on the narrow one
+
+* off state of the boost
+xmboa   da      fastb   vss     vss  sg13_lv_nmos w=1u  l=0.13u ng=1    $ holds the pull-down off
+xmbob   db      fastb   vss     vss  sg13_lv_nmos w=1u  l=0.13u ng=1    $ holds the pull-up off
+xmboc   pu      amp_fast vdd    vdd  sg13_lv_pmos w=1u  l=0.13u ng=1    $ holds the pMOS mirror off
+xmbsp   nbias   fastb   bp      vdd  sg13_lv_pmos w=30u l=0.13u ng=6    $ output switch
+xmbsn   nbias   amp_fast bn     vss  sg13_lv_nmos w=15u l=0.13u ng=3    $ output switch
+xmbpd   bp      fastb   vss     vss  sg13_lv_nmos w=1u  l=0.13u ng=1    $ pulls the off side below the gate
+xmbpu   bn      amp_fast vdd    vdd  sg13_lv_pmos w=1u  l=0.13u ng=1    $ pulls the off side above the gate
 
 * off state
 xinvn   disable enable  vss     vss  sg13_lv_nmos w=0.5u l=0.13u ng=1   $ minimum logic
 xinvp   disable enable  vdd     vdd  sg13_lv_pmos w=1u   l=0.13u ng=1   $ twice the nMOS for mobility
-xoff    amp     disable vss     vss  sg13_lv_nmos w=1u   l=0.13u ng=1   $ holds the tail off with the bias
+xoff    nbias   disable vss     vss  sg13_lv_nmos w=0.5u l=10u ng=1     $ weak and long, at 1/1 um it leaked 25 nA at ff, 125 C
 
 * ------------------------------------------------------------------------------
 * Tail
 * ------------------------------------------------------------------------------
 
 xmref   ibias   ibias   vss     vss  sg13_lv_nmos w=8u   l=0.35u ng=2   $ 100 uA diode, sets the loop's units
-xrflt   amp     nbias   vss          rppd w=1u l=7.7u b=0               $ 2 kOhm, a zero near 33 MHz with xcflt
-xcflt   nbias   vss     cap_cmim w=40u l=40u                            $ 2.4 pF, the loop's dominant pole
+xcg     nbias   vss     cap_cmim w=70u l=70u m=6                        $ 44 pF, with xcpre the narrow loop's integrator
+
+* The tail gate starts near its running level, not from zero. While the vco
+* is off xcpre charges to vdd apart from the gate, and at enable it shares
+* that charge with xcg, which puts the gate at 0.28 of vdd (0.32 to 0.35 V)
+* within nanoseconds, below the running level of every band and corner.
+xcpre   pre     vss     cap_cmim w=70u l=82u m=2                        $ 17 pF, 0.28 of the gate's capacitance
+xmpre   pre     enable  vdd     vdd  sg13_lv_pmos w=1u l=4u ng=1        $ charges xcpre within 1 us while off, long for leakage
+xmcon   nbias   enable  pre     vss  sg13_lv_nmos w=10u l=0.13u ng=2    $ joins xcpre to the gate when on
 xmtail  tail    nbias   vss     vss  sg13_lv_nmos w=312u l=0.35u ng=78  $ the loop sets 2 to 5 mA over corners and bands
 
 xctail  tail    vss     cap_cmim w=60u l=60u                            $ 5.4 pF, shorts tail noise and the trap foot
@@ -108,10 +170,22 @@ Cwdgp   dgp     vss     2f
 Cwdgn   dgn     vss     2f
 Cwpk    pk      vss     3f
 Cwrep   rep     vss     3f
-Cwpb    pb      vss     2f
-Cwot    ot      vss     2f
-Cwda    da      vss     2f
-Cwamp   amp     vss     3f
+Cwpn    pn      vss     2f
+Cwrsr   rsr     vss     1f
+Cwpre   pre     vss     5f
+Cwon    on      vss     2f
+Cwdn    dn      vss     2f
+Cwbp    bp      vss     3f
+Cwbn    bn      vss     3f
+Cwpb    pb      vss     5f
+Cwob    ob      vss     5f
+Cwdb    db      vss     5f
+Cwda    da      vss     5f
+Cwpu    pu      vss     5f
+Cwkb    kb      vss     2f
+Cwkc    kc      vss     2f
+Cwfast  amp_fast vss    5f
+Cwfastb fastb   vss     1f
 Cwvhold vhold   vss     10f
 Cwvamp  vamp    vss     10f
 Cwen    enable  vss     5f

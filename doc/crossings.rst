@@ -75,8 +75,8 @@ listed below.
    * - vco, bank
      - osc.sp, twice
      - Frequency of band 0 at 0.85 V and of band 15 at 0.35 V, amplitude,
-       time to 90 % of the amplitude after a 50 fC kick, div2cml ratio on
-       the tank, highest bank drain
+       time from enable to 90 % and first to 98 % of the amplitude, div2cml
+       ratio on the tank, highest bank drain
    * - div2cml, cml2cmos, div2tspc, div8
      - divchain.sp
      - Ratio from a 4 GHz tank stand-in to fb, restart count, duty cycle of
@@ -94,6 +94,17 @@ listed below.
    * - postdiv
      - postdiv.sp
      - Frequency and duty of each setting at 2 GHz in, ratio changes
+
+osc.sp enables the vco at 1 ns with amp_fast high, as the controller starts
+it, and reads its figures from 242 ns, when the boosted amplitude loop has
+settled. ``make crossings`` also runs ``benches/startup_crossings.py``,
+which finds the narrow loop's rest of band 8 (the band register's reset
+code) at 0.6 V by the benches' secant and then runs the oscillator from
+enable with amp_fast high for 0.3 us, as the oscillator bench does at the
+corners. It gives the time until the swing stays within 2 % of its boosted
+rest and the step that amp_fast leaves when it falls, both held to the
+project rows amplitude_settle_us (at most 0.3 us) and
+amplitude_boost_step_pct (-2 to 2 %).
 
 The limits are the specification's rows where a block figure carries one
 (band edges, bank drain, static phase error) and otherwise the block's job
@@ -125,16 +136,17 @@ extracted bank with its switch fingers merged. The runs are these, all of
      - commit 5dab9b8 with the cp_amp change of section 4.1
      - bias, vmon, postdiv (none of them holds cp), pump at fast_hot and
        ff_wcs_hot
+   * - X3
+     - the circuits of the narrow amplitude loop, as committed with this
+       document
+     - osc (osc_top and osc_bottom), start-up from enable
 
 3.1 Oscillator
 ~~~~~~~~~~~~~~
 
 The bands cover 4.0 GHz with room at every crossing, and the divider on the
-tank divides in both end bands (run X1). Run X1 predates the amplitude loop
-of the oscillator and the coils' temperature coefficient. The block benches
-of the oscillator were not run again at the crossings since, because their
-15 ns runs from a kick end before the amplitude loop settles; the sign-off
-oscillator bench ran at ff_wcs_hot instead (section 4.2).
+tank divides in both end bands (run X3, with the narrow amplitude loop). The
+figures are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -149,47 +161,47 @@ oscillator bench ran at ff_wcs_hot instead (section 4.2).
      - ff_wcs_hot
    * - Band 0 at 0.85 V (GHz)
      - at least 4.10
-     - 4.480
-     - 4.449
-     - 4.566
-     - 4.350
-     - 4.293
+     - 4.546
+     - 4.581
+     - 4.691
+     - 4.467
+     - 4.391
    * - Band 15 at 0.35 V (GHz)
      - at most 3.90
-     - 3.537
-     - 3.732
-     - 3.774
-     - 3.491
-     - 3.525
+     - 3.545
+     - 3.736
+     - 3.765
+     - 3.510
+     - 3.518
    * - Amplitude, band 0 (V)
      -
-     - 0.710
-     - 1.135
-     - 1.006
-     - 0.892
-     - 1.085
+     - 0.547
+     - 0.580
+     - 0.560
+     - 0.601
+     - 0.564
    * - Amplitude, band 15 (V)
      -
-     - 0.426
-     - 0.924
-     - 0.774
-     - 0.636
-     - 0.786
-   * - Start-up, band 0 (ns)
+     - 0.537
+     - 0.579
+     - 0.551
+     - 0.605
+     - 0.567
+   * - Enable to 90 %, band 0 (ns)
      -
-     - 1.97
-     - 1.31
-     - 1.70
-     - 1.12
-     - 1.58
-   * - Start-up, band 15 (ns)
+     - 57.6
+     - 9.5
+     - 61.7
+     - 10.7
+     - 10.5
+   * - Enable to 90 %, band 15 (ns)
      -
-     - 5.88
-     - 2.09
-     - 3.39
-     - 2.24
-     - 2.50
-   * - div2cml ratio on the tank
+     - 85.6
+     - 16.6
+     - 98.3
+     - 15.9
+     - 21.2
+   * - div2cml ratio on the tank, both bands
      - 2
      - 2.000
      - 2.000
@@ -198,23 +210,98 @@ oscillator bench ran at ff_wcs_hot instead (section 4.2).
      - 2.000
    * - Highest bank drain (V)
      - at most 1.6
-     - 1.236
-     - 1.245
-     - 1.295
-     - 1.408
-     - 1.239
+     - 1.117
+     - 1.033
+     - 1.114
+     - 1.240
+     - 1.018
    * - Supply current, band 15 (mA)
      -
-     - 1.97
-     - 4.59
-     - 3.71
-     - 3.00
-     - 4.29
+     - 2.79
+     - 5.66
+     - 5.09
+     - 3.43
+     - 5.63
 
-Amplitude is the differential peak. The tail current follows the bias
-block's current, which spreads 2.5 to 1 over the crossings (section 3.4),
-so slow and cold with band 15 at 0.35 V gives the smallest swing, 0.43 V
-against 0.62 V at the slow corner. The divider still divides there.
+Amplitude is the differential peak, boosted (amp_fast stays high in these
+runs). It lies within 0.537 to 0.605 V at every crossing, against 0.43 to
+1.14 V before the amplitude loop (run X1). A first run of X3 with the
+earlier swing (replica sink at 1.5 times the detector's, 0.50 V in band 15
+at fast_hot) found div2cml free-running at 1.99 GHz there against 1.87 GHz
+from the tank, ratio 1.761. The regulated swing was raised by the replica
+sink of 7/6 (design failures of the oscillator, note 17), and the divider
+now divides at every crossing.
+
+The start-up from enable (``benches/startup_crossings.py``, run X3) is
+given in the following table. The step is the larger, with its sign, of the
+swing just after amp_fast falls and the narrow loop's rest, each against
+the boosted swing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 11 11 11 11
+
+   * - Figure
+     - Limit
+     - slow_cold
+     - fast_hot
+     - ss_bcs
+     - ff_wcs
+     - ff_wcs_hot
+   * - Swing within 2 % of its boosted rest (us)
+     - at most 0.3
+     - 0.123
+     - 0.039
+     - 0.155
+     - 0.072
+     - 0.052
+   * - Boosted swing (V)
+     -
+     - 0.556
+     - 0.581
+     - 0.564
+     - 0.623
+     - 0.566
+   * - Swing at the narrow loop's rest (V)
+     -
+     - 0.555
+     - 0.573
+     - 0.574
+     - 0.611
+     - 0.556
+   * - Step just after amp_fast falls (%)
+     -
+     - +0.57
+     - +0.52
+     - +0.42
+     - +0.41
+     - +0.36
+   * - Step to the narrow loop's rest (%)
+     -
+     - -0.02
+     - -1.52
+     - +1.87
+     - -1.95
+     - -1.75
+   * - Step, the larger (%)
+     - -2 to 2
+     - +0.57
+     - -1.52
+     - +1.87
+     - -1.95
+     - -1.75
+   * - Tail gate at the narrow rest (V)
+     -
+     - 0.500
+     - 0.353
+     - 0.494
+     - 0.389
+     - 0.357
+
+The swing settles within 0.155 us at every crossing, 0.123 us at slow and
+cold. The step that amp_fast leaves comes from the two transconductors'
+different rests, and at ss_bcs and ff_wcs it comes within 0.13 % and
+0.05 % of the 2 % limit.
 
 3.2 Dividers
 ~~~~~~~~~~~~
@@ -765,3 +852,14 @@ following table.
      - 119
      - 93
      - 93
+
+4.6 Divider on the tank at fast and hot with the first narrow loop (mended)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the regulated swing of the first narrow loop, 0.50 V in band 15 at
+0.35 V (3.745 GHz) at fast_hot, div2cml ran free at 1.99 GHz instead of
+dividing the tank's 3.745 GHz by two, and the bench read a ratio of 1.761.
+Before the amplitude loop the swing there was 0.92 V. The replica sink of
+7/6 of the detector's raised the swing to 0.58 V there, and the divider
+divides at every crossing (section 3.1). Its lock range at low swing was
+not measured apart.

@@ -124,7 +124,9 @@ oscillation frequency on each common source, the symmetrical noise filter of
 Yang, Zhang, Li and Min, "A 4.8 GHz CMOS Fully Integrated LC Balanced
 Oscillator with Symmetrical Noise Filter Technique and Large Tuning Range"
 (Chinese Journal of Semiconductors, 2005, section 3). A MOS varactor and a
-4-bit switched-capacitor bank tune it. A tri-state phase-frequency detector,
+4-bit switched-capacitor bank tune it, and an amplitude loop with a
+crossover near 20 kHz holds its swing over temperature, boosted by the
+controller during start-up and every band search. A tri-state phase-frequency detector,
 a charge pump with a replica amplifier and a second-order passive filter
 close the loop through a CML divide-by-2, a TSPC divide-by-2 and a static
 divide-by-8. The controller pll_ctrl, clocked from the reference, powers the
@@ -157,7 +159,9 @@ The pins of the IP are listed in the following table.
 -----------------
 
 After reset the controller enables the bias and oscillator, holds vctrl at
-vhold, searches the band and closes the loop. locked rises after eight clean
+vhold, searches the band and closes the loop. The oscillator's amplitude
+loop is boosted from the rise of enable until the loop closes and again for
+every search, and the swing settles within 0.3 us of enable. locked rises after eight clean
 32-cycle windows. A loss of lock starts a relock from the stored band, and
 two failed relocks in a row, or no lock within 6 us, start a full search.
 

@@ -15,15 +15,15 @@ fixed. A second reading of the plan and the specification added the cases
 S-1 to S-3, a reading of the plan with the figures of the first transistor
 loop added DR-12 to DR-14, and a review of that first loop added the repairs
 R-1 to R-6. A review of the landed loop with the extracted bank added R-7
-and R-8, and a reading of the amplitude-regulated core R-12 and DR-23. The
-tables below keep each finding with its severity, its fix and the run that
+and R-8, and a reading of the amplitude-regulated core R-11, R-12 and DR-20
+to DR-23. The tables below keep each finding with its severity, its fix and the run that
 covers it.
 
 Every figure of sections 2 and 3 comes from the clean-clone CI run of commit
 af83b2a on 2026-12-20 (`signoff run signoff/lugtank.toml` on a clean clone),
 from the bench and corner given. The figures of section 4 come from the
-clean-clone CI run of commit 2da019e on 2026-12-21, and those of section 5
-from that of commit 98be868 on the same day.
+clean-clone CI run of commit 2da019e on 2026-12-21, and those of R-12 and
+DR-23 in section 5 from that of commit 98be868 on the same day.
 "Schematic" means the SPICE netlists of the blocks with estimated wire loads,
 not an extracted layout. Model figures come from the loop model fitted at each
 corner to block runs on the schematic.
@@ -296,9 +296,9 @@ the faults below.
 ----------------------------------------
 
 A reading of the landed amplitude loop (commit 4ac2b2d) and its CI time
-found the faults below. R-11 and the plan's cases DR-20 to DR-22, on the
-loop's phase noise and its boost from the controller, stand open with the
-narrow amplitude loop.
+found the faults below, with the plan's cases DR-20 to DR-23 on the narrow
+loop that replaced it. The figures of R-11 and DR-20 to DR-22 come from the
+clean-clone CI run named in the README's sign-off section.
 
 .. list-table::
    :header-rows: 1
@@ -309,6 +309,45 @@ narrow amplitude loop.
      - Severity
      - Fix
      - Covered by
+   * - R-11
+     - The wide amplitude loop's own noise buried the core's phase noise.
+       At typ L(1 MHz) read -103.5 dBc/Hz against -116.7 for every other
+       source together, because the loop regulated over 19 MHz and the
+       noise of its detector, replica and amplifier became amplitude noise
+       over the whole band. With the traps shorted the figure was the same.
+     - misses a stretch row that was met
+     - A weak-inversion transconductor into 61 pF at the tail gate, with a
+       crossover near 20 kHz, in place of the amplifier and its filter, and
+       a boost transconductor for start-up and every search. Design
+       failures of the oscillator, note 17.
+     - Budget bench at typ and slow: rows vco_phase_noise,
+       regulation_noise_margin_db and regulation_phase_margin_deg.
+       Oscillator bench at every corner: regulation_crossover_khz.
+   * - DR-20
+     - A boost that ends at the start-up check leaves a quarter to two
+       thirds of the excess swing, so the search counts a moving frequency.
+     - blocks a limit
+     - amp_fast stays high from enable until hold falls, through the
+       start-up check and all four count windows, and again for every
+       search. The model carries the swing as a first-order state with the
+       boosted and narrow time constants and the measured pushing.
+     - Logic bench: cases amp_fast_cold and amp_fast_search. Model bench at
+       every corner: lock_time with the amplitude state fitted to the
+       oscillator's start-up run. Oscillator bench: amplitude_settle_us and
+       amplitude_boost_step_pct at every corner.
+   * - DR-21
+     - A boost raised only after reset leaves a later CTRL.enable toggle
+       without it, and the narrow loop would settle over microseconds.
+     - blocks a limit
+     - amp_fast rises on every rise of enable.
+     - Logic bench: case amp_fast_enable (enable written 0 and then 1 while
+       locked, at fast).
+   * - DR-22
+     - A loop at 100 kHz would leave its noise only 3.5 dB under the core.
+     - costs margin
+     - Crossover near 20 kHz at typ.
+     - Budget bench at typ and slow: regulation_noise_margin_db (at least
+       10 dB) and the loop's share of L(1 MHz).
    * - R-12
      - A clean-clone CI run of 4ac2b2d took 131 minutes on 8 cores, 74 for
        the rows and 56 for the faults, against the 30-minute aim and a

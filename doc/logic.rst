@@ -67,6 +67,10 @@ synchronised inside the block.
    * - enable
      - out
      - Bias, oscillator and dividers on
+   * - amp_fast
+     - out
+     - Boosts the oscillator's amplitude loop, from each rise of enable until
+       hold falls and during each search
    * - band[3:0]
      - out
      - Bank code, 0 is the highest frequency
@@ -191,6 +195,14 @@ only when no lock follows.
 
 At the end of the search the code is stored, hold falls, pump_en rises and the
 lock detector starts.
+
+amp_fast boosts the oscillator's amplitude loop so that the swing settles
+before and during the count windows. It rises with enable, after reset or a
+write of CTRL.enable from 0 to 1, and falls with hold. It rises again for
+every later search and falls with hold at its end, but it stays low during a
+relock, because the band and the swing do not change. A register of the
+sequencer marks the time from the rise of enable to the first fall of hold,
+so no delay but the sequence sets the boost.
 
 4.2 Lock detection
 ..................
@@ -330,6 +342,20 @@ check in its row holds.
      - A BAND write relocks on the written code, which reads back.
    * - register_requests
      - CTRL search and relock requests, disable and enable.
+   * - amp_fast_cold
+     - Cold start at fast. amp_fast rises with enable, stays high through
+       start-up and the four trials and falls with hold, once.
+   * - amp_fast_failures
+     - As relock_failures, on to lock. amp_fast stays low in both relocks and
+       is high from the full search's start until hold falls.
+   * - amp_fast_search
+     - CTRL search request in lock. amp_fast is high from the search's start
+       until hold falls, and lock follows.
+   * - amp_fast_relock
+     - As relock_step. amp_fast stays low from the first lock on.
+   * - amp_fast_enable
+     - CTRL.enable written 0 and then 1 in lock at fast. amp_fast rises with
+       enable and falls with hold after the new search, and lock follows.
    * - out_sel_<old>_to_<new>
      - All 16 pairs of written codes. No order in which the postdiv can see
        the bit changes gives a code faster than both settings, and the
@@ -342,9 +368,12 @@ check in its row holds.
 
 The bench was run by hand (``build/work/logic/bench``) and through
 ``signoff sim`` (``build/work/logic/signoff-typ``) with the parameter sets of
-the model bench runs at typ, slow and fast. All 60 cases passed, with no
-unknown output, in about 50 s on one core. Its main figures are given in the
-following table.
+the model bench runs at typ, slow and fast. All 65 cases passed, with no
+unknown output, in about 40 s on one core. The amp_fast cases compare the
+output with the rule of section 4.1 in every cycle from reset release on. The
+parameter sets hold estimates of the amplitude state (start value, both time
+constants and pushing) until the model bench measures them. The main figures
+are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -355,12 +384,12 @@ following table.
      - slow
      - fast
    * - Lock flag after reset release, cold start
-     - 6.93 us
+     - 6.92 us
      - 7.42 us
      - 6.72 us
    * - Lock flag over the fb phase sweep
-     - 6.77 to 7.42 us
-     - 6.82 to 7.47 us
+     - 6.77 to 7.50 us
+     - 6.82 to 7.54 us
      - 6.73 to 7.34 us
    * - Band chosen at fb phase 0
      - 8
@@ -410,7 +439,7 @@ below. These copies are not part of the bench.
 -----------
 
 ``yosys -p "read_slang rtl/*.sv; synth -top pll_ctrl"`` reads the sources
-without warnings and maps the controller to 136 flip-flops and 599 generic
+without warnings and maps the controller to 138 flip-flops and 615 generic
 cells. ABC prints its usual note on a combinational network, which is
 informational. The routed implementation, its constraints and its slack at
 the slow and fast corners are described in ``doc/flow.rst``.

@@ -101,6 +101,7 @@ band               in         bank code, 0 is the highest frequency
 hold               in         vctrl and C1 held at vhold, pump off
 pump_en            in         pump on when high and hold is low
 div_rst            in         div8 held in restart; no fb edge while high
+amp_fast           in         amplitude loop boosted, ``amp_tau_fast`` instead of ``amp_tau_narrow``
 fb_edges           out        rising fb edge times within the cycle
 up_width           out        total width of the UP pulses that ended in the cycle
 dn_width           out        total width of the DN pulses that ended in the cycle
@@ -108,6 +109,7 @@ slip               out        an UP or DN pulse of the cycle exceeded ``slip_thr
 vctrl, c1          out        filter voltages at the end of the cycle
 vlow, vhigh        out        vctrl below ``vmon_low`` or above ``vmon_high``
 frequency          out        oscillator frequency at the end of the cycle (0 when off)
+amplitude          out        relative amplitude deviation x at the end of the cycle
 =================  =========  =====================================================
 
 The pfd is a tri-state detector. The clk_ref edge sets UP and the fb edge
@@ -127,6 +129,25 @@ and d relaxes to I R1 C1 / (C1 + C2') with tau = R1 C1 C2' / (C1 + C2'):
    v_{ctrl}(t) = v_0 + \alpha t + \beta (1 - e^{-t/\tau}), \qquad
    \alpha = \frac{I}{C_1 + C_2'}, \qquad
    \beta = \frac{C_1}{C_1 + C_2'} \left(\frac{I R_1 C_1}{C_1 + C_2'} - d_0\right)
+
+The oscillator's swing is a first-order state x, its deviation from the
+narrow amplitude loop's rest relative to that amplitude. It is set to
+``amp_start``, the boosted loop's rest, when the oscillator starts after
+each rise of enable, and relaxes as
+
+.. math::
+
+   \frac{dx}{dt} = \frac{x_r - x}{\tau_a}, \qquad
+   f(t) = f_{band}(v_{ctrl}(t)) + P \, x(t)
+
+with tau_a equal to ``amp_tau_fast`` and x_r to ``amp_start`` while amp_fast
+is high, tau_a equal to ``amp_tau_narrow`` and x_r to zero while it is low,
+and P the pushing ``amp_pushing``. The boosted and narrow transconductors
+rest at slightly different swings, which is the step that amp_fast leaves
+when it falls. amp_fast holds for a cycle, so x is an exponential over each
+stretch, and its phase P (x_r t + (x_0 - x_r) tau_a (1 - exp(-t / tau_a)))
+is added in closed form. A running start begins with x at rest unless a
+value is given.
 
 The tank phase is the integral of the band's quadratic tuning curve along
 this vctrl, also in closed form. Gauss-Legendre quadrature is used only
@@ -161,6 +182,10 @@ fb running               8 cycles with one fb edge each                       64
 four trials              each 1 restart, 4 wait, 128 count and 2 sync cycles  4.320 us
 settling                 to 20 ps and 100 ppm, held (section 4)               1.0 to 1.7 us
 =======================  ===================================================  ===============
+
+amp_fast is high from the rise of enable to the end of the last trial, and
+low from loop closure on, as the controller drives it. A relock starts with
+the swing at rest and amp_fast low.
 
 A trial counts the fb edges between the falling clk_ref edges at the start
 and the end of its 128-cycle window, and the trial band is fast when the
@@ -271,6 +296,11 @@ bias_start          s       enable to bias and oscillator running
 reset_pulse         s       pfd reset pulse
 vmon_low, high      V       window comparator thresholds
 slip_threshold      s       pulse width that sets the slip flag
+amp_start           -       boosted rest of the swing against the narrow rest, relative, -1 to 1
+amp_tau_fast        s       time constant of the amplitude while amp_fast is high
+amp_tau_narrow      s       time constant of the amplitude while amp_fast is low, above
+                            ``amp_tau_fast``
+amp_pushing         Hz      frequency change per unit of relative amplitude deviation
 ripple              V, s    null, {"amplitude"} or {"time", "vctrl"} of the ripple in lock
 notes               -       where the values come from
 gain_ratio          -       pump gain near lock over the smaller DC current, at 0.6 V, or
@@ -311,7 +341,8 @@ neighbour, in nine even steps from 31.25 MHz below 4.0 GHz to one band step
 above. The table gives the worst over that sweep, over the bands the search
 can choose, and over 16 fb phases. The generator of these parameters is
 ``tests/cases/model_first_cut.py``. No ripple was measured, so the spur was
-not computed, and no drift was applied.
+not computed, and no drift was applied. That loop had no amplitude
+regulation, so its amplitude starts at rest and pushes nothing.
 
 The results are listed in the following table.
 

@@ -16,24 +16,31 @@ class MeasurementError(RuntimeError):
 # Input
 # ------------------------------------------------------------------------------
 
-def read_wrdata(path):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_columns(path):
+    """Columns by name of an ngspice wrdata file written with wr_singlescale and
+    wr_vecnames, at least two rows of finite values."""
     try:
         with open(path) as handle:
             header = handle.readline().split()
             rows = np.loadtxt(handle, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasurementError(f"{path}: {error}") from error
-    if not header or header[0] != "time":
-        raise MeasurementError(f"{path}: no 'time' column in the header")
-    if rows.shape[0] < 2 or rows.shape[1] != len(header):
+    if not header or rows.shape[0] < 2 or rows.shape[1] != len(header):
         raise MeasurementError(f"{path}: {rows.shape[1] if rows.size else 0} columns "
                                f"for {len(header)} names, or fewer than two rows")
     if not np.all(np.isfinite(rows)):
         raise MeasurementError(f"{path}: a value is not finite")
-    if np.any(np.diff(rows[:, 0]) < 0):
-        raise MeasurementError(f"{path}: time runs backwards")
     return {name: rows[:, index] for index, name in enumerate(header)}
+
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file of a transient, time first and never running back."""
+    data = read_columns(path)
+    if next(iter(data)) != "time":
+        raise MeasurementError(f"{path}: no 'time' column in the header")
+    if np.any(np.diff(data["time"]) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    return data
 
 
 def window(time, values, start, stop):

@@ -33,6 +33,7 @@ class Cycle:
     vlow:       bool
     vhigh:      bool
     frequency:  float
+    amplitude:  float
 
 
 # ------------------------------------------------------------------------------
@@ -44,12 +45,16 @@ class _Stretch:
 
     With d = vctrl - v(c1), the total charge grows as I t and d relaxes to
     I R1 C1 / (C1 + C2) with tau = R1 C1 C2 / (C1 + C2), so
-    vctrl(s) = v0 + alpha s + beta (1 - exp(-s / tau)).
+    vctrl(s) = v0 + alpha s + beta (1 - exp(-s / tau)). The amplitude
+    deviation relaxes to target as target + (amplitude - target) exp(-s / amp_tau)
+    and adds pushing times it to the frequency.
     """
 
-    __slots__ = ("v0", "c0", "alpha", "beta", "tau", "share", "a0", "a1", "a2", "x0", "c")
+    __slots__ = ("v0", "c0", "alpha", "beta", "tau", "share", "a0", "a1", "a2", "x0", "c",
+                 "amplitude", "amp_tau", "pushing", "target")
 
-    def __init__(self, vctrl, c1, current, c2, r1, c1_cap, tuning, ratio):
+    def __init__(self, vctrl, c1, current, c2, r1, c1_cap, tuning, ratio,
+                 amplitude, amp_tau, pushing, target=0.0):
         total = c1_cap + c2
         self.v0, self.c0 = vctrl, c1
         self.tau = r1 * c1_cap * c2 / total
@@ -59,6 +64,8 @@ class _Stretch:
         self.a0, self.a1, self.a2 = (ratio * a for a in tuning)
         self.x0 = vctrl - VCTRL_CENTRE
         self.c = self.x0 + self.beta
+        self.amplitude, self.amp_tau, self.pushing = amplitude, amp_tau, pushing
+        self.target = target
 
     def rate(self):
         """Bound on |d vctrl / dt| over the stretch."""
@@ -72,9 +79,19 @@ class _Stretch:
     def _x(self, s):
         return self.c + self.alpha * s - self.beta * math.exp(-s / self.tau)
 
-    def frequency(self, s):
+    def amplitude_at(self, s):
+        return self.target + (self.amplitude - self.target) * math.exp(-s / self.amp_tau)
+
+    def _tuned(self, s):
         x = min(max(self._x(s), VCTRL_RANGE[0] - VCTRL_CENTRE), VCTRL_RANGE[1] - VCTRL_CENTRE)
         return self.a0 + x * (self.a1 + self.a2 * x)
+
+    def frequency(self, s):
+        return self._tuned(s) + self.pushing * self.amplitude_at(s)
+
+    def _pushed_phase(self, s):
+        return self.pushing * (self.target * s + (self.amplitude - self.target) * self.amp_tau
+                               * -math.expm1(-s / self.amp_tau))
 
     def _inside(self, s):
         low, high = VCTRL_RANGE[0] - VCTRL_CENTRE, VCTRL_RANGE[1] - VCTRL_CENTRE
@@ -90,7 +107,7 @@ class _Stretch:
         if s <= 0:
             return 0.0
         if not self._inside(s):
-            return self._phase_clipped(s)
+            return self._phase_clipped(s) + self._pushed_phase(s)
         tau, alpha, beta, c = self.tau, self.alpha, self.beta, self.c
         rise = -math.expm1(-s / tau)
         fall = 1 - rise
@@ -99,14 +116,14 @@ class _Stretch:
                   - 2 * c * beta * tau * rise
                   - 2 * alpha * beta * (tau * tau * rise - tau * s * fall)
                   + 0.5 * beta * beta * tau * rise * (2 - rise))
-        return self.a0 * s + self.a1 * first + self.a2 * second
+        return self.a0 * s + self.a1 * first + self.a2 * second + self._pushed_phase(s)
 
     def _phase_clipped(self, s):
         piece = s / CLIPPED_PIECES
         total = 0.0
         for index in range(CLIPPED_PIECES):
             middle = (index + 0.5) * piece
-            total += sum(weight * self.frequency(middle + 0.5 * piece * node)
+            total += sum(weight * self._tuned(middle + 0.5 * piece * node)
                          for node, weight in QUADRATURE)
         return 0.5 * piece * total
 
@@ -144,11 +161,13 @@ class EventLoop:
     With running=True the bias and oscillator are already up in the given
     band at t = 0, and fb_phase is the phase error of the first fb edge
     (positive when fb lags clk_ref; a negative value is an edge that came
-    before t = 0 and left DN high).
+    before t = 0 and left DN high). amplitude is then the relative amplitude
+    deviation at t = 0, otherwise it is set to amp_start when the oscillator
+    starts.
     """
 
     def __init__(self, params, fb_phase=0.0, vctrl=None, *, c1=None, running=False,
-                 band=None):
+                 band=None, amplitude=0.0):
         self.params = params
         self.fb_phase = float(fb_phase)
         self.vctrl = params.vhold if vctrl is None else float(vctrl)
@@ -159,6 +178,11 @@ class EventLoop:
         self.band = 0
         self.hold = False
         self.pump_on = False
+
+        # amplitude loop
+        self.amplitude = float(amplitude)
+        self.amp_tau = params.amp_tau_narrow
+        self.amp_target = 0.0
 
         # bias and divider
         self.enabled = False
@@ -212,7 +236,7 @@ class EventLoop:
     # One reference cycle
     # --------------------------------------------------------------------------
 
-    def cycle(self, enable=1, band=8, hold=1, pump_en=0, div_rst=0):
+    def cycle(self, enable=1, band=8, hold=1, pump_en=0, div_rst=0, amp_fast=0):
         params = self.params
         if not 0 <= band < BAND_COUNT:
             raise ValueError(f"band code {band} is out of range")
@@ -220,6 +244,8 @@ class EventLoop:
         stop = start + params.period
         self.band = band
         self._hold_input, self._pump_input = bool(hold), bool(pump_en)
+        self.amp_tau = params.amp_tau_fast if amp_fast else params.amp_tau_narrow
+        self.amp_target = params.amp_start if amp_fast else 0.0
         self._ended = [0.0, 0.0]
         self._slip = False
         self._edges = []
@@ -257,12 +283,15 @@ class EventLoop:
             if since is not None and stop - since > params.slip_threshold:
                 self._slip = True
         self.time = stop
-        frequency = params.frequency(band, self.vctrl) * self.ratio if self.running else 0.0
+        frequency = 0.0
+        if self.running:
+            frequency = (params.frequency(band, self.vctrl) * self.ratio
+                         + params.amp_pushing * self.amplitude)
         return Cycle(fb_edges=[edge - start for edge in self._edges],
                      up_width=self._ended[0], dn_width=self._ended[1], slip=self._slip,
                      vctrl=self.vctrl, c1=self.c1,
                      vlow=self.vctrl < params.vmon_low, vhigh=self.vctrl > params.vmon_high,
-                     frequency=frequency)
+                     frequency=frequency, amplitude=self.amplitude)
 
     def _update_switches(self):
         self.hold = self.running and self._hold_input
@@ -313,6 +342,7 @@ class EventLoop:
 
     def _bias_up(self, when):
         self.running = True
+        self.amplitude = self.params.amp_start
         self._update_switches()
         if not self.restart:
             self.release_at = when + self.fb_phase
@@ -340,7 +370,8 @@ class EventLoop:
             if self.dn_since is not None:
                 current -= params.icp_dn(vctrl)
         stretch = _Stretch(vctrl, self.c1, current, params.c2 + params.cvar(self.band, vctrl),
-                           params.r1, params.c1, params.tuning(self.band), self.ratio)
+                           params.r1, params.c1, params.tuning(self.band), self.ratio,
+                           self.amplitude, self.amp_tau, params.amp_pushing, self.amp_target)
         end = stop
         if not self.hold:
             rate = stretch.rate()
@@ -362,4 +393,5 @@ class EventLoop:
     def _move(self, stretch, span, end):
         if not self.hold:
             self.vctrl, self.c1 = stretch.voltages(span)
+        self.amplitude = stretch.amplitude_at(span)
         self.now = end

@@ -81,6 +81,10 @@ class LoopParameters:
     vmon_low:        float
     vmon_high:       float
     slip_threshold:  float
+    amp_start:       float
+    amp_tau_fast:    float
+    amp_tau_narrow:  float
+    amp_pushing:     float
     ripple:          object
     notes:           str
     gain_ratio:      float = None
@@ -152,6 +156,10 @@ class LoopParameters:
         number("vmon_low", self.vmon_low, 0, self.vdd)
         number("vmon_high", self.vmon_high, self.vmon_low, self.vdd, strict=True)
         number("slip_threshold", self.slip_threshold, 0, strict=True)
+        number("amp_start", self.amp_start, -1, 1)
+        number("amp_tau_fast", self.amp_tau_fast, 0, strict=True)
+        number("amp_tau_narrow", self.amp_tau_narrow, self.amp_tau_fast, strict=True)
+        number("amp_pushing", self.amp_pushing)
         if self.ripple is not None:
             self._check_ripple(number)
         if not isinstance(self.notes, str):

@@ -40,10 +40,10 @@ class _Run:
         self.refs = []
         self.fbs = []
 
-    def step(self, band, enable=1, hold=1, pump_en=0, div_rst=0):
+    def step(self, band, enable=1, hold=1, pump_en=0, div_rst=0, amp_fast=0):
         start = self.loop.time
         out = self.loop.cycle(enable=enable, band=band, hold=hold, pump_en=pump_en,
-                              div_rst=div_rst)
+                              div_rst=div_rst, amp_fast=amp_fast)
         self.refs.append(start)
         self.fbs.extend(start + edge for edge in out.fb_edges)
         return out
@@ -80,7 +80,8 @@ def _count(cycles, period):
 
 
 def search(params, fb_phase=0.0, threshold=THRESHOLD):
-    """Bias start, fb running check and the four trials on the event loop."""
+    """Bias start, fb running check and the four trials on the event loop, with
+    amp_fast high from the rise of enable, as the controller drives it."""
     run = _Run(EventLoop(params, fb_phase=fb_phase))
 
     # bias start and fb running
@@ -88,20 +89,20 @@ def search(params, fb_phase=0.0, threshold=THRESHOLD):
     while sum(recent[-START_COUNTS:]) < START_COUNTS or len(recent) < START_COUNTS:
         if len(recent) >= START_LIMIT:
             raise ModelError(f"fb did not run {START_COUNTS} counts within {START_LIMIT} cycles")
-        recent.append(len(run.step(FIRST_TRIAL).fb_edges))
+        recent.append(len(run.step(FIRST_TRIAL, amp_fast=1).fb_edges))
 
     # trials from the MSB down
     code, trials = 0, []
     for bit in (3, 2, 1, 0):
         trial = code | (1 << bit)
-        run.step(trial, div_rst=1)
+        run.step(trial, div_rst=1, amp_fast=1)
 
         # window from the falling clk_ref edge of the last wait cycle
-        window = [run.step(trial) for _ in range(WAIT_CYCLES)][-1:]
-        window += [run.step(trial) for _ in range(COUNT_CYCLES)]
+        window = [run.step(trial, amp_fast=1) for _ in range(WAIT_CYCLES)][-1:]
+        window += [run.step(trial, amp_fast=1) for _ in range(COUNT_CYCLES)]
         count = _count(window, params.period)
         for _ in range(SYNC_CYCLES):
-            run.step(trial)
+            run.step(trial, amp_fast=1)
         trials.append((trial, count))
         if count >= threshold:
             code = trial
@@ -181,6 +182,7 @@ def cold_start(params, fb_phases=None, bands=None):
     list of bands the same search runs, but the loop closes on each band of
     the list in turn, as a trial count on the other side of the threshold
     would have made it; the result is then the worst over bands and phases.
+    amp_fast falls with hold as the loop closes.
     """
     fb_phases = default_phases(params) if fb_phases is None else list(fb_phases)
     times, closed, phases = [], [], []
@@ -195,7 +197,8 @@ def cold_start(params, fb_phases=None, bands=None):
 
 
 def relock(params, band, fb_phases=None):
-    """Relock time from the stored band: hold, then settling, from the relock request."""
+    """Relock time from the stored band: hold, then settling, from the relock request.
+    The amplitude has settled and amp_fast stays low, as in the controller."""
     fb_phases = default_phases(params) if fb_phases is None else list(fb_phases)
     hold = math.ceil(RELOCK_HOLD * params.f_ref - 1e-9)
     times = []

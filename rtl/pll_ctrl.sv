@@ -8,6 +8,7 @@ module pll_ctrl (
     input  logic       fb,
 
     output logic       enable,
+    output logic       amp_fast,
     output logic [3:0] band,
     output logic       hold,
     output logic       pump_en,
@@ -117,6 +118,7 @@ module pll_ctrl (
         .railed         (railed),
         .timeout        (timeout),
         .enable         (enable),
+        .amp_fast       (amp_fast),
         .hold           (hold),
         .pump_en        (pump_en),
         .run            (run),

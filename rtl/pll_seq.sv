@@ -25,6 +25,7 @@ module pll_seq (
 
     // controls
     output logic       enable,
+    output logic       amp_fast,
     output logic       hold,
     output logic       pump_en,
     output logic       run,
@@ -57,6 +58,7 @@ module pll_seq (
     logic       failure;
     logic       from_search;
     logic       override;
+    logic       starting;
 
     // a relock that ends early or railed counts as failed
     assign failure = (lost && early) || (railed && !from_search);
@@ -111,6 +113,7 @@ module pll_seq (
             failures     <= 1'b0;
             from_search  <= 1'b0;
             override     <= 1'b0;
+            starting     <= 1'b1;
             stored       <= 4'b1000;
             cal_fail     <= 1'b0;
             search_start <= 1'b0;
@@ -134,6 +137,12 @@ module pll_seq (
                 stored <= band_wdata;
             else if (state == SEARCH && search_done)
                 stored <= search_trial;
+
+            // boost from the rise of enable until hold first falls
+            if (state_next == OFF)
+                starting <= 1'b1;
+            else if (state_next == TRACK)
+                starting <= 1'b0;
 
             if (state == OFF)
                 override <= 1'b0;
@@ -164,12 +173,15 @@ module pll_seq (
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             enable    <= 1'b0;
+            amp_fast  <= 1'b0;
             hold      <= 1'b1;
             pump_en   <= 1'b0;
             run       <= 1'b0;
             searching <= 1'b0;
         end else begin
             enable    <= state_next != OFF;
+            amp_fast  <= state_next == SEARCH
+                         || (starting && state_next != OFF && state_next != TRACK);
             hold      <= state_next != TRACK;
             pump_en   <= state_next == TRACK;
             run       <= state_next == TRACK;

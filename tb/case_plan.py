@@ -32,6 +32,8 @@ def main_cases():
     cases += [name for name, _ in RAILED]
     cases += ["range_below_reach", "range_above_reach", "search_code_0", "relock_step",
               "relock_failures", "slip_flag", "band_override", "register_requests"]
+    cases += ["amp_fast_cold", "amp_fast_failures", "amp_fast_search", "amp_fast_relock",
+              "amp_fast_enable"]
     cases += [select_case(old, new) for old in SELECT_CODES for new in SELECT_CODES]
     return cases
 

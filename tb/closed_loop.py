@@ -10,8 +10,8 @@ from cocotb.utils import get_sim_time
 from loop_trace import value_of
 
 PERIOD_PS = 8000
-OUTPUTS = ("enable", "band", "hold", "pump_en", "div_rst", "out_sel", "slip_clr",
-           "locked", "cal_fail", "reg_rdata")
+OUTPUTS = ("enable", "amp_fast", "band", "hold", "pump_en", "div_rst", "out_sel",
+           "slip_clr", "locked", "cal_fail", "reg_rdata")
 OUTPUT_WIDTHS = {"band": 4, "out_sel": 2, "reg_rdata": 8}
 VMON_LEAD_PS = 1           # vmon changes this long before the next rising edge
 SLIP_DELAY_PS = 1000       # a long pump pulse is flagged 1 ns after it starts
@@ -31,6 +31,7 @@ class Cycle:
     index:     int
     time:      float
     enable:    int
+    amp_fast:  int
     band:      int
     hold:      int
     pump_en:   int
@@ -45,6 +46,7 @@ class Cycle:
     slip:      bool
     outside:   bool
     fb_error:  float
+    amplitude: float
 
 
 # ------------------------------------------------------------------------------
@@ -109,15 +111,15 @@ class ClosedLoop:
             observer()
 
         values = {name: resolved(getattr(dut, name)) for name in
-                  ("enable", "band", "hold", "pump_en", "div_rst", "out_sel", "locked",
-                   "cal_fail", "slip_clr")}
+                  ("enable", "amp_fast", "band", "hold", "pump_en", "div_rst", "out_sel",
+                   "locked", "cal_fail", "slip_clr")}
         unknown = [name for name, value in values.items() if value is None]
         if unknown:
             raise UnknownOutput(f"{', '.join(unknown)} unknown at {now / 1e6:.4f} us")
 
         out = self.loop.cycle(enable=values["enable"], band=values["band"],
                               hold=values["hold"], pump_en=values["pump_en"],
-                              div_rst=values["div_rst"])
+                              div_rst=values["div_rst"], amp_fast=values["amp_fast"])
 
         # fb edges
         high_ps = 4000
@@ -164,13 +166,13 @@ class ClosedLoop:
             self.bus_busy = False
 
         record = Cycle(index=len(self.history), time=now * 1e-12, enable=values["enable"],
-                       band=values["band"], hold=values["hold"], pump_en=values["pump_en"],
+                       amp_fast=values["amp_fast"], band=values["band"], hold=values["hold"], pump_en=values["pump_en"],
                        div_rst=values["div_rst"], out_sel=values["out_sel"],
                        locked=values["locked"], cal_fail=values["cal_fail"],
                        slip_clr=values["slip_clr"], rdata=resolved(dut.reg_rdata),
                        frequency=out.frequency, vctrl=out.vctrl,
                        slip=bool(slip), outside=bool(out.vlow or out.vhigh),
-                       fb_error=fb_error)
+                       fb_error=fb_error, amplitude=out.amplitude)
         self.history.append(record)
 
         # apply everything due before the next rising edge

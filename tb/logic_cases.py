@@ -21,7 +21,8 @@ from case_plan import (APERTURE_RELOCKS, APERTURE_SEEDS, CORNERS,     # noqa: E4
 from closed_loop import (OUTPUT_WIDTHS, OUTPUTS, PERIOD_PS, ClosedLoop,  # noqa: E402
                          UnknownOutput, resolved)
 from postdiv_view import faster_codes                                # noqa: E402
-from loop_trace import falls, relock_starts, rises, search_starts, unknown_bits  # noqa: E402
+from loop_trace import (boost_misses, falls, relock_starts, rises, search_starts,  # noqa: E402
+                        unknown_bits)
 
 CASES   = ROOT / "tests" / "cases"
 RESULTS = os.environ.get("LOGIC_RESULTS", "logic_records.jsonl")
@@ -44,7 +45,7 @@ SLIP_LATENCY   = 5          # slip set 1 ns into a cycle to locked low
 WINDOW_CYCLES  = 32
 LOCK_WINDOWS   = 8
 
-RESET_VALUES = {"enable": 0, "band": 8, "hold": 1, "pump_en": 0, "div_rst": 0,
+RESET_VALUES = {"enable": 0, "amp_fast": 0, "band": 8, "hold": 1, "pump_en": 0, "div_rst": 0,
                 "out_sel": 3, "slip_clr": 1, "locked": 0, "cal_fail": 0}
 
 ADDRESS_CTRL, ADDRESS_STATUS, ADDRESS_BAND = 0, 1, 2
@@ -72,7 +73,7 @@ class Outcome:
 
     def figure(self, name, value):
         if value is not None:
-            self.figures[name] = round(float(value), 6)
+            self.figures[name] = round(float(value), 6) + 0.0
 
 
 PLAN = {"main": [], "aperture": []}
@@ -436,6 +437,7 @@ async def relock_step_case(dut, outcome):
         outcome.figure("relock_us", (record.index - losses[0]) / params.f_ref * 1e6)
         outcome.figure("relock_vctrl", record.vctrl)
     check_lock_quality(outcome, driver, mark)
+    return driver
 
 
 register("relock_step", relock_step_case)
@@ -472,6 +474,7 @@ async def relock_failures_case(dut, outcome):
         outcome.check(len(losses) == 3 and searches[0] > losses[2],
                       "the full search began before the third loss")
         outcome.figure("search_us", (searches[0] - steps[-1]) / params.f_ref * 1e6)
+    return driver
 
 
 register("relock_failures", relock_failures_case)
@@ -589,6 +592,168 @@ async def register_requests_case(dut, outcome):
 
 
 register("register_requests", register_requests_case)
+
+
+# ------------------------------------------------------------------------------
+# Amplitude loop boost
+# ------------------------------------------------------------------------------
+
+def check_boost(outcome, driver, start):
+    """amp_fast in every cycle from start, and the boosts it gave as (rise, fall)."""
+    history = driver.history
+    misses = boost_misses(history, start)
+    if misses:
+        first = misses[0]
+        outcome.check(False, f"amp_fast wrong in {len(misses)} cycles, first "
+                             f"{history[first].amp_fast} at {microseconds(driver, first):.3f} us")
+    boosts = []
+    for rise in rises(history, "amp_fast", start):
+        fall = next((index for index in range(rise, len(history))
+                     if not history[index].amp_fast), None)
+        boosts.append((rise, fall))
+    if boosts and boosts[-1][1] is not None:
+        longest = max(fall - rise for rise, fall in boosts)
+        outcome.figure("longest_boost_us", longest / driver.params.f_ref * 1e6)
+    return boosts
+
+
+def boosted(history, begin, end):
+    return [index for index in range(begin, end) if history[index].amp_fast]
+
+
+def check_search_boost(outcome, driver, boosts, search):
+    """One boost that begins with the search and ends as hold falls after it."""
+    history = driver.history
+    around = [(rise, fall) for rise, fall in boosts if search - 1 <= rise <= search]
+    if not outcome.check(around, "amp_fast did not rise with the search"):
+        return
+    rise, fall = around[0]
+    closure = next((index for index in range(search, len(history)) if not history[index].hold),
+                   None)
+    outcome.check(fall is not None and fall == closure,
+                  "amp_fast did not fall as hold fell after the search")
+    if fall is not None:
+        outcome.figure("search_boost_us", (fall - rise) / driver.params.f_ref * 1e6)
+
+
+def first_lock(history, start):
+    locks = rises(history, "locked", start)
+    return locks[0] if locks else len(history)
+
+
+async def boost_cold_case(dut, outcome):
+    params = parameters("fast")
+    driver = await cold_start(dut, outcome, params)
+    history = driver.history
+    start = driver.released
+    boosts = check_boost(outcome, driver, start)
+    enables = rises(history, "enable", start)
+    closures = falls(history, "hold", start)
+    if not outcome.check(enables and closures, "enable never rose or hold never fell"):
+        return
+    outcome.check(len(boosts) == 1, f"{len(boosts)} boosts instead of one")
+    if boosts:
+        rise, fall = boosts[0]
+        outcome.check(rise == enables[0], "amp_fast did not rise with enable")
+        outcome.check(fall == closures[0], "amp_fast did not fall with hold")
+    outcome.figure("closure_amplitude", history[closures[0]].amplitude)
+
+
+async def boost_failures_case(dut, outcome):
+    driver = await relock_failures_case(dut, outcome)
+    if driver is None:
+        return
+    history = driver.history
+    await driver.run(LOCK_CYCLES, until=is_locked)
+    await driver.run(HOLD_CYCLES)
+    locked = first_lock(history, driver.released)
+    boosts = check_boost(outcome, driver, driver.released)
+    searches = search_starts(history, locked)
+    relocks = relock_starts(history, locked)
+    outcome.check(history[-1].locked, "no lock after the full search")
+    if not outcome.check(searches, "no full search after two failed relocks"):
+        return
+    for relock in [index for index in relocks if index < searches[0]]:
+        end = next(index for index in range(relock, len(history)) if not history[index].hold)
+        outcome.check(not boosted(history, relock, end),
+                      f"amp_fast high in the relock at {microseconds(driver, relock):.2f} us")
+    check_search_boost(outcome, driver, boosts, searches[0])
+    later = [rise for rise, _ in boosts if rise > locked]
+    outcome.check(len(later) == 1, f"{len(later)} boosts after the first lock instead of one")
+
+
+async def boost_search_case(dut, outcome):
+    params = parameters("typ")
+    driver = await locked_loop(dut, outcome, params)
+    if driver is None:
+        return
+    history = driver.history
+    mark = len(history)
+    driver.write(ADDRESS_CTRL, 0x30 | CTRL_ENABLE | CTRL_SEARCH)
+    await driver.run(4)
+    record = await driver.run(LOCK_CYCLES, until=is_locked)
+    await driver.run(HOLD_CYCLES)
+    boosts = check_boost(outcome, driver, driver.released)
+    searches = search_starts(history, mark)
+    outcome.check(record.locked, "no lock after the requested search")
+    if outcome.check(len(searches) == 1, f"{len(searches)} searches after the request"):
+        check_search_boost(outcome, driver, boosts, searches[0])
+    outcome.check(len([rise for rise, _ in boosts if rise >= mark]) == 1,
+                  "amp_fast rose other than for the requested search")
+
+
+async def boost_relock_case(dut, outcome):
+    driver = await relock_step_case(dut, outcome)
+    if driver is None:
+        return
+    history = driver.history
+    check_boost(outcome, driver, driver.released)
+    locked = first_lock(history, driver.released)
+    outcome.check(relock_starts(history, locked), "no relock to check")
+    high = boosted(history, locked, len(history))
+    outcome.check(not high, f"amp_fast high in {len(high)} cycles of relock and track")
+
+
+async def boost_enable_case(dut, outcome):
+    params = parameters("fast")
+    driver = await locked_loop(dut, outcome, params)
+    if driver is None:
+        return
+    history = driver.history
+    keep = 0x30 | CTRL_ENABLE
+    mark = len(history)
+    driver.write(ADDRESS_CTRL, 0x30)
+    await driver.run(4)
+    driver.write(ADDRESS_CTRL, keep)
+    await driver.run(4)
+    record = await settle_lock(driver)
+    await driver.run(HOLD_CYCLES)
+
+    boosts = check_boost(outcome, driver, driver.released)
+    enables = rises(history, "enable", mark)
+    outcome.check(falls(history, "enable", mark), "the CTRL write did not lower enable")
+    outcome.check(record.locked, "no lock after enable rose again")
+    outcome.check(not record.cal_fail, "cal_fail was set")
+    if not outcome.check(enables, "enable did not rise again"):
+        return
+    again = [(rise, fall) for rise, fall in boosts if rise >= mark]
+    closure = next((index for index in range(enables[0], len(history))
+                    if not history[index].hold), None)
+    if outcome.check(len(again) == 1, f"{len(again)} boosts after the write instead of one"):
+        rise, fall = again[0]
+        outcome.check(rise == enables[0], "amp_fast did not rise with enable")
+        outcome.check(fall is not None and fall == closure, "amp_fast did not fall with hold")
+        outcome.check(search_starts(history, rise), "no search after enable rose")
+    if record.locked:
+        outcome.figure("lock_us", (record.index - enables[0]) / params.f_ref * 1e6)
+    check_lock_quality(outcome, driver, mark)
+
+
+register("amp_fast_cold", boost_cold_case)
+register("amp_fast_failures", boost_failures_case)
+register("amp_fast_search", boost_search_case)
+register("amp_fast_relock", boost_relock_case)
+register("amp_fast_enable", boost_enable_case)
 
 
 # ------------------------------------------------------------------------------

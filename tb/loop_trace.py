@@ -52,3 +52,31 @@ def relock_starts(history, start=0):
         if end is not None and not any(history[j].div_rst for j in range(i, end)):
             found.append(i)
     return found
+
+
+def boost_expected(history, first_trial=0b1000):
+    """amp_fast as the controller must drive it in each cycle.
+
+    It is high from every rise of enable until hold falls, and from the cycle
+    before each search's first divider restart until hold falls. The search
+    itself raises amp_fast one cycle before its restart, so the last cycle of
+    a history cannot be told and is left out.
+    """
+    searches = {index - 1 for index in search_starts(history, 0, first_trial)}
+    expected, boosted = [], False
+    for index, record in enumerate(history[:-1]):
+        if not record.enable:
+            boosted = False
+        elif index == 0 or not history[index - 1].enable or index in searches:
+            boosted = True
+        if not record.hold:
+            boosted = False
+        expected.append(int(boosted and record.enable and record.hold))
+    return expected
+
+
+def boost_misses(history, start=0):
+    """Cycles from start on where amp_fast differs from boost_expected."""
+    expected = boost_expected(history)
+    return [index for index in range(start, len(expected))
+            if history[index].amp_fast != expected[index]]

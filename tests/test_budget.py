@@ -276,7 +276,7 @@ def settled_record(level, ramp, stop=12e-9):
             "v(tankn)": 0.6 - 0.25 * np.sin(phase), "v(ptrap)": np.full_like(time, 1.1),
             "v(ntrap)": np.full_like(time, 0.14), "v(tail)": 0.13 + 0.05 * np.cos(2 * phase),
             "v(xvco.nbias)": level + ramp(time) + 0.004 * np.cos(2 * phase),
-            "v(xvco.amp)": np.full_like(time, level), "v(xvco.pk)": np.full_like(time, 0.4)}
+            "v(xvco.rep)": np.full_like(time, 0.402), "v(xvco.pk)": np.full_like(time, 0.4)}
     rises = budget.crossings(time, data["v(tankp)"] - data["v(tankn)"], 0.0, "rise")
     return data, rises
 
@@ -318,7 +318,8 @@ def test_running_state_reads_the_last_eight_cycles():
     assert state["swing"] == pytest.approx(0.5, rel=1e-3)
     assert state["tank_cm"] == pytest.approx(0.6, abs=1e-6)
     assert state["tail"] == pytest.approx(0.13, abs=1e-4)
-    assert state["held"]["xvco.nbias"] == pytest.approx(0.48, abs=1e-5)
+    assert state["held"] == {"xvco.nbias": pytest.approx(0.48, abs=1e-5),
+                             "xvco.pk": pytest.approx(0.4), "xvco.rep": pytest.approx(0.402)}
     assert levels["v(ntrap)"] == pytest.approx(0.14)
     short = {name: values[:300] for name, values in data.items()}
     with pytest.raises(MeasurementError):
@@ -432,11 +433,35 @@ def test_noise_vectors_cover_the_loop_and_refuse_a_missing_device(tmp_path):
     vectors = budget.noise_vectors(str(netlist))
     assert set(vectors) == set(budget.LOOP_PARTS) | {"bias"}
     assert "onoise_n.xvco.xmdp.nsg13_lv_nmos" in vectors["detector"]
-    assert "onoise_n.xvco.xmpo.nsg13_lv_pmos" in vectors["amplifier"]
-    assert vectors["filter"] == ["onoise_n.xvco.xrflt.nr1"]
+    assert "onoise_n.xvco.xmnb.nsg13_lv_pmos" in vectors["transconductor"]
+    assert "onoise_n.xvco.xrsr.nr1" in vectors["transconductor"]
+    assert "onoise_n.xvco.xmnlb.nsg13_lv_nmos" in vectors["transconductor"]
+    assert "onoise_n.xvco.xmbb.nsg13_lv_pmos" in vectors["boost"]
+    assert "onoise_n.xvco.xmbsn.nsg13_lv_nmos" in vectors["boost"]
     assert "onoise_n.xbias.xrd3.nr1" in vectors["divider"]
     assert all(name.startswith("onoise_n.xbias.") for name in vectors["bias"])
     assert not set(vectors["bias"]) & set(vectors["divider"])
-    netlist.write_text(re.sub(r"^xmpo .*$", "", text, flags=re.M))
-    with pytest.raises(MeasurementError):
-        budget.noise_vectors(str(netlist))
+    for instance in ("xmnb", "xmbpb"):
+        netlist.write_text(re.sub(rf"^{instance} .*$", "", text, flags=re.M))
+        with pytest.raises(MeasurementError, match=instance):
+            budget.noise_vectors(str(netlist))
+
+
+def section_devices(title):
+    """Instances of a section of the vco subcircuit, from its ruled title to the next, by
+    name with their nodes."""
+    with open(os.path.join(ROOT, "circuits", "vco.sp")) as handle:
+        sections = re.split(r"^\* -+\n\* (.+)\n\* -+\n", handle.read(), flags=re.M)
+    body = sections[sections.index(title) + 1]
+    return {line.split()[0]: line.split()[1:] for line in body.splitlines() if line[:1] == "x"}
+
+
+def test_the_loop_parts_list_the_transconductors_devices():
+    narrow = section_devices("Narrow transconductor")
+    assert set(budget.LOOP_PARTS["transconductor"][1]) == set(narrow)
+    # the boost's switches and logic are left out, each gated by amp_fast or enable
+    boost = section_devices("Boost transconductor")
+    listed = set(budget.LOOP_PARTS["boost"][1])
+    assert listed <= set(boost)
+    assert all(boost[name][1] in ("amp_fast", "fastb", "enable", "disable")
+               for name in set(boost) - listed)

@@ -24,7 +24,9 @@ def parameters(corner):
                                             "dn": [147e-6] * 3},
                           r1=13.8e3, c1=19e-12, c2=0.3e-12, divider_delay=0.7e-9,
                           restart_edges=4, bias_start=0.5e-6, reset_pulse=200e-12,
-                          vmon_low=0.34, vmon_high=0.86, slip_threshold=1e-9, ripple=None,
+                          vmon_low=0.34, vmon_high=0.86, slip_threshold=1e-9,
+                          amp_start=-0.2, amp_tau_fast=40e-9, amp_tau_narrow=8e-6,
+                          amp_pushing=30e6, ripple=None,
                           notes="bench figures")
 
 

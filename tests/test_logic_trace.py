@@ -9,8 +9,8 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tb"))
 
-from loop_trace import (falls, relock_starts, rises, search_starts, unknown_bits,  # noqa: E402
-                        value_of)
+from loop_trace import (boost_expected, boost_misses, falls, relock_starts, rises,  # noqa: E402
+                        search_starts, unknown_bits, value_of)
 
 
 def history(**columns):
@@ -64,3 +64,28 @@ def test_restart_with_another_code_is_no_search_start():
 def test_open_hold_pulse_is_not_yet_a_relock():
     trace = history(hold=[0, 1, 1, 1], div_rst=[0, 0, 0, 0], band=[3, 3, 3, 3])
     assert relock_starts(trace) == []
+
+
+def boost_trace():
+    # enable rises at 1; start-up and search to 6; track; relock 9 to 10; track;
+    # search 13 to 16 with its restart at 14; enable falls at 18 and rises at 20
+    return history(enable=[0, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 0, 0, 1, 1, 1],
+                   hold=[1, 1, 1, 1, 1, 1, 0, 0, 0, 1, 1, 0, 0, 1, 1, 1, 1, 0, 1, 1, 1, 1, 1],
+                   div_rst=[0, 0, 0, 1, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 0, 0, 0],
+                   band=[8] * 23)
+
+
+def test_boost_from_enable_and_each_search_until_hold_falls():
+    expected = [0, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 0, 1, 1, 1, 1, 0, 0, 0, 1, 1]
+    assert boost_expected(boost_trace()) == expected
+
+
+def test_boost_misses_name_the_wrong_cycles():
+    trace = boost_trace()
+    for record, value in zip(trace, boost_expected(trace) + [1]):
+        record.amp_fast = value
+    assert boost_misses(trace) == []
+    trace[9].amp_fast = 1
+    trace[20].amp_fast = 0
+    assert boost_misses(trace) == [9, 20]
+    assert boost_misses(trace, start=15) == [20]

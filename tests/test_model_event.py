@@ -2,6 +2,7 @@
 # test_model_event.py    event-driven loop: edges, pfd, hold and lock
 # ==============================================================================
 import dataclasses
+import math
 import time
 
 import pytest
@@ -161,3 +162,98 @@ def test_a_closed_loop_cycle_takes_well_under_a_millisecond():
     for _ in range(2000):
         loop.cycle(enable=1, band=6, hold=0, pump_en=1)
     assert (time.process_time() - begin) / 2000 < 0.5e-3
+
+
+# ------------------------------------------------------------------------------
+# Amplitude state
+# ------------------------------------------------------------------------------
+
+def pushed(params, pushing=30e6, start=-0.2, fast=40e-9, narrow=8e-6):
+    return dataclasses.replace(params, amp_pushing=pushing, amp_start=start,
+                               amp_tau_fast=fast, amp_tau_narrow=narrow)
+
+
+def tank_edges(frequency, pushing, amplitude, tau, remaining, n_div, count):
+    """Times at which f t + pushing amplitude tau (1 - exp(-t / tau)) reaches
+    remaining, remaining + n_div and so on."""
+    from scipy.optimize import brentq
+
+    def phase(t):
+        return frequency * t + pushing * amplitude * tau * -math.expm1(-t / tau)
+
+    targets = [remaining + k * n_div for k in range(count)]
+    return [brentq(lambda t, target=target: phase(t) - target, 0, 2 * target / frequency,
+                   xtol=1e-18) for target in targets]
+
+
+@pytest.mark.parametrize("vctrl", [0.6, 0.1])
+def test_amplitude_decays_and_its_phase_moves_the_edges_exactly(vctrl):
+    # vctrl 0.1 V lies where the tuning curve is held flat, which takes the quadrature
+    params = pushed(first_cut("typ"), pushing=-80e6, fast=30e-9, narrow=60e-9)
+    band, phase, amplitude = 7, 1.5e-9, 0.3
+    loop = EventLoop(params, fb_phase=phase, vctrl=vctrl, running=True, band=band,
+                     amplitude=amplitude)
+    edges = []
+    for k in range(40):
+        out = loop.cycle(enable=1, band=band, hold=int(vctrl == 0.6), pump_en=0, amp_fast=0)
+        edges += [k * T + edge for edge in out.fb_edges]
+        decayed = amplitude * math.exp(-(k + 1) * T / 60e-9)
+        assert out.amplitude == pytest.approx(decayed, rel=1e-12)
+        tuned = params.frequency(band, vctrl)
+        assert out.frequency == pytest.approx(tuned - 80e6 * decayed, rel=1e-15)
+
+    tank = params.frequency(band, vctrl)
+    remaining = tank * (phase - params.divider_delay)
+    expected = tank_edges(tank, -80e6, amplitude, 60e-9, remaining, params.n_div, len(edges))
+    assert edges == pytest.approx([t + params.divider_delay for t in expected], abs=1e-15)
+    unpushed = tank_edges(tank, 0.0, amplitude, 60e-9, remaining, params.n_div, len(edges))
+    assert expected[-1] - unpushed[-1] > 1e-12
+
+
+def test_time_constant_follows_amp_fast_cycle_by_cycle():
+    params = pushed(first_cut("slow"), fast=50e-9, narrow=2e-6)
+    loop = EventLoop(params, running=True, band=6, amplitude=0.5)
+    expected = 0.5
+    for k, fast in enumerate([1] * 10 + [0] * 20 + [1] * 5 + [0] * 3):
+        out = loop.cycle(enable=1, band=6, hold=1, amp_fast=fast)
+        # boosted, the swing relaxes to the boosted rest, amp_start from the narrow rest
+        target = params.amp_start if fast else 0.0
+        expected = target + (expected - target) * math.exp(-T / (50e-9 if fast else 2e-6))
+        assert out.amplitude == pytest.approx(expected, rel=1e-12), k
+
+
+def test_amplitude_starts_at_amp_start_with_the_oscillator():
+    params = pushed(first_cut("typ"), start=-0.4, fast=100e-9)
+    loop = EventLoop(params, fb_phase=1.5e-9)
+    for cycle in range(2):
+        for _ in range(100):
+            out = loop.cycle(enable=1, band=7, hold=1, amp_fast=1)
+        assert out.amplitude == pytest.approx(-0.4, rel=1e-12)
+        tuned = params.frequency(7, params.vhold)
+        assert out.frequency == pytest.approx(tuned + 30e6 * out.amplitude, rel=1e-15)
+
+        # amp_fast low hands the swing to the narrow loop, which takes it to its rest
+        for k in range(20):
+            out = loop.cycle(enable=1, band=7, hold=1, amp_fast=0)
+        assert out.amplitude == pytest.approx(-0.4 * math.exp(-20 * T / 8e-6), rel=1e-12)
+
+        # enable low stops the oscillator, and its next start begins at amp_start again
+        for _ in range(3):
+            assert loop.cycle(enable=0, band=7, hold=1).frequency == 0.0
+
+
+def test_first_fb_edge_moves_with_the_start_amplitude():
+    plain = first_cut("typ")
+    params = pushed(plain, pushing=200e6, start=-0.5, fast=1e-6)
+    edges = {}
+    for name, case in (("plain", plain), ("pushed", params)):
+        loop = EventLoop(case, fb_phase=1.5e-9)
+        found = []
+        for k in range(70):
+            found += [k * T + edge for edge in loop.cycle(enable=1, band=7, hold=1,
+                                                            amp_fast=1).fb_edges]
+        edges[name] = found[0]
+    # four tank cycles, 100 MHz slower while the swing has barely moved
+    tank = plain.frequency(7, plain.vhold)
+    assert edges["pushed"] - edges["plain"] == pytest.approx(4 / (tank - 100e6) - 4 / tank,
+                                                             rel=1e-3)

@@ -83,6 +83,43 @@ def test_garbled_values_fail(field, value):
         LoopParameters.from_dict(data)
 
 
+@pytest.mark.parametrize("field", ["amp_start", "amp_tau_fast", "amp_tau_narrow",
+                                   "amp_pushing"])
+def test_missing_amplitude_field_fails(field):
+    data = first_cut("typ").to_dict()
+    del data[field]
+    with pytest.raises(ParameterError):
+        LoopParameters.from_dict(data)
+
+
+@pytest.mark.parametrize("field, value", [
+    ("amp_start", 1.2), ("amp_start", -1.01), ("amp_start", float("nan")), ("amp_start", None),
+    ("amp_tau_fast", 0.0), ("amp_tau_fast", -40e-9), ("amp_tau_fast", float("inf")),
+    ("amp_tau_narrow", 40e-9), ("amp_tau_narrow", 10e-9), ("amp_tau_narrow", float("nan")),
+    ("amp_pushing", float("inf")), ("amp_pushing", float("nan")), ("amp_pushing", "30e6"),
+    ("amp_pushing", True)])
+def test_out_of_range_amplitude_values_fail(field, value):
+    data = first_cut("typ").to_dict()
+    data[field] = value
+    with pytest.raises(ParameterError):
+        LoopParameters.from_dict(data)
+
+
+def test_amplitude_fields_at_their_limits():
+    params = dataclasses.replace(first_cut("typ"), amp_start=-1.0, amp_tau_fast=1e-12,
+                                 amp_tau_narrow=1.01e-12, amp_pushing=-45e6)
+    assert params.amp_pushing == -45e6
+    assert dataclasses.replace(params, amp_start=1.0).amp_start == 1.0
+
+
+def test_bench_cases_carry_the_amplitude_estimates():
+    for corner in ("typ", "slow", "fast"):
+        params = LoopParameters.from_json(f"{CASES}/loop_params_{corner}.json")
+        assert (params.amp_start, params.amp_tau_fast, params.amp_tau_narrow,
+                params.amp_pushing) == (-0.2, 40e-9, 8e-6, 30e6)
+        assert "estimates until the model bench measures them" in params.notes
+
+
 def test_garbled_band_fails():
     data = first_cut("typ").to_dict()
     data["bands"][3] = dict(data["bands"][3], measured=[1, 1, 1])

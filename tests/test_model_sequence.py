@@ -91,6 +91,26 @@ def test_relock_takes_the_hold_and_then_settles():
     assert 13 * T < result.time < 3e-6
 
 
+def amplitude_case(plain):
+    return dataclasses.replace(plain, amp_start=-0.3, amp_tau_fast=1e-6, amp_tau_narrow=4e-6,
+                               amp_pushing=30e6)
+
+
+def test_search_boosts_the_amplitude_loop_and_settling_does_not():
+    params = amplitude_case(first_cut("typ"))
+    found = search(params)
+    loop = found.run.loop
+    boosted = -0.3
+    assert loop.amplitude == pytest.approx(boosted, rel=1e-12)
+    found.run.settle(found.code, cycles=200)
+    assert loop.amplitude == pytest.approx(boosted * math.exp(-201 * T / 4e-6), rel=1e-12)
+
+
+def test_relock_starts_with_the_amplitude_settled():
+    plain = first_cut("slow")
+    assert relock(amplitude_case(plain), 6, [1e-9]) == relock(plain, 6, [1e-9])
+
+
 def test_a_band_out_of_reach_never_locks():
     params = table((4.6e9, 4.6e9 / 1.012))
     worst = worst_lock_time(params, fb_phases=[0.0])

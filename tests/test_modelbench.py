@@ -16,30 +16,8 @@ PFD_PORTS = "ref fb up upb dn dnb"
 
 
 # ------------------------------------------------------------------------------
-# Envelope and settling
+# Settling
 # ------------------------------------------------------------------------------
-
-def test_envelope_follows_a_growing_sine():
-    time = np.arange(0, 20e-9, 2e-12)
-    swing = 0.8 * (1 - np.exp(-time / 3e-9))
-    centres, swings = loop.envelope(time, swing * np.sin(2 * np.pi * 4e9 * time), 1e-9)
-    assert len(centres) == 19
-    lowest = 0.8 * (1 - np.exp(-(centres - 0.5e-9) / 3e-9))
-    highest = 0.8 * (1 - np.exp(-(centres + 0.5e-9) / 3e-9))
-    assert np.all((swings > lowest) & (swings < highest))
-
-
-def test_envelope_of_a_steady_sine_is_its_amplitude():
-    time = np.arange(0, 10e-9, 1e-12)
-    _, swings = loop.envelope(time, 0.4 + 0.8 * np.sin(2 * np.pi * 4e9 * time), 1e-9)
-    assert np.allclose(swings, 0.8, atol=1e-3)
-
-
-def test_envelope_of_a_short_wave_fails():
-    time = np.arange(0, 1e-9, 1e-12)
-    with pytest.raises(MeasurementError):
-        loop.envelope(time, np.sin(2 * np.pi * 4e9 * time), 1e-9)
-
 
 def test_settled_at_of_an_exponential():
     time = np.arange(0, 1e-6, 1e-9)
@@ -52,6 +30,22 @@ def test_settled_at_ignores_the_sign_of_the_values():
     time = np.arange(0, 1e-6, 1e-9)
     current = -20e-6 * (1 - np.exp(-time / 50e-9))
     assert loop.settled_at(time, current, 0.02, 100e-9) == pytest.approx(196e-9, abs=2e-9)
+
+
+def test_start_run_times_the_bias_alone(monkeypatch):
+    time = np.arange(0, loop.BIAS_RUN, 1e-9)
+    on = np.clip((time - loop.ENABLE_AT) / 50e-9, 0, None)
+    data = {"time": time, "v(enable)": np.where(time < loop.ENABLE_AT, 0.0, 1.2),
+            "i(vmvco)": 100e-6 * (1 - np.exp(-on)), "i(vmcml)": 40e-6 * (1 - np.exp(-on / 2)),
+            "v(vhold)": np.full_like(time, 0.6012)}
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setattr(loop.spice, "run", lambda *args, **kwargs: {"seconds": 3.0})
+    monkeypatch.setattr(loop, "read_wrdata", lambda path: data)
+    found = loop.start_run("folder", "header", 1.2)
+    # the slower mirror, 100 ns ln 50 after enable
+    assert found["bias"] == pytest.approx(-100e-9 * math.log(0.02), abs=2e-9)
+    assert found["vhold"] == pytest.approx(0.6012)
+    assert set(found) == {"bias", "vhold", "seconds"}
 
 
 def test_settled_at_refuses_a_run_that_has_not_settled():
@@ -170,7 +164,7 @@ def test_vmon_thresholds_refuse_an_output_that_never_switches():
 def test_read_sweep_of_a_down_sweep(tmp_path):
     path = tmp_path / "down.txt"
     path.write_text(" v-sweep v(vctrl) v(vlow)\n 1.1 1.1 0\n 1.0 1.0 0\n 0.9 0.9 1.2\n")
-    data = loop.read_sweep(str(path))
+    data = parts.read_sweep(str(path))
     assert list(data["v(vctrl)"]) == [1.1, 1.0, 0.9]
     assert list(data["v(vlow)"]) == [0, 0, 1.2]
 
@@ -178,7 +172,7 @@ def test_read_sweep_of_a_down_sweep(tmp_path):
 @pytest.mark.parametrize("case", ["garbled_wrdata.txt", "short_row_wrdata.txt", "missing.txt"])
 def test_read_sweep_refuses_a_garbled_file(case):
     with pytest.raises(MeasurementError):
-        loop.read_sweep(f"tests/cases/{case}")
+        parts.read_sweep(f"tests/cases/{case}")
 
 
 def test_subckt_ports_join_continuation_lines(tmp_path):
@@ -311,7 +305,9 @@ def blocks():
         "currents": {0.35: (151e-6, 149e-6), 0.6: (150e-6, 148e-6), 0.85: (147e-6, 150e-6)},
         "r1": 13.8e3, "filter": {"c1": 19.1e-12, "c2": 0.40e-12},
         "vmon": {"low": 0.33, "high": 0.87},
-        "start": {"vhold": 0.6, "bias_start": 0.22e-6},
+        "start": {"vhold": 0.6, "bias": 0.1e-6, "growth": 0.12e-6, "bias_start": 0.22e-6,
+                  "amp_start": -0.03, "amp_tau_fast": 35e-9, "amp_tau_narrow": 7.5e-6,
+                  "amp_pushing": -180e6},
         "divider": {"delay": 0.70e-9, "restart_edges": 4,
                     "delays": {"div8": 0.35e-9, "div2tspc": 0.18e-9, "cml2cmos": 0.13e-9,
                                "div2cml": 0.04e-9}},
@@ -333,6 +329,8 @@ def test_loop_parameters_keep_up_and_down_apart():
     assert "slip threshold as planned" in params.notes
     assert params.notes.startswith("band 8 measured")
     assert params.gain_ratio == 1.12
+    assert (params.amp_start, params.amp_tau_fast, params.amp_tau_narrow, params.amp_pushing) == \
+        (-0.03, 35e-9, 7.5e-6, -180e6)
 
 
 def test_model_figures_name_each_worst_case(monkeypatch):
@@ -409,6 +407,17 @@ def test_block_figures_of_the_pump_gain_vmon_and_drifted_bands():
     assert figures["vlock_v_b12"] == pytest.approx(0.85)
     assert figures["kv_mhz_per_v_b12"] == pytest.approx(200)
     assert "vlock_v_b12" not in loop.block_figures(found, params)
+
+
+def test_block_figures_of_the_start_up():
+    found = blocks()
+    figures = loop.block_figures(found, loop.loop_parameters("typ", 1.2, found))
+    assert figures["bias_start_ns"] == pytest.approx(220)
+    assert figures["amplitude_settle_ns"] == pytest.approx(120)
+    assert figures["amp_start_pct"] == pytest.approx(-3)
+    assert figures["amp_tau_fast_ns"] == pytest.approx(35)
+    assert figures["amp_tau_narrow_us"] == pytest.approx(7.5)
+    assert figures["amp_pushing_mhz"] == pytest.approx(-180)
 
 
 @pytest.mark.parametrize("temperature, ends", [(27.0, [-40.0, 125.0]), (125.0, [-40.0]),
@@ -622,16 +631,6 @@ def test_measure_curve_ramps_the_centre_at_once_and_searches_the_rest(monkeypatc
     loop.measure_curve("folder", "header", 8, warm, offsets={0.35: 0.002, 0.6: 0.0, 0.85: -0.018})
     assert calls == [(0.6, 0.42, True), (0.35, pytest.approx(0.422), False),
                      (0.85, pytest.approx(0.402), False)]
-
-
-def test_flat_tells_a_creeping_swing_from_a_settled_one():
-    time = np.linspace(0, 120e-9, 241)
-    creeping = 0.77 - 1.5e6 * time
-    assert not loop.flat(time, creeping, 20e-9, 0.01)
-    settled = 0.55 + 0.05 * np.exp(-time / 10e-9)
-    assert loop.flat(time, settled, 20e-9, 0.01)
-    with pytest.raises(MeasurementError):
-        loop.flat(time, np.full_like(time, np.nan), 20e-9, 0.01)
 
 
 def test_drift_parameters_take_the_bands_at_0_6_v_and_vhold_of_the_start_up_run():

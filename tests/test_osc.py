@@ -130,13 +130,36 @@ def test_held_nodes_are_saved():
         assert f"v({node})" in osc.node_vectors()
 
 
-def test_held_deck_holds_the_tail_gate_and_the_closed_one_does_not(monkeypatch):
+def test_deck_starts_the_tail_gate_by_ic_with_no_source_on_it(monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
-    start = (0.68, 1.0, 0.2, 0.5, 4e9, 1.0, {"xvco.nbias": 0.4731, "xvco.amp": 0.4731})
-    held = osc.oscillator_deck(7, 0.6, start, (1e-9, 2.3))
-    closed = osc.oscillator_deck(7, 0.6, start, (1e-9, 2.3), held=False, stop=20e-9)
-    assert "vtailgate xvco.nbias 0 dc 0.47310" in held and "vtailgate" not in closed
-    assert "tran 2p 7.0000e-09" in held and "tran 2p 2.0000e-08" in closed
+    start = (0.68, 1.0, 0.2, 0.5, 4e9, 1.0,
+             {"xvco.nbias": 0.4731, "xvco.pk": 0.3702, "xvco.rep": 0.3711})
+    short = osc.oscillator_deck(7, 0.6, start, (1e-9, 2.3))
+    long = osc.oscillator_deck(7, 0.6, start, (1e-9, 2.3), stop=20e-9)
+    for deck in (short, long):
+        netlist = deck.split("\n.control")[0].splitlines()
+        assert ".ic v(xvco.nbias)=0.4731 v(xvco.pk)=0.3702 v(xvco.rep)=0.3711" in netlist
+        assert not [line for line in netlist if "xvco.nbias" in line and line[0] not in ".*"]
+        assert "tail gate from 0.4731 V" in netlist[0]
+    assert "tran 2p 7.0000e-09" in short and "tran 2p 2.0000e-08" in long
+
+
+def test_a_run_is_named_by_its_tag(monkeypatch):
+    names = []
+
+    def fake_run(folder, name, deck, header, minutes, transient=True):
+        names.append(name)
+        return {"wall": 1.0, "log": "Doing analysis at TEMP = 125.000000\nvgate_dc = 0.61\n"}
+
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setattr(osc.spice, "run", fake_run)
+    sweep = osc.Sweep("unused", "unused", 1.2, 125.0, override=True)
+    sweep.coil = (1e-9, 2.3)
+    start = (0.68, 1.0, 0.2, 0.5, 4e9, 1.0, {"xvco.nbias": 0.4731})
+    sweep.ngspice(7, 0.6, start, tag="_closed", stop=20e-9)
+    sweep.ngspice(7, 0.6, start)
+    assert names == ["osc_b7_v600_t125_closed", "osc_b7_v600_t125"]
+    assert sweep.vgate == 0.61 and sweep.count == 2
 
 
 # ------------------------------------------------------------------------------
@@ -234,28 +257,33 @@ def test_held_level_is_the_mean_over_the_late_whole_cycles():
     # 0.40 V early, then 0.47 V with a ripple that only whole cycles cancel
     for node in osc.HELD_NODES + ("xvco.dgp",):
         data[f"v({node})"] = np.where(time < 2e-9, 0.40, 0.47) + 0.05 * np.sin(2 * np.pi * 4e9 * time)
-    found = osc.measure_run(data, 7, 0, 4e-9)
+    found = osc.measure_run(data, 7, 0.0, 0, 4e-9)
     assert found["held"] == {node: pytest.approx(0.47, abs=1e-3) for node in osc.HELD_NODES}
     # 0.47 V late, and a late swing of 0.1 V against the tank side's 0.9 V
     assert found["coupled"]["xvco.dgp"] == (pytest.approx(0.47, abs=1e-3),
                                             pytest.approx(0.1 / 0.9, rel=0.02))
 
 
-def test_loop_error_is_the_amplifier_output_over_the_last_cycles():
+def test_loop_error_is_rep_less_pk_plus_the_offset_over_the_last_cycles():
     data = stress_data(7, [1.0] * 8)
     time = data["time"]
-    data["v(xvco.amp)"] = np.where(time < 2.75e-9, 0.40, 0.4725) + 0.01 * np.sin(2 * np.pi * 4e9 * time)
-    found = osc.measure_run(data, 7, 0, 4e-9)
+    data["v(xvco.rep)"] = np.where(time < 2.75e-9, 0.40, 0.4725) + 0.01 * np.sin(2 * np.pi * 4e9 * time)
+    data["v(xvco.pk)"] = np.full_like(time, 0.43)
+    found = osc.measure_run(data, 7, 1.2e-3, 0, 4e-9)
     # the last eight cycles end at 3.75 ns: 1 ns at 0.4725 V of 2 ns, the rest at 0.40 V
-    assert found["error"] == pytest.approx(0.5 * (0.4725 + 0.40) - 0.47, abs=2e-4)
+    assert found["error"] == pytest.approx(0.5 * (0.4725 + 0.40) - 0.43 + 1.2e-3, abs=2e-4)
 
 
-def fake_points(monkeypatch, zero):
-    """Sweep.ngspice and the waveforms of a run whose loop error is zero at zero(code, vctrl)."""
+REST_OFFSET = 0.8e-3
+
+
+def fake_points(monkeypatch, zero, offsets=None):
+    """Sweep.ngspice and the waveforms of a run whose loop error, with the rest offset,
+    is zero at zero(code, vctrl)."""
     decks = []
     state = {}
 
-    def fake_ngspice(self, code, vctrl, start, transient=True, held=True, stop=osc.STOP):
+    def fake_ngspice(self, code, vctrl, start, transient=True, tag="", stop=osc.STOP):
         decks.append((code, vctrl, start[6]["xvco.nbias"], stop))
         state["error"] = -0.8 * (start[6]["xvco.nbias"] - zero(code, vctrl))
         self.vgate = 1.0
@@ -263,24 +291,36 @@ def fake_points(monkeypatch, zero):
 
     def fake_data(path):
         data = stress_data(7, [1.0] * 8)
-        data["v(xvco.amp)"] = data["v(xvco.nbias)"] + state["error"]
+        data["v(xvco.rep)"] = data["v(xvco.pk)"] + state["error"] - REST_OFFSET
         return data
+
+    def fake_offset(folder, header, level, temperature=None):
+        if offsets is not None:
+            offsets.append((level, temperature))
+        return REST_OFFSET
 
     measure = osc.measure_run
     monkeypatch.setattr(osc.Sweep, "ngspice", fake_ngspice)
     monkeypatch.setattr(osc, "read_wrdata", fake_data)
-    monkeypatch.setattr(osc, "measure_run", lambda data, code, start, stop: measure(data, code, 0, 4e-9))
+    monkeypatch.setattr(osc, "rest_offset", fake_offset)
+    monkeypatch.setattr(osc, "measure_run",
+                        lambda data, code, offset, start, stop: measure(data, code, offset, 0, 4e-9))
     return decks
 
 
 def test_a_point_searches_its_tail_gate_from_the_run_before(monkeypatch):
-    decks = fake_points(monkeypatch, lambda code, vctrl: 0.42 + 0.002 * code)
+    offsets = []
+    decks = fake_points(monkeypatch, lambda code, vctrl: 0.42 + 0.002 * code, offsets)
     sweep = osc.Sweep("unused", "unused", 1.2, 27.0)
     first = sweep.run(7, 0.35)
     # a cold start from the guessed level, with longer runs after far steps
     assert decks[0] == (7, 0.35, parts.COLD_TAIL, osc.LONG_STOP)
     assert first["tail_gate"] == pytest.approx(0.434, abs=0.6e-3)
     assert first["runs"] == len(decks)
+    # each run's error takes the rest offset at the level it starts from
+    assert offsets == [(level, 27.0) for _, _, level, _ in decks]
+    assert first["slope"] == sweep.slope and first["held"]["xvco.nbias"] == first["tail_gate"]
+    assert set(first["held"]) == set(parts.HELD_NODES)
     decks.clear()
     sweep.run(8, 0.35)
     # the next band starts at the level found and closes in the short runs

@@ -62,7 +62,7 @@ def test_warm_start_takes_the_coil_at_the_run_temperature(monkeypatch):
 # Tail gate search
 # ------------------------------------------------------------------------------
 
-def plant(zero, slope=-0.8, bend=0.0):
+def plant(zero, slope=parts.GATE_SLOPE, bend=0.0):
     """A loop error with a known zero, recording the levels it is run at."""
     levels = []
 
@@ -125,55 +125,58 @@ def test_secant_of_a_garbled_error_fails():
 
 
 def fake_once(monkeypatch, zero):
-    """oscillator_once whose error is zero at the given tail gate."""
+    """oscillator_once whose error is zero at the given tail gate, whose gate has moved
+    by 10 mV at the end of each run and whose pk ends 50 mV below the run's level."""
     calls = []
 
-    def once(folder, header, code, vctrl, capacitance, warm, temperature, level, held=True):
-        calls.append((capacitance, held, None if warm is None else warm["held"]["xvco.nbias"],
-                      level))
-        return {"error": -0.8 * (level - zero) if held else None,
+    def once(folder, header, code, vctrl, capacitance, warm, temperature, level):
+        calls.append((capacitance, None if warm is None else warm["held"]["xvco.nbias"], level,
+                      None if warm is None else warm["held"]["xvco.pk"]))
+        return {"error": parts.GATE_SLOPE * (level - zero),
                 "cvctrl": 1e-12 if capacitance else None,
-                "state": {"held": {"xvco.nbias": level, "xvco.amp": level + 0.01,
-                                   "xvco.pk": 0.43}},
+                "state": {"held": {"xvco.nbias": level + 0.01, "xvco.pk": level - 0.05,
+                                   "xvco.rep": 0.4305}},
                 "f": 4e9, "wall": 2.0}
 
     monkeypatch.setattr(parts, "oscillator_once", once)
     return calls
 
 
-def test_a_settled_start_ramps_at_once_with_the_loop_closed(monkeypatch):
+def test_a_settled_start_ramps_at_once(monkeypatch):
     calls = fake_once(monkeypatch, 0.4213)
     warm = {"held": {node: 0.4214 for node in parts.HELD_NODES}}
     found = parts.oscillator_run("f", "h", 7, 0.6, warm=warm, settled=True)
-    assert calls == [(True, False, 0.4214, 0.4214)]
+    assert calls == [(True, 0.4214, 0.4214, 0.4214)]
     assert (found["runs"], found["wall"], found["cvctrl"]) == (1, 2.0, 1e-12)
 
 
-def test_a_warm_run_searches_held_then_ramps_closed(monkeypatch):
+def test_a_warm_run_searches_then_ramps_from_the_level_found(monkeypatch):
     calls = fake_once(monkeypatch, 0.4313)
     warm = {"held": {node: 0.4213 for node in parts.HELD_NODES}}
     found = parts.oscillator_run("f", "h", 7, 0.6, warm=warm)
     # the 10 mV step is confirmed by a run at the same level before the ramp
-    assert [(ramp, held) for ramp, held, _, _ in calls] == [(False, True)] * 3 + [(True, False)]
+    assert [call[0] for call in calls] == [False] * 3 + [True]
     # each run starts where the run before ended, the ramp at the level found
-    assert calls[1][2] == calls[0][3] and calls[3][2] == calls[3][3] == found["tail_gate"]
+    assert calls[1][3] == pytest.approx(calls[0][2] - 0.05)
+    assert calls[3][1] == calls[3][2] == found["tail_gate"]
     assert found["tail_gate"] == pytest.approx(0.4313) and found["runs"] == 4
 
 
-def test_a_search_leaves_the_amplifier_output_at_the_tail_gate(monkeypatch):
+def test_a_search_stores_the_level_found_for_the_tail_gate_alone(monkeypatch):
     fake_once(monkeypatch, 0.4213)
     warm = {"held": {node: 0.4214 for node in parts.HELD_NODES}}
     found = parts.oscillator_run("f", "h", 7, 0.6, capacitance=False, warm=warm)
     assert found["runs"] == 1 and found["cvctrl"] is None
-    # the amplifier output rests at the tail gate in the closed loop
-    assert found["state"]["held"]["xvco.amp"] == found["state"]["held"]["xvco.nbias"] == 0.4214
+    # the gate where the run started it; pk and rep as the run ended
+    assert found["state"]["held"] == {"xvco.nbias": 0.4214, "xvco.pk": pytest.approx(0.3714),
+                                      "xvco.rep": 0.4305}
 
 
 def test_a_cold_start_searches_without_the_ramp(monkeypatch):
     calls = fake_once(monkeypatch, 0.4313)
     found = parts.oscillator_run("f", "h", 7, 0.6, capacitance=False)
-    assert calls[0] == (False, True, None, parts.COLD_TAIL)
-    assert all(not ramp for ramp, _, _, _ in calls) and found["cvctrl"] is None
+    assert calls[0] == (False, None, parts.COLD_TAIL, None)
+    assert all(not call[0] for call in calls) and found["cvctrl"] is None
 
 
 def test_a_run_after_a_long_step_never_ends_the_search():
@@ -198,3 +201,131 @@ def test_two_settled_runs_either_side_of_the_zero_end_the_search():
     level, found, _, count = parts.find_tail_gate(run, 0.4320, slope=-0.4)
     assert level == pytest.approx(0.4313, abs=1.2e-3) and found == {"level": level}
     assert count <= 3
+
+
+# ------------------------------------------------------------------------------
+# Oscillator decks
+# ------------------------------------------------------------------------------
+
+def element_lines(deck):
+    """Netlist lines of a deck before its .control part, without comments or dot lines."""
+    body = deck.split("\n.control")[0]
+    return [line for line in body.splitlines() if line.strip() and line[0] not in ".*"]
+
+
+def vco_ports():
+    with open("circuits/vco.sp") as handle:
+        for line in handle:
+            if line.startswith(".subckt vco "):
+                return line.split()[2:]
+    raise AssertionError("no vco subcircuit")
+
+
+def test_a_cold_deck_starts_the_tail_gate_by_ic_with_no_source_on_it(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    deck = parts.oscillator_deck(7, 0.6, capacitance=False, level=0.4731)
+    assert ".ic v(xvco.nbias)=0.47310" in deck.splitlines()
+    assert not [line for line in element_lines(deck) if "xvco.nbias" in line]
+    assert "tail gate from 0.4731 V" in deck.splitlines()[0]
+
+
+def test_a_warm_deck_starts_the_tail_gate_at_its_level_and_the_rest_warm(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    warm = {"tank_cm": 0.68, "swing": 0.55, "f": 4e9, "tail": 0.21,
+            "held": {"xvco.nbias": 0.4200, "xvco.pk": 0.3702, "xvco.rep": 0.3711}}
+    deck = parts.oscillator_deck(7, 0.6, warm=warm, level=0.4313)
+    assert ".ic v(xvco.nbias)=0.4313 v(xvco.pk)=0.3702 v(xvco.rep)=0.3711" in deck.splitlines()
+    assert not [line for line in element_lines(deck) if "xvco.nbias" in line]
+    for node in parts.HELD_NODES:
+        assert f"v({node})" in deck.split("\n.control")[1]
+
+
+def test_the_vco_line_carries_amp_fast_after_enable_and_holds_it_low(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    ports = vco_ports()
+    assert ports[ports.index("enable") + 1] == "amp_fast"
+    deck = parts.oscillator_deck(7, 0.6, capacitance=False, level=0.4731)
+    (line,) = [line for line in element_lines(deck) if line.startswith("xvco ")]
+    nodes = line.split()[1:-1]
+    assert len(nodes) == len(ports) and nodes[ports.index("amp_fast")] == "amp_fast"
+    assert "vamp_fast amp_fast_drv 0 0" in deck.splitlines()
+
+
+def test_the_core_takes_a_boost_source_and_another_enable():
+    core = parts.tank_circuit("xbank x", "vboost amp_fast 0 1.2\n", "vcoen")
+    (line,) = [line for line in core.splitlines() if line.startswith("xvco ")]
+    assert line.split()[9:11] == ["vcoen", "amp_fast"]
+    assert core.startswith("vboost amp_fast 0 1.2\n") and "vamp_fast" not in core
+    assert line.split()[1:-1][vco_ports().index("enable")] == "vcoen"
+
+
+def test_the_start_up_deck_enables_the_vco_with_amp_fast_until_the_fall(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    deck = parts.startup_deck(parts.STARTUP_BAND, 0.6)
+    lines = element_lines(deck)
+    (line,) = [line for line in lines if line.startswith("xvco ")]
+    assert line.split()[9:11] == ["vcoen", "amp_fast"]
+    (boost,) = [line for line in lines if line.startswith("vamp_fast ")]
+    assert f"{parts.STARTUP_FALL:.4e} {{vdd}}" in boost and boost.endswith(" 0)")
+    assert "venable enable_drv 0 {vdd}" in lines
+    assert not [line for line in lines if "xvco.nbias" in line]
+
+
+# ------------------------------------------------------------------------------
+# Loop error
+# ------------------------------------------------------------------------------
+
+def loop_record(replica, peak, stop=10e-9):
+    """A 4 GHz tank, rep from replica(t) and pk at peak, with a ripple at the carrier."""
+    time = np.arange(0, stop, 1e-12)
+    wave = np.sin(2 * math.pi * 4e9 * time)
+    return {"time": time, "v(tankp)": 0.68 + 0.25 * wave, "v(tankn)": 0.68 - 0.25 * wave,
+            "v(tail)": np.full_like(time, 0.2), "v(vctrl)": np.full_like(time, 0.6),
+            "i(vctl)": np.zeros_like(time), "v(xvco.nbias)": np.full_like(time, 0.45),
+            "v(xvco.rep)": replica(time) + 0.002 * wave, "v(xvco.pk)": peak + 0.002 * wave}
+
+
+def test_loop_error_is_rep_less_pk_plus_the_offset():
+    data = loop_record(lambda t: np.where(t < 3e-9, 0.40, 0.37), 0.3720)
+    error = parts.loop_error(data, 2e-9, 4e-9, 1.5e-3)
+    assert error == pytest.approx(0.5 * (0.40 + 0.37) - 0.3720 + 1.5e-3, abs=2e-5)
+    # a higher gate gives more swing and pk, so the error falls
+    assert parts.loop_error(loop_record(lambda t: np.full_like(t, 0.37), 0.3750),
+                            2e-9, 4e-9, 1.5e-3) < error
+    assert parts.loop_error(data, 2e-9, 4e-9, 0.0) == pytest.approx(error - 1.5e-3)
+
+
+def test_loop_error_needs_rep_and_pk():
+    for name in ("v(xvco.rep)", "v(xvco.pk)"):
+        data = loop_record(lambda t: np.full_like(t, 0.37), 0.3720)
+        del data[name]
+        with pytest.raises(MeasurementError, match="not saved"):
+            parts.loop_error(data, 2e-9, 4e-9, 0.0)
+
+
+def test_a_run_adds_the_rest_offset_at_its_level_and_temperature(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    decks, offsets = [], []
+    data = loop_record(lambda t: np.full_like(t, 0.3740), 0.3720)
+
+    def fake_run(folder, name, deck, header, minutes, transient=True):
+        decks.append(deck)
+        return {"seconds": 1.0, "points": 1000, "wall": 1.2, "log": ""}
+
+    def fake_offset(folder, header, level, temperature=None):
+        offsets.append((folder, header, level, temperature))
+        return -0.8e-3
+
+    monkeypatch.setattr(parts.spice, "run", fake_run)
+    monkeypatch.setattr(parts, "read_wrdata", lambda path: data)
+    monkeypatch.setattr(parts, "rest_offset", fake_offset)
+    found = parts.oscillator_once(str(tmp_path), "h", 7, 0.6, False, None, 125.0, 0.4731)
+    assert offsets == [(str(tmp_path), "h", 0.4731, 125.0)]
+    # the last eight whole cycles of the hold window: rep 2 mV above pk
+    assert found["error"] == pytest.approx(2e-3 - 0.8e-3, abs=2e-5)
+    assert found["state"]["held"]["xvco.rep"] == pytest.approx(0.3740, abs=1e-5)
+    assert ".ic v(xvco.nbias)=0.47310" in decks[0] and ".temp 125" in decks[0]

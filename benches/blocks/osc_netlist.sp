@@ -14,6 +14,8 @@
 .param code = 7
 .param vc   = 0.6
 .param dv   = 0.1
+* the boosted amplitude loop has settled by tset
+.param tset = 250n
 .param b0   = {code - 2*floor(code/2)}
 .param b1   = {floor(code/2) - 2*floor(code/4)}
 .param b2   = {floor(code/4) - 2*floor(code/8)}
@@ -32,8 +34,12 @@ vdivsup  vdddiv  0       {vdd}
 * ------------------------------------------------------------------------------
 
 * The bias block runs from its own source, so that vsupply carries the core
-* and the bank alone. vgate comes from its varactor replica.
+* and the bank alone. vgate comes from its varactor replica. The vco is
+* enabled at 1 ns with amp_fast high, as the controller starts it, because
+* the narrow amplitude loop alone would take microseconds to settle.
 venable  enable  0       {vdd}
+vvcoen   vcoen   0       pwl(0 0 1n 0 1.05n {vdd})
+vfast    amp_fast 0      pwl(0 0 1n 0 1.05n {vdd})
 xbias    enable  ibias   ibdiv   ibcp    vhold   vamp    vgate   vbsup   0   bias
 xdcp     ibcp    ibcp    0       0       sg13_lv_nmos w=2u l=0.5u
 
@@ -41,8 +47,8 @@ xdcp     ibcp    ibcp    0       0       sg13_lv_nmos w=2u l=0.5u
 * Control voltage and band code
 * ------------------------------------------------------------------------------
 
-* held until 10 ns, then down by dv/2 and a slow ramp up through vc
-vvctrl   vctrl   0       pwl(0 {vc} 10n {vc} 11n {vc-dv/2} 15n {vc+dv/2})
+* held until tset, then down by dv/2 and a slow ramp up through vc
+vvctrl   vctrl   0       pwl(0 {vc} {tset} {vc} {tset+1n} {vc-dv/2} {tset+5n} {vc+dv/2})
 
 vband0   bsrc0   0       {b0*vdd}
 vband1   bsrc1   0       {b1*vdd}
@@ -57,7 +63,7 @@ rband3   bsrc3   band3   1k
 * Oscillator, bank and tank coil
 * ------------------------------------------------------------------------------
 
-xvco     tankp tankn vctrl vgate ptrap ntrap tail ibias enable vhold vamp vdd 0 vco
+xvco     tankp tankn vctrl vgate ptrap ntrap tail ibias vcoen amp_fast vhold vamp vdd 0 vco
 xbank    tankp tankn band0 band1 band2 band3 vdd 0              bank
 xltank   tankp tankn 0                                          coil_tank
 

@@ -3,8 +3,9 @@ Bank block: design failures
 ============================
 
 Each entry gives the symptom, its cause, the fix and the run that showed it.
-The runs are benches/blocks/osc_sweep.sp and osc.sp, or earlier cuts of
-them, at the named corner.
+The runs are benches/blocks/osc_sweep.sp (since removed, design failures of
+the oscillator, note 17) and osc.sp, or earlier cuts of them, at the named
+corner.
 
 1. Band step too large before the tank was filled
 =================================================

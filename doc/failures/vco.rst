@@ -3,8 +3,9 @@ Oscillator block: design failures
 ==================================
 
 Each entry gives the symptom, its cause, the fix and the run that showed it.
-The runs are benches/blocks/osc.sp, osc_sweep.sp and osc_trap.sp, or earlier
-cuts of them, at the named corner. Slow and cold is ss 1.14 V -40 C.
+The runs are benches/blocks/osc.sp, osc_sweep.sp and osc_trap.sp (the last
+two removed with note 17), or earlier cuts of them, at the named corner.
+Slow and cold is ss 1.14 V -40 C.
 
 1. Core too narrow to start
 ===========================
@@ -516,4 +517,79 @@ as much: with the largest step raised from 8 to 20 mV, the fast corner's
 lock voltages moved by up to 1.2 mV, its band edges by 0.75 MHz, its
 amplitudes by 0.45 % and its highest bank drain by 19 mV.
 
+
 .. include:: vco_held_runs.rst
+
+17. Narrow amplitude loop: transconductor, boost and start
+=========================================================
+
+The amplifier and its 2 kOhm, 2.4 pF filter gave way to a weak-inversion
+transconductor into 61 pF at the tail gate (xcg 44 pF, xcpre 17 pF), with a
+boost transconductor that amp_fast enables, so that the loop's own noise is
+integrated on the capacitor above a crossover near 20 kHz. The benches
+start the tail gate at a level by .ic and put no source on it. The first
+cuts failed in the ways below, each found in trial runs of the bench parts
+(the transconductor deck and the start-up deck of benches/parts.py, and
+oscillator runs at band 9, 0.6 V, schematic with the extracted bank, not
+kept as benches) unless a bench run is named.
+
+- Searches that did not end. With a 20/8 um pair on pk and rep and the old
+  two-unit detector sink, rep less pk still drifted by 0.08 mV/ns at the end
+  of an 8 ns run at slow, because the pair's gates tripled pk's capacitance,
+  and the slow corner's search failed after 12 runs. The sinks are now six
+  and seven units and the pair 8/2 um, and searches end in one to five runs.
+- Leakage of the boost outputs. A boost pair and mirror tied to the gate
+  while off put 72 nA into it at slow, against the narrow pair's 60 nA a
+  side, which is 54 mV of pk. Each boost output now reaches the gate through
+  a switch whose far side is pulled past the gate's level. xoff, 1/1 um,
+  leaked 25 nA at ff, 1.14 V, 125 C (4.4 mV of pk, the boosted rest 8 % of
+  swing above the narrow one in the start-up run there) and is now
+  0.5/10 um, 1.5 nA.
+- Offset of the narrow transconductor. Its output conductance moves the
+  current-zero away from pk = rep as the gate moves from the mirror's own
+  level, 1.2 to 3.5 mV of pk over 0.35 to 0.55 V of gate at slow with a
+  2/4 um mirror, which would leave the loop up to 2 mV of gate from where a
+  pk = rep search ends. The mirror is now 1/40 um, and the benches add the
+  transconductor's rest offset, from an operating-point sweep of the vco at
+  each temperature, to rep less pk.
+- Crossover spread. With the pair's tail a fixed share of ibias, the
+  transconductance fell with temperature (2.7, 1.7 and 1.25 uS at fast, typ
+  and slow) while the plant also fell (2.67, 1.96 and 0.85 V/V at band 9),
+  and the crossover spread from 6.9 kHz at slow to 44.6 kHz at fast. The
+  tail now comes from a degenerated replica of the tail device (xmnr with
+  42 kOhm), whose current grows with the gate, which brought the
+  transconductance ratio of fast to slow from 1.68 to 1.26. The plant
+  (3.1 to 1) and the MIM corners (1.22 to 1) leave the rest of the spread.
+- Boost headroom. A boost pair whose pk-side drain drove the gate could not
+  raise it past pk plus a gate-source voltage, and at enable pk sits 70 to
+  120 mV below rep, so at slow the tank started 320 ns after enable. The
+  pair's currents are now folded into nMOS diodes, with the pull-up through
+  a pMOS mirror.
+- Boost offset. With simple mirrors the boosted loop rested 10 to 15 mV of
+  pk above the narrow one (a swing 6 % high at typ). A diode-connected
+  cascode on the pull-up copy and a cascode gated from pu on the pull-down
+  copy brought it to 1 mV at typ. Below 0.4 V of gate the pull-down's
+  cascode leaves saturation, and at fast the boosted rest still sits about
+  3 mV of pk, 1.6 % of swing, above the narrow one. Input cascodes on pu as
+  well did not change it, because pu lies too high for them and they ran in
+  triode.
+- Start from a gate at zero. The boost raised the gate from zero at 2 V/us
+  at slow, so the tank started 230 ns after enable and settled at 0.25 us.
+  xcpre now charges to vdd while the vco is off and shares its charge with
+  xcg at enable, which puts the gate at 0.28 of vdd within nanoseconds. The
+  plan had the core start from full tail current. A tail held on while the
+  vco is off would draw the core's current then, and a capacitor charged to
+  vdd would need a switch in series with the whole integrator, so the core
+  starts below its running level and the swing approaches it from below.
+- Temperature slope after the sink change. With six and nine units (the
+  old ratio of 1.5) the oscillator bench at slow gave -5.40 % at 125 C
+  against 27 C in band 6. Trial searches with seven units (7/6) gave
+  -0.4 % at slow and -0.5 % at fast (band 10, -40 C), eight units -2.7 %
+  and +0.7 %. Seven were kept. The lower replica current also raises the
+  regulated swing, by 9 to 20 % over the corners.
+
+The oscillator's block decks osc_sweep.sp and osc_trap.sp ran 80 and 20
+runs of 15 ns from the operating point, which the narrow loop cannot serve.
+They were removed. The sign-off oscillator bench gives the tuning table, and
+the budget bench the core with and without the traps. osc.sp now enables
+the vco at 1 ns with amp_fast high and reads its figures from 242 ns.

@@ -14,9 +14,13 @@ Large Tuning Range" (Chinese Journal of Semiconductors, 2005, section 3): one
 LC trap at the pMOS sources and one at the nMOS sources, each resonating at
 8 GHz. A MOS varactor and a 4-bit switched-capacitor bank tune it. An
 amplitude loop in the oscillator (a peak detector on the tank, a replica
-follower on a tap of the supply and an amplifier into the tail gate) holds
-the swing near 0.55 V differential peak from -40 to 125 C, so that the band
-chosen at power-up still locks after the die has warmed or cooled. The coils'
+follower on a tap of the supply and a weak-inversion transconductor into
+61 pF at the tail gate) holds the swing within a few percent from -40 to
+125 C, so that the band chosen at power-up still locks after the die has
+warmed or cooled. The loop's crossover lies near 20 kHz, far below the
+offsets where the oscillator's phase noise counts, and a boost
+transconductor that the controller enables with amp_fast settles the swing
+within 0.3 us at every start and search. The coils'
 series resistance carries the temperature coefficient of the aluminium top
 metal.
 
@@ -31,7 +35,7 @@ metal.
                   |  1 GHz        2 GHz                  | Q 2 GHz
                   v                                      v
   pll_ctrl (logic, clocked by ref)            cml2cmos --> postdiv --> clk_out 2/1/0.5 GHz
-  band, hold, pump_en, div_rst, enable, out_sel, slip_clr
+  band, hold, pump_en, div_rst, enable, amp_fast, out_sel, slip_clr
                  bias: beta multiplier, mirrors, vhold, vamp, varactor replica for vgate
 ```
 
