@@ -274,7 +274,9 @@ def amplitude_start(folder, header, blocks):
     steps for the whole bias start-up otherwise. The sum is an upper bound,
     since the oscillator starts growing before the bias has settled. The
     narrow loop's time constant comes from its transconductance and the
-    secant's slope at the start-up band.
+    plant, and the pushing from the same two runs either side of the start-up
+    band's rest, since the frequency during the start-up also moves with the
+    varactor gates' settling.
     """
     centre = blocks["centres"][STARTUP_BAND]
     time, tank, seconds = startup_run(folder, header)
@@ -282,13 +284,22 @@ def amplitude_start(folder, header, blocks):
     startup_report(found)
     level = centre["tail_gate"]
     place = spice.prepare(os.path.join(folder, "plant"))
-    slope = plant_slope(lambda gate: oscillator_once(place, header, STARTUP_BAND, VCTRL_CENTRE,
-                                                      False, centre["state"], None, gate)["error"],
-                        level)
+    runs = []
+
+    def error_at(gate):
+        runs.append(oscillator_once(place, header, STARTUP_BAND, VCTRL_CENTRE, False,
+                                    centre["state"], None, gate))
+        return runs[-1]["error"]
+
+    # the two plant runs also give the frequency's pushing by the swing
+    slope = plant_slope(error_at, level)
+    above, below = runs
+    pushing = (above["f"] - below["f"]) * centre["amplitude"] / \
+        (above["amplitude"] - below["amplitude"])
     gains = regulation_gains(folder, header, level, slope)
     return {"growth": found["settle"], "bias_start": blocks["start"]["bias"] + found["settle"],
             "amp_start": found["start"], "amp_tau_fast": found["tau_fast"],
-            "amp_tau_narrow": gains["tau_narrow"], "amp_pushing": found["pushing"],
+            "amp_tau_narrow": gains["tau_narrow"], "amp_pushing": pushing,
             "amp_step": found["step"], "startup_seconds": seconds}
 
 

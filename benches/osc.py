@@ -852,7 +852,6 @@ def main():
     figures["amplitude_boost_rest_pct"] = found["rested"] * 100
     figures["startup_band"] = STARTUP_BAND
     figures["startup_boost_tau_ns"] = found["tau_fast"] * 1e9
-    figures["startup_pushing_mhz"] = found["pushing"] / 1e6
     figures["startup_run_minutes"] = seconds / 60
 
     sweeps = set(by_temperature.values())

@@ -661,7 +661,7 @@ def rest_offset(folder, header, level, temperature=None):
 # ------------------------------------------------------------------------------
 STARTUP_BAND    = 8          # the band register's reset code
 STARTUP_ENABLE  = 2e-9       # vco enable rises, the bias already running
-STARTUP_FALL    = 0.3e-6     # amp_fast falls, as hold falls after the search, here early
+STARTUP_FALL    = 0.5e-6     # amp_fast falls, as hold falls after the search, here early
 STARTUP_AFTER   = 40e-9      # run past the fall
 STARTUP_SETTLED = 0.02       # amplitude within this of its boosted rest
 STARTUP_WINDOW  = 5e-9       # where the boosted rest and the step are read
@@ -718,7 +718,6 @@ def startup_figures(time, tank, rest):
     centres = 0.5 * (edges[:-1] + edges[1:])
     swings = np.array([0.5 * float(np.ptp(tank[(time >= a) & (time <= b)]))
                        for a, b in zip(edges[:-1], edges[1:])])
-    rates = 1 / np.diff(edges)
     deviation = swings / boosted - 1
     boosting = centres < STARTUP_FALL
     outside = np.nonzero(boosting & (np.abs(deviation) > STARTUP_SETTLED))[0]
@@ -727,7 +726,7 @@ def startup_figures(time, tank, rest):
         raise MeasurementError(f"the swing had not settled {STARTUP_WINDOW * 1e9:g} ns before "
                                "amp_fast fell")
 
-    # first-order fit of the approach, and the frequency's pushing by the swing
+    # first-order fit of the approach
     high, low = STARTUP_FIT
     fit = boosting & (np.abs(deviation) <= high) & (np.abs(deviation) >= low) & \
         (centres > edges[0] + 2e-9)
@@ -736,13 +735,11 @@ def startup_figures(time, tank, rest):
     slope = np.polyfit(centres[fit], np.log(np.abs(deviation[fit])), 1)[0]
     if not slope < 0:
         raise MeasurementError("the boosted swing does not approach its rest")
-    later = boosting & (centres > centres[fit][0])
-    pushing = np.polyfit(deviation[later], rates[later], 1)[0]
     kick, rested = after / boosted - 1, rest / boosted - 1
     return {"settle": settled - STARTUP_ENABLE, "boosted": boosted, "after": after,
             "rest": rest, "kick": kick, "rested": rested,
             "step": kick if abs(kick) > abs(rested) else rested,
-            "tau_fast": -1 / slope, "pushing": float(pushing), "start": boosted / rest - 1}
+            "tau_fast": -1 / slope, "start": boosted / rest - 1}
 
 
 def startup_run(folder, header, code=STARTUP_BAND, vctrl=VCTRL_CENTRE):
@@ -757,7 +754,7 @@ def startup_report(found, code=STARTUP_BAND):
     say(f"  startup_b{code}: within {STARTUP_SETTLED:.0%} {found['settle'] * 1e6:.3f} us after "
         f"enable, {found['boosted']:.3f} V boosted, {found['after']:.3f} V after amp_fast "
         f"falls, {found['rest']:.3f} V at the narrow loop's rest, time constant "
-        f"{found['tau_fast'] * 1e9:.1f} ns, pushing {found['pushing'] / 1e6:+.1f} MHz")
+        f"{found['tau_fast'] * 1e9:.1f} ns")
 
 
 # ------------------------------------------------------------------------------

@@ -91,17 +91,17 @@ xmbb    db      pk      ob      vdd  sg13_lv_pmos w=120u l=0.5u ng=12   $ matche
 * diode-connected and the pull-down's gated from pu, so the copies match
 * where the gate runs. Simple mirrors left the boosted loop resting 10 to
 * 15 mV of pk away from the narrow one. Below about 0.4 V of gate the
-* pull-down's cascode leaves saturation, which moves the boosted rest up by
-* about 2 mV of pk at fast, and the pull-up copy is drawn 2 % small to
-* split that between the corners.
+* pull-down's cascode nears triode, and at fast the boosted rest still sits
+* about 1.8 mV of pk above the narrow one. The narrow pMOS mirror keeps pu
+* low, which gives the cascodes that room.
 xmbla   da      da      vss     vss  sg13_lv_nmos w=72u l=1u ng=12      $ diode, 0.35 V at 225 uA
 xmblb   kb      da      vss     vss  sg13_lv_nmos w=72u l=1u ng=12      $ matches xmbla
 xmblc   bn      pu      kb      vss  sg13_lv_nmos w=72u l=1u ng=12      $ cascode, holds kb near da
 xmbka   db      db      vss     vss  sg13_lv_nmos w=72u l=1u ng=12      $ matches xmbla
 xmbkb   kc      db      vss     vss  sg13_lv_nmos w=72u l=1u ng=12      $ matches xmbla
 xmbkc   pu      pu      kc      vss  sg13_lv_nmos w=72u l=1u ng=12      $ diode cascode, holds kc near db
-xmbpa   pu      pu      vdd     vdd  sg13_lv_pmos w=144u l=1u ng=12     $ pMOS mirror input
-xmbpb   bp      pu      vdd     vdd  sg13_lv_pmos w=141u l=1u ng=12     $ 2 % under xmbpa, centres the boosted rest on the narrow one
+xmbpa   pu      pu      vdd     vdd  sg13_lv_pmos w=72u l=1u ng=6       $ pMOS mirror input, narrow so that pu sits low for the cascodes
+xmbpb   bp      pu      vdd     vdd  sg13_lv_pmos w=72u l=1u ng=6       $ matches xmbpa
 
 * off state of the boost
 xmboa   da      fastb   vss     vss  sg13_lv_nmos w=1u  l=0.13u ng=1    $ holds the pull-down off

@@ -150,20 +150,14 @@ the first design the oscillator gave 0.068 ps at slow and 0.044 ps at typ
 The oscillator runs at the preset band and its lock voltage, on
 transistors with the bank and coils of the oscillator runs. Each state of
 the traps (in place or shorted) first gets a settled start. Runs of 10 ns
-at the lock voltage hold the amplitude loop's tail gate with a bench source,
-from the level of the preset band's run at 0.6 V, and a secant over them
-finds the level at which the amplifier drives no current into the tail
-gate, where the closed loop rests. Every kick run starts from that state
-with the loop closed, and its tail gate must stay within 1 mV of its start
-level, averaged over each cycle, until the first kick at 6 ns. In the
-clean-clone CI run of 98be868 the largest move was 0.31 mV with the traps
-and 0.26 mV without them at slow, and 0.43 and 0.05 mV at typ
-(budget.kick_tail_drift_mv and budget.kick_tail_drift_notrap_mv). Until
-that run the settled start came from closed-loop runs of 40 and 10 ns, as
-in the run of 2da019e that the tables of this document come from. In the run
-of 98be868 every jitter share of the table of section 3 lay within
-0.004 ps of its figure there (0.478 ps in all at slow, 0.444 ps at typ),
-and L(1 MHz) of the free-running oscillator at typ read -103.5 dBc/Hz.
+at the lock voltage start the tail gate at a level, from the level of the
+preset band's run at 0.6 V, and a secant over them finds the level at which
+the narrow transconductor's output current is zero (rep less pk plus the
+transconductor's rest offset at that level), where the loop rests. The
+tail-gate capacitor holds the gate there within microvolts for the length
+of a run. Every kick run starts from that state, and its tail gate must
+stay within 1 mV of its start level, averaged over each cycle, until the
+first kick at 6 ns.
 
 In one transient for each source, 20 charge kicks of 50 fC (a 6 ps
 triangle) land 12 cycles apart, each a twentieth of a cycle later in the
@@ -206,8 +200,11 @@ state of the traps measure it, and a closure combines them.
   0.5 mV of its running level. The loop is open at the oscillator, since
   the tank does not move. .ac gives the forward gain A(f) from pk to the
   tail gate, and .noise gives the open-loop noise at the tail gate of the
-  followers, sinks, replica, amplifier, xrflt and bias cell, the divider
-  included as seen at the vamp and vhold pins.
+  followers, sinks, replica, both transconductors (the boost off), the
+  gate switches and the bias cell, the divider included as seen at the
+  vamp and vhold pins. The forward gain is the narrow transconductor's
+  current into the tail gate's capacitance, an integrator above a few
+  hundred hertz.
 - Forced runs. Two oscillator runs of 24 ns hold the tail gate 5 mV above
   and below its running level with a bench source. The change of pk over
   the last 2 ns gives the plant K' = dv(pk)/dv(nbias), and the time at
@@ -223,10 +220,8 @@ enters as a cyclostationary current whose modulation is the tail device's
 transconductance at each of the 24 bias points. It reaches the phase
 through the mean over the cycle of the tail ISF times that
 transconductance, like flicker noise. The pushing of the forced runs gives
-the same path directly. With the traps the two agree within 2.1 dB at both
-corners, the pushing giving the higher figure. With the traps shorted they
-agree within 0.2 dB at typ, and at slow the ISF gives 5.5 dB more. The
-budget takes the ISF's figure.
+the same path directly (budget.vco_pn_1mhz_regulation_pushing_dbc) as a
+check, and the budget takes the ISF's figure.
 
 The loop figures with the traps in place are given in the following table.
 The forward gain and the plant are given in terms of tail current, with the

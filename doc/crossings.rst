@@ -100,7 +100,7 @@ it, and reads its figures from 242 ns, when the boosted amplitude loop has
 settled. ``make crossings`` also runs ``benches/startup_crossings.py``,
 which finds the narrow loop's rest of band 8 (the band register's reset
 code) at 0.6 V by the benches' secant and then runs the oscillator from
-enable with amp_fast high for 0.3 us, as the oscillator bench does at the
+enable with amp_fast high for 0.5 us, as the oscillator bench does at the
 corners. It gives the time until the swing stays within 2 % of its boosted
 rest and the step that amp_fast leaves when it falls, both held to the
 project rows amplitude_settle_us (at most 0.3 us) and

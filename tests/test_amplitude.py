@@ -48,7 +48,6 @@ def test_start_up_settles_at_the_boosted_rest_with_the_fitted_time_constant():
     # within 2 % of the rest after tau ln 50, to within a cycle
     assert found["settle"] == pytest.approx(TAU_FAST * math.log(50), abs=0.5e-9)
     assert found["tau_fast"] == pytest.approx(TAU_FAST, rel=0.02)
-    assert found["pushing"] == pytest.approx(PUSHING, rel=0.02)
     assert found["boosted"] == pytest.approx(BOOSTED, rel=1e-3)
     assert found["after"] == pytest.approx(0.485, rel=1e-3)
     assert found["start"] == pytest.approx(BOOSTED / 0.51 - 1, abs=1e-3)
@@ -68,11 +67,6 @@ def test_start_up_step_is_the_larger_of_kick_and_rest_with_its_sign(kick, rest, 
     assert found["step"] == pytest.approx(step, abs=1e-3)
 
 
-def test_start_up_pushing_follows_its_sign():
-    time, tank = startup_wave(boosted_swing(-0.03), pushing=150e6)
-    assert parts.startup_figures(time, tank, 0.51)["pushing"] == pytest.approx(150e6, rel=0.02)
-
-
 def test_a_core_that_never_starts_fails():
     # a swing of 50 mV, and a tank with no swing at all
     time, tank = startup_wave(boosted_swing(0.0, level=0.05))
@@ -83,7 +77,9 @@ def test_a_core_that_never_starts_fails():
 
 
 def late_ramp(time):
-    return BOOSTED * np.clip((time - 260e-9) / 40e-9, 0.0, 1.0)
+    # reaches its rest only at the fall
+    start = parts.STARTUP_FALL - 40e-9
+    return BOOSTED * np.clip((time - start) / 40e-9, 0.0, 1.0)
 
 
 def ringing(time):
@@ -319,7 +315,9 @@ def test_amplitude_start_gives_the_model_its_amplitude_state(monkeypatch):
 
     def fake_once(folder, header, code, vctrl, capacitance, warm, temperature, level):
         levels.append(level)
-        return {"error": -1.8 * (level - 0.4420)}
+        swing = 0.51 + 6.0 * (level - 0.4420)
+        return {"error": -1.8 * (level - 0.4420), "amplitude": swing,
+                "f": 4.0e9 + PUSHING * (swing / 0.51 - 1)}
 
     monkeypatch.setattr(loop, "startup_run", fake_startup)
     monkeypatch.setattr(loop, "regulation_gains", fake_gains)

@@ -569,10 +569,18 @@ kept as benches) unless a bench run is named.
   pk above the narrow one (a swing 6 % high at typ). A diode-connected
   cascode on the pull-up copy and a cascode gated from pu on the pull-down
   copy brought it to 1 mV at typ. Below 0.4 V of gate the pull-down's
-  cascode leaves saturation, and at fast the boosted rest still sits about
-  3 mV of pk, 1.6 % of swing, above the narrow one. Input cascodes on pu as
-  well did not change it, because pu lies too high for them and they ran in
-  triode.
+  cascode nears triode, and at fast the boosted rest sat 3 mV of pk above
+  the narrow one, a step of -2.10 % when amp_fast fell (oscillator bench at
+  fast). Input cascodes on pu as well did not change it, because pu lay too
+  high for them and they ran in triode. A pull-up copy drawn 2 % small
+  split the error between the corners, -1.29 % at fast and +2.65 % at slow
+  (the first clean-clone CI run of this design, stopped there), because the
+  boost's transconductance is lower at slow. Halving the pMOS mirror's
+  width lowers pu, and with it both cascodes' sources, by about 0.08 V,
+  which leaves the pull-down's cascode more room and brings the pull-up's
+  copy to its diode's level. The boosted rest then lies within 0.5 mV of pk
+  of the narrow one at typ and slow and 1.8 mV above it at fast in the
+  operating-point sweeps, with no trim.
 - Start from a gate at zero. The boost raised the gate from zero at 2 V/us
   at slow, so the tank started 230 ns after enable and settled at 0.25 us.
   xcpre now charges to vdd while the vco is off and shares its charge with

@@ -200,7 +200,7 @@ The benches are listed in the following table.
 
 | Bench | Script | What it measures |
 |---|---|---|
-| osc | `benches/osc.py` | Every band at vctrl 0.35, 0.6 and 0.85 V and at further points where a band needs them, lock voltages between simulated points, device voltages, the amplitude at -40, 27 and 125 C, the lock voltage after calibration at the other temperature end, where only the search's trial bands are run; a closed-loop run from a level found with the tail gate held |
+| osc | `benches/osc.py` | Every band at vctrl 0.35, 0.6 and 0.85 V and at further points where a band needs them, lock voltages between simulated points, device voltages, the amplitude at -40, 27 and 125 C, the lock voltage after calibration at the other temperature end, where only the search's trial bands are run; the amplitude loop's crossover, and the start-up from enable with amp_fast |
 | pump | `benches/pump.py` | pfd, pump and filter: static phase error (also under 30 mismatch samples), pump gain near lock, Icp, mismatch, slip threshold |
 | model | `benches/loop.py --model` | Block runs at the corner, then the loop model: bandwidth and phase margin of the sampled loop gain with the measured pump gain, also at the lock points after calibration at the other temperature end (from the search's trial bands run there), cold start, relock, reference spur, vmon thresholds |
 | loop | `benches/loop.py` | The model bench's runs, the settling run, the ten-cycle run on transistors, and the model against the settling run |
@@ -209,13 +209,15 @@ The benches are listed in the following table.
 | flow | `flow/run.py` | pll_ctrl through the stock OpenROAD flow: routing, DRC and antenna violations, setup and hold slack at slow and fast with a 5 % derate, core area |
 | bank | `benches/bank.py` | The extracted bank alone in the tank at 4 GHz: differential capacitance of all 16 codes and the largest deviation of a code step from the mean step (configuration `signoff/bank.toml`) |
 
-No oscillator run waits for the amplitude loop to settle. Each run holds the
-loop's tail gate with a bench source, and a secant over runs of 7 to 10 ns
-(`find_tail_gate` in `benches/parts.py`) moves it to the level at which the
-amplifier drives no current into the filter resistor, where the closed loop
-rests. The vctrl ramp of a capacitance run then runs with the loop closed
-from that level. One closed-loop run a corner in the oscillator bench shows
-that the loop stays at the level found (row amplitude_loop_rest).
+No oscillator run waits for the amplitude loop to settle. The narrow loop's
+61 pF tail-gate capacitor moves by microvolts in a run, so each run starts
+it at a level by .ic, and a secant over runs of 7 to 10 ns
+(`find_tail_gate` in `benches/parts.py`) moves that level to where the
+transconductor's output current is zero, with its rest offset from an
+operating-point sweep of the vco at each temperature. One 20 ns run a
+corner in the oscillator bench shows that the gate stays at the level found
+(row amplitude_loop_rest), and one run from enable with amp_fast gives the
+start-up rows.
 
 ## 5 Documents
 
