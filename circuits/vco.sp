@@ -50,15 +50,15 @@ xcrep   rep     vss     cap_cmim w=12u l=12u                            $ matche
 * on the tail-gate capacitor. The pair runs in weak inversion, where it gives
 * the most transconductance for its noise, and the long mirror runs near
 * strong inversion, where it adds the least. The loop rests where the output
-* current is zero, a few millivolts from pk = rep as the gate moves away from
-* the mirror's own level (about 11 mV/V at 125 C). At enable the swing is
-* zero, rep lies above pk and the pair sources its whole tail current.
+* current is zero, up to about 2 mV of pk from pk = rep as the gate moves
+* away from the mirror's own level. At enable the swing is zero, rep lies
+* above pk and the pair sources its whole tail current.
 xmnr    pn      nbias   rsr     vss  sg13_lv_nmos w=2u l=0.35u ng=1     $ tail replica, its current rises with the gate
 xrsr    rsr     vss     vss          rppd w=0.5u l=80u b=0              $ 42 kOhm, sets the replica to 2 to 4 uA
 xmnf    pn      ibias   vss     vss  sg13_lv_nmos w=0.3u l=6u ng=1      $ 0.2 uA floor, so the loop never latches off
-xmnd    pn      pn      vdd     vdd  sg13_lv_pmos w=2u l=4u ng=1 m=10   $ ten units, so the tail is a tenth
-xmnt    on      pn      vdd     vdd  sg13_lv_pmos w=2u l=4u ng=1        $ about 250 nA pair tail at typical
-xmna    dn      rep     on      vdd  sg13_lv_pmos w=8u l=2u ng=1        $ weak inversion, about 3.8 uS
+xmnd    pn      pn      vdd     vdd  sg13_lv_pmos w=2u l=4u ng=1 m=11   $ eleven units, so the tail is an eleventh
+xmnt    on      pn      vdd     vdd  sg13_lv_pmos w=2u l=4u ng=1        $ about 280 nA pair tail at typical
+xmna    dn      rep     on      vdd  sg13_lv_pmos w=8u l=2u ng=1        $ weak inversion, about 4.1 uS at typical
 xmnb    nbias   pk      on      vdd  sg13_lv_pmos w=8u l=2u ng=1        $ matches xmna
 xmnla   dn      dn      vss     vss  sg13_lv_nmos w=1u l=40u ng=1       $ near strong inversion, low noise
 xmnlb   nbias   dn      vss     vss  sg13_lv_nmos w=1u l=40u ng=1       $ matches xmnla
@@ -75,7 +75,7 @@ xmnlb   nbias   dn      vss     vss  sg13_lv_nmos w=1u l=40u ng=1       $ matche
 * voltage. Off, each output is cut from the gate by a switch whose far side
 * is pulled past the gate's level, which keeps the off switch reverse
 * biased. An output pair left on the gate leaked 72 nA into it at 125 C,
-* against the narrow pair's 60 nA.
+* more than the narrow pair's whole tail.
 xinvfn  fastb   amp_fast vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1   $ minimum logic
 xinvfp  fastb   amp_fast vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1   $ twice the nMOS for mobility
 xmbr    pb      ibias   sb      vss  sg13_lv_nmos w=36u l=0.35u ng=9    $ 4.5 times xmref, 450 uA
@@ -127,10 +127,10 @@ xcg     nbias   vss     cap_cmim w=70u l=70u m=6                        $ 44 pF,
 * The tail gate starts near its running level, not from zero. While the vco
 * is off xcpre charges to vdd apart from the gate, and at enable it shares
 * that charge with xcg, which puts the gate at 0.28 of vdd (0.32 to 0.35 V)
-* within nanoseconds, below the running level of every band and corner.
+* within nanoseconds, near or below the running level of every band.
 xcpre   pre     vss     cap_cmim w=70u l=82u m=2                        $ 17 pF, 0.28 of the gate's capacitance
 xmpre   pre     enable  vdd     vdd  sg13_lv_pmos w=1u l=4u ng=1        $ charges xcpre within 1 us while off, long for leakage
-xmcon   nbias   enable  pre     vss  sg13_lv_nmos w=10u l=0.13u ng=2    $ joins xcpre to the gate when on
+xmcon   nbias   enable  pre     vss  sg13_lv_nmos w=80u l=0.13u ng=16   $ joins xcpre to the gate when on, wide for its noise through xcpre
 xmtail  tail    nbias   vss     vss  sg13_lv_nmos w=312u l=0.35u ng=78  $ the loop sets 2 to 5 mA over corners and bands
 
 xctail  tail    vss     cap_cmim w=60u l=60u                            $ 5.4 pF, shorts tail noise and the trap foot

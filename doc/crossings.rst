@@ -161,45 +161,45 @@ figures are given in the following table.
      - ff_wcs_hot
    * - Band 0 at 0.85 V (GHz)
      - at least 4.10
-     - 4.546
-     - 4.581
-     - 4.691
+     - 4.545
+     - 4.579
+     - 4.688
      - 4.467
      - 4.391
    * - Band 15 at 0.35 V (GHz)
      - at most 3.90
      - 3.545
-     - 3.736
-     - 3.765
+     - 3.735
+     - 3.767
      - 3.510
      - 3.518
    * - Amplitude, band 0 (V)
      -
-     - 0.547
-     - 0.580
-     - 0.560
-     - 0.601
-     - 0.564
+     - 0.550
+     - 0.583
+     - 0.569
+     - 0.599
+     - 0.563
    * - Amplitude, band 15 (V)
      -
-     - 0.537
-     - 0.579
-     - 0.551
-     - 0.605
+     - 0.540
+     - 0.582
+     - 0.532
+     - 0.604
      - 0.567
    * - Enable to 90 %, band 0 (ns)
      -
-     - 57.6
+     - 62.5
      - 9.5
-     - 61.7
+     - 101.5
      - 10.7
-     - 10.5
+     - 10.2
    * - Enable to 90 %, band 15 (ns)
      -
-     - 85.6
-     - 16.6
-     - 98.3
-     - 15.9
+     - 92.3
+     - 17.1
+     - 148.1
+     - 15.6
      - 21.2
    * - div2cml ratio on the tank, both bands
      - 2
@@ -210,21 +210,21 @@ figures are given in the following table.
      - 2.000
    * - Highest bank drain (V)
      - at most 1.6
+     - 1.118
+     - 1.034
      - 1.117
-     - 1.033
-     - 1.114
      - 1.240
      - 1.018
    * - Supply current, band 15 (mA)
      -
      - 2.79
-     - 5.66
-     - 5.09
-     - 3.43
-     - 5.63
+     - 5.64
+     - 4.91
+     - 3.42
+     - 5.61
 
 Amplitude is the differential peak, boosted (amp_fast stays high in these
-runs). It lies within 0.537 to 0.605 V at every crossing, against 0.43 to
+runs). It lies within 0.53 to 0.61 V at every crossing, against 0.43 to
 1.14 V before the amplitude loop (run X1). A first run of X3 with the
 earlier swing (replica sink at 1.5 times the detector's, 0.50 V in band 15
 at fast_hot) found div2cml free-running at 1.99 GHz there against 1.87 GHz

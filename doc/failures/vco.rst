@@ -589,12 +589,34 @@ kept as benches) unless a bench run is named.
   vco is off would draw the core's current then, and a capacitor charged to
   vdd would need a switch in series with the whole integrator, so the core
   starts below its running level and the swing approaches it from below.
+- Start-up run too short. With amp_fast falling 0.3 us after enable the
+  oscillator bench at slow read a step of 2.88 %, because the boosted swing
+  was still rising: from 0.549 V at 0.3 us it reached 0.558 V at 0.5 us in a
+  trial run of the start-up deck (slow, band 8), against 0.564 V at the
+  narrow loop's rest. The controller holds amp_fast for about 4.5 us, so the
+  run now boosts for 0.5 us. At slow the swing then stays within 2 % of its
+  boosted rest from 0.287 us after enable, and the step is 1.06 %.
 - Temperature slope after the sink change. With six and nine units (the
   old ratio of 1.5) the oscillator bench at slow gave -5.40 % at 125 C
   against 27 C in band 6. Trial searches with seven units (7/6) gave
   -0.4 % at slow and -0.5 % at fast (band 10, -40 C), eight units -2.7 %
-  and +0.7 %. Seven were kept. The lower replica current also raises the
-  regulated swing, by 9 to 20 % over the corners.
+  and +0.7 %. Seven were kept.
+
+The lower replica current also raises the regulated swing, which the core's
+phase noise wants, and the swing was left raised because both drift rows
+keep more than 50 mV inside 0.35 to 0.85 V at every corner with it. In the
+oscillator bench of the clean-clone CI run of c2377ce (schematic with the
+extracted bank) the swing over the window bands and points spans 0.581 to
+0.609 V at typ, 0.542 to 0.569 V at slow and 0.607 to 0.641 V at fast,
+against 0.533 to 0.562, 0.484 to 0.514 and 0.564 to 0.601 V with the wide
+loop (clean-clone CI run of 98be868). The lock voltage of the band chosen
+cold and run hot is 0.447 / 0.561 / 0.762 V at typ / slow / fast (0.541 /
+0.535 / 0.682 V before), and of the band chosen hot and run cold 0.605 /
+0.552 / 0.659 V (0.708 / 0.549 / 0.524 V before). The closest to an edge
+is fast's 0.762 V, 88 mV under 0.85 V. amplitude_temperature reads
+-0.96 / +0.32 / -0.51 % (-2.09 / -2.45 / -1.00 % before). The divider on the
+tank also needed the larger swing at ff, 1.14 V, 125 C (block benches at
+the crossings, section 4.6).
 
 The oscillator's block decks osc_sweep.sp and osc_trap.sp ran 80 and 20
 runs of 15 ns from the operating point, which the narrow loop cannot serve.
