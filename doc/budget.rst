@@ -75,7 +75,7 @@ the plan's allocation beside it. The shares add as squares, and the
 amplitude loop's share is part of the oscillator's. Every figure is an
 estimate from the model fitted to the block runs of the schematic with the
 extracted bank, from the budget bench at slow and at typ of the clean-clone
-CI run of commit 2da019e.
+CI run of commit c9bce60.
 
 .. list-table::
    :header-rows: 1
@@ -88,58 +88,56 @@ CI run of commit 2da019e.
      - Figure
    * - Reference
      - 0.35
-     - 0.170
-     - 0.177
+     - 0.166
+     - 0.175
      - budget.jitter_ref_ps
    * - Oscillator
      - 0.30
-     - 0.242
-     - 0.238
+     - 0.077
+     - 0.057
      - budget.jitter_vco_ps
    * - Of which amplitude loop
      -
-     - 0.226
-     - 0.231
+     - 0.006
+     - 0.012
      - budget.jitter_regulation_ps
    * - Pump
      - 0.30
-     - 0.289
-     - 0.244
+     - 0.282
+     - 0.241
      - budget.jitter_pump_ps
    * - R1
      - 0.25
-     - 0.179
-     - 0.148
+     - 0.173
+     - 0.146
      - budget.jitter_r1_ps
    * - Dividers and pfd (bound)
      - 0.20
-     - 0.162
-     - 0.170
+     - 0.158
+     - 0.168
      - budget.jitter_div_ps
    * - Total
      - 0.65
-     - 0.479
-     - 0.445
+     - 0.410
+     - 0.376
      - budget.jitter_ps
 
 The specification allows 1.5 ps at slow (10 kHz to 62.5 MHz), and the
-estimate is 0.479 ps. The pump still sets the in-band floor (-113.9 dBc/Hz
-at 1 MHz at slow, -115.5 dBc/Hz at typ), and the oscillator comes close to
-it at the output (-114.5 and -115.9 dBc/Hz at 1 MHz). The oscillator's
-share is now close to the pump's at both corners, and almost all of it
-comes from the amplitude loop (section 4.2). With the fixed tail current of
-the first design the oscillator gave 0.068 ps at slow and 0.044 ps at typ
-(clean-clone CI run of commit f342e50). The total stays below the plan's
-0.65 ps at both corners. At slow the search ends in band 6 at 0.527 V
-(Kv 362 MHz/V, Icp 144 uA, R1 15.5 kOhm), and at typ in band 8 at 0.550 V
-(Kv 377 MHz/V, Icp 166 uA, R1 13.8 kOhm).
+estimate is 0.410 ps. The pump sets the in-band floor (-113.9 dBc/Hz
+at 1 MHz at slow, -115.5 dBc/Hz at typ), and the oscillator gives
+-126.2 and -128.8 dBc/Hz at 1 MHz at the output. The amplitude loop's share
+of the jitter is 0.006 ps at slow and 0.012 ps at typ, against 0.226 and
+0.231 ps with the wide loop (clean-clone CI run of commit 2da019e). The total
+stays below the plan's 0.65 ps at both corners. At slow the search ends in
+band 6 at 0.551 V (Kv 342 MHz/V, Icp 144 uA, R1 15.5 kOhm), and at
+typ in band 8 at 0.570 V (Kv 367 MHz/V, Icp 166 uA, R1 13.8 kOhm).
 
 .. figure:: phase_noise_slow.png
    :width: 80 %
 
    Output phase noise by source at slow, an estimate (drawn by
    ``doc/phase_noise.py`` from the arrays of the budget run at slow of the
-   clean-clone CI run of commit 2da019e).
+   clean-clone CI run of commit c9bce60).
 
 4 Oscillator
 ------------
@@ -224,8 +222,8 @@ the same path directly (budget.vco_pn_1mhz_regulation_pushing_dbc) as a
 check, and the budget takes the ISF's figure.
 
 The loop figures with the traps in place are given in the following table.
-The forward gain and the plant are given in terms of tail current, with the
-tail device's mean transconductance.
+The plant is given in terms of tail current, with the tail device's mean
+transconductance.
 
 .. list-table::
    :header-rows: 1
@@ -235,53 +233,49 @@ tail device's mean transconductance.
      - slow
      - typ
      - Figure (budget.)
-   * - DC loop gain (dB)
-     - 26.4
-     - 33.7
+   * - Loop gain at 1 kHz (dB)
+     - 16.4
+     - 26.6
      - regulation_loop_gain_db
-   * - Crossover (MHz)
-     - 6.05
-     - 19.2
-     - regulation_crossover_mhz
+   * - Crossover (kHz)
+     - 6.6
+     - 21.5
+     - regulation_crossover_khz
    * - Phase margin (degrees)
-     - 83.0
-     - 70.0
+     - 90.1
+     - 88.5
      - regulation_phase_margin_deg
-   * - Forward gain at DC, pk to tail current (mS)
-     - -466
-     - -659
-     - regulation_forward_ms
    * - Plant at DC, tail current to pk (V/mA)
-     - 0.045
-     - 0.074
+     - 0.035
+     - 0.066
      - regulation_plant_v_per_ma
    * - Lag of oscillator and detector (ns)
-     - 4.5
-     - 3.2
+     - 4.1
+     - 3.1
      - regulation_lag_ns
    * - Pushing, forced runs (MHz/V on the tail gate)
-     - -287
-     - -736
+     - -307
+     - -889
      - regulation_pushing_mhz_per_v
    * - Pushing, tail ISF (MHz/V on the tail gate)
-     - -226
-     - -585
+     - -247
+     - -680
      - regulation_isf_pushing_mhz_per_v
    * - Detector gate offset above vhold (mV)
-     - 117
-     - 146
+     - 110
+     - 138
      - regulation_gate_offset_mv
    * - Tail gate noise at 1 MHz, open loop (nV/rtHz)
-     - 269
-     - 310
+     - 0.90
+     - 0.85
      - regulation_open_nv_rthz_1mhz
    * - Tail gate noise at 1 MHz, closed loop (nV/rtHz)
-     - 43.2
-     - 16.0
+     - 0.90
+     - 0.85
      - regulation_closed_nv_rthz_1mhz
    * - Tail current noise at 1 MHz (nA/rtHz)
-     - 0.90
-     - 0.46
+     - 0.019
+     - 0.026
      - regulation_tail_na_rthz_1mhz
 
 The open-loop noise at the tail gate at 1 MHz is given by part in the
@@ -297,41 +291,47 @@ squares.
      - Devices
      - slow
      - typ
-   * - Amplifier
-     - xmpb, xmot, xmpa, xmpo, xmla, xmlb
-     - 218
-     - 253
+   * - Narrow transconductor
+     - xmnr, xrsr, xmnf, xmnd, xmnt, xmna, xmnb, xmnla, xmnlb
+     - 0.819
+     - 0.821
    * - Detector
      - xmdp, xmdn, xrdp, xrdn
-     - 111
-     - 127
+     - 0.0794
+     - 0.0802
    * - Replica
      - xmr
-     - 88
-     - 98
+     - 0.0637
+     - 0.0626
    * - Sinks and their reference
-     - xmdk, xmrk, xmob, xmref
-     - 63
-     - 69
+     - xmdk, xmrk, xmref
+     - 0.0412
+     - 0.0395
+   * - Boost transconductor, off
+     - xmbr to xmbpb and the output switches
+     - 0.0566
+     - 0.00494
+   * - Gate switches
+     - xoff, xmpre, xmcon
+     - 0.352
+     - 0.183
    * - Divider
      - xsw, xrd1 to xrd6
-     - 25
-     - 30
+     - 0.0191
+     - 0.0199
    * - Rest of the bias cell
      -
-     - 17
-     - 19
-   * - Filter resistor
-     - xrflt
-     - 2.0
-     - 2.3
+     - 0.013
+     - 0.0141
 
-Below the crossover the loop holds pk on rep, so the tail current follows
-the noise of the detector, replica and amplifier referred to the
-amplifier's input, divided by the plant. That noise is mostly the flicker
-noise of their small devices, and through the pushing of the regulated tank
-it gives -103.6 dBc/Hz at 1 MHz at typ, 17.6 dB above the largest other
-part of the oscillator (the pMOS pair).
+Above the crossover the transconductor's output noise current is integrated
+on the tail-gate capacitor, and the loop no longer holds pk on rep, so the
+noise at the tail gate falls with frequency. At 1 MHz the loop gives
+-127.7 dBc/Hz at typ and -136.0 dBc/Hz at slow, 10.9 and 20.9 dB under the
+rest of the core (-116.9 and -115.1 dBc/Hz), which the project row
+regulation_noise_margin_db holds to at least 10 dB. With the wide loop (clean-clone CI
+run of commit 98be868) it gave -103.7 dBc/Hz at typ, 13 dB above the rest
+of the core.
 
 4.3 Phase noise with and without the traps
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -354,26 +354,27 @@ section 3).
      - 1 MHz
      - 10 MHz
    * - slow, traps
-     - -76.1
-     - -102.9
-     - -128.3
+     - -89.6
+     - -115.1
+     - -135.6
    * - slow, traps shorted
-     - -77.3
-     - -104.0
-     - -126.9
+     - -87.5
+     - -114.8
+     - -135.2
    * - typ, traps
-     - -76.2
-     - -103.4
-     - -125.9
+     - -83.7
+     - -116.5
+     - -138.3
    * - typ, traps shorted
-     - -76.0
-     - -103.2
-     - -125.6
+     - -82.7
+     - -115.8
+     - -137.4
 
 The specification's stretch row asks for at most -110 dBc/Hz at 1 MHz at
-typ (budget.vco_pn_1mhz_dbc). It is missed by 6.6 dB, and the amplitude
-loop is the cause. The contributions at 1 MHz are given by source in the
-following table.
+typ (budget.vco_pn_1mhz_dbc), and the design target is -115 dBc/Hz. The
+estimate is -116.5 dBc/Hz at typ and -115.1 dBc/Hz at slow, against -103.5 and
+-103.0 dBc/Hz with the wide loop. The contributions at 1 MHz are given by
+source in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -385,60 +386,56 @@ following table.
      - typ, traps
      - typ, shorted
    * - Amplitude loop
-     - -103.2
-     - -104.4
-     - -103.6
-     - -103.4
+     - -136.0
+     - -132.1
+     - -127.7
+     - -126.5
    * - pMOS pair
-     - -118.4
-     - -118.8
-     - -121.2
-     - -121.5
+     - -119.1
+     - -119.4
+     - -121.7
+     - -121.7
    * - nMOS pair
-     - -120.9
-     - -120.3
-     - -124.2
-     - -123.4
+     - -121.8
+     - -121.1
+     - -124.8
+     - -123.5
    * - Tail device
-     - -129.8
-     - -126.8
-     - -124.1
-     - -122.9
+     - -128.8
+     - -124.8
+     - -122.8
+     - -121.1
    * - Tank coil
-     - -119.2
-     - -119.3
-     - -122.7
-     - -122.6
+     - -120.1
+     - -120.1
+     - -123.1
+     - -123.1
    * - Trap coils, p and n
-     - -133.5, -134.0
+     - -134.2, -134.6
      - none
-     - -135.6, -136.1
+     - -136.2, -136.9
      - none
    * - Differential tank amplitude (V)
-     - 0.503
-     - 0.502
-     - 0.550
-     - 0.547
-   * - Amplitude loop crossover (MHz)
-     - 6.05
+     - 0.562
+     - 0.556
+     - 0.600
+     - 0.593
+   * - Amplitude loop crossover (kHz)
+     - 6.6
      - 10.8
-     - 19.2
      - 21.5
+     - 19.7
 
-Without the amplitude loop the other sources sum to -116.7 dBc/Hz with the
-traps and -116.5 dBc/Hz without them at typ, so the traps now gain 0.2 dB.
-The regulated swing is about two thirds of the fixed-tail swing (0.55
-against 0.83 V at typ), and every part of the core rises with it. At slow
-the other sources sum to -114.4 dBc/Hz with and without the traps, and with
-the amplitude loop the traps lose 1.0 dB, because the loop's plant and
-crossover differ between the two states. At 125 C the coils' series
-resistance is 1.38 times its 27 C value, and the tank coil's part at slow
-rises with it. The 100 kHz figures rest on the DC part of the ISF, which the
-kick method gives less exactly than its rms, so they are rougher than the
-1 MHz figures.
+The traps gain 0.7 dB at 1 MHz at typ and 0.2 dB at slow, and at 100 kHz
+1.0 and 2.0 dB. The pMOS and nMOS pairs' parts move little with the
+traps, and the tank coil sets a floor beside them. At 125 C the coils'
+series resistance is 1.38 times its 27 C value, and the tank coil's part at
+slow rises with it. The 100 kHz figures rest on the DC part of the ISF,
+which the kick method gives less exactly than its rms, so they are rougher
+than the 1 MHz figures.
 
-The oscillator runs use the preset band and its lock voltage, band 6 at
-0.527 V at slow and band 8 at 0.550 V at typ.
+The oscillator runs use the preset band and its lock voltage, band
+6 at 0.551 V at slow and band 8 at 0.570 V at typ.
 
 5 Limits of the estimate
 ------------------------
@@ -459,8 +456,8 @@ with steps of 5 mV on the tail gate.
 ----------
 
 The bench runs at one corner with ``make budget CORNER=slow``
-(``signoff sim`` into ``build/budget/slow``). It took 20.5 minutes at slow
-and 13.0 minutes at typ with two ngspice runs at a time, and saves the phase
+(``signoff sim`` into ``build/budget/slow``). It took 11.8 minutes at slow
+and 10.8 minutes at typ with two ngspice runs at a time, and saves the phase
 noise by source in ``phase_noise.npz`` in its run folder. The plot is
 redrawn from a run with
 ``make phase-noise-plot RUN_DIR=build/budget/slow RUN="name of the run"``.

@@ -137,8 +137,7 @@ extracted bank with its switch fingers merged. The runs are these, all of
      - bias, vmon, postdiv (none of them holds cp), pump at fast_hot and
        ff_wcs_hot
    * - X3
-     - the circuits of the narrow amplitude loop, as committed with this
-       document
+     - commit c2377ce, the circuits of the narrow amplitude loop
      - osc (osc_top and osc_bottom), start-up from enable
 
 3.1 Oscillator
@@ -250,18 +249,18 @@ the boosted swing.
      - ff_wcs_hot
    * - Swing within 2 % of its boosted rest (us)
      - at most 0.3
-     - 0.123
-     - 0.039
-     - 0.155
-     - 0.072
-     - 0.052
+     - 0.129
+     - 0.037
+     - 0.251
+     - 0.073
+     - 0.051
    * - Boosted swing (V)
      -
-     - 0.556
-     - 0.581
-     - 0.564
-     - 0.623
-     - 0.566
+     - 0.559
+     - 0.584
+     - 0.572
+     - 0.621
+     - 0.565
    * - Swing at the narrow loop's rest (V)
      -
      - 0.555
@@ -271,25 +270,25 @@ the boosted swing.
      - 0.556
    * - Step just after amp_fast falls (%)
      -
-     - +0.57
-     - +0.52
-     - +0.42
-     - +0.41
+     - +0.55
+     - +0.51
+     - +0.37
+     - +0.40
      - +0.36
    * - Step to the narrow loop's rest (%)
      -
-     - -0.02
-     - -1.52
-     - +1.87
-     - -1.95
-     - -1.75
+     - -0.59
+     - -1.96
+     - +0.49
+     - -1.71
+     - -1.56
    * - Step, the larger (%)
      - -2 to 2
-     - +0.57
-     - -1.52
-     - +1.87
-     - -1.95
-     - -1.75
+     - -0.59
+     - -1.96
+     - +0.49
+     - -1.71
+     - -1.56
    * - Tail gate at the narrow rest (V)
      -
      - 0.500
@@ -298,10 +297,13 @@ the boosted swing.
      - 0.389
      - 0.357
 
-The swing settles within 0.155 us at every crossing, 0.123 us at slow and
+The swing settles within 0.251 us at every crossing, 0.129 us at slow and
 cold. The step that amp_fast leaves comes from the two transconductors'
-different rests, and at ss_bcs and ff_wcs it comes within 0.13 % and
-0.05 % of the 2 % limit.
+different rests, and at fast_hot it comes within 0.04 % of the 2 % limit.
+These runs were made on the circuits of commit c2377ce. The wider
+precharge switch and the smaller narrow tail of commit c9bce60 leave the
+boosted loop as it was and move the narrow loop's rest only through its
+offset. The runs were not repeated.
 
 3.2 Dividers
 ~~~~~~~~~~~~

@@ -320,9 +320,13 @@ clean-clone CI run named in the README's sign-off section.
        crossover near 20 kHz, in place of the amplifier and its filter, and
        a boost transconductor for start-up and every search. Design
        failures of the oscillator, note 17.
-     - Budget bench at typ and slow: rows vco_phase_noise,
-       regulation_noise_margin_db and regulation_phase_margin_deg.
-       Oscillator bench at every corner: regulation_crossover_khz.
+     - Budget bench at typ / slow: L(1 MHz) -116.5 / -115.1 dBc/Hz (row
+       vco_phase_noise), the loop's share -127.7 / -136.0 dBc/Hz,
+       regulation_noise_margin_db 10.9 / 20.9 dB, regulation_phase_margin_deg
+       88.5 / 90.1 degrees, crossover 21.5 / 6.6 kHz. With the traps shorted
+       L(1 MHz) reads -115.8 / -114.8 dBc/Hz. Oscillator bench: crossover
+       21.1 / 6.5 / 36.7 kHz at typ / slow / fast (signoff/pending lists the
+       slow corner).
    * - DR-20
      - A boost that ends at the start-up check leaves a quarter to two
        thirds of the excess swing, so the search counts a moving frequency.
@@ -331,10 +335,11 @@ clean-clone CI run named in the README's sign-off section.
        start-up check and all four count windows, and again for every
        search. The model carries the swing as a first-order state with the
        boosted and narrow time constants and the measured pushing.
-     - Logic bench: cases amp_fast_cold and amp_fast_search. Model bench at
-       every corner: lock_time with the amplitude state fitted to the
-       oscillator's start-up run. Oscillator bench: amplitude_settle_us and
-       amplitude_boost_step_pct at every corner.
+     - Logic bench: cases amp_fast_cold and amp_fast_search (boost of
+       4.66 us at cold start). Model bench: lock_time 5.87 / 6.43 / 5.68 us at
+       typ / slow / fast with the amplitude state fitted to the start-up
+       run. Oscillator bench: amplitude_settle_us 0.069 / 0.282 / 0.044 us
+       and amplitude_boost_step_pct +0.54 / +1.04 / +0.59 %.
    * - DR-21
      - A boost raised only after reset leaves a later CTRL.enable toggle
        without it, and the narrow loop would settle over microseconds.
@@ -346,8 +351,9 @@ clean-clone CI run named in the README's sign-off section.
      - A loop at 100 kHz would leave its noise only 3.5 dB under the core.
      - costs margin
      - Crossover near 20 kHz at typ.
-     - Budget bench at typ and slow: regulation_noise_margin_db (at least
-       10 dB) and the loop's share of L(1 MHz).
+     - Budget bench at typ and slow: the loop's share of L(1 MHz) 10.9 and
+       20.9 dB under the rest of the core (row regulation_noise_margin_db, at
+       least 10 dB).
    * - R-12
      - A clean-clone CI run of 4ac2b2d took 131 minutes on 8 cores, 74 for
        the rows and 56 for the faults, against the 30-minute aim and a
@@ -377,11 +383,15 @@ clean-clone CI run named in the README's sign-off section.
        lands within 0.6 mV of the zero after a short step ends its search,
        so most points take one or two runs. At the other temperature end
        only the trial bands at 0.6 V and the drift rows' bands at three
-       points are run. The start-up growth run is 120 ns where the swing
-       has settled within it and 300 ns at slow.
+       points are run. The start-up run begins with the bias running and
+       the tail gate precharged, 0.54 us from enable with amp_fast, beside
+       the other runs of the bench.
      - Oscillator bench: 130 / 138 / 120 runs of 7 to 10 ns for 62 / 55 / 58
        points at typ / slow / fast, 17.4 / 17.2 / 15.5 minutes of ngspice
        with more threads than cores. Before the change, run six side by
        side on the same machine: 104 / 92 / 102 runs and 17.9 / 16.9 / 17.1
        minutes, the count leaving out the settling runs of 40 to 150 ns
-       made through the shared parts.
+       made through the shared parts. With the narrow loop (clean-clone CI run
+       of c9bce60): 135 / 129 / 115 runs for 66 / 55 / 58 points, 16.2 /
+       15.1 / 13.3 minutes of ngspice, the start-up run 8.0 / 7.5 / 8.2
+       minutes of it beside the sweeps.

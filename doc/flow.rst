@@ -45,7 +45,7 @@ and pins, and the slew, capacitance and fanout violations of the finished
 layout.
 
 The settings and the figures of the flow bench of the clean-clone CI run of
-commit f342e50 on 2026-12-21 are given in the following table. The figures
+commit c9bce60 on 2026-12-22 are given in the following table. The figures
 come from the routed layout with extracted parasitics.
 
 .. list-table::
@@ -69,17 +69,17 @@ come from the routed layout with extracted parasitics.
    * - violations
      - 0
    * - Worst setup slack, slow and fast
-     - 2.728 ns, 3.382 ns
+     - 2.741 ns, 3.387 ns
    * - Worst hold slack, slow and fast
-     - 0.098 ns, 0.057 ns
+     - 0.182 ns, 0.061 ns
    * - Core area (die area)
-     - 28660 um² (45173 um²)
+     - 29883 um² (46712 um²)
    * - Standard cell area, utilisation
-     - 14062 um², 49 %
+     - 14582 um², 49 %
    * - Cells (flip-flops, clock buffers, repair buffers)
-     - 791 (136, 47, 76)
+     - 848 (138, 56, 87)
    * - Run time on 4 cores
-     - 4.5 min
+     - 2.0 min
 
 The worst setup path is the combinational read path from reg_addr to
 reg_rdata, which has 4 ns of the period left after the input and output

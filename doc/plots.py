@@ -47,6 +47,16 @@ def corner_temperature(header_path):
     raise SystemExit(f"plots.py: {header_path} sets no .temp")
 
 
+def corner_supply(header_path):
+    """The vdd of a run's model header, which the transconductor's operating points need."""
+    with open(header_path) as handle:
+        for line in handle:
+            found = line.strip().lower()
+            if found.startswith(".param vdd="):
+                return found.split("=", 1)[1]
+    raise SystemExit(f"plots.py: {header_path} sets no vdd")
+
+
 def figures(log_path):
     found = {}
     with open(log_path) as handle:
@@ -63,6 +73,7 @@ def main(run_folder):
     run_folder = os.path.abspath(run_folder)
     os.environ["SIGNOFF_NETLIST"] = os.path.join(run_folder, "cells.spice")
     os.environ["SIGNOFF_TEMP"] = corner_temperature(os.path.join(run_folder, "header.spice"))
+    os.environ["SIGNOFF_VDD"] = corner_supply(os.path.join(run_folder, "header.spice"))
     printed = figures(os.path.join(run_folder, "command.log"))
     band = int(printed["band"])
     label = "loop bench, " + run_folder[run_folder.find("build/"):]

@@ -596,6 +596,16 @@ kept as benches) unless a bench run is named.
   narrow loop's rest. The controller holds amp_fast for about 4.5 us, so the
   run now boosts for 0.5 us. At slow the swing then stays within 2 % of its
   boosted rest from 0.287 us after enable, and the step is 1.06 %.
+- Noise of the precharge switch. xmcon, 10/0.13 um, sits in series with
+  xcpre in the integrator, and its thermal noise reaches the gate through
+  the divider that xcpre forms with xcg: 0.51 nV/rtHz at 1 MHz at typ,
+  against 0.86 nV/rtHz from the narrow transconductor. With the larger
+  swing the pushing by the tail gate also rose, from -672 to -888 MHz/V, and
+  the first clean-clone CI run with the 0.5 us start-up (commit c2377ce)
+  gave a noise margin of 9.38 dB at typ, against 10. xmcon is now 80/0.13 um
+  (0.18 nV/rtHz) and the narrow pair's tail an eleventh of its reference
+  instead of a tenth, and a budget run at typ then gave 10.9 dB with the
+  crossover at 21.5 kHz.
 - Temperature slope after the sink change. With six and nine units (the
   old ratio of 1.5) the oscillator bench at slow gave -5.40 % at 125 C
   against 27 C in band 6. Trial searches with seven units (7/6) gave
@@ -605,18 +615,21 @@ kept as benches) unless a bench run is named.
 The lower replica current also raises the regulated swing, which the core's
 phase noise wants, and the swing was left raised because both drift rows
 keep more than 50 mV inside 0.35 to 0.85 V at every corner with it. In the
-oscillator bench of the clean-clone CI run of c2377ce (schematic with the
-extracted bank) the swing over the window bands and points spans 0.581 to
-0.609 V at typ, 0.542 to 0.569 V at slow and 0.607 to 0.641 V at fast,
+oscillator bench of the clean-clone CI run of c9bce60 (schematic with the
+extracted bank) the swing over the window bands and points spans 0.584 to
+0.607 V at typ, 0.541 to 0.570 V at slow and 0.609 to 0.641 V at fast,
 against 0.533 to 0.562, 0.484 to 0.514 and 0.564 to 0.601 V with the wide
 loop (clean-clone CI run of 98be868). The lock voltage of the band chosen
-cold and run hot is 0.447 / 0.561 / 0.762 V at typ / slow / fast (0.541 /
+cold and run hot is 0.447 / 0.561 / 0.765 V at typ / slow / fast (0.541 /
 0.535 / 0.682 V before), and of the band chosen hot and run cold 0.605 /
-0.552 / 0.659 V (0.708 / 0.549 / 0.524 V before). The closest to an edge
-is fast's 0.762 V, 88 mV under 0.85 V. amplitude_temperature reads
--0.96 / +0.32 / -0.51 % (-2.09 / -2.45 / -1.00 % before). The divider on the
-tank also needed the larger swing at ff, 1.14 V, 125 C (block benches at
-the crossings, section 4.6).
+0.552 / 0.657 V (0.708 / 0.549 / 0.524 V before). The closest to an edge
+is fast's 0.765 V, 85 mV under 0.85 V. amplitude_temperature reads
+-0.69 / +0.32 / -0.75 % (-2.09 / -2.45 / -1.00 % before). L(1 MHz) at typ
+is -116.5 dBc/Hz in that run's budget bench, against -116.4 dBc/Hz at the
+smaller swing (budget bench at typ on the first cut of this loop), because
+the pushing by the tail gate rose with the swing as much as the core's own
+noise fell. The divider on the tank also needed the larger swing at ff,
+1.14 V, 125 C (block benches at the crossings, section 4.6).
 
 The oscillator's block decks osc_sweep.sp and osc_trap.sp ran 80 and 20
 runs of 15 ns from the operating point, which the narrow loop cannot serve.
