@@ -33,7 +33,8 @@ from loop import (complete_bands, measure_blocks, measure_oscillator, preset_loc
                   read_sweep, report)
 from parts import (BENCH_PARTS, CLOCK_LOADS, COLD_RUNS, F_TARGET, HELD_NODES,  # noqa: E402
                    TAIL_GATE, bias_loads, coil_at, control, find_tail_gate, held_levels,
-                   includes, logic, loop_error, oscillator_core, rest_offset, say, warm_start)
+                   includes, logic, loop_error, oscillator_core, rest_offset, say, vco_at_dc,
+                   warm_start)
 
 # ------------------------------------------------------------------------------
 # Bench settings
@@ -454,10 +455,7 @@ def loop_deck(netlist, levels, vctrl, vdd, vectors):
 .include {netlist}
 {BENCH_PARTS}
 {logic('enable', 1)}{logic('amp_fast', 0)}
-xbias  enable ib_vco ib_cml ib_cp bias_hold vamp vgate vdd 0 bias
-xdcp   ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.5u
-xdcml  ib_cml ib_cml 0 0 sg13_lv_nmos w=10u l=0.5u
-xvco   tankp tankn vctrl vgate ptrap ntrap tail ib_vco enable amp_fast vhold vamp vdd 0 vco
+{vco_at_dc("bias_hold")}
 vtankp tankp 0 dc {tank:.5f}
 vtankn tankn 0 dc {tank:.5f}
 vctl   vctrl 0 dc {vctrl:.4f}

@@ -520,6 +520,15 @@ _tables = {}
 _tables_lock = threading.Lock()
 
 
+def vco_at_dc(hold="vhold"):
+    """The bias cell with diode loads on its pump and divider outputs, and the vco on it,
+    for runs at DC; hold is the net on the bias cell's vhold pin."""
+    return f"""xbias  enable ib_vco ib_cml ib_cp {hold} vamp vgate vdd 0 bias
+xdcp   ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.5u
+xdcml  ib_cml ib_cml 0 0 sg13_lv_nmos w=10u l=0.5u
+xvco   tankp tankn vctrl vgate ptrap ntrap tail ib_vco enable amp_fast vhold vamp vdd 0 vco"""
+
+
 def transconductor_deck(vdd):
     """The vco at DC with pk held by a bench source, swept over the tail gate at pk = rep
     and at pk 1 mV lower, with amp_fast low and high, and the tail gate's capacitance."""
@@ -528,10 +537,7 @@ def transconductor_deck(vdd):
 {includes()}
 {BENCH_PARTS}
 {logic('enable', 1)}{logic('amp_fast', 0)}
-xbias  enable ib_vco ib_cml ib_cp vhold vamp vgate vdd 0 bias
-xdcp   ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.5u
-xdcml  ib_cml ib_cml 0 0 sg13_lv_nmos w=10u l=0.5u
-xvco   tankp tankn vctrl vgate ptrap ntrap tail ib_vco enable amp_fast vhold vamp vdd 0 vco
+{vco_at_dc()}
 vtankp tankp 0 dc {COLD_COMMON}
 vtankn tankn 0 dc {COLD_COMMON}
 vctl   vctrl 0 dc {VCTRL_CENTRE}
