@@ -12,7 +12,7 @@ SIM      = $(RUNPATH) $(PYTHON) benches/progress.py
 KIT     := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 KLAYOUT := KLAYOUT_PATH=$(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: setup test layout gds bank layout-plot flow budget phase-noise-plot crossings datasheet loop corners sim logic bench signoff results plots compare clean
+.PHONY: setup test layout gds bank layout-plot flow postdiv-bench budget phase-noise-plot crossings datasheet loop corners sim logic bench signoff results plots compare clean
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -80,6 +80,11 @@ bench: setup layout
 	$(PYTHON) benches/corner_header.py $(CORNER) > build/bench/$(BENCH)-$(CORNER)/header.spice
 	cd build/bench/$(BENCH)-$(CORNER) && PDK=ihp-sg13g2 ngspice -b header.spice \
 	    $(abspath benches/blocks/$(BENCH).sp) | tee run.log
+
+# Post-divider block bench at one corner with every segment judged, e.g. make postdiv-bench CORNER=slow
+postdiv-bench:
+	$(MAKE) bench BENCH=postdiv CORNER=$(CORNER)
+	$(PYTHON) benches/postdiv.py --block build/bench/postdiv-$(CORNER)
 
 # pll_ctrl through the stock OpenROAD flow, slack at slow and fast
 flow:

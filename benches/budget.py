@@ -29,17 +29,17 @@ from measure.waveform import frequency as mean_frequency                    # no
 from model.loop import ModelError, lock_point                              # noqa: E402
 from model.params import ParameterError                                    # noqa: E402
 from model.sequence import search_bands                                    # noqa: E402
-from loop import (complete_bands, measure_blocks, measure_oscillator, preset_lock,  # noqa: E402
-                  read_sweep, report)
+from loop import (block_runs, complete_bands, divider_block, measure_oscillator,  # noqa: E402
+                  preset_lock, read_sweep, ripple_block)
 from parts import (BENCH_PARTS, CLOCK_LOADS, COLD_RUNS, F_TARGET, HELD_NODES,  # noqa: E402
                    TAIL_GATE, bias_loads, coil_at, control, find_tail_gate, held_levels,
-                   includes, logic, loop_error, oscillator_core, rest_offset, say, vco_at_dc,
-                   warm_start)
+                   includes, logic, loop_error, oscillator_core, report, rest_offset, run_bench,
+                   say, unset_environment, vco_at_dc, warm_start)
 
 # ------------------------------------------------------------------------------
 # Bench settings
 # ------------------------------------------------------------------------------
-WORKERS       = 2           # ngspice runs at a time, the block runs included
+WORKERS       = 4           # ngspice runs at a time, the block runs included
 LOW_OFFSET    = 10e3        # jitter integration band
 HIGH_OFFSET   = 62.5e6
 OFFSETS       = np.geomspace(1e3, 1e8, 501)
@@ -537,10 +537,12 @@ def state_runs(folder, code, vctrl, state, warm, vdd):
     plant = forced_runs(place, code, vctrl, state, settled)
     loop = loop_run(spice.prepare(os.path.join(folder, f"b{code}_{state}_loop")),
                     code, vctrl, state, levels, vdd)
-    runs = {}
-    for source in SOURCES[state]:
-        place = spice.prepare(os.path.join(folder, f"b{code}_{state}_{source}"))
-        runs[source] = kick_run(place, code, vctrl, state, source, settled, vdd)
+    with ThreadPoolExecutor(max_workers=len(SOURCES[state])) as pool:
+        jobs = {source: pool.submit(kick_run,
+                                    spice.prepare(os.path.join(folder, f"b{code}_{state}_{source}")),
+                                    code, vctrl, state, source, settled, vdd)
+                for source in SOURCES[state]}
+        runs = {source: job.result() for source, job in jobs.items()}
     return {"settled": settled, "levels": levels, "plant": plant, "loop": loop,
             "closed": regulation(plant, loop), "runs": runs}
 
@@ -700,11 +702,9 @@ def at_offset(ssb, offset):
 # ------------------------------------------------------------------------------
 
 def main(arguments):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
-                 "SIGNOFF_CORNER", "SIGNOFF_TEMP"):
-        if not os.environ.get(name):
-            say(f"budget.py: {name} is not set; run it through signoff")
-            return 2
+    if unset_environment("budget.py", ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                                       "SIGNOFF_VDD", "SIGNOFF_CORNER", "SIGNOFF_TEMP")):
+        return 2
     if arguments:
         say(f"budget.py: unknown arguments {' '.join(arguments)}")
         return 2
@@ -716,19 +716,23 @@ def main(arguments):
     folder = spice.prepare(os.path.join(os.environ["SIGNOFF_DIR"], "budget"))
 
     with slots:
-        blocks = measure_oscillator(folder, header)
+        blocks = measure_oscillator(folder, header, every_band=False)
     code = blocks["preset"]
     _, vlock, _, _ = preset_lock(blocks)
 
     # Both states settle at the lock voltage from the preset band's run at
-    # 0.6 V, then kick, beside the block runs, which hold one of the two slots.
+    # 0.6 V, then kick, beside the block runs, which hold one of the slots.
     pool = ThreadPoolExecutor(max_workers=WORKERS)
     with slots:
         say(f"oscillator at band {code}, {vlock:.3f} V, in the background")
         jobs = {state: pool.submit(state_runs, folder, code, vlock, state,
                                    blocks["centres"][code]["state"], vdd)
                 for state in ("traps", "notraps")}
-        measure_blocks(folder, header, vdd, blocks)
+        blocks.update(block_runs(folder, header, vdd))
+        say("divider")
+        divider_block(folder, header, vdd, blocks)
+        say("pump gain and ripple")
+        ripple_block(folder, header, vdd, blocks)
         params = complete_bands(folder, header, corner, vdd, blocks)
     params.to_json(os.path.join(os.environ["SIGNOFF_DIR"], "params.json"))
 
@@ -814,8 +818,4 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except (spice.SimulationError, MeasurementError, ModelError, ParameterError) as error:
-        say(f"budget.py: {error}")
-        sys.exit(1)
+    run_bench(lambda: main(sys.argv[1:]), "budget.py", (ModelError, ParameterError))

@@ -29,6 +29,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from corner_header import header                                    # noqa: E402
+from postdiv import MeasurementError, block_report                  # noqa: E402
 
 BLOCKS = os.path.join(ROOT, "benches", "blocks")
 KIT_INIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech",
@@ -70,6 +71,10 @@ class Run:
     deck: str
     params: dict = field(default_factory=dict)
 
+
+# Runs whose deck writes waveforms, with the function that reads figures from
+# their folder into the log.
+MEASURED = {"postdiv": block_report}
 
 # The oscillator deck runs at the two ends of the tuning range, band 0 at
 # 0.85 V and band 15 at 0.35 V.
@@ -251,22 +256,30 @@ ROWS = (
     Row("vmon", "high threshold", "vmon", ("high_mv",), 1e-3, "V", low=0.85),
     Row("vmon", "supply current", "vmon", ("idd_ua",), 1, "uA", basis="info"),
 
-    Row("postdiv", "divide by 1, frequency", "postdiv", ("div1_freq_min",), 1e-9, "GHz",
+    Row("postdiv", "divide by 1, frequency", "postdiv", ("div1_freq_min_ghz",), 1, "GHz",
         1.99, 2.01),
-    Row("postdiv", "divide by 2, frequency", "postdiv", ("div2_freq_min",), 1e-9, "GHz",
+    Row("postdiv", "divide by 2, frequency", "postdiv", ("div2_freq_min_ghz",), 1, "GHz",
         0.995, 1.005),
-    Row("postdiv", "divide by 4, frequency", "postdiv", ("div4_freq_min",), 1e-9, "GHz",
+    Row("postdiv", "divide by 4, frequency", "postdiv", ("div4_freq_min_ghz",), 1, "GHz",
         0.4975, 0.5025),
-    Row("postdiv", "divide by 1, shortest period", "postdiv", ("div1_period_min",), 1e12, "ps",
-        low=485),
-    Row("postdiv", "divide by 1, shortest high pulse", "postdiv", ("div1_high_min",), 1e12, "ps",
-        basis="info"),
-    Row("postdiv", "duty, lowest", "postdiv", ("div1_duty_min", "div2_duty_min", "div4_duty_min"),
-        100, "%", 40, 60, pick="min"),
-    Row("postdiv", "duty, highest", "postdiv", ("div1_duty_max", "div2_duty_max", "div4_duty_max"),
-        100, "%", 40, 60, pick="max"),
-    Row("postdiv", "steady segments failed", "postdiv", ("steady_failures",), 1, "", 0, 0),
-    Row("postdiv", "ratio changes failed", "postdiv", ("change_failures",), 1, "", 0, 0),
+    Row("postdiv", "divide by 1, shortest steady period", "postdiv", ("div1_period_min_ps",),
+        1, "ps", low=485),
+    Row("postdiv", "divide by 2, shortest steady period", "postdiv", ("div2_period_min_ps",),
+        1, "ps", low=970),
+    Row("postdiv", "divide by 4, shortest steady period", "postdiv", ("div4_period_min_ps",),
+        1, "ps", low=1940),
+    Row("postdiv", "divide by 1, shortest steady pulse", "postdiv", ("div1_pulse_min_ps",), 1,
+        "ps", basis="info"),
+    Row("postdiv", "duty, lowest", "postdiv", ("postdiv_duty_low_pct",), 1, "%", 40, 60),
+    Row("postdiv", "duty, highest", "postdiv", ("postdiv_duty_high_pct",), 1, "%", 40, 60),
+    Row("postdiv", "pulse across a change less its limit, least", "postdiv",
+        ("postdiv_pulse_margin_ps",), 1, "ps", low=0),
+    Row("postdiv", "select latency, longest", "postdiv", ("postdiv_latency_max_ns",), 1, "ns",
+        high=9),
+    Row("postdiv", "supply current, divide by 1", "postdiv", ("div1_idd_ma",), 1, "mA",
+        high=1.5),
+    Row("postdiv", "steady windows failed", "postdiv", ("postdiv_steady_failures",), 1, "", 0, 0),
+    Row("postdiv", "ratio changes failed", "postdiv", ("postdiv_changes",), 1, "", 0, 0),
 )
 
 
@@ -322,6 +335,12 @@ def simulate(out, crossing, run):
         result = subprocess.run(["ngspice", "-b", *files], cwd=folder, env=environment,
                                 stdout=log, stderr=subprocess.STDOUT)
     seconds = time.time() - start
+    if result.returncode == 0 and run.name in MEASURED:
+        with open(os.path.join(folder, "run.log"), "a") as log:
+            try:
+                log.write(MEASURED[run.name](folder))
+            except MeasurementError as error:
+                log.write(f"{run.name} measurement failed: {error}\n")
     with open(os.path.join(folder, "run.log"), errors="replace") as log:
         text = log.read()
     record = {"crossing": crossing.name, "run": run.name, "seconds": round(seconds, 1),

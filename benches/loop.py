@@ -22,38 +22,34 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from measure import spice                                                    # noqa: E402
-from measure.waveform import (MeasurementError, average, correction_gains, crossings,  # noqa: E402
-                              fit_quadratic, mean_power, pair_edges, read_wrdata,
-                              solve_quadratic, trace_back, worst_deviation)
+from measure.waveform import (MeasurementError, average, crossings, fit_quadratic,  # noqa: E402
+                              pair_edges, read_wrdata, solve_quadratic, worst_deviation)
 from model.loop import ModelError, edge_errors, step_response                # noqa: E402
 from model.loop import overshoot as model_overshoot                          # noqa: E402
 from model.loop import settling as model_settling                            # noqa: E402
 from model.params import LoopParameters, ParameterError                      # noqa: E402
 from model.sequence import FIRST_TRIAL, search_bands                         # noqa: E402
 from model.worst import corner_figures, search_bands_at, search_trials_at    # noqa: E402
-from parts import (BANK_SHUNT, BENCH_PARTS, CLOCK_LOADS, F_REF, F_RESOLVED, F_TARGET,  # noqa: E402
-                   GATE_SLOPE, LOGIC_LOAD, N_DIV, OUTPUT_LOAD, T_REF, TAIL_GATE, VCTRL_CENTRE,
-                   VCTRL_POINTS, analysis_temperatures, bias_loads, band_logic, control,
-                   held_trend, includes, logic, oscillator_core, oscillator_once, oscillator_run,
-                   plant_slope, pump_run, read_sweep,
-                   regulation_gains, say, search_parameters, startup_figures, startup_report,
-                   startup_run, STARTUP_BAND, warm_start)
+from parts import (BENCH_PARTS, CLOCK_LOADS, F_REF, F_RESOLVED, F_TARGET,  # noqa: E402
+                   GATE_SLOPE, LOGIC_LOAD, N_DIV, T_REF, TAIL_GATE, VCTRL_CENTRE, VCTRL_POINTS,
+                   analysis_temperatures, bias_loads, control, held_trend, includes, logic,
+                   oscillator_once, oscillator_run, plant_slope, pump_run, read_sweep,
+                   regulation_gains, report, run_bench, say, search_parameters, startup_figures,
+                   startup_report, startup_run, unset_environment, divider_delays,
+                   STARTUP_BAND)
 from pump import Bench as PumpBench                                          # noqa: E402
 from pump import gain_ratio                                                  # noqa: E402
+from ten_cycle import ten_cycle_figures, ten_cycle_run                       # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Bench settings
 # ------------------------------------------------------------------------------
 PHASE_STEP    = 1e-9        # initial phase error of the settling run (fb lags)
-SETTLE_TIME   = 3e-6
+SETTLE_TIME   = 2.5e-6      # slow settles by 0.8 us; the final phase is read over the last 1 us
 SETTLE_STEP   = 20e-12      # longer steps misplace the pump charge by up to 1.5 fC a cycle
 PHASE_BAND    = 20e-12      # lock: phase within 20 ps of its final value
 PPM_BAND      = 100e-6      # lock: frequency within 100 ppm
 HOLD_CYCLES   = 125         # lock must hold over the last 1 us
-REF_LEAD      = 100e-12     # ten-cycle run: ref leads fb by about this much
-BUFFER_DELAY  = 45e-12      # ref clock driver delay, estimate
-RELEASE_TIME  = 40e-9       # ten-cycle run: div_rst falls once the oscillator has settled
-FIRST_RUN     = 50e-9       # ten-cycle run: length of the run that finds the first fb edge
 
 BANDS         = range(16)
 START_BAND    = 8           # first trial of the band search
@@ -217,6 +213,9 @@ def band_table(centres, curves):
         raise MeasurementError("no band was measured at the three vctrl points")
     bands = []
     for code in BANDS:
+        if code not in curves and code not in centres:
+            bands.append(unmeasured_band(centres, curves, code))
+            continue
         if code in curves:
             curve = curves[code]
             bands.append({"f": [curve[v]["f"] for v in VCTRL_POINTS],
@@ -229,6 +228,21 @@ def band_table(centres, curves):
                       "cvar": [nearest[v]["cvctrl"] for v in VCTRL_POINTS],
                       "measured": [v == VCTRL_CENTRE for v in VCTRL_POINTS]})
     return bands
+
+
+def unmeasured_band(centres, curves, code):
+    """A band never run: the nearest curve, scaled by the mean ratio of neighbouring bands
+    at 0.6 V once for each code between."""
+    measured = sorted(centres)
+    if len(measured) < 2:
+        raise MeasurementError("two bands at 0.6 V are needed to estimate the others")
+    ratio = (centres[measured[-1]]["f"] / centres[measured[0]]["f"]) ** \
+        (1 / (measured[-1] - measured[0]))
+    nearest = min(curves, key=lambda other: (abs(other - code), other))
+    scale = ratio ** (code - nearest)
+    return {"f": [curves[nearest][v]["f"] * scale for v in VCTRL_POINTS],
+            "cvar": [curves[nearest][v]["cvctrl"] for v in VCTRL_POINTS],
+            "measured": [False] * len(VCTRL_POINTS)}
 
 
 # ------------------------------------------------------------------------------
@@ -266,22 +280,14 @@ def start_run(folder, header, vdd):
     return {"bias": bias, "vhold": vhold, "seconds": result["seconds"]}
 
 
-def amplitude_start(folder, header, blocks):
-    """The start-up run from enable with amp_fast, the oscillator's start after enable
-    (bias plus the swing within 2 % of its boosted rest) and the model's amplitude state.
+def amplitude_gains(folder, header, blocks):
+    """The narrow loop's time constant, from its transconductance and the plant, and the
+    pushing, from two runs either side of the start-up band's rest.
 
-    The bias and the swing are run apart, because the oscillator needs short
-    steps for the whole bias start-up otherwise. The sum is an upper bound,
-    since the oscillator starts growing before the bias has settled. The
-    narrow loop's time constant comes from its transconductance and the
-    plant, and the pushing from the same two runs either side of the start-up
-    band's rest, since the frequency during the start-up also moves with the
-    varactor gates' settling.
+    The pushing comes from runs at a fixed vctrl, because the frequency during
+    the start-up also moves with the varactor gates' settling.
     """
     centre = blocks["centres"][STARTUP_BAND]
-    time, tank, seconds = startup_run(folder, header)
-    found = startup_figures(time, tank, centre["amplitude"])
-    startup_report(found)
     level = centre["tail_gate"]
     place = spice.prepare(os.path.join(folder, "plant"))
     runs = []
@@ -291,16 +297,29 @@ def amplitude_start(folder, header, blocks):
                                     centre["state"], None, gate))
         return runs[-1]["error"]
 
-    # the two plant runs also give the frequency's pushing by the swing
     slope = plant_slope(error_at, level)
     above, below = runs
     pushing = (above["f"] - below["f"]) * centre["amplitude"] / \
         (above["amplitude"] - below["amplitude"])
     gains = regulation_gains(folder, header, level, slope)
+    return {"amp_tau_narrow": gains["tau_narrow"], "amp_pushing": pushing}
+
+
+def amplitude_state(blocks, startup, gains):
+    """The oscillator's start after enable (bias plus the swing within 2 % of its boosted
+    rest) and the model's amplitude state, from the start-up run from enable with amp_fast.
+
+    The bias and the swing are run apart, because the oscillator needs short
+    steps for the whole bias start-up otherwise. The sum is an upper bound,
+    since the oscillator starts growing before the bias has settled.
+    """
+    time, tank, seconds = startup
+    found = startup_figures(time, tank, blocks["centres"][STARTUP_BAND]["amplitude"])
+    startup_report(found)
     return {"growth": found["settle"], "bias_start": blocks["start"]["bias"] + found["settle"],
             "amp_start": found["start"], "amp_tau_fast": found["tau_fast"],
-            "amp_tau_narrow": gains["tau_narrow"], "amp_pushing": pushing,
-            "amp_step": found["step"], "startup_seconds": seconds}
+            "amp_tau_narrow": gains["amp_tau_narrow"], "amp_pushing": gains["amp_pushing"],
+            "found": found, "startup_seconds": seconds}
 
 
 def pfd_instance(name, ref, fb, outputs):
@@ -558,108 +577,40 @@ def settling_run(folder, header, vdd, fit, cvar, delay, vinit):
 
 
 # ------------------------------------------------------------------------------
-# Ten-cycle run: every block on transistors, started in lock
-# ------------------------------------------------------------------------------
-
-def ten_cycle_deck(code, vlock, warm, ref_source, stop):
-    return f"""* every block on transistors, started in lock
-{includes()}
-{BENCH_PARTS}
-{logic('enable', 1)}{logic('amp_fast', 0)}{band_logic(code)}{logic('hold', 0)}{logic('pump_en', 1)}
-{logic('os0', 0)}{logic('os1', 0)}
-vrst   rst_drv 0 pwl(0 {{vdd}} {RELEASE_TIME:.4e} {{vdd}} {RELEASE_TIME + 50e-12:.4e} 0)
-rrst   rst_drv rst 1k
-{ref_source}
-xrefb  refin ref vbench 0 clock_driver
-xpll   ref fb clk_out enable amp_fast b0 b1 b2 b3 hold pump_en rst os0 os1 slip slip_clr vlow vhigh vdd 0 pll
-{BANK_SHUNT}
-cslip  slip 0 {LOGIC_LOAD}
-cvlow  vlow 0 {LOGIC_LOAD}
-cvhigh vhigh 0 {LOGIC_LOAD}
-{logic('slip_clr', 0)}cfb    fb 0 {LOGIC_LOAD}
-cout   clk_out 0 {OUTPUT_LOAD}
-.ic v(xpll.vctrl)={vlock:.4f} v(xpll.c1)={vlock:.4f}
-{warm_start(warm, prefix="xpll.")}
-.ic v(xpll.ip)=1.1 v(xpll.in)=0.9
-{control(f'2p {stop:.6e} 0 5p',
-         ['v(ref)', 'v(fb)', 'v(xpll.tankp)', 'v(xpll.tankn)', 'v(xpll.ip)', 'v(xpll.in)',
-          'v(xpll.clk2g)', 'v(xpll.clk1g)', 'v(xpll.c1)', 'v(xpll.vctrl)', 'i(vdd)'])}"""
-
-
-PLL_NODES = {"tankp": "v(xpll.tankp)", "tankn": "v(xpll.tankn)", "ip": "v(xpll.ip)",
-             "in": "v(xpll.in)", "clk2g": "v(xpll.clk2g)", "clk1g": "v(xpll.clk1g)", "fb": "v(fb)"}
-
-
-def divider_delays(time, data, vdd, nodes=PLL_NODES, release=RELEASE_TIME):
-    """Median delay of each divider stage, traced back from the fb rising edges after release."""
-    tank = data[nodes["tankp"]] - data[nodes["tankn"]]
-    half = data[nodes["ip"]] - data[nodes["in"]]
-    chain = [crossings(time, data[nodes["fb"]], vdd / 2, "rise"),
-             crossings(time, data[nodes["clk1g"]], vdd / 2, "rise"),
-             crossings(time, data[nodes["clk2g"]], vdd / 2, "rise"),
-             crossings(time, half, 0.0, "fall"),
-             crossings(time, tank, 0.0, "rise")]
-    chain[0] = chain[0][chain[0] > release]
-    stages = ("div8", "div2tspc", "cml2cmos", "div2cml")
-    return {stage: float(np.median(delays)) for stage, delays in zip(stages, trace_back(chain))}
-
-
-def ten_cycle_runs(folder, header, vdd, code, vlock, warm):
-    # The first run finds the first fb edge after the restart; ref stays low
-    # and the pfd idle until then, so the second run matches it up to there.
-    held = "vref refin 0 0"
-    first = spice.run(folder, "ten_cycle_start", ten_cycle_deck(code, vlock, warm, held, FIRST_RUN),
-                      header, 30)
-    data = read_wrdata(os.path.join(folder, "out.txt"))
-    time = data["time"]
-    fb = crossings(time, data["v(fb)"], vdd / 2, "rise")
-    fb = fb[fb > RELEASE_TIME]
-    if len(fb) < 1:
-        raise MeasurementError("no fb edge after the divider restart in the first run")
-    first_edge = fb[0]
-    start = fb[0] - REF_LEAD - BUFFER_DELAY - 25e-12
-    stop = fb[0] + 10 * T_REF + 1e-9
-    source = (f"vref refin 0 pulse(0 {{vdd}} {start:.6e} 50p 50p "
-              f"{T_REF / 2 - 50e-12:.6e} {T_REF:.6e})")
-    second = spice.run(folder, "ten_cycle", ten_cycle_deck(code, vlock, warm, source, stop),
-                       header, 50)
-    data = read_wrdata(os.path.join(folder, "out.txt"))
-    time = data["time"]
-    ref = crossings(time, data["v(ref)"], vdd / 2, "rise")
-    fb = crossings(time, data["v(fb)"], vdd / 2, "rise")
-    fb = fb[fb > RELEASE_TIME]
-    if len(fb) < 11 or len(ref) < 11:
-        raise MeasurementError(f"{len(fb)} fb and {len(ref)} ref edges in the ten-cycle run")
-    delays = divider_delays(time, data, vdd)
-    lead = pair_edges(ref[:11], fb)
-    cycles_window = (ref[0] - T_REF / 2, ref[0] + 10 * T_REF - T_REF / 2)
-    fb_edges = np.count_nonzero((fb >= cycles_window[0]) & (fb < cycles_window[1]))
-    tank = data["v(xpll.tankp)"] - data["v(xpll.tankn)"]
-    cycles = crossings(time, tank, 0.0, "rise")
-    total = sum(delays.values())
-    period = 1 / F_TARGET
-    guard = total + period / 2
-    count = np.count_nonzero((cycles >= fb[0] - guard) & (cycles < fb[10] - guard))
-    c1 = np.interp([fb[0], fb[10]], time, data["v(xpll.c1)"])
-    power = mean_power(time, data["i(vdd)"], vdd, fb[0], fb[10])
-    return {"delays": delays, "count": int(count), "fb_edges": int(fb_edges),
-            "lead": float(np.mean(lead[:10])), "c1_step": float(c1[1] - c1[0]),
-            "first_lead": float(lead[0]), "gains": correction_gains(lead),
-            "first_edge_shift": float(fb[0] - first_edge),
-            "power": power, "fb_period": float((fb[10] - fb[0]) / 10),
-            "seconds": first["seconds"] + second["seconds"],
-            "points": first["points"] + second["points"]}
-
-
-# ------------------------------------------------------------------------------
 # Model parameters and figures
 # ------------------------------------------------------------------------------
 
-def measure_oscillator(folder, header):
-    """Every band at 0.6 V and the preset band's curve."""
+def walk_centres(folder, header):
+    """Bands at 0.6 V from the first trial band toward 4.0 GHz, until two neighbours
+    bracket it."""
+    first = oscillator_run(folder, header, START_BAND, VCTRL_CENTRE, capacitance=False)
+    centres, code = {START_BAND: first}, START_BAND
+    while True:
+        # a higher code switches in more capacitance and runs lower
+        step = 1 if centres[code]["f"] > F_TARGET else -1
+        if code + step not in BANDS:
+            break
+        centres[code + step] = oscillator_run(folder, header, code + step, VCTRL_CENTRE,
+                                              capacitance=False, warm=centres[code]["state"],
+                                              slope=centres[code]["slope"])
+        code += step
+        if (centres[code]["f"] > F_TARGET) != (centres[code - step]["f"] > F_TARGET):
+            break
+    return dict(sorted(centres.items())), first["state"], first["seconds"]
+
+
+def measure_oscillator(folder, header, every_band=True):
+    """The bands at 0.6 V, every one or only those walked to 4.0 GHz, and the preset
+    band's curve."""
     blocks = {}
-    say("oscillator bands at 0.6 V")
-    blocks["centres"], blocks["warm"], blocks["first_seconds"] = measure_centres(folder, header)
+    if every_band:
+        say("oscillator bands at 0.6 V")
+        blocks["centres"], blocks["warm"], blocks["first_seconds"] = \
+            measure_centres(folder, header)
+    else:
+        say("oscillator bands at 0.6 V toward 4.0 GHz")
+        blocks["centres"], blocks["warm"], blocks["first_seconds"] = \
+            walk_centres(folder, header)
     blocks["preset"] = preset_band(blocks["centres"])
     say(f"band {blocks['preset']} at the three vctrl points")
     preset = blocks["preset"]
@@ -669,21 +620,24 @@ def measure_oscillator(folder, header):
     return blocks
 
 
-def measure_blocks(folder, header, vdd, blocks):
-    """The other block measurements of the model, added to blocks."""
-    if "start" not in blocks:
-        say("start-up")
-        blocks["start"] = start_run(folder, header, vdd)
-        blocks["start"].update(amplitude_start(folder, header, blocks))
-    say("pump and filter")
-    blocks["currents"], blocks["r1"], _ = pump_run(folder, header, vdd)
-    blocks["filter"] = filter_run(folder, header, vdd)
-    blocks["vmon"] = vmon_run(folder, header, vdd)
-    say("divider")
+def block_runs(folder, header, vdd):
+    """Bias, pump, filter, window comparator and pfd reset, which need no oscillator, in a
+    run folder of their own."""
+    place = spice.prepare(os.path.join(folder, "blocks"))
+    blocks = {"start": start_run(place, header, vdd)}
+    blocks["currents"], blocks["r1"], _ = pump_run(place, header, vdd)
+    blocks["filter"] = filter_run(place, header, vdd)
+    blocks["vmon"] = vmon_run(place, header, vdd)
+    blocks["reset"] = reset_run(place, header, vdd)
+    return blocks
+
+
+def divider_block(folder, header, vdd, blocks):
     swing = blocks["curves"][blocks["preset"]][VCTRL_CENTRE]["amplitude"]
     blocks["divider"] = divider_run(folder, header, vdd, swing)
-    say("pfd reset, pump gain and ripple")
-    blocks["reset"] = reset_run(folder, header, vdd)
+
+
+def ripple_block(folder, header, vdd, blocks):
     centre = blocks["curves"][blocks["preset"]][VCTRL_CENTRE]["cvctrl"]
     blocks["ripple"] = ripple_run(folder, header, vdd, centre,
                                   min(blocks["currents"][VCTRL_CENTRE]))
@@ -716,8 +670,17 @@ def loop_parameters(corner, vdd, blocks):
              "pump gain within 10 ps of the zero-charge offset at 0.6 V, over the smaller "
              "of the up and down currents there",
              "slip threshold as planned, not measured"]
+    start = blocks["start"]
+    startup = {name: float(start[name]) if "amp_start" in start else None
+               for name in ("bias_start", "amp_start", "amp_tau_fast", "amp_tau_narrow",
+                            "amp_pushing")}
+    if "amp_start" not in start:
+        notes.append("no start-up from enable, so the swing stays at its narrow rest")
+    if "ripple" not in blocks:
+        notes[1:3] = ["no vctrl ripple and no pump gain"]
+    ripple = blocks.get("ripple")
     return LoopParameters(
-        corner=corner, vdd=vdd, f_ref=F_REF, n_div=N_DIV, vhold=float(blocks["start"]["vhold"]),
+        corner=corner, vdd=vdd, f_ref=F_REF, n_div=N_DIV, vhold=float(start["vhold"]),
         bands=band_table(blocks["centres"], curves),
         icp={"vctrl": list(VCTRL_POINTS),
              "up": [float(blocks["currents"][v][0]) for v in VCTRL_POINTS],
@@ -726,16 +689,12 @@ def loop_parameters(corner, vdd, blocks):
         c2=float(blocks["filter"]["c2"]),
         divider_delay=float(blocks["divider"]["delay"]),
         restart_edges=int(blocks["divider"]["restart_edges"]),
-        bias_start=float(blocks["start"]["bias_start"]),
-        amp_start=float(blocks["start"]["amp_start"]),
-        amp_tau_fast=float(blocks["start"]["amp_tau_fast"]),
-        amp_tau_narrow=float(blocks["start"]["amp_tau_narrow"]),
-        amp_pushing=float(blocks["start"]["amp_pushing"]),
         reset_pulse=float(np.mean([blocks["reset"]["up"], blocks["reset"]["dn"]])),
         vmon_low=float(vmon["low"]), vmon_high=float(vmon["high"]),
         slip_threshold=SLIP_PLANNED,
-        ripple={"amplitude": float(blocks["ripple"]["ripple_h1"])},
-        notes="; ".join(notes), gain_ratio=float(blocks["ripple"]["gain_ratio"]))
+        ripple=None if ripple is None else {"amplitude": float(ripple["ripple_h1"])},
+        notes="; ".join(notes),
+        gain_ratio=None if ripple is None else float(ripple["gain_ratio"]), **startup)
 
 
 def complete_bands(folder, header, corner, vdd, blocks, extra=()):
@@ -748,6 +707,13 @@ def complete_bands(folder, header, corner, vdd, blocks, extra=()):
         if not missing:
             return params
         for code in missing:
+            centres = blocks["centres"]
+            if code not in centres:
+                say(f"band {code} at 0.6 V")
+                near = centres[min(centres, key=lambda other: (abs(other - code), other))]
+                centres[code] = oscillator_run(folder, header, code, VCTRL_CENTRE,
+                                               capacitance=False, warm=near["state"],
+                                               slope=near["slope"])
             say(f"band {code} at the three vctrl points")
             nearest = blocks["curves"][min(blocks["curves"],
                                            key=lambda other: (abs(other - code), other))]
@@ -826,7 +792,7 @@ def scaled_centres(centres, measured):
 
 def drift_parameters(corner, vdd, blocks):
     """Loop parameters for the band search at the other temperature ends: the bands at
-    0.6 V, vhold from the start-up run, the rest plan values."""
+    0.6 V, vhold from the bias run, the rest plan values."""
     table = {code: [run["f"]] * len(VCTRL_POINTS) for code, run in blocks["centres"].items()}
     flags = {code: [vctrl == VCTRL_CENTRE for vctrl in VCTRL_POINTS] for code in table}
     return search_parameters(corner, vdd, float(blocks["start"]["vhold"]), table, flags,
@@ -858,33 +824,76 @@ def block_figures(blocks, params, drifted=()):
         figures[f"vlock_v_{tag}"] = vlock
         figures[f"kv_mhz_per_v_{tag}"] = params.kv(code, vlock) / 1e6
         figures[f"cvar_pf_{tag}"] = params.cvar(code, vlock) * 1e12
+    figures.update(pump_divider_figures(blocks, params))
+    icp = 0.5 * sum(blocks["currents"][VCTRL_CENTRE])
+    figures["icp_ua"] = icp * 1e6
+    figures["icp_r1_v"] = icp * params.r1
+    if params.has_startup:
+        found = blocks["start"]["found"]
+        figures["bias_start_ns"] = params.bias_start * 1e9
+        figures["amplitude_settle_us"] = found["settle"] * 1e6
+        figures["amplitude_boost_step_pct"] = found["step"] * 100
+        figures["amplitude_boost_kick_pct"] = found["kick"] * 100
+        figures["amplitude_boost_rest_pct"] = found["rested"] * 100
+        figures["startup_band"] = STARTUP_BAND
+        figures["startup_run_minutes"] = blocks["start"]["startup_seconds"] / 60
+        figures["amp_start_pct"] = params.amp_start * 100
+        figures["amp_tau_fast_ns"] = params.amp_tau_fast * 1e9
+        figures["amp_tau_narrow_us"] = params.amp_tau_narrow * 1e6
+        figures["amp_pushing_mhz"] = params.amp_pushing / 1e6
+    figures["reset_pulse_ps"] = params.reset_pulse * 1e12
+    if params.ripple is not None:
+        figures["pump_gain_ratio"] = params.gain_ratio
+        figures["ripple_mv"] = params.ripple["amplitude"] * 1e3
+        figures["ripple_offset_ps"] = blocks["ripple"]["offset"] * 1e12
+    figures["vmon_low_v"] = params.vmon_low
+    figures["vmon_high_v"] = params.vmon_high
+    figures["vmon_high_headroom_v"] = params.vdd - params.vmon_high
+    return figures
+
+
+def filter_at(params, code, vctrl):
+    """kv, the filter's capacitances with the varactors and its time constant at vctrl."""
+    shunt = params.c2 + params.cvar(code, vctrl)
+    return {"kv": params.kv(code, vctrl), "c1": params.c1, "c2": shunt,
+            "tau": params.r1 * params.c1 * shunt / (params.c1 + shunt)}
+
+
+def preset_figures(blocks, params):
+    """The loop bench's own block figures: the preset band, pump and divider."""
+    code = blocks["preset"]
+    curve = blocks["curves"][code]
+    centres = blocks["centres"]
+    figures = {"vhold_v": params.vhold, "band": code}
+    neighbour = min((other for other in centres if other != code),
+                    key=lambda other: (abs(other - code), other))
+    figures["band_step_mhz"] = abs(centres[code]["f"] - centres[neighbour]["f"]) / \
+        abs(code - neighbour) / 1e6
+    for v in VCTRL_POINTS:
+        tag = int(round(v * 100))
+        figures[f"f0_ghz_{tag}"] = curve[v]["f"] / 1e9
+        figures[f"cvctrl_pf_{tag}"] = curve[v]["cvctrl"] * 1e12
+    figures["amplitude_v"] = curve[VCTRL_CENTRE]["amplitude"]
+    figures.update(pump_divider_figures(blocks, params))
+    for v, (up, down) in blocks["currents"].items():
+        figures[f"mismatch_pct_{int(round(v * 100))}"] = 200 * (up - down) / (up + down)
+    figures["reset_pulse_ps"] = params.reset_pulse * 1e12
+    return figures
+
+
+def pump_divider_figures(blocks, params):
+    figures = {}
     for vctrl, (up, down) in blocks["currents"].items():
         tag = int(round(vctrl * 100))
         figures[f"icp_up_ua_{tag}"] = up * 1e6
         figures[f"icp_dn_ua_{tag}"] = down * 1e6
-    icp = 0.5 * sum(blocks["currents"][VCTRL_CENTRE])
-    figures["icp_ua"] = icp * 1e6
     figures["r1_kohm"] = params.r1 / 1e3
-    figures["icp_r1_v"] = icp * params.r1
-    figures["pump_gain_ratio"] = params.gain_ratio
     figures["c1_pf"] = params.c1 * 1e12
     figures["c2_pf"] = params.c2 * 1e12
     for stage, value in blocks["divider"]["delays"].items():
         figures[f"delay_ps_{stage}"] = value * 1e12
     figures["divider_delay_ps"] = params.divider_delay * 1e12
     figures["restart_edges"] = params.restart_edges
-    figures["bias_start_ns"] = params.bias_start * 1e9
-    figures["amplitude_settle_ns"] = blocks["start"]["growth"] * 1e9
-    figures["amp_start_pct"] = params.amp_start * 100
-    figures["amp_tau_fast_ns"] = params.amp_tau_fast * 1e9
-    figures["amp_tau_narrow_us"] = params.amp_tau_narrow * 1e6
-    figures["amp_pushing_mhz"] = params.amp_pushing / 1e6
-    figures["reset_pulse_ps"] = params.reset_pulse * 1e12
-    figures["ripple_mv"] = params.ripple["amplitude"] * 1e3
-    figures["ripple_offset_ps"] = blocks["ripple"]["offset"] * 1e12
-    figures["vmon_low_v"] = params.vmon_low
-    figures["vmon_high_v"] = params.vmon_high
-    figures["vmon_high_headroom_v"] = params.vdd - params.vmon_high
     return figures
 
 
@@ -940,11 +949,9 @@ def agreement(params, band, vinit, ref_edges, fb_edges):
 # ------------------------------------------------------------------------------
 
 def main(arguments):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
-                 "SIGNOFF_CORNER", "SIGNOFF_TEMP"):
-        if not os.environ.get(name):
-            say(f"loop.py: {name} is not set; run it through signoff (make loop)")
-            return 2
+    if unset_environment("loop.py", ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                                     "SIGNOFF_VDD", "SIGNOFF_CORNER", "SIGNOFF_TEMP")):
+        return 2
     if arguments not in ([], ["--model"]):
         say(f"loop.py: unknown arguments {' '.join(arguments)}; only --model is known")
         return 2
@@ -957,66 +964,63 @@ def main(arguments):
     folder = spice.prepare(os.path.join(os.environ["SIGNOFF_DIR"],
                                         "model" if model_only else "loop"))
 
-    blocks = measure_oscillator(folder, header)
+    # The start-up from enable is the model bench's longest run and the
+    # block runs need no oscillator, so both start at once beside the sweeps.
+    pool = ThreadPoolExecutor(max_workers=3)
+    startup = pool.submit(startup_run, folder, header) if model_only else None
+    fixed = pool.submit(block_runs, folder, header, vdd)
+    blocks = measure_oscillator(folder, header, every_band=model_only)
     code = blocks["preset"]
     fit, vlock, cvar, vstart = preset_lock(blocks)
+    blocks.update(fixed.result())
+    say("divider")
+    divider_block(folder, header, vdd, blocks)
 
-    # The ten-cycle run needs only the preset band, and it is the longest run
-    # of the bench, so it starts now in its own folder beside the rest.
+    # The ten-cycle run needs only the preset band and the divider, and it is
+    # the loop bench's longest run, so it starts now in its own folder.
     if not model_only:
         say("ten-cycle run, in the background")
-        background = ThreadPoolExecutor(max_workers=1)
+        params = loop_parameters(corner, vdd, blocks)
         nearest = min(VCTRL_POINTS, key=lambda vctrl: abs(vctrl - vstart))
-        ten_job = background.submit(ten_cycle_runs, spice.prepare(os.path.join(folder, "ten_cycle")),
-                                    header, vdd, code, vstart, blocks["curves"][code][nearest]["state"])
+        ten_job = pool.submit(ten_cycle_run, spice.prepare(os.path.join(folder, "ten_cycle")),
+                              header, vdd, code, vstart, blocks["curves"][code][nearest]["state"],
+                              blocks["divider"], filter_at(params, code, vstart))
+        figures = preset_figures(blocks, params)
+    else:
+        say("the search's trial bands at the other temperature ends, in the background")
+        drift_job = pool.submit(drift_bands, folder, header,
+                                drift_parameters(corner, vdd, blocks), temperature,
+                                blocks["centres"])
+        say("pump gain and ripple")
+        ripple_block(folder, header, vdd, blocks)
+        complete_bands(folder, header, corner, vdd, blocks)
+        chosen = drift_job.result()
+        drifted = sorted(set().union(*chosen.values()))
+        complete_bands(folder, header, corner, vdd, blocks, drifted)
+        say("amplitude loop gains")
+        gains = amplitude_gains(folder, header, blocks)
+        say("waiting for the start-up from enable")
+        blocks["start"].update(amplitude_state(blocks, startup.result(), gains))
+        params = loop_parameters(corner, vdd, blocks)
+        params.to_json(os.path.join(os.environ["SIGNOFF_DIR"], "params.json"))
+        figures = block_figures(blocks, params, drifted)
+        figures.update(drift_figures(params, chosen))
 
-    # The search at the other temperature ends needs only the bands at 0.6 V
-    # and vhold, so it runs beside the other block runs in its own folders.
-    say("bias start-up")
-    blocks["start"] = start_run(folder, header, vdd)
-    say("start-up from enable and the search at the other temperature ends, in the background")
-    drift_pool = ThreadPoolExecutor(max_workers=2)
-    start_job = drift_pool.submit(amplitude_start, folder, header, blocks)
-    drift_job = drift_pool.submit(drift_bands, folder, header,
-                                  drift_parameters(corner, vdd, blocks), temperature,
-                                  blocks["centres"])
-    measure_blocks(folder, header, vdd, blocks)
-    blocks["start"].update(start_job.result())
-    complete_bands(folder, header, corner, vdd, blocks)
-    chosen = drift_job.result()
-    drift_pool.shutdown()
-    drifted = sorted(set().union(*chosen.values()))
-    params = complete_bands(folder, header, corner, vdd, blocks, drifted)
-    params.to_json(os.path.join(os.environ["SIGNOFF_DIR"], "params.json"))
-    figures = block_figures(blocks, params, drifted)
-    figures.update(drift_figures(params, chosen))
-
-    # A drifted band out of reach of 4.0 GHz stops the model; the block
-    # figures are printed first so that the failure can be read.
-    say("model")
-    try:
-        figures.update(model_figures(params, drifted))
-    except ModelError:
-        report(figures)
-        raise
-    figures["model_minutes"] = (monotonic() - started) / 60
-    if model_only:
+        # A drifted band out of reach of 4.0 GHz stops the model; the block
+        # figures are printed first so that the failure can be read.
+        say("model")
+        try:
+            figures.update(model_figures(params, drifted))
+        except ModelError:
+            report(figures)
+            raise
+        pool.shutdown()
+        figures["model_minutes"] = (monotonic() - started) / 60
         report(figures)
         return 0
 
-    curve = blocks["curves"][code]
-    centres = blocks["centres"]
-    figures["band"] = code
-    figures["band_step_mhz"] = (centres[7]["f"] - centres[8]["f"]) / 1e6
-    for v in VCTRL_POINTS:
-        tag = int(round(v * 100))
-        figures[f"f0_ghz_{tag}"] = curve[v]["f"] / 1e9
-        figures[f"cvctrl_pf_{tag}"] = curve[v]["cvctrl"] * 1e12
     figures["kv_mhz_per_v"] = fit[1] / 1e6
     figures["vctrl_lock_v"] = vlock
-    figures["amplitude_v"] = curve[VCTRL_CENTRE]["amplitude"]
-    for v, (up, down) in blocks["currents"].items():
-        figures[f"mismatch_pct_{int(round(v * 100))}"] = 200 * (up - down) / (up + down)
 
     say("settling run")
     settle = settling_run(folder, header, vdd, fit, cvar, params.divider_delay, vdd / 2)
@@ -1040,29 +1044,12 @@ def main(arguments):
 
     say("waiting for the ten-cycle run")
     ten = ten_job.result()
-    background.shutdown()
-    for stage, value in ten["delays"].items():
-        figures[f"ten_delay_ps_{stage}"] = value * 1e12
-    figures["ten_divider_delay_ps"] = sum(ten["delays"].values()) * 1e12
-    figures["ten_osc_cycles"] = ten["count"]
-    figures["ten_fb_edges"] = ten["fb_edges"]
-    figures["ten_first_offset_ps"] = ten["first_lead"] * 1e12
-    figures["ten_mean_offset_ps"] = ten["lead"] * 1e12
-    figures["ten_correction_ki"], figures["ten_correction_kp"] = ten["gains"]
-    figures["ten_c1_step_mv"] = ten["c1_step"] * 1e3
-    figures["ten_fb_period_ns"] = ten["fb_period"] * 1e9
-    figures["ten_first_edge_shift_ps"] = ten["first_edge_shift"] * 1e12
-    figures["ten_steps"] = ten["points"]
-    figures["ten_run_s"] = ten["seconds"]
-    figures["power_mw"] = ten["power"] * 1e3
+    pool.shutdown()
+    figures.update(ten_cycle_figures(ten))
 
     settled = settle["settled_at"] is not None
-    right_count = ten["count"] == N_DIV * 10 and ten["fb_edges"] == 10
-    right_sign = (min(ten["gains"]) > 0 and ten["lead"] != 0
-                  and np.sign(ten["c1_step"]) == np.sign(ten["lead"]))
+    right_count, right_sign = figures["right_count"], figures["right_sign"]
     figures["settled"] = int(settled)
-    figures["right_count"] = int(right_count)
-    figures["right_sign"] = int(right_sign)
     figures["locked"] = int(settled and right_count and right_sign)
     figures["loop_minutes"] = (monotonic() - started) / 60
     report(figures)
@@ -1076,14 +1063,5 @@ def main(arguments):
     return 0
 
 
-def report(figures):
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-
-
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except (spice.SimulationError, MeasurementError, ModelError, ParameterError) as error:
-        say(f"loop.py: {error}")
-        sys.exit(1)
+    run_bench(lambda: main(sys.argv[1:]), "loop.py", (ModelError, ParameterError))

@@ -6,7 +6,6 @@
 import math
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from time import monotonic
 
 import numpy as np
@@ -21,9 +20,8 @@ from parts import (BENCH_PARTS, CLOCK_LOADS, COLD_COMMON, COLD_RUNS, COLD_SWING,
                    HELD_NODES, TAIL_GATE, VCTRL_CENTRE, VCTRL_POINTS, analysis_temperatures,
                    coil_at, coil_imbalance, find_tail_gate, held_levels, held_start, held_trend,
                    includes, logic, loop_error, oscillator_core, plant_slope, regulation_gains,
-                   rest_offset,
-                   say, search_parameters, startup_figures, startup_report, startup_run,
-                   STARTUP_BAND, tank_start, trap_correction)
+                   rest_offset, report, run_bench, say, search_parameters, tank_start,
+                   trap_correction, unset_environment)
 
 # ------------------------------------------------------------------------------
 # Bench settings
@@ -731,21 +729,15 @@ def temperature_sweeps(folder, header, vdd, sweep, drift):
 
 
 def main():
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
-                 "SIGNOFF_TEMP", "SIGNOFF_CORNER"):
-        if not os.environ.get(name):
-            say(f"osc.py: {name} is not set; run it through signoff")
-            return 2
+    if unset_environment("osc.py", ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                                    "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER")):
+        return 2
     started = monotonic()
     header = os.environ["SIGNOFF_HEADER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ["SIGNOFF_CORNER"]
     folder = spice.prepare(os.path.join(os.environ["SIGNOFF_DIR"], "osc"))
     figures = {}
-
-    # The start-up run from enable runs beside the sweeps.
-    pool = ThreadPoolExecutor(max_workers=1)
-    startup = pool.submit(startup_run, folder, header)
 
     # Band table
     say("bands")
@@ -840,20 +832,6 @@ def main():
     say(f"  band {preset}: crossover {gains['crossover_narrow'] / 1e3:.1f} kHz, boosted "
         f"{gains['crossover_boost'] / 1e6:.2f} MHz")
 
-    # Start-up from enable, against the narrow loop's rest of the same band
-    say("start-up from enable")
-    time, tank, seconds = startup.result()
-    pool.shutdown()
-    found = startup_figures(time, tank, sweep.run(STARTUP_BAND, VCTRL_CENTRE)["amplitude"])
-    startup_report(found)
-    figures["amplitude_settle_us"] = found["settle"] * 1e6
-    figures["amplitude_boost_step_pct"] = found["step"] * 100
-    figures["amplitude_boost_kick_pct"] = found["kick"] * 100
-    figures["amplitude_boost_rest_pct"] = found["rested"] * 100
-    figures["startup_band"] = STARTUP_BAND
-    figures["startup_boost_tau_ns"] = found["tau_fast"] * 1e9
-    figures["startup_run_minutes"] = seconds / 60
-
     sweeps = set(by_temperature.values())
     gates = [run["tail_gate"] for each in sweeps for run in each.runs.values()]
     figures["tail_gate_low_v"] = min(gates)
@@ -865,14 +843,9 @@ def main():
     figures["osc_run_minutes"] = sum(each.wall for each in sweeps) / 60
     figures["osc_minutes"] = (monotonic() - started) / 60
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, MeasurementError) as error:
-        say(f"osc.py: {error}")
-        sys.exit(1)
+    run_bench(main, "osc.py")

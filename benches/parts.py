@@ -16,7 +16,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from measure import spice                                           # noqa: E402
 from measure.waveform import (MeasurementError, average, crossings, read_columns,  # noqa: E402
-                              read_wrdata, window)
+                              read_wrdata, trace_back, window)
 from model.params import LoopParameters                             # noqa: E402
 
 ROOT = spice.ROOT
@@ -97,6 +97,46 @@ def search_parameters(corner, vdd, vhold, table, flags, notes):
 
 def say(text):
     print(text, file=sys.stderr, flush=True)
+
+
+DIVIDER_STAGES = ("div8", "div2tspc", "cml2cmos", "div2cml")
+
+
+def divider_delays(time, data, vdd, nodes, release):
+    """Median delay of each divider stage, traced back from the fb rising edges after release."""
+    tank = data[nodes["tankp"]] - data[nodes["tankn"]]
+    half = data[nodes["ip"]] - data[nodes["in"]]
+    chain = [crossings(time, data[nodes["fb"]], vdd / 2, "rise"),
+             crossings(time, data[nodes["clk1g"]], vdd / 2, "rise"),
+             crossings(time, data[nodes["clk2g"]], vdd / 2, "rise"),
+             crossings(time, half, 0.0, "fall"),
+             crossings(time, tank, 0.0, "rise")]
+    chain[0] = chain[0][chain[0] > release]
+    return {stage: float(np.median(delays))
+            for stage, delays in zip(DIVIDER_STAGES, trace_back(chain))}
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def unset_environment(script, names):
+    """True, after saying which, when signoff has not set one of names."""
+    for name in names:
+        if not os.environ.get(name):
+            say(f"{script}: {name} is not set; run it through signoff")
+            return True
+    return False
+
+
+def run_bench(main, script, errors=()):
+    """Exit with main()'s status, or with 1 when a run or a measurement fails."""
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, MeasurementError, *errors) as error:
+        say(f"{script}: {error}")
+        sys.exit(1)
 
 
 # ------------------------------------------------------------------------------

@@ -19,7 +19,8 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from measure import spice                                           # noqa: E402
 from measure.waveform import MeasurementError, crossings, read_wrdata  # noqa: E402
-from parts import BENCH_PARTS, LOGIC_LOAD, T_REF, VCTRL_CENTRE, VCTRL_POINTS, bias_loads, logic, say  # noqa: E402
+from parts import (BENCH_PARTS, LOGIC_LOAD, T_REF, VCTRL_CENTRE, VCTRL_POINTS,  # noqa: E402
+                   bias_loads, control, logic, report, run_bench, say, unset_environment)
 
 # ------------------------------------------------------------------------------
 # Bench settings
@@ -195,18 +196,7 @@ vr1m   r1m 0 0
 vfs    vfs 0 {vforce}
 rfs    vfs vctrl {rforce}
 .ic v(vctrl)={vforce} v(c1)={vforce}
-.options method=trap
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save {' '.join(vectors)}
-tran {tstep} {stop:.6e} 0 {tmax}
-wrdata out.txt {' '.join(vectors)}
-rusage all
-.endc
-.end
-"""
+{control(f"{tstep} {stop:.6e} 0 {tmax}", vectors)}"""
 
 
 # ------------------------------------------------------------------------------
@@ -343,11 +333,9 @@ def lock_ripple(folder, header, netlist, vdd, cvar, offset=None, cycles=RIPPLE_C
 # ------------------------------------------------------------------------------
 
 def main():
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
-                 "SIGNOFF_CORNER"):
-        if not os.environ.get(name):
-            say(f"pump.py: {name} is not set; run it through signoff")
-            return 2
+    if unset_environment("pump.py", ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                                     "SIGNOFF_VDD", "SIGNOFF_CORNER")):
+        return 2
     corner = os.environ["SIGNOFF_CORNER"]
     if corner not in VARACTOR_PF:
         say(f"pump.py: no varactor capacitance for corner {corner}")
@@ -391,14 +379,9 @@ def main():
 
     figures["analysis_s"] = bench.seconds
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, MeasurementError) as error:
-        say(f"pump.py: {error}")
-        sys.exit(1)
+    run_bench(main, "pump.py")

@@ -93,14 +93,16 @@ listed below.
      - Thresholds and current
    * - postdiv
      - postdiv.sp
-     - Frequency and duty of each setting at 2 GHz in, ratio changes
+     - Every ordered change among out_sel 00, 01 and 11, three times at
+       three phases of the wrap: frequency, period, pulses, duty and current
+       of each steady window, pulses across each change, select latency
 
 osc.sp enables the vco at 1 ns with amp_fast high, as the controller starts
 it, and reads its figures from 242 ns, when the boosted amplitude loop has
 settled. ``make crossings`` also runs ``benches/startup_crossings.py``,
 which finds the narrow loop's rest of band 8 (the band register's reset
 code) at 0.6 V by the benches' secant and then runs the oscillator from
-enable with amp_fast high for 0.5 us, as the oscillator bench does at the
+enable with amp_fast high for 0.5 us, as the model bench does at the
 corners. It gives the time until the swing stays within 2 % of its boosted
 rest and the step that amp_fast leaves when it falls, both held to the
 project rows amplitude_settle_us (at most 0.3 us) and
@@ -111,16 +113,21 @@ The limits are the specification's rows where a block figure carries one
 in the architecture: mismatch under 2 %, reset pulse 150 to 250 ps, bias
 start-up within 0.5 us, cml2cmos duty 45 to 55 %, postdiv duty 40 to 60 %,
 thresholds outside 0.35 and 0.85 V, and a divider that divides. The
-post-divider bench adds its own checks: no steady period under 97 % of
-nominal, and no pulse across a ratio change shorter than the steady pulses
-of both settings.
+post-divider's limits are fixed before the run. Each steady window starts at
+the first edge of the new setting after the pin change, from which every
+period lies within 3 % of nominal, and the time to it is the select latency,
+at most 9 ns. No steady period may be under 97 % of nominal, and no pulse
+across a change may be shorter than 0.95 of the shorter steady pulse of the
+two settings. ``benches/postdiv.py --block`` reads the waveforms that the deck
+writes and prints every window and change, and ``benches/crossings.py`` adds
+its figures to the run's log.
 
 3 Results
 ---------
 
 All figures are from schematic blocks. The oscillator decks hold the
-extracted bank with its switch fingers merged. The runs are these, all of
-2026-12-21:
+extracted bank with its switch fingers merged. The runs are these, X1 to X3
+of 2026-12-21 and X4 of 2026-12-22:
 
 .. list-table::
    :header-rows: 1
@@ -139,6 +146,9 @@ extracted bank with its switch fingers merged. The runs are these, all of
    * - X3
      - commit c2377ce, the circuits of the narrow amplitude loop
      - osc (osc_top and osc_bottom), start-up from enable
+   * - X4
+     - commit bbe59a6 with the post-divider of section 3.6 and its bench
+     - postdiv
 
 3.1 Oscillator
 ~~~~~~~~~~~~~~
@@ -545,10 +555,14 @@ Both thresholds lie outside the lock window at every crossing (run X2).
 3.6 Post-divider
 ~~~~~~~~~~~~~~~~
 
-The post-divider divides and keeps its duty cycle at every crossing, but at
-slow and cold it fails the bench's own checks of steady divide by 1 and of
-every change from divide by 2 to divide by 4 (section 4.4). The figures are
-from run X2, where postdiv is unchanged.
+The post-divider meets every limit at the five crossings, in each of the 18
+ratio changes and 19 steady windows of its bench (run X4). Each candidate
+clock is gated by an enable flip-flop on its own falling edge, and a change
+turns every candidate off for one wrap, so clk_out rests high for 1.19 to
+3.55 ns between the last pulse of the old setting and the first of the new.
+The shortest pulse across every change is therefore a whole pulse of one of
+the two settings. The steady figures, worst over the windows of each
+setting, are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -563,46 +577,122 @@ from run X2, where postdiv is unchanged.
      - ff_wcs_hot
    * - Divide by 1, 2, 4 (GHz)
      - 2, 1, 0.5
+     - 2.000, 1.001, 0.500
+     - 2.000, 1.000, 0.500
+     - 2.000, 1.001, 0.500
      - 2.000, 1.000, 0.500
      - 2.000, 1.000, 0.500
-     - 2.000, 1.000, 0.500
-     - 2.000, 1.000, 0.500
-     - 2.000, 1.000, 0.500
-   * - Divide by 1, shortest period (ps)
-     - at least 485
-     - 442
-     - 500
-     - 500
-     - 500
-     - 500
-   * - Divide by 1, shortest high pulse (ps)
+   * - Shortest period, divide by 1, 2, 4 (ps)
+     - 485, 970, 1940
+     - 499.7, 995.7, 2000
+     - 499.7, 997.7, 2000
+     - 499.8, 996.7, 2000
+     - 499.6, 997.8, 2000
+     - 499.7, 997.7, 2000
+   * - Shortest pulse, divide by 1, 2, 4 (ps)
      -
-     - 172
-     - 249
-     - 245
-     - 250
-     - 249
+     - 247.9, 463.4, 986.4
+     - 249.5, 482.2, 994.8
+     - 247.5, 462.9, 988.9
+     - 248.6, 488.4, 995.0
+     - 249.5, 482.2, 994.8
    * - Duty, all settings (%)
      - 40 to 60
-     - 48.3 to 49.5
-     - 49.6 to 49.8
-     - 48.4 to 49.1
-     - 49.7 to 50.0
-     - 49.6 to 49.8
-   * - Steady segments failed
+     - 46.4 to 49.9
+     - 48.3 to 50.0
+     - 46.4 to 49.5
+     - 48.8 to 50.2
+     - 48.3 to 50.0
+   * - Supply current, divide by 1, 2, 4 (mA)
+     - 1.5
+     - 1.053, 0.756, 0.606
+     - 1.109, 0.798, 0.639
+     - 1.046, 0.752, 0.604
+     - 1.222, 0.871, 0.700
+     - 1.109, 0.798, 0.639
+   * - Select latency (ns)
+     - at most 9
+     - 4.55 to 7.40
+     - 5.12 to 6.81
+     - 4.59 to 7.43
+     - 4.94 to 6.68
+     - 5.12 to 6.81
+   * - Steady windows failed
      - 0
-     - 4
+     - 0
      - 0
      - 0
      - 0
      - 0
    * - Ratio changes failed
      - 0
-     - 3
      - 0
      - 0
      - 0
      - 0
+     - 0
+
+The bench runs each ordered change three times. The following table gives
+the shortest pulse across each change, its limit and the longest select
+latency, each the worst of the three, at slow_cold and fast_hot. Every change
+met its limit in all three passes at all five crossings. The figures at ss_bcs
+and ff_wcs lie within 2 % of these, and ff_wcs_hot, which differs from
+fast_hot only in passives that the post-divider does not use, repeats
+fast_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Change
+     - slow_cold pulse (ps)
+     - slow_cold limit (ps)
+     - slow_cold latency (ns)
+     - fast_hot pulse (ps)
+     - fast_hot limit (ps)
+     - fast_hot latency (ns)
+   * - 00 to 01
+     - 249.1
+     - 236.1
+     - 7.38
+     - 249.6
+     - 237.2
+     - 6.07
+   * - 00 to 11
+     - 249.1
+     - 236.0
+     - 7.36
+     - 249.7
+     - 237.0
+     - 6.31
+   * - 01 to 00
+     - 463.4
+     - 236.0
+     - 4.77
+     - 482.2
+     - 237.0
+     - 5.34
+   * - 01 to 11
+     - 463.4
+     - 440.2
+     - 6.07
+     - 482.2
+     - 458.1
+     - 6.81
+   * - 11 to 00
+     - 986.4
+     - 236.1
+     - 5.02
+     - 994.8
+     - 237.0
+     - 5.59
+   * - 11 to 01
+     - 986.3
+     - 440.2
+     - 7.40
+     - 994.7
+     - 458.1
+     - 6.33
 
 4 Failures
 ----------
@@ -753,24 +843,19 @@ ff_wcs with 1.26 V (1.11 V allowed). The high threshold stays 13 mV above
 The model bench checks the same window at the three corners (rows
 vmon_low_threshold, vmon_high_threshold and vmon_high_headroom).
 
-4.4 Post-divider at slow and cold (listed)
+4.4 Post-divider at slow and cold (mended)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At slow_cold each of the three changes from divide by 2 to divide by 4
-(out_sel 01 to 11) gives a high pulse of 431 ps across the change, against
-the bench's limit of 476 ps, the shorter steady pulse of the two settings
-less 5 ps, and 10 % shorter than the steady divide-by-2 pulse. The
-reading fits the case of note 11 of the design failures of the
-post-divider (c4 ahead of c2, cured at slow by the unused inverter on c4a),
-but c2 and c4 were not probed at slow_cold.
-
-Four steady segments fail as well. The worst divide-by-1 segment holds a
-period of 442 ps and a high pulse of 172 ps, against 500 and 249 ps at
-ff_wcs_hot. The bench prints the worst of each setting only, so the
-segment and the cause are not traced. A ratio change that reaches clk_out
-later than the 4.5 ns at which the steady windows start (note 9 of the same
-failures) would give this reading. Each postdiv run takes 22 minutes, and
-no change was tried. The case is listed with these figures.
+In run X2 each of the three changes from divide by 2 to divide by 4 gave a
+431 ps pulse at slow_cold, and a divide-by-1 window held a 442 ps period and
+a 172 ps pulse. The landed select register switched all three selects in
+one 250 ps half-cycle, placed by the relative delays of paths of different
+depth, and the bench took its change limit from steady windows that could
+hold the glitch. The enable flip-flops of section 3.6 replace that register,
+the bench's limits are fixed before the run, and its steady windows start
+after the latency measured in the run. Notes 12 to 19 of the post-divider's
+design failures give the steps. Run X4 met every limit at the first attempt
+at all five crossings.
 
 4.5 Reset pulse of the pump bench at fast
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

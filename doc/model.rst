@@ -307,6 +307,13 @@ gain_ratio          -       pump gain near lock over the smaller DC current, at 
                             null where it was not measured
 ==================  ======  =================================================================
 
+The start-up fields (``bias_start`` and the four ``amp_`` fields) are all
+null where a bench does not run the start-up from enable. The loop and
+budget benches build their parameters so, from the preset band's
+neighbours at 0.6 V with the other bands scaled from them, because they
+need a running loop only. The event model then holds the swing at its
+narrow rest and refuses a start from enable or a cycle with amp_fast high.
+
 The gain ratio is the slope of the net charge per cycle against the fb
 offset, over two points 10 ps either side of the offset of zero net charge,
 divided by the smaller of the up and down DC currents at 0.6 V. The model

@@ -40,6 +40,7 @@ SOURCES = {
     "flow":   "routed logic",
     "budget": "model estimate",
     "bank":   "extracted bank",
+    "postdiv": "schematic",
 }
 
 # Figures of a bench that come from one of its runs rather than another
@@ -50,6 +51,9 @@ FIGURE_SOURCES = {
     "model.vmon_low_v":            "schematic (vmon block run of the model bench)",
     "model.vmon_high_v":           "schematic (vmon block run of the model bench)",
     "model.vmon_high_headroom_v":  "schematic (vmon block run of the model bench)",
+    "model.amplitude_settle_us":   "schematic, extracted bank (start-up run of the model bench)",
+    "model.amplitude_boost_step_pct": "schematic, extracted bank (start-up run of the model "
+                                      "bench)",
 }
 
 

@@ -149,26 +149,49 @@ def trace_back(chain):
     return [traces[:, index] - traces[:, index + 1] for index in range(len(chain) - 1)]
 
 
-def correction_gains(offsets):
-    """Integral and proportional gains of a sampled loop fitted to its edge offsets.
+def kick_shares(lag, count):
+    """Share of the R1 kick that lands in each of count reference periods after its pulse,
+    where the filter's pole has time constant lag, in reference periods."""
+    if not lag > 0:
+        raise MeasurementError(f"the filter's time constant must be positive, not {lag!r}")
+    edges = np.exp(-np.arange(count + 1) / lag)
+    return edges[:-1] - edges[1:]
+
+
+def proportional_gain(offsets, lag, ki):
+    """Proportional gain and oscillator drift of a sampled loop, fitted to its edge offsets
+    with the integral gain ki given.
 
     offsets are fb - ref edge offsets, one a reference cycle. The pump
-    pulse at offset o(k) moves the next fb periods by -ki o(k) (charge on C1)
-    and the next fb edge by -kp o(k) (the kick through R1), so the second
-    difference o(k+1) - 2 o(k) + o(k-1) is -ki o(k-1) - kp (o(k) - o(k-1)). A frequency
-    error at the start leaves the second difference alone, so it does not
-    bias the fit. A loop that corrects in the right sense has both gains
-    positive.
+    pulse at offset o(i) shortens every later fb period by ki o(i) (charge on
+    C1) and moves the fb edges by kp o(i) in all, through the kick over R1,
+    which reaches the oscillator through the filter's pole and so spreads
+    over the next periods by kick_shares(lag). A free-running frequency that
+    moves steadily changes each period by the same drift, so the period
+    change d(k) = o(k+1) - o(k) is
+
+        d0 + drift k - ki sum(o(i)) - kp sum(w(k - i) o(i)),  i = 0 .. k
+
+    and d0, drift and kp are fitted. Over ten cycles ki can't be told from
+    the drift, so it is taken from the charge that C1 gathers. Returns
+    (kp, drift), drift in the units of offsets.
     """
     offsets = np.asarray(offsets, dtype=float)
-    if len(offsets) < 5 or not np.all(np.isfinite(offsets)):
-        raise MeasurementError(f"{len(offsets)} offsets, at least five needed for the gains")
-    change = offsets[2:] - 2 * offsets[1:-1] + offsets[:-2]
-    causes = np.column_stack([-offsets[:-2], -(offsets[1:-1] - offsets[:-2])])
-    if np.linalg.matrix_rank(causes) < 2:
-        raise MeasurementError("the offsets do not vary enough to separate the two gains")
-    (ki, kp), *_ = np.linalg.lstsq(causes, change, rcond=None)
-    return float(ki), float(kp)
+    if len(offsets) < 6 or not np.all(np.isfinite(offsets)):
+        raise MeasurementError(f"{len(offsets)} offsets, at least six finite ones needed "
+                               "for the gain and the drift")
+    count = len(offsets) - 1
+    shares = kick_shares(lag, count)
+    steps = np.arange(count)
+    kicked = np.array([np.dot(shares[:k + 1][::-1], offsets[:k + 1]) for k in steps])
+    charged = np.cumsum(offsets[:count])
+    change = np.diff(offsets) + ki * charged
+    causes = np.column_stack([np.ones(count), steps, -kicked])
+    if np.linalg.matrix_rank(causes) < 3:
+        raise MeasurementError("the offsets do not vary enough to separate the gain "
+                               "from the drift")
+    (_, drift, kp), *_ = np.linalg.lstsq(causes, change, rcond=None)
+    return float(kp), float(drift)
 
 
 # ------------------------------------------------------------------------------

@@ -90,6 +90,8 @@ class _Stretch:
         return self._tuned(s) + self.pushing * self.amplitude_at(s)
 
     def _pushed_phase(self, s):
+        if self.pushing == 0:
+            return 0.0
         return self.pushing * (self.target * s + (self.amplitude - self.target) * self.amp_tau
                                * -math.expm1(-s / self.amp_tau))
 
@@ -181,8 +183,10 @@ class EventLoop:
 
         # amplitude loop
         self.amplitude = float(amplitude)
-        self.amp_tau = params.amp_tau_narrow
+        self.amp_tau = params.amp_tau_narrow if params.has_startup else math.inf
         self.amp_target = 0.0
+        if not params.has_startup and self.amplitude != 0:
+            raise ValueError("the swing can't be moved without the start-up parameters")
 
         # bias and divider
         self.enabled = False
@@ -244,8 +248,14 @@ class EventLoop:
         stop = start + params.period
         self.band = band
         self._hold_input, self._pump_input = bool(hold), bool(pump_en)
-        self.amp_tau = params.amp_tau_fast if amp_fast else params.amp_tau_narrow
-        self.amp_target = params.amp_start if amp_fast else 0.0
+        if not params.has_startup:
+            if amp_fast or (enable and not self.enabled):
+                raise ValueError("a start from enable or with amp_fast needs the start-up "
+                                 "parameters")
+        elif amp_fast:
+            self.amp_tau, self.amp_target = params.amp_tau_fast, params.amp_start
+        else:
+            self.amp_tau, self.amp_target = params.amp_tau_narrow, 0.0
         self._ended = [0.0, 0.0]
         self._slip = False
         self._edges = []
@@ -286,7 +296,7 @@ class EventLoop:
         frequency = 0.0
         if self.running:
             frequency = (params.frequency(band, self.vctrl) * self.ratio
-                         + params.amp_pushing * self.amplitude)
+                         + self._pushing() * self.amplitude)
         return Cycle(fb_edges=[edge - start for edge in self._edges],
                      up_width=self._ended[0], dn_width=self._ended[1], slip=self._slip,
                      vctrl=self.vctrl, c1=self.c1,
@@ -340,6 +350,9 @@ class EventLoop:
                 self._slip = True
         self.up_since = self.dn_since = self.reset_at = None
 
+    def _pushing(self):
+        return self.params.amp_pushing if self.params.has_startup else 0.0
+
     def _bias_up(self, when):
         self.running = True
         self.amplitude = self.params.amp_start
@@ -371,7 +384,7 @@ class EventLoop:
                 current -= params.icp_dn(vctrl)
         stretch = _Stretch(vctrl, self.c1, current, params.c2 + params.cvar(self.band, vctrl),
                            params.r1, params.c1, params.tuning(self.band), self.ratio,
-                           self.amplitude, self.amp_tau, params.amp_pushing, self.amp_target)
+                           self.amplitude, self.amp_tau, self._pushing(), self.amp_target)
         end = stop
         if not self.hold:
             rate = stretch.rate()

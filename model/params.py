@@ -61,7 +61,10 @@ class LoopParameters:
     The object is frozen, because the fitted curves are cached; use
     dataclasses.replace() or shifted() for a changed copy. gain_ratio is
     None where the pump gain was not measured, and the linear loop then
-    refuses to give a figure.
+    refuses to give a figure. The start-up fields (bias_start and the four
+    amp_ fields) are all None where a bench did not run the start-up from
+    enable; the loop then models a running oscillator only, with the swing
+    at its narrow rest.
     """
 
     corner:          str
@@ -98,6 +101,10 @@ class LoopParameters:
             "dn":   _quadratic(self.icp["vctrl"], self.icp["dn"]),
         }
         object.__setattr__(self, "_fits", fits)
+
+    @property
+    def has_startup(self):
+        return self.bias_start is not None
 
     # --------------------------------------------------------------------------
     # Checks
@@ -151,15 +158,21 @@ class LoopParameters:
         if isinstance(self.restart_edges, bool) or not isinstance(self.restart_edges, int) \
                 or self.restart_edges < 0:
             raise ParameterError(f"restart_edges must be a whole count, not {self.restart_edges!r}")
-        number("bias_start", self.bias_start, 0)
         number("reset_pulse", self.reset_pulse, 0, 0.5 / self.f_ref, strict=True)
         number("vmon_low", self.vmon_low, 0, self.vdd)
         number("vmon_high", self.vmon_high, self.vmon_low, self.vdd, strict=True)
         number("slip_threshold", self.slip_threshold, 0, strict=True)
-        number("amp_start", self.amp_start, -1, 1)
-        number("amp_tau_fast", self.amp_tau_fast, 0, strict=True)
-        number("amp_tau_narrow", self.amp_tau_narrow, self.amp_tau_fast, strict=True)
-        number("amp_pushing", self.amp_pushing)
+        startup = [self.bias_start, self.amp_start, self.amp_tau_fast, self.amp_tau_narrow,
+                   self.amp_pushing]
+        if any(value is None for value in startup):
+            if any(value is not None for value in startup):
+                raise ParameterError("the start-up fields must be all numbers or all null")
+        else:
+            number("bias_start", self.bias_start, 0)
+            number("amp_start", self.amp_start, -1, 1)
+            number("amp_tau_fast", self.amp_tau_fast, 0, strict=True)
+            number("amp_tau_narrow", self.amp_tau_narrow, self.amp_tau_fast, strict=True)
+            number("amp_pushing", self.amp_pushing)
         if self.ripple is not None:
             self._check_ripple(number)
         if not isinstance(self.notes, str):

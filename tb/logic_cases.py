@@ -56,6 +56,10 @@ class ModelError(Exception):
     """The loop model raised, so the case could not run."""
 
 
+class CaseStopped(Exception):
+    """A check that the rest of the case depends on failed."""
+
+
 # ------------------------------------------------------------------------------
 # Case records
 # ------------------------------------------------------------------------------
@@ -70,6 +74,10 @@ class Outcome:
         if not condition:
             self.failures.append(message)
         return bool(condition)
+
+    def require(self, condition, message):
+        if not self.check(condition, message):
+            raise CaseStopped(message)
 
     def figure(self, name, value):
         if value is not None:
@@ -90,6 +98,8 @@ def add_test(name, body, arguments):
         error = None
         try:
             await body(dut, outcome, *arguments)
+        except CaseStopped:
+            pass
         except UnknownOutput as unknown:
             outcome.failures.append(str(unknown))
         except Exception:
@@ -142,6 +152,10 @@ def microseconds(driver, index):
     return (index - driver.released) * 1e6 / driver.params.f_ref
 
 
+def duration_us(params, cycles):
+    return cycles / params.f_ref * 1e6
+
+
 def ppm(params, frequency):
     return (frequency / target(params) - 1) * 1e6
 
@@ -154,8 +168,21 @@ def starts_search(record):
     return record.div_rst == 1 and record.band == 0b1000
 
 
+def first_low(history, field, start):
+    """First cycle from start with field low, or None."""
+    return next((index for index in range(start, len(history))
+                 if not getattr(history[index], field)), None)
+
+
 async def settle_lock(driver, limit=COLD_CYCLES):
     return await driver.run(limit, until=lambda record: record.locked or record.cal_fail)
+
+
+async def request_lock(driver, control):
+    """Write CTRL, then run until lock; returns the last record."""
+    driver.write(ADDRESS_CTRL, control)
+    await driver.run(4)
+    return await driver.run(LOCK_CYCLES, until=is_locked)
 
 
 def check_lock_quality(outcome, driver, start=0):
@@ -276,17 +303,16 @@ async def cold_start(dut, outcome, params, fb_phase=0.0):
     return driver
 
 
+async def cold_case(dut, outcome, corner, phase_ns=0.0):
+    await cold_start(dut, outcome, parameters(corner), phase_ns * 1e-9)
+
+
 for corner in CORNERS:
-    register(f"cold_{corner}", lambda dut, outcome, corner: cold_start(dut, outcome,
-                                                                        parameters(corner)),
-             corner)
+    register(f"cold_{corner}", cold_case, corner)
 
 for corner in CORNERS:
     for phase in PHASES_NS:
-        register(phase_case(corner, phase),
-                 lambda dut, outcome, corner, phase: cold_start(dut, outcome, parameters(corner),
-                                                                phase * 1e-9),
-                 corner, phase)
+        register(phase_case(corner, phase), cold_case, corner, phase)
 
 
 # ------------------------------------------------------------------------------
@@ -294,22 +320,18 @@ for corner in CORNERS:
 # ------------------------------------------------------------------------------
 
 async def locked_loop(dut, outcome, params, fb_phase=0.0):
-    """A loop that has locked and held lock for STABLE_CYCLES, or None."""
+    """A loop that has locked and held lock for STABLE_CYCLES."""
     driver = await power_up(dut, params, fb_phase)
     record = await settle_lock(driver)
-    if not outcome.check(record.locked, "no lock before the disturbance"):
-        return None
+    outcome.require(record.locked, "no lock before the disturbance")
     await driver.run(STABLE_CYCLES)
-    if not outcome.check(driver.history[-1].locked, "lock not held before the disturbance"):
-        return None
+    outcome.require(driver.history[-1].locked, "lock not held before the disturbance")
     return driver
 
 
 async def railed_case(dut, outcome, offset):
     params = parameters("typ")
     driver = await locked_loop(dut, outcome, params)
-    if driver is None:
-        return
     history = driver.history
     band = history[-1].band
 
@@ -334,10 +356,10 @@ async def railed_case(dut, outcome, offset):
     late = [r.index for r in history[outside + SYNC_CYCLES:search] if r.locked]
     outcome.check(not late, f"locked high {len(late)} cycles with the loop outside the window "
                             f"or railed")
-    outcome.figure("outside_us", (outside - mark) / params.f_ref * 1e6)
+    outcome.figure("outside_us", duration_us(params, outside - mark))
     if losses:
         outcome.figure("loss_after_outside_cycles", losses[0] - outside)
-    outcome.figure("search_after_outside_us", (search - outside) / params.f_ref * 1e6)
+    outcome.figure("search_after_outside_us", duration_us(params, search - outside))
     outcome.figure("relocks", len([i for i in relock_starts(history, outside) if i < search]))
 
     record = await driver.run(LOCK_CYCLES, until=is_locked)
@@ -413,8 +435,6 @@ async def frequency_step(driver):
 async def relock_step_case(dut, outcome):
     params = parameters("typ")
     driver = await locked_loop(dut, outcome, params)
-    if driver is None:
-        return
     history = driver.history
     band = history[-1].band
     mark = len(history)
@@ -424,17 +444,16 @@ async def relock_step_case(dut, outcome):
     record = await driver.run(LOCK_CYCLES, until=is_locked)
     await driver.run(HOLD_CYCLES)
     losses = falls(history, "locked", mark)
-    if not outcome.check(losses, "the frequency step did not lose lock"):
-        return
+    outcome.require(losses, "the frequency step did not lose lock")
     relocks = relock_starts(history, mark)
     outcome.check(relocks, "no relock from the stored code")
     outcome.check(not search_starts(history, mark), "a full search ran")
     outcome.check(record.locked, "no lock after the relock")
     outcome.check(all(r.band == band for r in history[mark:]), "the band changed")
     outcome.check(history[-1].locked, "relock did not hold")
-    outcome.figure("loss_us", (losses[0] - mark) / params.f_ref * 1e6)
+    outcome.figure("loss_us", duration_us(params, losses[0] - mark))
     if record.locked:
-        outcome.figure("relock_us", (record.index - losses[0]) / params.f_ref * 1e6)
+        outcome.figure("relock_us", duration_us(params, record.index - losses[0]))
         outcome.figure("relock_vctrl", record.vctrl)
     check_lock_quality(outcome, driver, mark)
     return driver
@@ -446,8 +465,6 @@ register("relock_step", relock_step_case)
 async def relock_failures_case(dut, outcome):
     params = parameters("typ")
     driver = await locked_loop(dut, outcome, params)
-    if driver is None:
-        return
     history = driver.history
     mark = len(history)
 
@@ -456,8 +473,7 @@ async def relock_failures_case(dut, outcome):
     for _ in range(3):
         if steps:
             record = await driver.run(LOCK_CYCLES, until=is_locked)
-            if not outcome.check(record.locked, f"no lock before step {len(steps) + 1}"):
-                return
+            outcome.require(record.locked, f"no lock before step {len(steps) + 1}")
             await driver.run(EARLY_CYCLES)
         steps.append(len(history))
         await frequency_step(driver)
@@ -473,7 +489,7 @@ async def relock_failures_case(dut, outcome):
     if outcome.check(searches, "no full search after two failed relocks"):
         outcome.check(len(losses) == 3 and searches[0] > losses[2],
                       "the full search began before the third loss")
-        outcome.figure("search_us", (searches[0] - steps[-1]) / params.f_ref * 1e6)
+        outcome.figure("search_us", duration_us(params, searches[0] - steps[-1]))
     return driver
 
 
@@ -483,8 +499,6 @@ register("relock_failures", relock_failures_case)
 async def slip_flag_case(dut, outcome):
     params = parameters("typ")
     driver = await locked_loop(dut, outcome, params)
-    if driver is None:
-        return
     history = driver.history
 
     # a flag in lock is a loss of lock
@@ -520,15 +534,12 @@ register("slip_flag", slip_flag_case)
 async def band_override_case(dut, outcome):
     params = parameters("typ")
     driver = await locked_loop(dut, outcome, params)
-    if driver is None:
-        return
     history = driver.history
     band = history[-1].band
     low, high = params.vmon_low + OVERRIDE_MARGIN, params.vmon_high - OVERRIDE_MARGIN
     inside = [code for code in range(16) if code != band and
               (voltage := params.lock_voltage(code)) is not None and low < voltage < high]
-    if not outcome.check(inside, f"no band but {band} locks inside the window"):
-        return
+    outcome.require(inside, f"no band but {band} locks inside the window")
     code = min(inside, key=lambda code: abs(code - band))
     mark = len(history)
     driver.write(ADDRESS_BAND, code)
@@ -544,7 +555,7 @@ async def band_override_case(dut, outcome):
     outcome.check(all(r.band == code for r in history[mark + 2:]), "the band left the written code")
     outcome.check(history[-1].rdata == code, f"BAND reads {history[-1].rdata}, not {code}")
     if record.locked:
-        outcome.figure("lock_us", (record.index - mark) / params.f_ref * 1e6)
+        outcome.figure("lock_us", duration_us(params, record.index - mark))
     outcome.figure("band", code)
 
 
@@ -554,8 +565,6 @@ register("band_override", band_override_case)
 async def register_requests_case(dut, outcome):
     params = parameters("typ")
     driver = await locked_loop(dut, outcome, params)
-    if driver is None:
-        return
     history = driver.history
     keep = 0x30 | CTRL_ENABLE
 
@@ -572,9 +581,7 @@ async def register_requests_case(dut, outcome):
 
     # relock request
     mark = len(history)
-    driver.write(ADDRESS_CTRL, keep | CTRL_RELOCK)
-    await driver.run(4)
-    record = await driver.run(LOCK_CYCLES, until=is_locked)
+    record = await request_lock(driver, keep | CTRL_RELOCK)
     outcome.check(relock_starts(history, mark), "a relock request started no relock")
     outcome.check(record.locked, "no lock after the requested relock")
     outcome.check(not search_starts(history, mark), "a relock request started a search")
@@ -606,14 +613,11 @@ def check_boost(outcome, driver, start):
         first = misses[0]
         outcome.check(False, f"amp_fast wrong in {len(misses)} cycles, first "
                              f"{history[first].amp_fast} at {microseconds(driver, first):.3f} us")
-    boosts = []
-    for rise in rises(history, "amp_fast", start):
-        fall = next((index for index in range(rise, len(history))
-                     if not history[index].amp_fast), None)
-        boosts.append((rise, fall))
+    boosts = [(rise, first_low(history, "amp_fast", rise))
+              for rise in rises(history, "amp_fast", start)]
     if boosts and boosts[-1][1] is not None:
         longest = max(fall - rise for rise, fall in boosts)
-        outcome.figure("longest_boost_us", longest / driver.params.f_ref * 1e6)
+        outcome.figure("longest_boost_us", duration_us(driver.params, longest))
     return boosts
 
 
@@ -628,12 +632,11 @@ def check_search_boost(outcome, driver, boosts, search):
     if not outcome.check(around, "amp_fast did not rise with the search"):
         return
     rise, fall = around[0]
-    closure = next((index for index in range(search, len(history)) if not history[index].hold),
-                   None)
+    closure = first_low(history, "hold", search)
     outcome.check(fall is not None and fall == closure,
                   "amp_fast did not fall as hold fell after the search")
     if fall is not None:
-        outcome.figure("search_boost_us", (fall - rise) / driver.params.f_ref * 1e6)
+        outcome.figure("search_boost_us", duration_us(driver.params, fall - rise))
 
 
 def first_lock(history, start):
@@ -649,8 +652,7 @@ async def boost_cold_case(dut, outcome):
     boosts = check_boost(outcome, driver, start)
     enables = rises(history, "enable", start)
     closures = falls(history, "hold", start)
-    if not outcome.check(enables and closures, "enable never rose or hold never fell"):
-        return
+    outcome.require(enables and closures, "enable never rose or hold never fell")
     outcome.check(len(boosts) == 1, f"{len(boosts)} boosts instead of one")
     if boosts:
         rise, fall = boosts[0]
@@ -661,8 +663,6 @@ async def boost_cold_case(dut, outcome):
 
 async def boost_failures_case(dut, outcome):
     driver = await relock_failures_case(dut, outcome)
-    if driver is None:
-        return
     history = driver.history
     await driver.run(LOCK_CYCLES, until=is_locked)
     await driver.run(HOLD_CYCLES)
@@ -671,10 +671,9 @@ async def boost_failures_case(dut, outcome):
     searches = search_starts(history, locked)
     relocks = relock_starts(history, locked)
     outcome.check(history[-1].locked, "no lock after the full search")
-    if not outcome.check(searches, "no full search after two failed relocks"):
-        return
+    outcome.require(searches, "no full search after two failed relocks")
     for relock in [index for index in relocks if index < searches[0]]:
-        end = next(index for index in range(relock, len(history)) if not history[index].hold)
+        end = first_low(history, "hold", relock)
         outcome.check(not boosted(history, relock, end),
                       f"amp_fast high in the relock at {microseconds(driver, relock):.2f} us")
     check_search_boost(outcome, driver, boosts, searches[0])
@@ -685,13 +684,9 @@ async def boost_failures_case(dut, outcome):
 async def boost_search_case(dut, outcome):
     params = parameters("typ")
     driver = await locked_loop(dut, outcome, params)
-    if driver is None:
-        return
     history = driver.history
     mark = len(history)
-    driver.write(ADDRESS_CTRL, 0x30 | CTRL_ENABLE | CTRL_SEARCH)
-    await driver.run(4)
-    record = await driver.run(LOCK_CYCLES, until=is_locked)
+    record = await request_lock(driver, 0x30 | CTRL_ENABLE | CTRL_SEARCH)
     await driver.run(HOLD_CYCLES)
     boosts = check_boost(outcome, driver, driver.released)
     searches = search_starts(history, mark)
@@ -704,8 +699,6 @@ async def boost_search_case(dut, outcome):
 
 async def boost_relock_case(dut, outcome):
     driver = await relock_step_case(dut, outcome)
-    if driver is None:
-        return
     history = driver.history
     check_boost(outcome, driver, driver.released)
     locked = first_lock(history, driver.released)
@@ -717,8 +710,6 @@ async def boost_relock_case(dut, outcome):
 async def boost_enable_case(dut, outcome):
     params = parameters("fast")
     driver = await locked_loop(dut, outcome, params)
-    if driver is None:
-        return
     history = driver.history
     keep = 0x30 | CTRL_ENABLE
     mark = len(history)
@@ -734,18 +725,16 @@ async def boost_enable_case(dut, outcome):
     outcome.check(falls(history, "enable", mark), "the CTRL write did not lower enable")
     outcome.check(record.locked, "no lock after enable rose again")
     outcome.check(not record.cal_fail, "cal_fail was set")
-    if not outcome.check(enables, "enable did not rise again"):
-        return
+    outcome.require(enables, "enable did not rise again")
     again = [(rise, fall) for rise, fall in boosts if rise >= mark]
-    closure = next((index for index in range(enables[0], len(history))
-                    if not history[index].hold), None)
+    closure = first_low(history, "hold", enables[0])
     if outcome.check(len(again) == 1, f"{len(again)} boosts after the write instead of one"):
         rise, fall = again[0]
         outcome.check(rise == enables[0], "amp_fast did not rise with enable")
         outcome.check(fall is not None and fall == closure, "amp_fast did not fall with hold")
         outcome.check(search_starts(history, rise), "no search after enable rose")
     if record.locked:
-        outcome.figure("lock_us", (record.index - enables[0]) / params.f_ref * 1e6)
+        outcome.figure("lock_us", duration_us(params, record.index - enables[0]))
     check_lock_quality(outcome, driver, mark)
 
 
@@ -839,16 +828,12 @@ async def aperture_relocks_case(dut, outcome):
     reseed(dut, 1)
     params = parameters("typ")
     driver = await locked_loop(dut, outcome, params)
-    if driver is None:
-        return
     history = driver.history
     hits, locked, slowest = 0, 0, 0
     for seed in range(2, APERTURE_RELOCKS + 2):
         reseed(dut, seed)
         mark = len(history)
-        driver.write(ADDRESS_CTRL, 0x30 | CTRL_ENABLE | CTRL_RELOCK)
-        await driver.run(4)
-        record = await driver.run(LOCK_CYCLES, until=is_locked)
+        record = await request_lock(driver, 0x30 | CTRL_ENABLE | CTRL_RELOCK)
         await driver.run(8)
         hits += aperture_hits(dut)
         if record.locked and not search_starts(history, mark):
@@ -859,7 +844,7 @@ async def aperture_relocks_case(dut, outcome):
     worst = check_aligned(outcome, history, driver.released)
     outcome.figure("relocks", APERTURE_RELOCKS)
     outcome.figure("relocks_locked", locked)
-    outcome.figure("slowest_relock_us", slowest / params.f_ref * 1e6)
+    outcome.figure("slowest_relock_us", duration_us(params, slowest))
     outcome.figure("aperture_hits", hits)
     outcome.figure("locked_fb_error_ps", worst * 1e12 if worst is not None else None)
 

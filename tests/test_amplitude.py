@@ -296,14 +296,8 @@ def test_transconductor_deck_writes_four_sweeps_and_echoes_the_capacitance(monke
 # Model amplitude state
 # ------------------------------------------------------------------------------
 
-def test_amplitude_start_gives_the_model_its_amplitude_state(monkeypatch):
+def test_amplitude_state_gives_the_model_its_amplitude_state(monkeypatch):
     time, tank = startup_wave(boosted_swing(-0.03))
-    runs = []
-
-    def fake_startup(folder, header):
-        runs.append((folder, header))
-        return time, tank, 600.0
-
     gains = []
 
     def fake_gains(folder, header, level, slope, temperature=None):
@@ -319,15 +313,15 @@ def test_amplitude_start_gives_the_model_its_amplitude_state(monkeypatch):
         return {"error": -1.8 * (level - 0.4420), "amplitude": swing,
                 "f": 4.0e9 + PUSHING * (swing / 0.51 - 1)}
 
-    monkeypatch.setattr(loop, "startup_run", fake_startup)
     monkeypatch.setattr(loop, "regulation_gains", fake_gains)
     monkeypatch.setattr(loop, "oscillator_once", fake_once)
     monkeypatch.setattr(loop.spice, "prepare", lambda folder: folder)
     blocks = {"start": {"bias": 0.1e-6},
               "centres": {parts.STARTUP_BAND: {"amplitude": 0.51, "tail_gate": 0.4420,
                                                "slope": -1.0, "state": {}}}}
-    found = loop.amplitude_start("f", "h", blocks)
-    assert runs == [("f", "h")] and levels == pytest.approx([0.4450, 0.4390])
+    found = loop.amplitude_state(blocks, (time, tank, 600.0),
+                                 loop.amplitude_gains("f", "h", blocks))
+    assert levels == pytest.approx([0.4450, 0.4390])
     assert gains[0][0] == 0.4420 and gains[0][1] == pytest.approx(-1.8)
     assert found["growth"] == pytest.approx(TAU_FAST * math.log(50), abs=0.5e-9)
     assert found["bias_start"] == pytest.approx(0.1e-6 + found["growth"])
@@ -335,7 +329,7 @@ def test_amplitude_start_gives_the_model_its_amplitude_state(monkeypatch):
     assert found["amp_tau_fast"] == pytest.approx(TAU_FAST, rel=0.02)
     assert found["amp_tau_narrow"] == 7.5e-6
     assert found["amp_pushing"] == pytest.approx(PUSHING, rel=0.02)
-    assert found["amp_step"] == pytest.approx(-0.03, abs=1e-3)
+    assert found["found"]["step"] == pytest.approx(-0.03, abs=1e-3)
     assert found["startup_seconds"] == 600.0
 
 

@@ -21,16 +21,15 @@ def test_bench_refuses_to_run_outside_signoff():
 
 
 def test_divider_delays_of_a_known_chain():
-    time = np.arange(0, loop.RELEASE_TIME + 20e-9, 1e-12)
+    time = np.arange(0, 60e-9, 1e-12)
     tank = np.sin(2 * np.pi * 4e9 * time)
     half = -np.sin(2 * np.pi * 2e9 * (time - 50e-12))
     clk2g = 1.2 * (np.sin(2 * np.pi * 2e9 * (time - 180e-12)) > 0)
     clk1g = 1.2 * (np.sin(2 * np.pi * 1e9 * (time - 380e-12)) > 0)
     fb = 1.2 * (np.sin(2 * np.pi * 125e6 * (time - 700e-12)) > 0)
-    data = {"v(xpll.tankp)": tank / 2, "v(xpll.tankn)": -tank / 2,
-            "v(xpll.ip)": half / 2, "v(xpll.in)": -half / 2,
-            "v(xpll.clk2g)": clk2g, "v(xpll.clk1g)": clk1g, "v(fb)": fb}
-    delays = loop.divider_delays(time, data, 1.2)
+    data = {"v(tankp)": tank / 2, "v(tankn)": -tank / 2, "v(ip)": half / 2, "v(in)": -half / 2,
+            "v(clki)": clk2g, "v(clk1g)": clk1g, "v(fb)": fb}
+    delays = loop.divider_delays(time, data, 1.2, loop.DIVIDER_NODES, 40e-9)
     expected = {"div2cml": 50e-12, "cml2cmos": 130e-12, "div2tspc": 200e-12, "div8": 320e-12}
     for stage, value in expected.items():
         assert delays[stage] == pytest.approx(value, abs=2e-12), stage
@@ -39,7 +38,6 @@ def test_divider_delays_of_a_known_chain():
 def test_divider_delays_without_fb_edges_fail():
     time = np.arange(0, 10e-9, 1e-12)
     flat = np.zeros_like(time)
-    data = {name: flat for name in ("v(xpll.tankp)", "v(xpll.tankn)", "v(xpll.ip)",
-                                    "v(xpll.in)", "v(xpll.clk2g)", "v(xpll.clk1g)", "v(fb)")}
+    data = {name: flat for name in loop.DIVIDER_NODES.values()}
     with pytest.raises(MeasurementError):
-        loop.divider_delays(time, data, 1.2)
+        loop.divider_delays(time, data, 1.2, loop.DIVIDER_NODES, 1e-9)

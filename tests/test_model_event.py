@@ -257,3 +257,34 @@ def test_first_fb_edge_moves_with_the_start_amplitude():
     tank = plain.frequency(7, plain.vhold)
     assert edges["pushed"] - edges["plain"] == pytest.approx(4 / (tank - 100e6) - 4 / tank,
                                                              rel=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Parameters without the start-up
+# ------------------------------------------------------------------------------
+
+def without_startup(params):
+    return dataclasses.replace(params, bias_start=None, amp_start=None, amp_tau_fast=None,
+                               amp_tau_narrow=None, amp_pushing=None)
+
+
+def test_running_loop_without_the_start_up_matches_one_at_its_narrow_rest():
+    params = first_cut("typ")
+    runs = [EventLoop(each, fb_phase=0.3e-9, vctrl=0.6, running=True, band=8)
+            for each in (params, without_startup(params))]
+    for _ in range(40):
+        with_startup, without = (run.cycle(enable=1, band=8, hold=0, pump_en=1) for run in runs)
+        assert without.vctrl == pytest.approx(with_startup.vctrl, abs=1e-12)
+        assert without.fb_edges == pytest.approx(with_startup.fb_edges, abs=1e-15)
+        assert without.amplitude == 0.0
+
+
+def test_start_from_enable_or_boost_without_the_start_up_fails():
+    params = without_startup(first_cut("typ"))
+    with pytest.raises(ValueError):
+        EventLoop(params).cycle(enable=1, band=8, hold=1)
+    running = EventLoop(params, fb_phase=0.3e-9, vctrl=0.6, running=True, band=8)
+    with pytest.raises(ValueError):
+        running.cycle(enable=1, band=8, hold=0, pump_en=1, amp_fast=1)
+    with pytest.raises(ValueError):
+        EventLoop(params, fb_phase=0.3e-9, vctrl=0.6, running=True, band=8, amplitude=0.01)

@@ -178,3 +178,25 @@ def test_shifted_scales_every_band():
         assert shifted.kv(code, 0.5) == pytest.approx(1.01 * params.kv(code, 0.5))
     with pytest.raises(ParameterError):
         params.shifted(0)
+
+
+STARTUP = ("bias_start", "amp_start", "amp_tau_fast", "amp_tau_narrow", "amp_pushing")
+
+
+def test_start_up_fields_may_all_be_null():
+    data = first_cut("typ").to_dict()
+    data.update({field: None for field in STARTUP})
+    params = LoopParameters.from_dict(data)
+    assert not params.has_startup and first_cut("typ").has_startup
+
+
+@pytest.mark.parametrize("field", STARTUP)
+def test_start_up_fields_null_one_at_a_time_fail(field):
+    data = first_cut("typ").to_dict()
+    data[field] = None
+    with pytest.raises(ParameterError):
+        LoopParameters.from_dict(data)
+    data.update({name: None for name in STARTUP})
+    data[field] = 1e-9
+    with pytest.raises(ParameterError):
+        LoopParameters.from_dict(data)

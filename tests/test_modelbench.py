@@ -307,13 +307,26 @@ def blocks():
         "vmon": {"low": 0.33, "high": 0.87},
         "start": {"vhold": 0.6, "bias": 0.1e-6, "growth": 0.12e-6, "bias_start": 0.22e-6,
                   "amp_start": -0.03, "amp_tau_fast": 35e-9, "amp_tau_narrow": 7.5e-6,
-                  "amp_pushing": -180e6},
+                  "amp_pushing": -180e6, "startup_seconds": 300.0,
+                  "found": {"settle": 0.12e-6, "step": 0.011, "kick": 0.002, "rested": 0.009}},
         "divider": {"delay": 0.70e-9, "restart_edges": 4,
                     "delays": {"div8": 0.35e-9, "div2tspc": 0.18e-9, "cml2cmos": 0.13e-9,
                                "div2cml": 0.04e-9}},
         "reset": {"up": 200e-12, "dn": 220e-12},
         "ripple": {"ripple_h1": 0.4e-3, "offset": -15e-12, "gain_ratio": 1.12},
     }
+
+
+def test_loop_parameters_without_the_start_up_or_ripple():
+    found = blocks()
+    found["start"] = {"vhold": 0.6, "bias": 0.1e-6}
+    del found["ripple"]
+    params = loop.loop_parameters("typ", 1.2, found)
+    assert not params.has_startup and params.gain_ratio is None and params.ripple is None
+    assert "no start-up from enable" in params.notes
+    figures = loop.block_figures(found, params)
+    assert "amp_start_pct" not in figures and "ripple_mv" not in figures
+    assert figures["vhold_v"] == 0.6
 
 
 def test_loop_parameters_keep_up_and_down_apart():
@@ -413,7 +426,9 @@ def test_block_figures_of_the_start_up():
     found = blocks()
     figures = loop.block_figures(found, loop.loop_parameters("typ", 1.2, found))
     assert figures["bias_start_ns"] == pytest.approx(220)
-    assert figures["amplitude_settle_ns"] == pytest.approx(120)
+    assert figures["amplitude_settle_us"] == pytest.approx(0.12)
+    assert figures["amplitude_boost_step_pct"] == pytest.approx(1.1)
+    assert figures["startup_run_minutes"] == pytest.approx(5)
     assert figures["amp_start_pct"] == pytest.approx(-3)
     assert figures["amp_tau_fast_ns"] == pytest.approx(35)
     assert figures["amp_tau_narrow_us"] == pytest.approx(7.5)
@@ -640,3 +655,100 @@ def test_drift_parameters_take_the_bands_at_0_6_v_and_vhold_of_the_start_up_run(
     assert params.vhold == 0.6012
     assert params.frequency(9, 0.6012) == pytest.approx(found["centres"][9]["f"])
     assert params.measured(9) is False
+
+
+# ------------------------------------------------------------------------------
+# Loop bench's own bands
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("target_band", [3, 8, 9, 13])
+def test_walk_centres_stops_where_two_bands_bracket_4_ghz(monkeypatch, target_band):
+    runs = []
+
+    def fake_run(folder, header, code, vctrl, capacitance, warm=None, temperature=None,
+                 slope=parts.GATE_SLOPE):
+        runs.append((code, None if warm is None else warm["band"], slope))
+        return {"f": 4.0e9 + 47e6 * (target_band - code) + 10e6, "seconds": 1.0,
+                "slope": -0.5 - 0.01 * code, "state": {"band": code}}
+
+    monkeypatch.setattr(loop, "oscillator_run", fake_run)
+    centres, _, _ = loop.walk_centres("folder", "header")
+    assert sorted(centres) == list(range(min(target_band, 8), max(target_band + 1, 8) + 1))
+    assert loop.preset_band(centres) == target_band
+    # each run after the first starts from the band before it
+    assert runs[0] == (8, None, parts.GATE_SLOPE)
+    for (code, warm, slope), (before, _, _) in zip(runs[1:], runs):
+        assert warm == before and abs(code - before) == 1
+        assert slope == pytest.approx(-0.5 - 0.01 * before)
+
+
+def test_walk_centres_stops_at_the_last_band(monkeypatch):
+    def fake_run(folder, header, code, vctrl, capacitance, warm=None, temperature=None,
+                 slope=parts.GATE_SLOPE):
+        return {"f": 4.5e9 - 10e6 * code, "seconds": 1.0, "slope": -0.5, "state": {}}
+
+    monkeypatch.setattr(loop, "oscillator_run", fake_run)
+    centres, _, _ = loop.walk_centres("folder", "header")
+    assert sorted(centres) == list(range(8, 16))
+
+
+def test_band_table_estimates_the_bands_never_run():
+    frequencies = {7: 4.05e9, 8: 4.00e9}
+    found = {code: dict(centres([f] * 16)[code], f=f) for code, f in frequencies.items()}
+    table = loop.band_table(found, {8: curve(4.0e9, 300e6, 0.8e-12)})
+    ratio = 4.00 / 4.05
+    assert table[8]["measured"] == [True, True, True]
+    assert table[7]["measured"] == [False, True, False]
+    assert table[12]["measured"] == [False, False, False]
+    assert table[12]["f"][1] == pytest.approx(4.0e9 * ratio ** 4)
+    assert table[2]["f"][0] == pytest.approx(3.925e9 * ratio ** -6)
+    assert table[12]["cvar"] == pytest.approx(table[8]["cvar"])
+
+
+def test_band_table_needs_two_bands_to_estimate_the_rest():
+    with pytest.raises(MeasurementError):
+        loop.band_table({8: centres([4e9] * 16)[8]}, {8: curve(4.0e9, 300e6, 0.8e-12)})
+
+
+def test_preset_figures_of_the_loop_bench():
+    found = blocks()
+    found["preset"] = 8
+    found["centres"] = {code: found["centres"][code] for code in (8, 9)}
+    found["curves"][8][0.6]["amplitude"] = 0.6
+    params = loop.loop_parameters("typ", 1.2, found)
+    figures = loop.preset_figures(found, params)
+    assert figures["band"] == 8 and figures["band_step_mhz"] == pytest.approx(50)
+    assert figures["f0_ghz_60"] == pytest.approx(4.0)
+    assert figures["mismatch_pct_60"] == pytest.approx(200 * 2 / 298)
+    assert figures["divider_delay_ps"] == pytest.approx(700)
+
+
+def test_complete_bands_runs_a_band_never_walked_at_0v6_first(monkeypatch):
+    found = blocks()
+    found["centres"] = {code: found["centres"][code] for code in (8, 9)}
+    found["warm"] = {}
+    order = []
+
+    def fake_run(folder, header, code, vctrl, capacitance, warm=None, temperature=None,
+                 slope=parts.GATE_SLOPE):
+        order.append(("centre", code, warm["band"]))
+        return dict(centres([4.4e9 - 50e6 * code] * 16)[code], f=4.4e9 - 50e6 * code)
+
+    def fake_curve(folder, header, code, warm, slope, offsets):
+        order.append(("curve", code, warm["band"]))
+        return curve(4.4e9 - 50e6 * code, 300e6, 0.8e-12)
+
+    monkeypatch.setattr(loop, "oscillator_run", fake_run)
+    monkeypatch.setattr(loop, "measure_curve", fake_curve)
+    loop.complete_bands("folder", "header", "typ", 1.2, found, [11])
+    assert ("centre", 11, 9) in order and ("curve", 11, 11) in order
+    assert order.index(("centre", 11, 9)) < order.index(("curve", 11, 11))
+
+
+def test_filter_at_the_start_of_the_ten_cycle_run():
+    params = loop.loop_parameters("typ", 1.2, blocks())
+    found = loop.filter_at(params, 8, 0.6)
+    shunt = 0.40e-12 + 0.8e-12 * 0.9
+    assert found["c2"] == pytest.approx(shunt)
+    assert found["tau"] == pytest.approx(13.8e3 * 19.1e-12 * shunt / (19.1e-12 + shunt))
+    assert found["kv"] == pytest.approx(300e6)

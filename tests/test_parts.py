@@ -329,3 +329,43 @@ def test_a_run_adds_the_rest_offset_at_its_level_and_temperature(monkeypatch, tm
     assert found["error"] == pytest.approx(2e-3 - 0.8e-3, abs=2e-5)
     assert found["state"]["held"]["xvco.rep"] == pytest.approx(0.3740, abs=1e-5)
     assert ".ic v(xvco.nbias)=0.47310" in decks[0] and ".temp 125" in decks[0]
+
+
+# ------------------------------------------------------------------------------
+# Bench entry
+# ------------------------------------------------------------------------------
+
+def test_report_prints_name_equals_number(capsys):
+    parts.report({"band_low_ghz": 3.6345012, "locked": 1})
+    assert capsys.readouterr().out == "band_low_ghz = 3.6345\nlocked = 1\n"
+
+
+def test_unset_environment_names_the_missing_variable(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", "/tmp")
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert parts.unset_environment("x.py", ("SIGNOFF_DIR", "SIGNOFF_VDD"))
+    assert "SIGNOFF_VDD is not set" in capsys.readouterr().err
+    assert not parts.unset_environment("x.py", ("SIGNOFF_DIR",))
+
+
+@pytest.mark.parametrize("error, status", [(None, 0), (MeasurementError("no edge"), 1),
+                                           (ValueError("other"), 1)])
+def test_run_bench_exits_one_on_a_failed_run(capsys, error, status):
+    def main():
+        if error is not None:
+            raise error
+        return 0
+
+    with pytest.raises(SystemExit) as stop:
+        parts.run_bench(main, "x.py", (ValueError,))
+    assert stop.value.code == status
+    if error is not None:
+        assert f"x.py: {error}" in capsys.readouterr().err
+
+
+def test_run_bench_lets_an_unknown_error_through():
+    def main():
+        raise KeyError("bug")
+
+    with pytest.raises(KeyError):
+        parts.run_bench(main, "x.py")

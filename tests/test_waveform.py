@@ -1,12 +1,15 @@
 # ==============================================================================
 # test_waveform.py       known-answer cases for the waveform measurements
 # ==============================================================================
+import math
+
 import numpy as np
 import pytest
 
-from measure.waveform import (MeasurementError, average, correction_gains, crossings, duty_cycle,
-                              fit_quadratic, frequency, mean_power, pair_edges, read_wrdata,
-                              run_statistics, solve_quadratic, trace_back, worst_deviation)
+from measure.waveform import (MeasurementError, average, crossings, duty_cycle, fit_quadratic,
+                              frequency, kick_shares, mean_power, pair_edges, proportional_gain,
+                              read_wrdata, run_statistics, solve_quadratic, trace_back,
+                              worst_deviation)
 
 CASES = "tests/cases"
 
@@ -167,42 +170,52 @@ def test_trace_back_swapped_chain_gives_other_delays():
         trace_back([clock, output + 100e-9])
 
 
-def loop_offsets(ki, kp, first, error, cycles=11):
-    """Offsets of a sampled loop with the given gains, a start offset and a period error."""
-    offsets, period_error = [first], error
-    for _ in range(cycles - 1):
-        offset = offsets[-1]
-        offsets.append(offset + period_error - kp * offset)
-        period_error -= ki * offset
+def loop_offsets(ki, kp, first, error, lag, cycles=11, drift=0.0):
+    """Offsets of a sampled loop with the given gains and filter lag (reference periods),
+    a start offset, a period error and a free-running period that changes by drift each
+    cycle."""
+    shares = kick_shares(lag, cycles)
+    offsets = [first]
+    for k in range(cycles - 1):
+        past = np.array(offsets)
+        change = (error + drift * k - ki * past.sum()
+                  - kp * np.dot(shares[:k + 1][::-1], past))
+        offsets.append(offsets[-1] + change)
     return np.array(offsets)
 
 
-def test_correction_gains_of_a_known_loop():
-    ki, kp = correction_gains(loop_offsets(0.005, 0.19, 26.6, 3.4))
-    assert ki == pytest.approx(0.005, rel=1e-6)
-    assert kp == pytest.approx(0.19, rel=1e-6)
-
-
-def test_correction_gains_ignore_a_start_frequency_error():
-    # fb drifts away at first, as a loop started slightly off frequency does
-    for error in (-5.0, 0.0, 5.0):
-        ki, kp = correction_gains(loop_offsets(0.01, 0.1, 40.0, error))
-        assert ki == pytest.approx(0.01, rel=1e-6) and kp == pytest.approx(0.1, rel=1e-6)
-
-
-def test_correction_gains_show_a_swapped_pump():
-    ki, kp = correction_gains(loop_offsets(-0.01, -0.1, 40.0, 2.0))
-    assert ki < 0 and kp < 0
-
-
-def test_correction_gains_of_the_first_loop_record():
-    offsets = [77.0, 50.4, 20.4, -9.7, -37.5, -61.3, -80.6, -95.7, -107.6, -116.8, -123.6]
-    ki, kp = correction_gains(offsets)
-    assert ki > 0
-
-
-def test_correction_gains_need_varying_offsets():
+def test_kick_shares_of_a_pole():
+    shares = kick_shares(1.5, 40)
+    assert shares[0] == pytest.approx(1 - math.exp(-1 / 1.5))
+    assert shares[1] / shares[0] == pytest.approx(math.exp(-1 / 1.5))
+    assert shares.sum() == pytest.approx(1, abs=1e-9)
     with pytest.raises(MeasurementError):
-        correction_gains([1.0] * 6)
+        kick_shares(0.0, 10)
+
+
+@pytest.mark.parametrize("drift", [-0.6, 0.0, 0.5])
+def test_proportional_gain_of_a_known_loop_with_drift(drift):
+    offsets = loop_offsets(0.006, 0.15, 95.0, 2.0, 1.45, drift=drift)
+    kp, found = proportional_gain(offsets, 1.45, 0.006)
+    assert kp == pytest.approx(0.15, rel=1e-6)
+    assert found == pytest.approx(drift, abs=1e-6)
+
+
+def test_proportional_gain_catches_a_doubled_or_swapped_pump():
+    kp, _ = proportional_gain(loop_offsets(0.006, 0.30, 95.0, 2.0, 1.45), 1.45, 0.006)
+    assert kp == pytest.approx(0.30, rel=1e-6)
+    kp, _ = proportional_gain(loop_offsets(-0.006, -0.15, 95.0, 2.0, 1.45), 1.45, -0.006)
+    assert kp == pytest.approx(-0.15, rel=1e-6)
+
+
+def test_proportional_gain_needs_enough_finite_varying_offsets():
     with pytest.raises(MeasurementError):
-        correction_gains([1.0, 2.0, np.nan, 4.0, 5.0])
+        proportional_gain([10.0, 8.0, 6.0, 4.0, 2.0], 1.45, 0.006)
+    with pytest.raises(MeasurementError):
+        proportional_gain([10.0, 8.0, np.nan, 4.0, 2.0, 1.0, 0.0], 1.45, 0.006)
+    with pytest.raises(MeasurementError):
+        proportional_gain([10.0, 8.0, np.inf, 4.0, 2.0, 1.0, 0.0], 1.45, 0.006)
+    with pytest.raises(MeasurementError):
+        proportional_gain([0.0] * 11, 1.45, 0.006)
+
+

@@ -199,3 +199,46 @@ alone, were held by 1e9 Ohm instead. Every deck that holds the bank now sets
 rshunt=1e12, a 1e12 Ohm shunt from every node to ground (1 pA/V), and the
 deck's operating point then converged at fast (the ten-cycle start deck of
 that run, run alone for 0.2 ns).
+
+14. Ten-cycle run started on a vctrl that the varactors had lifted
+------------------------------------------------------------------
+
+The ten-cycle run of the clean-clone CI run of 6aab3cb ran the oscillator
+from 4.0069 to 4.0276 GHz over the 34 ns before the divider release, so the
+fitted gains read 0.054, 0.0034 and 0.042 (integral) at typ, slow and fast
+against about 0.005 by hand. The warm start (tank, tail and held nodes at
+the state of an oscillator run at that corner) was added first, and the
+drift stayed. The varactors take the charge of their swing from vctrl in the
+first 0.3 ns of the run, which lifts vctrl by about 46 mV at typ (16 MHz),
+and that step drains through R1 with the filter's 12 ns time constant. A
+bench switch now holds vctrl at the start voltage through 500 Ohm until
+1 ns before the first reference edge. A 1 Ohm hold also stopped the 8 GHz
+ripple and left a 10 mV step at its release. With the hold, the oscillator's
+own drift over the run is 0.1 to 0.7 ps a cycle (development runs of the
+deck alone at typ, slow and fast on the schematic with the extracted bank).
+
+15. Reference placed from an estimated driver delay
+---------------------------------------------------
+
+The single warm run places the first reference edge 100 ps before the fb
+edge that the divider delays and restart count predict. The reference
+driver's delay was taken as an estimated 45 ps. It is 90 ps at typ, 122 ps
+at slow and 69 ps at fast, so the lead at slow shrank to 20 ps and the
+correction-sign check failed there (development run of the deck at slow).
+A 1 ns run of the driver into the pfd now measures its delay at the corner
+before the ten-cycle run.
+
+16. Correction gains fitted without the filter's pole
+-----------------------------------------------------
+
+With the drift removed, a fit that puts the whole R1 kick into the next fb
+period still read an integral gain of 0.07 to 0.08 and a proportional gain
+of 0.53 to 0.68 at the three corners (development runs of the deck), because
+the filter's time constant (11 to 15 ns, R1 with C1 in series against C2 and
+the varactors) is longer than the 8 ns reference period, so each kick
+spreads over the next two or three periods. The proportional gain is now
+fitted with the kick spread by the measured pole, with a drift term, and the
+integral gain is taken from the charge that C1 and the vctrl node gather over
+the ten cycles, since over ten cycles the integral term cannot be told from
+the drift in a fit. The design review, section 6 (R-10), gives the gains of
+the clean-clone CI run at each corner.

@@ -191,3 +191,115 @@ matching unused NOR was tried first. It broke the count at slow in the next
 probe, because the extra loads and the second pass gate slowed both loops.
 It was removed, and an unused inverter on c4a now holds c4 back instead. The
 probe then gave c4 0 to 9 ps behind c2.
+
+12. Ratio change raced at slow and cold
+---------------------------------------
+
+Symptom: in run X2 of the block benches at the crossings, at ss, 1.14 V,
+-40 C, each change from 01 to 11 gave a 431 ps pulse against the bench's
+limit of 476 ps, and a divide-by-1 window held a 442 ps period with a 172 ps
+pulse, while the mean duty stayed near 49 %.
+
+Cause: the select register switched all three selects inside one 250 ps
+half-cycle of d1, placed there by the relative delays of the counter, the
+candidate buffers, the d1 chain and the load register, paths of different
+depth. Notes 3, 8, 10 and 11 moved that balance at one corner after another.
+
+Fix: each candidate has its own enable flip-flop on its own falling edge, so
+an enable changes only while its candidate is low, and the select register
+runs once a wrap on a copy of c4. A candidate is on only while the
+synchroniser and the stage after it agree, which turns every candidate off for
+a wrap at each change. The divide-by-1 flip-flop samples its select half a clk
+cycle away from where it settles, through a chain of 18 small inverters as
+long as the path from the wrap to the decode, and it gates a copy of d1 two
+stages later, so its output changes inside the low half of that copy.
+
+13. Bench limit taken from a glitch
+-----------------------------------
+
+Symptom: the same run flagged the changes, but the change limit was the
+shorter steady pulse less 5 ps, from steady windows that started 4.5 ns after
+the pin change, about the select latency, so a glitch inside such a window set
+its own limit. Only the worst figure of each setting was printed.
+
+Fix: the limits are fixed rules (no pulse across a change under 0.95 of the
+shorter steady pulse of the two settings, no steady period under 0.97 of
+nominal, duty 40 to 60 %, latency at most 9 ns). Each steady window starts at
+the first edge from which every period lies within 3 % of nominal, so the
+select latency is measured in the run, and a glitch after it moves the window
+past it into the change, where it fails. Every window and change is printed.
+
+14. Operating point at slow and cold
+------------------------------------
+
+Symptom: the first probe of the new design at ss, 1.14 V, -40 C stopped with
+"source stepping failed" and "Transient op failed, timestep too small".
+
+Cause: the operating point of the flip-flop loops and keepers.
+
+Fix: both benches start the transient from zero (uic). The counter divides
+from the first wrap, and the first steady window starts 1.3 to 2.5 ns into
+the run.
+
+15. Divide-by-2 select settled at the sampling edge
+---------------------------------------------------
+
+Symptom: a probe at slow and cold showed on2 settling 15 ps before the rise
+of the divide-by-2 flip-flop's clock (128 ps at typ).
+
+Cause: the select register and its decode settle 370 to 450 ps after the wrap
+(decode alone about 180 ps), and c2 falls 500 ps after it.
+
+Fix: a flip-flop on the rise of c2 retimes on2, which then settles at least
+448 ps from either sampling edge at slow and cold and at fast.
+
+16. Divide-by-2 enable switched just after the fall of c2
+---------------------------------------------------------
+
+Symptom: with its clock taken from c2b, the stage before c2, en2 rose 24 ps
+after c2 fell at fast (probe at ff, 1.26 V, -40 C).
+
+Fix: the flip-flop has its own clock inverter after c2. en2 now switches 101
+to 237 ps after the fall of c2 and at least 233 ps before its next rise at
+slow and cold and at fast.
+
+17. Divide-by-1 enable near the edges of d1x
+--------------------------------------------
+
+Symptom: in probes at slow and cold and at fast, en1 changed 38 ps after the
+fall of d1x at fast with the flip-flop clocked one stage after d1 and d1x
+taken through a small inverter. With the clock three stages after d1, en1 fell
+18 ps before d1x rose at slow and cold.
+
+Cause: the flip-flop's clock to output grows from 77 to 219 ps between fast
+and slow and cold, more than the inverters between d1 and d1x.
+
+Fix: d1x is taken through a unit inverter and the flip-flop is clocked one
+stage after d1. en1 then changes 49 to 157 ps after the fall of d1x and at
+least 89 ps before its rise at both corners, and on1 settles at least 236 ps
+from either sampling edge.
+
+18. Select latency longer than the bench windows
+------------------------------------------------
+
+Symptom: the first sign-off run at slow found no steady divide-by-4 window,
+because the new setting reached clk_out 8.4 ns after the pin change and the
+changes were 12 ns apart.
+
+Fix: the synchroniser's first stage takes out_sel on the fall of k4, and each
+change leaves 9 ns plus 2.5 periods of the new setting.
+
+19. Divide-by-2 retiming shortened the gap
+------------------------------------------
+
+Symptom: with the stage after the synchroniser on the fall of k4, 1 ns after
+the synchroniser, the sign-off run at typ gave a high pulse of only 270 ps
+between the last divide-by-2 pulse and the first divide-by-1 pulse (01 to
+00), and the window search took it into a 519 ps period.
+
+Cause: the retiming of note 15 turns the divide-by-2 enable off 1 ns later
+than the others, so it overlapped the 1 ns in which every candidate was off.
+
+Fix: the stage after the synchroniser runs on the rise of k4, a full wrap
+later. The sign-off runs at typ, slow and fast then gave 1.19 to 3.55 ns
+between the last pulse of the old setting and the first of the new.
