@@ -169,7 +169,11 @@ The output frequency is set by out_sel (CTRL bits 5:4): 00 gives 2 GHz, 01
 gives 1 GHz and 11 gives 500 MHz. A write of 10 is stored as 11, and the
 controller steps the setting one code at a time with at least four reference
 cycles between steps, so the postdiv never selects a clock faster than both
-the old and the new setting.
+the old and the new setting. At each step the post-divider turns every
+candidate clock off for one wrap of its counter and clk_out stays high, so
+no pulse across a change is shorter than a steady pulse of either setting.
+The new setting starts 4.8 to 7.4 ns after out_sel reaches the post-divider
+(postdiv bench at the three corners of the {run}).
 
 A write to BAND overrides the stored band and starts a relock from it. A
 relock or search request in CTRL starts the same sequences, and clearing
