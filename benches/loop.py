@@ -34,9 +34,9 @@ from parts import (BENCH_PARTS, CLOCK_LOADS, F_REF, F_RESOLVED, F_TARGET,  # noq
                    GATE_SLOPE, LOGIC_LOAD, N_DIV, T_REF, TAIL_GATE, VCTRL_CENTRE, VCTRL_POINTS,
                    analysis_temperatures, bias_loads, control, held_trend, includes, logic,
                    oscillator_once, oscillator_run, plant_slope, pump_run, read_sweep,
-                   regulation_gains, report, run_bench, say, search_parameters, startup_figures,
-                   startup_report, startup_run, unset_environment, divider_delays,
-                   STARTUP_BAND)
+                   nearest_code, regulation_gains, report, run_bench, say, search_parameters,
+                   startup_figures, startup_report, startup_run, unset_environment,
+                   divider_delays, STARTUP_BAND)
 from pump import Bench as PumpBench                                          # noqa: E402
 from pump import gain_ratio                                                  # noqa: E402
 from ten_cycle import ten_cycle_figures, ten_cycle_run                       # noqa: E402
@@ -222,7 +222,7 @@ def band_table(centres, curves):
                           "cvar": [curve[v]["cvctrl"] for v in VCTRL_POINTS],
                           "measured": [True] * len(VCTRL_POINTS)})
             continue
-        nearest = curves[min(curves, key=lambda other: (abs(other - code), other))]
+        nearest = curves[nearest_code(curves, code)]
         scale = centres[code]["f"] / nearest[VCTRL_CENTRE]["f"]
         bands.append({"f": [nearest[v]["f"] * scale for v in VCTRL_POINTS],
                       "cvar": [nearest[v]["cvctrl"] for v in VCTRL_POINTS],
@@ -238,7 +238,7 @@ def unmeasured_band(centres, curves, code):
         raise MeasurementError("two bands at 0.6 V are needed to estimate the others")
     ratio = (centres[measured[-1]]["f"] / centres[measured[0]]["f"]) ** \
         (1 / (measured[-1] - measured[0]))
-    nearest = min(curves, key=lambda other: (abs(other - code), other))
+    nearest = nearest_code(curves, code)
     scale = ratio ** (code - nearest)
     return {"f": [curves[nearest][v]["f"] * scale for v in VCTRL_POINTS],
             "cvar": [curves[nearest][v]["cvctrl"] for v in VCTRL_POINTS],
@@ -664,21 +664,24 @@ def loop_parameters(corner, vdd, blocks):
     vmon = blocks["vmon"]
     measured = ", ".join(str(code) for code in sorted(curves))
     notes = [f"band{'s' if len(curves) > 1 else ''} {measured} measured at 0.35, 0.6 and "
-             "0.85 V; the others at 0.6 V, with the shape and vctrl capacitance of the "
-             "nearest measured band",
-             "vctrl ripple at 0.6 V",
-             "pump gain within 10 ps of the zero-charge offset at 0.6 V, over the smaller "
-             "of the up and down currents there",
-             "slip threshold as planned, not measured"]
-    start = blocks["start"]
-    startup = {name: float(start[name]) if "amp_start" in start else None
-               for name in ("bias_start", "amp_start", "amp_tau_fast", "amp_tau_narrow",
-                            "amp_pushing")}
-    if "amp_start" not in start:
-        notes.append("no start-up from enable, so the swing stays at its narrow rest")
-    if "ripple" not in blocks:
-        notes[1:3] = ["no vctrl ripple and no pump gain"]
+             "0.85 V; the others run at 0.6 V take the shape and vctrl capacitance of the "
+             "nearest measured band, and a band not run is that band scaled by the mean "
+             "step of the bands run"]
     ripple = blocks.get("ripple")
+    if ripple is None:
+        notes.append("no vctrl ripple and no pump gain")
+    else:
+        notes += ["vctrl ripple at 0.6 V",
+                  "pump gain within 10 ps of the zero-charge offset at 0.6 V, over the "
+                  "smaller of the up and down currents there"]
+    notes.append("slip threshold as planned, not measured")
+    start = blocks["start"]
+    names = ("bias_start", "amp_start", "amp_tau_fast", "amp_tau_narrow", "amp_pushing")
+    if "amp_start" in start:
+        startup = {name: float(start[name]) for name in names}
+    else:
+        startup = dict.fromkeys(names)
+        notes.append("no start-up from enable, so the swing stays at its narrow rest")
     return LoopParameters(
         corner=corner, vdd=vdd, f_ref=F_REF, n_div=N_DIV, vhold=float(start["vhold"]),
         bands=band_table(blocks["centres"], curves),
@@ -710,13 +713,12 @@ def complete_bands(folder, header, corner, vdd, blocks, extra=()):
             centres = blocks["centres"]
             if code not in centres:
                 say(f"band {code} at 0.6 V")
-                near = centres[min(centres, key=lambda other: (abs(other - code), other))]
+                near = centres[nearest_code(centres, code)]
                 centres[code] = oscillator_run(folder, header, code, VCTRL_CENTRE,
                                                capacitance=False, warm=near["state"],
                                                slope=near["slope"])
             say(f"band {code} at the three vctrl points")
-            nearest = blocks["curves"][min(blocks["curves"],
-                                           key=lambda other: (abs(other - code), other))]
+            nearest = blocks["curves"][nearest_code(blocks["curves"], code)]
             blocks["curves"][code] = measure_curve(folder, header, code,
                                                    blocks["centres"][code]["state"],
                                                    nearest[VCTRL_CENTRE]["slope"],
@@ -785,7 +787,7 @@ def scaled_centres(centres, measured):
         raise MeasurementError("no band measured to scale the others from")
     frequencies = []
     for code in BANDS:
-        nearest = min(measured, key=lambda other: (abs(other - code), other))
+        nearest = nearest_code(measured, code)
         frequencies.append(centres[code]["f"] * measured[nearest]["f"] / centres[nearest]["f"])
     return frequencies
 
@@ -865,8 +867,7 @@ def preset_figures(blocks, params):
     curve = blocks["curves"][code]
     centres = blocks["centres"]
     figures = {"vhold_v": params.vhold, "band": code}
-    neighbour = min((other for other in centres if other != code),
-                    key=lambda other: (abs(other - code), other))
+    neighbour = nearest_code([other for other in centres if other != code], code)
     figures["band_step_mhz"] = abs(centres[code]["f"] - centres[neighbour]["f"]) / \
         abs(code - neighbour) / 1e6
     for v in VCTRL_POINTS:

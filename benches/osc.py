@@ -20,8 +20,8 @@ from parts import (BENCH_PARTS, CLOCK_LOADS, COLD_COMMON, COLD_RUNS, COLD_SWING,
                    HELD_NODES, TAIL_GATE, VCTRL_CENTRE, VCTRL_POINTS, analysis_temperatures,
                    coil_at, coil_imbalance, find_tail_gate, held_levels, held_start, held_trend,
                    includes, logic, loop_error, oscillator_core, plant_slope, regulation_gains,
-                   rest_offset, report, run_bench, say, search_parameters, tank_start,
-                   trap_correction, unset_environment)
+                   nearest_code, rest_offset, report, run_bench, say, search_parameters,
+                   tank_start, trap_correction, unset_environment)
 
 # ------------------------------------------------------------------------------
 # Bench settings
@@ -622,7 +622,7 @@ def scaled_table(centres, reference):
     middle = VCTRL_POINTS.index(VCTRL_CENTRE)
     table, flags = {}, {}
     for code in BANDS:
-        nearest = min(centres, key=lambda other: (abs(other - code), other))
+        nearest = nearest_code(centres, code)
         ratio = centres[nearest] / reference[nearest][middle]
         table[code] = list(np.asarray(reference[code], dtype=float) * ratio)
         flags[code] = [code in centres and point == VCTRL_CENTRE for point in VCTRL_POINTS]

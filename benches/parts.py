@@ -116,6 +116,11 @@ def divider_delays(time, data, vdd, nodes, release):
             for stage, delays in zip(DIVIDER_STAGES, trace_back(chain))}
 
 
+def nearest_code(codes, code):
+    """The code of codes nearest to code, the lower one where two are as near."""
+    return min(codes, key=lambda other: (abs(other - code), other))
+
+
 def report(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

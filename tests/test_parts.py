@@ -369,3 +369,9 @@ def test_run_bench_lets_an_unknown_error_through():
 
     with pytest.raises(KeyError):
         parts.run_bench(main, "x.py")
+
+
+def test_nearest_code_takes_the_lower_of_two_as_near():
+    assert parts.nearest_code([3, 7, 12], 9) == 7
+    assert parts.nearest_code([3, 7, 11], 9) == 7
+    assert parts.nearest_code({11: None, 7: None}, 13) == 11
