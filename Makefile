@@ -12,7 +12,7 @@ SIM      = $(RUNPATH) $(PYTHON) benches/progress.py
 KIT     := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 KLAYOUT := KLAYOUT_PATH=$(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: setup test layout gds bank layout-plot flow postdiv-bench budget phase-noise-plot crossings datasheet loop corners sim logic bench signoff results plots compare clean
+.PHONY: setup test layout gds bank layout-plot flow postdiv-bench budget startup frac frac-logic phase-noise-plot crossings datasheet loop corners sim logic bench signoff results plots compare clean
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -73,6 +73,14 @@ sim: setup layout
 logic: setup
 	$(RUNPATH) python3 tb/run_logic.py
 
+# The fractional mode's cases and the modulator's own cases
+frac-logic: setup
+	$(RUNPATH) python3 tb/run_logic.py --frac
+
+# The fractional bench at one corner, e.g. make frac CORNER=slow
+frac: setup layout
+	-$(SIM) build/frac/$(CORNER) -- signoff sim signoff/frac.toml frac --corner $(CORNER) -j 1 --out build/frac/$(CORNER)
+
 # Block bench at one corner, e.g. make bench BENCH=pump CORNER=slow
 bench: setup layout
 	mkdir -p build/bench/$(BENCH)-$(CORNER)
@@ -94,6 +102,10 @@ flow:
 budget: setup layout
 	-$(SIM) build/budget/$(CORNER) -- signoff sim signoff/lugtank.toml budget --corner $(CORNER) -j 1 --out build/budget/$(CORNER)
 
+# Start-up from enable with amp_fast at one corner, e.g. make startup CORNER=slow
+startup: setup layout
+	$(SIM) build/startup/$(CORNER) -- signoff sim signoff/lugtank.toml startup --corner $(CORNER) -j 1 --out build/startup/$(CORNER)
+
 # Phase noise by source from a budget run, e.g. RUN_DIR=build/budget/slow RUN="CI run of 1a2b3c4"
 RUN_DIR ?= build/signoff/lugtank/spec/budget/slow
 phase-noise-plot: setup
@@ -111,6 +123,7 @@ datasheet: setup
 signoff: setup layout
 	$(RUNPATH) signoff run signoff/bank.toml
 	$(RUNPATH) signoff run signoff/lugtank.toml
+	$(RUNPATH) signoff run signoff/frac.toml
 
 # README results table from a sign-off run, e.g. RUN="CI run of 1a2b3c4"
 results: setup

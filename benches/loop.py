@@ -11,6 +11,7 @@ as 'name = number'; progress goes to stderr.
 """
 
 import glob
+import math
 import os
 import re
 import sys
@@ -31,12 +32,12 @@ from model.params import LoopParameters, ParameterError                      # n
 from model.sequence import FIRST_TRIAL, search_bands                         # noqa: E402
 from model.worst import corner_figures, search_bands_at, search_trials_at    # noqa: E402
 from parts import (BENCH_PARTS, CLOCK_LOADS, F_REF, F_RESOLVED, F_TARGET,  # noqa: E402
-                   GATE_SLOPE, LOGIC_LOAD, N_DIV, T_REF, TAIL_GATE, VCTRL_CENTRE, VCTRL_POINTS,
-                   analysis_temperatures, bias_loads, control, held_trend, includes, logic,
-                   oscillator_once, oscillator_run, plant_slope, pump_run, read_sweep,
-                   nearest_code, regulation_gains, report, run_bench, say, search_parameters,
-                   startup_figures, startup_report, startup_run, unset_environment,
-                   divider_delays, STARTUP_BAND)
+                   GATE_SLOPE, LOGIC_LOAD, N_DIV, PLANT_STEP, T_REF, TAIL_GATE, VCTRL_CENTRE,
+                   VCTRL_POINTS, analysis_temperatures, bias_loads, boost_offset, control,
+                   enable_gate, held_trend, includes, logic, oscillator_once, oscillator_run,
+                   plant_slope, pump_run, read_sweep, nearest_code, regulation_gains, report,
+                   rest_offset, run_bench, say, search_parameters, unset_environment,
+                   divider_delays, STARTUP_BAND, STARTUP_SETTLED)
 from pump import Bench as PumpBench                                          # noqa: E402
 from pump import gain_ratio                                                  # noqa: E402
 from ten_cycle import ten_cycle_figures, ten_cycle_run                       # noqa: E402
@@ -62,7 +63,9 @@ DIVIDER_RUN   = 17e-9
 DIVIDER_STEP  = 5e-12
 AC_FREQUENCY  = 1e6         # filter capacitances
 PUMP_START    = 2e-9        # reset run: first reference edge
-PUMP_EDGE     = 4           # reset run: the reference edge whose pulses are measured
+# The pulses of the second reference edge match those of the fifth within
+# 0.001 ps at typ; only the first edge, from the operating point, differs.
+PUMP_EDGE     = 1           # reset run: the reference edge whose pulses are measured
 SLIP_PLANNED  = 1e-9        # slip flag threshold, not measured here
 CAL_TEMPS     = (-40.0, 125.0)   # C, ends of the range at which the band may be chosen
 
@@ -281,11 +284,15 @@ def start_run(folder, header, vdd):
 
 
 def amplitude_gains(folder, header, blocks):
-    """The narrow loop's time constant, from its transconductance and the plant, and the
-    pushing, from two runs either side of the start-up band's rest.
+    """The amplitude loop's small-signal state at the start-up band's narrow rest.
 
-    The pushing comes from runs at a fixed vctrl, because the frequency during
-    the start-up also moves with the varactor gates' settling.
+    Both time constants come from the transconductances (amp_fast low and high) and
+    the plant from two runs either side of the rest, which also give the pushing
+    and the swing's slope over the tail gate. The pushing comes from runs at a
+    fixed vctrl, because the frequency during the start-up also moves with the
+    varactor gates' settling. The boosted rest (amp_start) is where the
+    transconductors together give no current, the swing moved from the narrow
+    rest along the plant. One short run gives the tail gate's level at enable.
     """
     centre = blocks["centres"][STARTUP_BAND]
     level = centre["tail_gate"]
@@ -299,27 +306,49 @@ def amplitude_gains(folder, header, blocks):
 
     slope = plant_slope(error_at, level)
     above, below = runs
-    pushing = (above["f"] - below["f"]) * centre["amplitude"] / \
-        (above["amplitude"] - below["amplitude"])
+    swing = above["amplitude"] - below["amplitude"]
+    pushing = (above["f"] - below["f"]) * centre["amplitude"] / swing
     gains = regulation_gains(folder, header, level, slope)
-    return {"amp_tau_narrow": gains["tau_narrow"], "amp_pushing": pushing}
+
+    # the narrow loop's error at the boosted rest, along the plant
+    moved = rest_offset(folder, header, level) - boost_offset(folder, header, level)
+    boosted = swing / (above["error"] - below["error"]) * moved
+    return {"amp_tau_narrow": gains["tau_narrow"], "amp_pushing": pushing,
+            "amp_tau_fast": gains["tau_boost"], "amp_start": boosted / centre["amplitude"],
+            "swing_slope": swing / (2 * PLANT_STEP), "rest_gate": level,
+            "enable_gate": enable_gate(folder, header, float(os.environ["SIGNOFF_VDD"]))}
 
 
-def amplitude_state(blocks, startup, gains):
+def boosted_settling(tau_fast, deviation, band=STARTUP_SETTLED):
+    """Time for a first-order swing to come within band of its boosted rest from a
+    relative deviation, which is at most a swing from zero."""
+    start = min(1.0, abs(deviation))
+    return tau_fast * math.log(start / band) if start > band else 0.0
+
+
+def amplitude_state(blocks, gains):
     """The oscillator's start after enable (bias plus the swing within 2 % of its boosted
-    rest) and the model's amplitude state, from the start-up run from enable with amp_fast.
+    rest) and the model's amplitude state, from the small-signal loop.
 
-    The bias and the swing are run apart, because the oscillator needs short
-    steps for the whole bias start-up otherwise. The sum is an upper bound,
+    The bias and the swing are taken apart, and their sum is an upper bound,
     since the oscillator starts growing before the bias has settled.
     """
-    time, tank, seconds = startup
-    found = startup_figures(time, tank, blocks["centres"][STARTUP_BAND]["amplitude"])
-    startup_report(found)
-    return {"growth": found["settle"], "bias_start": blocks["start"]["bias"] + found["settle"],
-            "amp_start": found["start"], "amp_tau_fast": found["tau_fast"],
+    # Boosted settling, first order: the tail gate starts at its enable level
+    # L_e and relaxes to its rest L with tau_fast, so the swing is within 2 %
+    # of its rest A after
+    #   t = tau_fast ln(d / 0.02),   d = min(1, |S (L_e - L)| / A)
+    # with S the swing's slope over the tail gate from the plant runs. d is
+    # at most 1 because the swing starts from zero.
+    rest = blocks["centres"][STARTUP_BAND]["amplitude"]
+    deviation = gains["swing_slope"] * (gains["enable_gate"] - gains["rest_gate"]) / rest
+    growth = boosted_settling(gains["amp_tau_fast"], deviation)
+    say(f"  amplitude: boosted settling {growth * 1e9:.1f} ns from {deviation:+.3f} at enable, "
+        f"time constant {gains['amp_tau_fast'] * 1e9:.1f} ns, boosted rest "
+        f"{gains['amp_start'] * 100:+.3f} %")
+    return {"growth": growth, "bias_start": blocks["start"]["bias"] + growth,
+            "amp_start": gains["amp_start"], "amp_tau_fast": gains["amp_tau_fast"],
             "amp_tau_narrow": gains["amp_tau_narrow"], "amp_pushing": gains["amp_pushing"],
-            "found": found, "startup_seconds": seconds}
+            "enable_gate": gains["enable_gate"], "enable_deviation": deviation}
 
 
 def pfd_instance(name, ref, fb, outputs):
@@ -679,6 +708,8 @@ def loop_parameters(corner, vdd, blocks):
     names = ("bias_start", "amp_start", "amp_tau_fast", "amp_tau_narrow", "amp_pushing")
     if "amp_start" in start:
         startup = {name: float(start[name]) for name in names}
+        notes.append("amplitude state from the small-signal loop at the start-up band, "
+                     "with the boosted settling from the tail gate's level at enable")
     else:
         startup = dict.fromkeys(names)
         notes.append("no start-up from enable, so the swing stays at its narrow rest")
@@ -831,14 +862,12 @@ def block_figures(blocks, params, drifted=()):
     figures["icp_ua"] = icp * 1e6
     figures["icp_r1_v"] = icp * params.r1
     if params.has_startup:
-        found = blocks["start"]["found"]
+        start = blocks["start"]
         figures["bias_start_ns"] = params.bias_start * 1e9
-        figures["amplitude_settle_us"] = found["settle"] * 1e6
-        figures["amplitude_boost_step_pct"] = found["step"] * 100
-        figures["amplitude_boost_kick_pct"] = found["kick"] * 100
-        figures["amplitude_boost_rest_pct"] = found["rested"] * 100
+        figures["amp_settle_us"] = start["growth"] * 1e6
+        figures["amp_enable_gate_v"] = start["enable_gate"]
+        figures["amp_enable_pct"] = start["enable_deviation"] * 100
         figures["startup_band"] = STARTUP_BAND
-        figures["startup_run_minutes"] = blocks["start"]["startup_seconds"] / 60
         figures["amp_start_pct"] = params.amp_start * 100
         figures["amp_tau_fast_ns"] = params.amp_tau_fast * 1e9
         figures["amp_tau_narrow_us"] = params.amp_tau_narrow * 1e6
@@ -965,10 +994,8 @@ def main(arguments):
     folder = spice.prepare(os.path.join(os.environ["SIGNOFF_DIR"],
                                         "model" if model_only else "loop"))
 
-    # The start-up from enable is the model bench's longest run and the
-    # block runs need no oscillator, so both start at once beside the sweeps.
-    pool = ThreadPoolExecutor(max_workers=3)
-    startup = pool.submit(startup_run, folder, header) if model_only else None
+    # The block runs need no oscillator, so they start at once beside the sweeps.
+    pool = ThreadPoolExecutor(max_workers=2)
     fixed = pool.submit(block_runs, folder, header, vdd)
     blocks = measure_oscillator(folder, header, every_band=model_only)
     code = blocks["preset"]
@@ -999,9 +1026,7 @@ def main(arguments):
         drifted = sorted(set().union(*chosen.values()))
         complete_bands(folder, header, corner, vdd, blocks, drifted)
         say("amplitude loop gains")
-        gains = amplitude_gains(folder, header, blocks)
-        say("waiting for the start-up from enable")
-        blocks["start"].update(amplitude_state(blocks, startup.result(), gains))
+        blocks["start"].update(amplitude_state(blocks, amplitude_gains(folder, header, blocks)))
         params = loop_parameters(corner, vdd, blocks)
         params.to_json(os.path.join(os.environ["SIGNOFF_DIR"], "params.json"))
         figures = block_figures(blocks, params, drifted)

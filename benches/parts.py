@@ -631,8 +631,9 @@ def read_sweep(path):
 
 def transconductor_table(folder, header, temperature=None):
     """Tail gate levels, rest offset (pk less rep where the output current is zero) and
-    transconductance of the narrow transconductor, the boosted transconductance and
-    the tail gate's capacitance at temperature, from one run a temperature and header."""
+    transconductance of the narrow transconductor, the boosted current at pk = rep and
+    transconductance, and the tail gate's capacitance at temperature, from one run a
+    temperature and header."""
     if temperature is None:
         temperature = float(os.environ["SIGNOFF_TEMP"])
     key = (header, float(temperature))
@@ -652,10 +653,11 @@ def transconductor_table(folder, header, temperature=None):
                     any(not np.array_equal(levels, sweep["v-sweep"]) for sweep in sweeps):
                 raise MeasurementError("the transconductor sweep is short or garbled")
             currents = [sweep[name] for sweep, name in zip(sweeps, names)]
-            gm, boosted = ((currents[k + 1] - currents[k]) / OFFSET_STEP for k in (0, 2))
+            gm, gm_boost = ((currents[k + 1] - currents[k]) / OFFSET_STEP for k in (0, 2))
             capacitance = spice.values(result["log"], ["capacitance"])["capacitance"]
             _tables[key] = {"level": levels, "balanced": currents[0], "gm": gm,
-                            "gm_boost": boosted, "capacitance": capacitance}
+                            "boosted": currents[2], "gm_boost": gm_boost,
+                            "capacitance": capacitance}
         return _tables[key]
 
 
@@ -707,12 +709,23 @@ def rest_offset(folder, header, level, temperature=None):
     return table_value(table, "balanced", level) / gm
 
 
+def boost_offset(folder, header, level, temperature=None):
+    """pk less rep at which both transconductors together, amp_fast high, give no current
+    at a tail gate level."""
+    table = transconductor_table(folder, header, temperature)
+    gm = table_value(table, "gm_boost", level)
+    if not gm > 0:
+        raise MeasurementError(f"the boosted transconductor has no gain at {level:.4f} V")
+    return table_value(table, "boosted", level) / gm
+
+
 # ------------------------------------------------------------------------------
 # Start-up run
 # ------------------------------------------------------------------------------
 STARTUP_BAND    = 8          # the band register's reset code
 STARTUP_ENABLE  = 2e-9       # vco enable rises, the bias already running
-STARTUP_FALL    = 0.5e-6     # amp_fast falls, as hold falls after the search, here early
+STARTUP_FALL    = 0.5e-6     # amp_fast falls, as hold falls after the search, here early,
+                             # unless a bench gives its corner's fall
 STARTUP_AFTER   = 40e-9      # run past the fall
 STARTUP_SETTLED = 0.02       # amplitude within this of its boosted rest
 STARTUP_WINDOW  = 5e-9       # where the boosted rest and the step are read
@@ -720,17 +733,16 @@ STARTUP_FIT     = (0.2, 0.02)   # deviations between which the settling is fitte
 STARTUP_KICK    = 50e-15     # charge into tankp at enable, which breaks the tank's symmetry
 
 
-def startup_deck(code, vctrl):
-    """The core from enable with the bias running and amp_fast high from enable to
-    STARTUP_FALL, as the controller drives it from enable until hold falls."""
-    stop = STARTUP_FALL + STARTUP_AFTER
+def startup_deck(code, vctrl, fall=STARTUP_FALL):
+    """The core from enable with the bias running and amp_fast high from enable to fall,
+    as the controller drives it from enable until hold falls."""
+    stop = fall + STARTUP_AFTER
     rise = STARTUP_ENABLE + 50e-12
-    fall = STARTUP_FALL + 50e-12
     width = 50e-12
     sources = (f"vvcoen vcoen_drv 0 pwl(0 0 {STARTUP_ENABLE:.4e} 0 {rise:.4e} {{vdd}})\n"
                "rvcoen vcoen_drv vcoen 1k\n")
     boost = (f"vamp_fast amp_fast_drv 0 pwl(0 0 {STARTUP_ENABLE:.4e} 0 {rise:.4e} {{vdd}} "
-             f"{STARTUP_FALL:.4e} {{vdd}} {fall:.4e} 0)\nramp_fast amp_fast_drv amp_fast 1k\n")
+             f"{fall:.4e} {{vdd}} {fall + 50e-12:.4e} 0)\nramp_fast amp_fast_drv amp_fast 1k\n")
     kick = f"ikick  0 tankp pulse(0 {STARTUP_KICK / width:.4e} {rise:.4e} 1p 1p {width:.4e})"
     vectors = ["v(tankp)", "v(tankn)", f"v({TAIL_GATE})", "v(xvco.pk)", "v(xvco.rep)"]
     return f"""* oscillator from enable at band {code}, vctrl {vctrl} V, amp_fast as at start-up
@@ -744,8 +756,8 @@ vctl   vctrl 0 {vctrl}
 {control(f'2p {stop:.4e} 0 {OSC_STEP:.0e}', vectors)}"""
 
 
-def startup_figures(time, tank, rest):
-    """Settling of the swing from enable with amp_fast, and the step when it falls.
+def startup_figures(time, tank, rest, fall=STARTUP_FALL):
+    """Settling of the swing from enable with amp_fast, and the step when it falls at fall.
 
     rest is the swing where the narrow loop rests (a run at the level the
     secant finds). Swings are half the peak-to-peak over STARTUP_WINDOW, as
@@ -760,7 +772,7 @@ def startup_figures(time, tank, rest):
             raise MeasurementError(f"no samples of the start-up run between {start:g} and {stop:g} s")
         return 0.5 * float(np.ptp(tank[keep]))
 
-    boosted = swing(STARTUP_FALL - STARTUP_WINDOW, STARTUP_FALL)
+    boosted = swing(fall - STARTUP_WINDOW, fall)
     after = swing(time[-1] - STARTUP_WINDOW, time[-1])
     edges = crossings(time, tank, 0.0, "rise")
     edges = edges[edges > STARTUP_ENABLE]
@@ -770,10 +782,10 @@ def startup_figures(time, tank, rest):
     swings = np.array([0.5 * float(np.ptp(tank[(time >= a) & (time <= b)]))
                        for a, b in zip(edges[:-1], edges[1:])])
     deviation = swings / boosted - 1
-    boosting = centres < STARTUP_FALL
+    boosting = centres < fall
     outside = np.nonzero(boosting & (np.abs(deviation) > STARTUP_SETTLED))[0]
     settled = edges[outside[-1] + 1] if len(outside) else edges[0]
-    if settled > STARTUP_FALL - STARTUP_WINDOW:
+    if settled > fall - STARTUP_WINDOW:
         raise MeasurementError(f"the swing had not settled {STARTUP_WINDOW * 1e9:g} ns before "
                                "amp_fast fell")
 
@@ -793,10 +805,11 @@ def startup_figures(time, tank, rest):
             "tau_fast": -1 / slope, "start": boosted / rest - 1}
 
 
-def startup_run(folder, header, code=STARTUP_BAND, vctrl=VCTRL_CENTRE):
-    """Time and tank voltage of a run from enable at a band and vctrl, and its seconds."""
+def startup_run(folder, header, code=STARTUP_BAND, vctrl=VCTRL_CENTRE, fall=STARTUP_FALL):
+    """Time and tank voltage of a run from enable at a band and vctrl with amp_fast falling
+    at fall, and its seconds."""
     place = spice.prepare(os.path.join(folder, "startup"))
-    result = spice.run(place, f"startup_b{code}", startup_deck(code, vctrl), header, 20)
+    result = spice.run(place, f"startup_b{code}", startup_deck(code, vctrl, fall), header, 20)
     data = read_wrdata(os.path.join(place, "out.txt"))
     return data["time"], data["v(tankp)"] - data["v(tankn)"], result["seconds"]
 
@@ -806,6 +819,56 @@ def startup_report(found, code=STARTUP_BAND):
         f"enable, {found['boosted']:.3f} V boosted, {found['after']:.3f} V after amp_fast "
         f"falls, {found['rest']:.3f} V at the narrow loop's rest, time constant "
         f"{found['tau_fast'] * 1e9:.1f} ns")
+
+
+ENABLE_READ     = (2.5e-9, 3.5e-9)   # after enable, where the shared tail gate level is read
+
+
+def enable_gate_deck():
+    """The vco from enable with the bias running, amp_fast low and the tank held at DC, so
+    that only the precharge moves the tail gate."""
+    rise = STARTUP_ENABLE + 50e-12
+    stop = STARTUP_ENABLE + ENABLE_READ[1] + 0.5e-9
+    sources = (f"vvcoen vcoen_drv 0 pwl(0 0 {STARTUP_ENABLE:.4e} 0 {rise:.4e} {{vdd}})\n"
+               "rvcoen vcoen_drv vcoen 1k\n")
+    return f"""* tail gate level at the vco's enable
+{includes()}
+{BENCH_PARTS}
+{logic('enable', 1)}{logic('amp_fast', 0)}{sources}xbias  enable ib_vco ib_cml ib_cp vhold vamp vgate vdd 0 bias
+xdcp   ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.5u
+xdcml  ib_cml ib_cml 0 0 sg13_lv_nmos w=10u l=0.5u
+xvco   tankp tankn vctrl vgate ptrap ntrap tail ib_vco vcoen amp_fast vhold vamp vdd 0 vco
+vtankp tankp 0 dc {COLD_COMMON}
+vtankn tankn 0 dc {COLD_COMMON}
+vctl   vctrl 0 dc {VCTRL_CENTRE}
+vptrap ptrap 0 dc {{vdd}}
+vntrap ntrap 0 dc 0.15
+vtail  tail  0 dc 0.15
+{control(f'5p {stop:.4e} 0 20p', ['v(vcoen)', f'v({TAIL_GATE})'])}"""
+
+
+def enable_gate(folder, header, vdd):
+    """Tail gate level just after the vco's enable, where the precharge capacitor shares
+    its charge with the gate's."""
+    place = spice.prepare(os.path.join(folder, "enable"))
+    result = spice.run(place, "enable_gate", enable_gate_deck(), header, 5)
+    level = enable_gate_level(read_wrdata(os.path.join(place, "out.txt")), vdd)
+    say(f"  tail gate at {level:.4f} V after enable, {result['seconds']:.1f} s")
+    return level
+
+
+def enable_gate_level(data, vdd):
+    time = data["time"]
+    enabled = crossings(time, data["v(vcoen)"], vdd / 2, "rise")
+    if len(enabled) != 1:
+        raise MeasurementError(f"{len(enabled)} enable edges in the enable run")
+    first, last = (enabled[0] + offset for offset in ENABLE_READ)
+    if time[-1] < last:
+        raise MeasurementError("the enable run ends before its reading window")
+    level = average(time, data[f"v({TAIL_GATE})"], first, last)
+    if not 0 < level < vdd:
+        raise MeasurementError(f"tail gate at {level:.4f} V after enable")
+    return level
 
 
 # ------------------------------------------------------------------------------

@@ -34,6 +34,7 @@ FINE_STEP        = "2p 10p"           # and of the points near the zero, 0.1 fC
 HELD_STEP        = "20p 200p"
 SLIP_STEP        = "10p 50p"
 CHARGE_CYCLES    = (1, 2)             # reference cycles whose charge is averaged
+SAMPLE_CYCLES    = (1,)               # the same in a mismatch sample
 HELD_WINDOW      = (70e-9, 100e-9)    # current average with one output held
 RIPPLE_CYCLES    = 12
 SLIP_LOCK_CYCLES = 2                  # cycles at zero lag before the sweep
@@ -165,9 +166,43 @@ def clock(delay):
             f"{T_REF:.6e})")
 
 
+def operating_point(log):
+    """Node voltages of the initial transient solution that ngspice prints in its log."""
+    lines = [line.strip() for line in log.splitlines()]
+    if "Initial Transient Solution" not in lines:
+        raise MeasurementError("the log holds no initial transient solution")
+    table = lines[lines.index("Initial Transient Solution"):]
+    rules = [k for k, line in enumerate(table) if line.split() == ["----", "-------"]]
+    if not rules:
+        raise MeasurementError("the initial transient solution has no table")
+    voltages = {}
+    for line in table[rules[0] + 1:]:
+        words = line.split()
+        if len(words) != 2:
+            break
+        try:
+            value = float(words[1])
+        except ValueError as error:
+            raise MeasurementError(f"unreadable operating point line {line!r}") from error
+        if "#" not in words[0]:
+            voltages[words[0]] = value
+    if not voltages:
+        raise MeasurementError("the initial transient solution is empty")
+    return voltages
+
+
+def nodeset(voltages, skip=("vctrl", "c1")):
+    """.nodeset lines that start the operating point from voltages, less the nodes that
+    each deck sets by .ic."""
+    cards = [f"v({node})={value:.9g}" for node, value in voltages.items() if node not in skip]
+    return "".join(".nodeset " + " ".join(cards[k:k + 8]) + "\n"
+                   for k in range(0, len(cards), 8))
+
+
 def deck(netlist, cvar, stop, ref, fb, vforce, rforce, clear="0", step=COARSE_STEP,
-         vectors=None):
-    """Pump bench deck; ref, fb and clear are source values. Every deck has the same devices."""
+         vectors=None, start=""):
+    """Pump bench deck; ref, fb and clear are source values, start .nodeset lines. Every
+    deck has the same devices."""
     vectors = vectors or ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(vctrl)", "i(vfs)", "i(vr1m)"]
     tstep, tmax = step.split()
     return f"""* pump bench
@@ -195,7 +230,7 @@ vr1m   r1m 0 0
 * vctrl held through 1 mOhm, or left on the filter through 1 TOhm
 vfs    vfs 0 {vforce}
 rfs    vfs vctrl {rforce}
-.ic v(vctrl)={vforce} v(c1)={vforce}
+{start}.ic v(vctrl)={vforce} v(c1)={vforce}
 {control(f"{tstep} {stop:.6e} 0 {tmax}", vectors)}"""
 
 
@@ -205,7 +240,12 @@ rfs    vfs vctrl {rforce}
 
 class Bench:
     """Runs of one corner or sample. Every deck has the same devices in the same
-    order, so a mismatch sample draws the same device values in each run."""
+    order, so a mismatch sample draws the same device values in each run.
+
+    The operating point of the first run starts every later one by .nodeset,
+    because from scratch it takes one to two thousand Newton iterations of gmin
+    stepping, up to half of a one-cycle charge run under mismatch.
+    """
 
     def __init__(self, folder, header, netlist, vdd, cvar):
         self.folder = spice.prepare(folder)
@@ -216,26 +256,30 @@ class Bench:
         self.seconds = 0.0
         self.r1 = None
         self.shift = None
+        self.start = None
 
     def run(self, name, **settings):
-        text = deck(self.netlist, self.cvar, **settings)
+        text = deck(self.netlist, self.cvar, start=self.start or "", **settings)
         result = spice.run(self.folder, name, text, self.header, 10)
         self.seconds += result["seconds"]
+        if self.start is None:
+            self.start = nodeset(operating_point(result["log"]))
         return read_wrdata(os.path.join(self.folder, "out.txt"))
 
     def edges(self, data, name):
         return crossings(data["time"], data[name], self.vdd / 2, "rise")
 
-    def charge(self, name, lag, step=COARSE_STEP):
-        """Pin offset and net charge into vctrl a cycle, fb lagging by lag at the source."""
-        stop = REF_START + (max(CHARGE_CYCLES) + 1) * T_REF
+    def charge(self, name, lag, step=COARSE_STEP, cycles=CHARGE_CYCLES):
+        """Pin offset and net charge into vctrl a cycle over cycles, fb lagging by lag at the
+        source; the run ends after the last of them."""
+        stop = REF_START + (max(cycles) + 1) * T_REF
         data = self.run(name, stop=stop, ref=clock(REF_START), fb=clock(REF_START + lag),
                         vforce=VCTRL_CENTRE, rforce="1m", step=step)
         ref, fb = self.edges(data, "v(ref)"), self.edges(data, "v(fb)")
-        if len(ref) <= max(CHARGE_CYCLES) or len(fb) <= max(CHARGE_CYCLES):
+        if len(ref) <= max(cycles) or len(fb) <= max(cycles):
             raise MeasurementError(f"{name}: {len(ref)} ref and {len(fb)} fb edges")
-        offsets = [fb[np.argmin(np.abs(fb - ref[k]))] - ref[k] for k in CHARGE_CYCLES]
-        charges = cycle_charges(data["time"], data["i(vfs)"], ref, CHARGE_CYCLES)
+        offsets = [fb[np.argmin(np.abs(fb - ref[k]))] - ref[k] for k in cycles]
+        charges = cycle_charges(data["time"], data["i(vfs)"], ref, cycles)
         return float(np.mean(offsets)), float(np.mean(charges))
 
     def held_current(self, name, side, vforce):
@@ -253,12 +297,14 @@ class Bench:
         self.r1 = 1 / float(np.median(data["i(vr1m)"]))
         return mean if side == "up" else -mean
 
-    def zero_offset(self):
-        """Offset of zero net charge, from a coarse line and then two points close to it."""
-        coarse = [self.charge(f"coarse_{i}", lag) for i, lag in enumerate(COARSE_OFFSETS)]
+    def zero_offset(self, cycles=CHARGE_CYCLES):
+        """Offset of zero net charge, from a coarse line and then two points close to it,
+        each run's charge averaged over cycles."""
+        coarse = [self.charge(f"coarse_{i}", lag, cycles=cycles)
+                  for i, lag in enumerate(COARSE_OFFSETS)]
         zero, _ = zero_charge_offset(*zip(*coarse))
         self.shift = float(np.mean([pin - lag for (pin, _), lag in zip(coarse, COARSE_OFFSETS)]))
-        fine = [self.charge(f"fine_{i}", zero - self.shift + sign * GAIN_SPAN, FINE_STEP)
+        fine = [self.charge(f"fine_{i}", zero - self.shift + sign * GAIN_SPAN, FINE_STEP, cycles)
                 for i, sign in enumerate((-1, 1))]
         zero, _ = zero_charge_offset(*zip(*fine))
         return zero, coarse, fine
@@ -346,16 +392,22 @@ def main():
                   os.environ["SIGNOFF_NETLIST"], vdd, VARACTOR_PF[corner] * 1e-12)
     figures = {}
 
+    # A mismatch sample is judged on the static phase error alone, and one
+    # cycle a run gives it within 0.01 ps of the two-cycle mean (nominal
+    # devices at typ), so a sample runs only those shorter charge runs.
     say("static phase error")
-    zero, coarse, fine = bench.zero_offset()
+    zero, coarse, fine = bench.zero_offset(SAMPLE_CYCLES if sample else CHARGE_CYCLES)
     figures["static_phase_error_ps"] = zero * 1e12
     for (pin, charge), tag in zip(coarse, ("m40", "0", "p40")):
         figures[f"charge_fc_{tag}"] = charge * 1e15
+    if sample:
+        figures["analysis_s"] = bench.seconds
+        report(figures)
+        return 0
 
-    # A mismatch sample needs only the error, the gain and the matching at 0.6 V.
     say("pump currents")
     currents = {}
-    for v in (VCTRL_CENTRE,) if sample else VCTRL_POINTS:
+    for v in VCTRL_POINTS:
         tag = int(round(v * 100))
         currents[v] = (bench.held_current(f"up_{tag}", "up", v),
                        bench.held_current(f"dn_{tag}", "dn", v))
@@ -368,14 +420,13 @@ def main():
     figures["icp_r1_v"] = icp * bench.r1
     figures["gain_ratio"] = gain_ratio(*zip(*fine), icp)
 
-    if not sample:
-        say("slip flag")
-        lags, widths, flags = bench.slip_sweep()
-        locked = slice(0, SLIP_LOCK_CYCLES)
-        figures["slip_in_lock"] = int(flags[locked].any())
-        figures["lock_pulse_ps"] = float(np.max(widths[locked])) * 1e12
-        figures["slip_threshold_ps"] = slip_threshold(widths[SLIP_LOCK_CYCLES:],
-                                                      flags[SLIP_LOCK_CYCLES:]) * 1e12
+    say("slip flag")
+    lags, widths, flags = bench.slip_sweep()
+    locked = slice(0, SLIP_LOCK_CYCLES)
+    figures["slip_in_lock"] = int(flags[locked].any())
+    figures["lock_pulse_ps"] = float(np.max(widths[locked])) * 1e12
+    figures["slip_threshold_ps"] = slip_threshold(widths[SLIP_LOCK_CYCLES:],
+                                                  flags[SLIP_LOCK_CYCLES:]) * 1e12
 
     figures["analysis_s"] = bench.seconds
 

@@ -144,7 +144,7 @@ The pins of the IP are listed in the following table.
     ["clk_out", "out", "2 GHz, 1 GHz or 500 MHz by out_sel, into 100 fF of clock tree input"],
     ["locked", "out", "Lock declared"],
     ["cal_fail", "out", "A band search was not followed by lock"],
-    ["reg_addr[1:0], reg_wdata[7:0], reg_we", "in", "Register write port, sampled on clk_ref"],
+    ["reg_addr[2:0], reg_wdata[7:0], reg_we", "in", "Register write port, sampled on clk_ref"],
     ["reg_rdata[7:0]", "out", "Register read data, selected by reg_addr"],
     ["vdd", "supply", "1.2 V +/-5 %"],
     ["vss", "supply", "Ground and substrate"],
@@ -178,6 +178,18 @@ The new setting starts 4.8 to 7.4 ns after out_sel reaches the post-divider
 A write to BAND overrides the stored band and starts a relock from it. A
 relock or search request in CTRL starts the same sequences, and clearing
 CTRL.enable turns the loop off.
+
+In fractional mode (MODE.frac_en) the output is fref (NI + F / 2^24), with
+NI 31 or 32 from NINT and F from FRAC0 to FRAC2, anywhere in 3.9 to 4.1 GHz
+in steps of 7.5 Hz. A write of FRAC2 commits F and NI together. A MASH 1-1-1
+modulator sets the fractional divider's ratio every division, and a change
+of frac_en relocks the loop. The loop acquires with the integer pump current
+and filter and switches to its narrow settings 250 reference cycles after it
+closes. With MODE.ssc_en the word sweeps down by 0.25 % (0.5 % with
+MODE.spread) in a triangle at 30.5 kHz, and the search runs at the sweep's
+centre. The fractional divider and the pump's and filter's fractional
+settings are not built on transistors yet, so the mode's figures come from
+the loop model with those blocks at the plan's values (section 6).
 
 5 Performance
 -------------

@@ -26,6 +26,7 @@ CORNERS = ("typ", "slow", "fast")
 CONFIGURATIONS = {
     "lugtank": ("signoff/lugtank.limits.toml", "signoff/lugtank.toml"),
     "bank":    ("signoff/bank.limits.toml", "signoff/bank.toml"),
+    "frac":    ("signoff/frac.toml",),
 }
 
 # ------------------------------------------------------------------------------
@@ -41,19 +42,21 @@ SOURCES = {
     "budget": "model estimate",
     "bank":   "extracted bank",
     "postdiv": "schematic",
+    "startup": "schematic, extracted bank (start-up run from enable)",
+    "frac":   "model, fitted to block runs on the schematic and the extracted bank; the "
+              "fractional blocks at the plan's values",
+    "frac_logic": "RTL against the model",
 }
 
 # Figures of a bench that come from one of its runs rather than another
 FIGURE_SOURCES = {
+    "frac.jitter_ps": "model estimate, the fractional blocks at the plan's values",
     "loop.power_mw": "schematic, extracted bank (ten-cycle run, every block on transistors)",
     "loop.locked":   "schematic, extracted bank (settling run with a fitted phase-domain "
                      "oscillator, and the ten-cycle run on transistors)",
     "model.vmon_low_v":            "schematic (vmon block run of the model bench)",
     "model.vmon_high_v":           "schematic (vmon block run of the model bench)",
     "model.vmon_high_headroom_v":  "schematic (vmon block run of the model bench)",
-    "model.amplitude_settle_us":   "schematic, extracted bank (start-up run of the model bench)",
-    "model.amplitude_boost_step_pct": "schematic, extracted bank (start-up run of the model "
-                                      "bench)",
 }
 
 

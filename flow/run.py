@@ -20,7 +20,7 @@ FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 PLATFORM  = "ihp-sg13g2"
 DESIGN    = "pll_ctrl"
 VARIANT   = "base"
-NUM_CORES = 4
+NUM_CORES = int(os.environ.get("NUM_CORES", "4"))
 CORNERS   = ("slow", "fast")
 
 # Routing DRC and antenna figures of detailed routing

@@ -224,7 +224,7 @@ class EventLoop:
         if phase >= delay:
             self.remaining = tank * (phase - delay)
         else:
-            self.remaining = params.n_div - tank * (delay - phase)
+            self.remaining = self._division(phase) - tank * (delay - phase)
             if phase >= 0:
                 self.pending.append(phase)
             else:
@@ -290,7 +290,7 @@ class EventLoop:
             event(when)
 
         for since in (self.up_since, self.dn_since):
-            if since is not None and stop - since > params.slip_threshold:
+            if since is not None and stop - since > self._slip_threshold():
                 self._slip = True
         self.time = stop
         frequency = 0.0
@@ -346,9 +346,12 @@ class EventLoop:
         for side, since in enumerate((self.up_since, self.dn_since)):
             width = when - since
             self._ended[side] += width
-            if width > self.params.slip_threshold:
+            if width > self._slip_threshold():
                 self._slip = True
         self.up_since = self.dn_since = self.reset_at = None
+
+    def _slip_threshold(self):
+        return self.params.slip_threshold
 
     def _pushing(self):
         return self.params.amp_pushing if self.params.has_startup else 0.0
@@ -375,16 +378,7 @@ class EventLoop:
         if span <= 0:
             return stop
         params = self.params
-        vctrl = self.vctrl
-        current = 0.0
-        if self.pump_on:
-            if self.up_since is not None:
-                current += params.icp_up(vctrl)
-            if self.dn_since is not None:
-                current -= params.icp_dn(vctrl)
-        stretch = _Stretch(vctrl, self.c1, current, params.c2 + params.cvar(self.band, vctrl),
-                           params.r1, params.c1, params.tuning(self.band), self.ratio,
-                           self.amplitude, self.amp_tau, self._pushing(), self.amp_target)
+        stretch = self._stretch()
         end = stop
         if not self.hold:
             rate = stretch.rate()
@@ -396,12 +390,31 @@ class EventLoop:
             if cycles >= self.remaining:
                 span = stretch.solve(self.remaining, span)
                 self._move(stretch, span, self.now + span)
-                self.pending.append(self.now + params.divider_delay)
-                self.remaining = float(params.n_div)
+                edge = self.now + params.divider_delay
+                self.pending.append(edge)
+                self.remaining = self._division(edge)
                 return self.now
             self.remaining -= cycles
         self._move(stretch, span, end)
         return end
+
+    def _stretch(self):
+        """Filter and tank from now on, with the pump current that flows now."""
+        params = self.params
+        vctrl = self.vctrl
+        current = 0.0
+        if self.pump_on:
+            if self.up_since is not None:
+                current += params.icp_up(vctrl)
+            if self.dn_since is not None:
+                current -= params.icp_dn(vctrl)
+        return _Stretch(vctrl, self.c1, current, params.c2 + params.cvar(self.band, vctrl),
+                        params.r1, params.c1, params.tuning(self.band), self.ratio,
+                        self.amplitude, self.amp_tau, self._pushing(), self.amp_target)
+
+    def _division(self, edge):
+        """Tank cycles of the division that starts with the fb edge at edge."""
+        return float(self.params.n_div)
 
     def _move(self, stretch, span, end):
         if not self.hold:

@@ -40,10 +40,10 @@ class _Run:
         self.refs = []
         self.fbs = []
 
-    def step(self, band, enable=1, hold=1, pump_en=0, div_rst=0, amp_fast=0):
+    def step(self, band, enable=1, hold=1, pump_en=0, div_rst=0, amp_fast=0, **inputs):
         start = self.loop.time
         out = self.loop.cycle(enable=enable, band=band, hold=hold, pump_en=pump_en,
-                              div_rst=div_rst, amp_fast=amp_fast)
+                              div_rst=div_rst, amp_fast=amp_fast, **inputs)
         self.refs.append(start)
         self.fbs.extend(start + edge for edge in out.fb_edges)
         return out
@@ -79,30 +79,32 @@ def _count(cycles, period):
             + sum(edge < half for edge in last.fb_edges))
 
 
-def search(params, fb_phase=0.0, threshold=THRESHOLD):
+def search(params, fb_phase=0.0, threshold=THRESHOLD, loop=None, **inputs):
     """Bias start, fb running check and the four trials on the event loop, with
-    amp_fast high from the rise of enable, as the controller drives it."""
-    run = _Run(EventLoop(params, fb_phase=fb_phase))
+    amp_fast high from the rise of enable, as the controller drives it. A loop
+    given here (fresh, not yet enabled) replaces the default one, and further
+    inputs are held on it through every cycle."""
+    run = _Run(EventLoop(params, fb_phase=fb_phase) if loop is None else loop)
 
     # bias start and fb running
     recent = []
     while sum(recent[-START_COUNTS:]) < START_COUNTS or len(recent) < START_COUNTS:
         if len(recent) >= START_LIMIT:
             raise ModelError(f"fb did not run {START_COUNTS} counts within {START_LIMIT} cycles")
-        recent.append(len(run.step(FIRST_TRIAL, amp_fast=1).fb_edges))
+        recent.append(len(run.step(FIRST_TRIAL, amp_fast=1, **inputs).fb_edges))
 
     # trials from the MSB down
     code, trials = 0, []
     for bit in (3, 2, 1, 0):
         trial = code | (1 << bit)
-        run.step(trial, div_rst=1, amp_fast=1)
+        run.step(trial, div_rst=1, amp_fast=1, **inputs)
 
         # window from the falling clk_ref edge of the last wait cycle
-        window = [run.step(trial, amp_fast=1) for _ in range(WAIT_CYCLES)][-1:]
-        window += [run.step(trial, amp_fast=1) for _ in range(COUNT_CYCLES)]
+        window = [run.step(trial, amp_fast=1, **inputs) for _ in range(WAIT_CYCLES)][-1:]
+        window += [run.step(trial, amp_fast=1, **inputs) for _ in range(COUNT_CYCLES)]
         count = _count(window, params.period)
         for _ in range(SYNC_CYCLES):
-            run.step(trial, amp_fast=1)
+            run.step(trial, amp_fast=1, **inputs)
         trials.append((trial, count))
         if count >= threshold:
             code = trial

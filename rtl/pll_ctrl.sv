@@ -6,6 +6,7 @@ module pll_ctrl (
     input  logic       clk_ref,
     input  logic       rst_n,
     input  logic       fb,
+    input  logic       fbf,
 
     output logic       enable,
     output logic       amp_fast,
@@ -15,6 +16,14 @@ module pll_ctrl (
     output logic       div_rst,
     output logic [1:0] out_sel,
 
+    output logic       frac_en,
+    output logic [3:0] ratio,
+    output logic       cp_eighth,
+    output logic       cp_offset,
+    output logic       lf_r1x,
+    output logic       lf_c1x,
+    output logic       lf_r3,
+
     input  logic       vlow,
     input  logic       vhigh,
     input  logic       slip,
@@ -23,7 +32,7 @@ module pll_ctrl (
     output logic       locked,
     output logic       cal_fail,
 
-    input  logic [1:0] reg_addr,
+    input  logic [2:0] reg_addr,
     input  logic [7:0] reg_wdata,
     input  logic       reg_we,
     output logic [7:0] reg_rdata
@@ -62,13 +71,18 @@ module pll_ctrl (
     // --------------------------------------------------------------------------
     // Registers
     // --------------------------------------------------------------------------
-    logic       ctrl_enable;
-    logic       relock_request;
-    logic       search_request;
-    logic       band_write;
-    logic [3:0] band_wdata;
-    logic       searching;
-    logic [3:0] stored;
+    logic        ctrl_enable;
+    logic        relock_request;
+    logic        search_request;
+    logic        band_write;
+    logic [3:0]  band_wdata;
+    logic        searching;
+    logic [3:0]  stored;
+    logic        frac_mode;
+    logic        ssc_en;
+    logic        spread;
+    logic [29:0] committed;
+    logic        profile_write;
 
     pll_regs u_regs (
         .clk            (clk_ref),
@@ -86,7 +100,12 @@ module pll_ctrl (
         .search_request (search_request),
         .band_write     (band_write),
         .band_wdata     (band_wdata),
-        .out_sel        (out_sel)
+        .out_sel        (out_sel),
+        .frac_mode      (frac_mode),
+        .ssc_en         (ssc_en),
+        .spread         (spread),
+        .committed      (committed),
+        .profile_write  (profile_write)
     );
 
     // --------------------------------------------------------------------------
@@ -100,6 +119,8 @@ module pll_ctrl (
     logic       early;
     logic       railed;
     logic       timeout;
+    logic       narrow;
+    logic       narrow_retimed;
 
     pll_seq u_seq (
         .clk            (clk_ref),
@@ -117,6 +138,7 @@ module pll_ctrl (
         .early          (early),
         .railed         (railed),
         .timeout        (timeout),
+        .frac_mode      (frac_mode),
         .enable         (enable),
         .amp_fast       (amp_fast),
         .hold           (hold),
@@ -126,7 +148,10 @@ module pll_ctrl (
         .searching      (searching),
         .stored         (stored),
         .band           (band),
-        .cal_fail       (cal_fail)
+        .cal_fail       (cal_fail),
+        .frac_en        (frac_en),
+        .narrow         (narrow),
+        .narrow_retimed (narrow_retimed)
     );
 
     pll_search u_search (
@@ -154,5 +179,36 @@ module pll_ctrl (
         .timeout  (timeout),
         .slip_clr (slip_clr)
     );
+
+    // --------------------------------------------------------------------------
+    // Fractional divider control
+    // --------------------------------------------------------------------------
+    logic [29:0] word;
+
+    pll_ssc u_ssc (
+        .clk       (clk_ref),
+        .rst_n     (ref_rst_n),
+        .committed (committed),
+        .enable    (ssc_en),
+        .wide      (spread),
+        .run       (narrow),
+        .changed   (profile_write),
+        .word      (word)
+    );
+
+    pll_dsm u_dsm (
+        .clk_ref   (clk_ref),
+        .ref_rst_n (ref_rst_n),
+        .rst_n     (rst_n),
+        .fbf       (fbf),
+        .word      (word),
+        .ratio     (ratio)
+    );
+
+    assign cp_offset = frac_en;
+    assign cp_eighth = narrow_retimed;
+    assign lf_r1x    = narrow_retimed;
+    assign lf_c1x    = narrow_retimed;
+    assign lf_r3     = narrow_retimed;
 
 endmodule

@@ -22,6 +22,7 @@ module pll_seq (
     input  logic       early,
     input  logic       railed,
     input  logic       timeout,
+    input  logic       frac_mode,
 
     // controls
     output logic       enable,
@@ -33,14 +34,18 @@ module pll_seq (
     output logic       searching,
     output logic [3:0] stored,
     output logic [3:0] band,
-    output logic       cal_fail
+    output logic       cal_fail,
+    output logic       frac_en,
+    output logic       narrow,
+    output logic       narrow_retimed
 );
 
     // --------------------------------------------------------------------------
     // States and limits
     // --------------------------------------------------------------------------
-    localparam int START_COUNTS = 8;
-    localparam int HOLD_CYCLES  = 13;      // 0.1 us
+    localparam int START_COUNTS  = 8;
+    localparam int HOLD_CYCLES   = 13;     // 0.1 us
+    localparam int NARROW_CYCLES = 250;    // 2 us from loop closure
 
     typedef enum logic [2:0] {
         OFF,
@@ -59,6 +64,7 @@ module pll_seq (
     logic       from_search;
     logic       override;
     logic       starting;
+    logic [7:0] closed;
 
     // a relock that ends early or railed counts as failed
     assign failure = (lost && early) || (railed && !from_search);
@@ -189,5 +195,35 @@ module pll_seq (
         end
 
     assign band = searching ? search_trial : stored;
+
+    // --------------------------------------------------------------------------
+    // Fractional mode and narrow loop settings
+    // --------------------------------------------------------------------------
+    // frac_en follows MODE one cycle late, so it moves on the edge where the
+    // relock that its write requests raises hold. The narrow settings come in
+    // by count from loop closure, not at the lock flag, and drop as soon as
+    // the loop stops running closed.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            frac_en <= 1'b0;
+            closed  <= '0;
+            narrow  <= 1'b0;
+        end else begin
+            frac_en <= frac_mode;
+            if (state_next != TRACK || !frac_en) begin
+                closed <= '0;
+                narrow <= 1'b0;
+            end else if (closed == 8'(NARROW_CYCLES)) begin
+                narrow <= 1'b1;
+            end else begin
+                closed <= closed + 8'd1;
+            end
+        end
+
+    // The switches move 4 ns after the reference edge, where no pump current
+    // flows in either setting.
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) narrow_retimed <= 1'b0;
+        else        narrow_retimed <= narrow;
 
 endmodule

@@ -11,8 +11,9 @@ from loop_trace import value_of
 
 PERIOD_PS = 8000
 OUTPUTS = ("enable", "amp_fast", "band", "hold", "pump_en", "div_rst", "out_sel",
-           "slip_clr", "locked", "cal_fail", "reg_rdata")
-OUTPUT_WIDTHS = {"band": 4, "out_sel": 2, "reg_rdata": 8}
+           "slip_clr", "locked", "cal_fail", "reg_rdata", "frac_en", "ratio", "cp_eighth",
+           "cp_offset", "lf_r1x", "lf_c1x", "lf_r3")
+OUTPUT_WIDTHS = {"band": 4, "out_sel": 2, "reg_rdata": 8, "ratio": 4}
 VMON_LEAD_PS = 1           # vmon changes this long before the next rising edge
 SLIP_DELAY_PS = 1000       # a long pump pulse is flagged 1 ns after it starts
 

@@ -46,7 +46,8 @@ WINDOW_CYCLES  = 32
 LOCK_WINDOWS   = 8
 
 RESET_VALUES = {"enable": 0, "amp_fast": 0, "band": 8, "hold": 1, "pump_en": 0, "div_rst": 0,
-                "out_sel": 3, "slip_clr": 1, "locked": 0, "cal_fail": 0}
+                "out_sel": 3, "slip_clr": 1, "locked": 0, "cal_fail": 0, "frac_en": 0,
+                "ratio": 4, "cp_eighth": 0, "cp_offset": 0, "lf_r1x": 0, "lf_c1x": 0, "lf_r3": 0}
 
 ADDRESS_CTRL, ADDRESS_STATUS, ADDRESS_BAND = 0, 1, 2
 CTRL_ENABLE, CTRL_RELOCK, CTRL_SEARCH = 0x01, 0x02, 0x04
@@ -137,7 +138,7 @@ class Loop(EventLoop):
 async def power_up(dut, params, fb_phase=0.0, observer=None):
     Clock(dut.clk_ref, 8, unit="ns").start()
     dut.rst_n.value = 0
-    for name in ("fb", "slip", "vlow", "vhigh", "reg_addr", "reg_wdata", "reg_we"):
+    for name in ("fb", "fbf", "slip", "vlow", "vhigh", "reg_addr", "reg_wdata", "reg_we"):
         getattr(dut, name).value = 0
     driver = ClosedLoop(dut, Loop(params, fb_phase=fb_phase), params)
     if observer is not None:

@@ -21,10 +21,10 @@ PUSHING  = -200e6       # Hz over the swing's relative deviation
 # Start-up from enable
 # ------------------------------------------------------------------------------
 
-def startup_wave(swing, pushing=PUSHING, step=2e-12):
+def startup_wave(swing, pushing=PUSHING, step=2e-12, fall=parts.STARTUP_FALL):
     """Time and tank of a start-up run whose half swing follows swing(t), with the
     frequency pushed by the swing's deviation from BOOSTED."""
-    time = np.arange(0, parts.STARTUP_FALL + parts.STARTUP_AFTER, step)
+    time = np.arange(0, fall + parts.STARTUP_AFTER, step)
     amplitude = swing(time)
     frequency = CARRIER + pushing * (amplitude / BOOSTED - 1)
     phase = 2 * math.pi * np.concatenate(
@@ -32,13 +32,13 @@ def startup_wave(swing, pushing=PUSHING, step=2e-12):
     return time, amplitude * np.sin(phase)
 
 
-def boosted_swing(kick, tau=TAU_FAST, level=BOOSTED):
+def boosted_swing(kick, tau=TAU_FAST, level=BOOSTED, fall=parts.STARTUP_FALL):
     """Zero until enable, rising exponentially to level, and moved by kick times level
     once amp_fast falls."""
     def swing(time):
         rising = level * (1 - np.exp(-(time - parts.STARTUP_ENABLE) / tau))
         rising = np.where(time > parts.STARTUP_ENABLE, rising, 0.0)
-        return np.where(time > parts.STARTUP_FALL, level * (1 + kick), rising)
+        return np.where(time > fall, level * (1 + kick), rising)
     return swing
 
 
@@ -51,6 +51,18 @@ def test_start_up_settles_at_the_boosted_rest_with_the_fitted_time_constant():
     assert found["boosted"] == pytest.approx(BOOSTED, rel=1e-3)
     assert found["after"] == pytest.approx(0.485, rel=1e-3)
     assert found["start"] == pytest.approx(BOOSTED / 0.51 - 1, abs=1e-3)
+
+
+def test_start_up_reads_the_boosted_rest_before_the_fall_it_is_given():
+    fall = 0.2e-6
+    time, tank = startup_wave(boosted_swing(-0.03, fall=fall), fall=fall)
+    found = parts.startup_figures(time, tank, 0.51, fall)
+    assert found["settle"] == pytest.approx(TAU_FAST * math.log(50), abs=0.5e-9)
+    assert found["after"] == pytest.approx(0.485, rel=1e-3)
+    assert found["step"] == pytest.approx(-0.03, abs=1e-3)
+    # read at the default fall, the run is too short
+    with pytest.raises(MeasurementError):
+        parts.startup_figures(time, tank, 0.51)
 
 
 @pytest.mark.parametrize("kick, rest, step", [
@@ -171,6 +183,9 @@ def test_table_gives_offset_transconductances_and_capacitance(tmp_path, table_ru
             pytest.approx(balanced(level) / narrow_gm(level), rel=1e-6)
     offset = parts.rest_offset(str(tmp_path), "h", 0.45, 27.0)
     assert offset == pytest.approx(-0.810e-3, abs=0.001e-3)
+    # both transconductors together cancel 0.4 uA at 4.5 mS
+    assert parts.boost_offset(str(tmp_path), "h", 0.45, 27.0) == \
+        pytest.approx(0.4e-6 / 4.5e-3, rel=1e-6)
 
 
 def test_table_runs_once_for_each_header_and_temperature(tmp_path, table_runs):
@@ -220,8 +235,8 @@ def test_a_level_outside_the_sweep_is_refused(tmp_path, table_runs):
 
 def hand_table(monkeypatch, gm=(3e-6, 4e-6, 5e-6)):
     table = {"level": np.array([0.3, 0.5, 0.7]), "balanced": np.array([-1e-9, -2e-9, -3e-9]),
-             "gm": np.array(gm), "gm_boost": np.array([3e-3, 4e-3, 5e-3]),
-             "capacitance": 6e-11}
+             "gm": np.array(gm), "boosted": np.array([1e-6, 2e-6, 3e-6]),
+             "gm_boost": np.array([3e-3, 4e-3, 5e-3]) * np.sign(gm), "capacitance": 6e-11}
     calls = []
 
     def fake_table(folder, header, temperature=None):
@@ -237,6 +252,13 @@ def test_rest_offset_refuses_a_transconductor_without_gain(monkeypatch):
     assert parts.rest_offset("f", "h", 0.3) == pytest.approx(-1e-9 / 3e-6)
     with pytest.raises(MeasurementError, match="no gain"):
         parts.rest_offset("f", "h", 0.5)
+
+
+def test_boost_offset_refuses_a_transconductor_without_gain(monkeypatch):
+    hand_table(monkeypatch, gm=(3e-6, 0.0, -1e-6))
+    assert parts.boost_offset("f", "h", 0.3) == pytest.approx(1e-6 / 3e-3)
+    with pytest.raises(MeasurementError, match="no gain"):
+        parts.boost_offset("f", "h", 0.7)
 
 
 # ------------------------------------------------------------------------------
@@ -296,15 +318,9 @@ def test_transconductor_deck_writes_four_sweeps_and_echoes_the_capacitance(monke
 # Model amplitude state
 # ------------------------------------------------------------------------------
 
-def test_amplitude_state_gives_the_model_its_amplitude_state(monkeypatch):
-    time, tank = startup_wave(boosted_swing(-0.03))
-    gains = []
-
-    def fake_gains(folder, header, level, slope, temperature=None):
-        gains.append((level, slope))
-        return {"tau_narrow": 7.5e-6}
-
-    # the plant comes from two runs 3 mV either side of the found level
+def small_signal(monkeypatch, narrow=-0.4e-3, boost=0.1e-3, enable=0.34):
+    """amplitude_gains on a plant of -1.8 V/V in error and 6 V/V in swing about a rest
+    of 0.51 V at 0.4420 V, with the offsets and enable level given."""
     levels = []
 
     def fake_once(folder, header, code, vctrl, capacitance, warm, temperature, level):
@@ -313,24 +329,107 @@ def test_amplitude_state_gives_the_model_its_amplitude_state(monkeypatch):
         return {"error": -1.8 * (level - 0.4420), "amplitude": swing,
                 "f": 4.0e9 + PUSHING * (swing / 0.51 - 1)}
 
+    def fake_gains(folder, header, level, slope, temperature=None):
+        assert level == 0.4420 and slope == pytest.approx(-1.8)
+        return {"tau_narrow": 7.5e-6, "tau_boost": TAU_FAST}
+
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     monkeypatch.setattr(loop, "regulation_gains", fake_gains)
     monkeypatch.setattr(loop, "oscillator_once", fake_once)
+    monkeypatch.setattr(loop, "rest_offset", lambda folder, header, level: narrow)
+    monkeypatch.setattr(loop, "boost_offset", lambda folder, header, level: boost)
+    monkeypatch.setattr(loop, "enable_gate", lambda folder, header, vdd: enable)
     monkeypatch.setattr(loop.spice, "prepare", lambda folder: folder)
     blocks = {"start": {"bias": 0.1e-6},
               "centres": {parts.STARTUP_BAND: {"amplitude": 0.51, "tail_gate": 0.4420,
                                                "slope": -1.0, "state": {}}}}
-    found = loop.amplitude_state(blocks, (time, tank, 600.0),
-                                 loop.amplitude_gains("f", "h", blocks))
+    return blocks, loop.amplitude_gains("f", "h", blocks), levels
+
+
+def test_amplitude_gains_from_the_plant_and_the_transconductors(monkeypatch):
+    _, gains, levels = small_signal(monkeypatch)
     assert levels == pytest.approx([0.4450, 0.4390])
-    assert gains[0][0] == 0.4420 and gains[0][1] == pytest.approx(-1.8)
-    assert found["growth"] == pytest.approx(TAU_FAST * math.log(50), abs=0.5e-9)
-    assert found["bias_start"] == pytest.approx(0.1e-6 + found["growth"])
-    assert found["amp_start"] == pytest.approx(BOOSTED / 0.51 - 1, abs=1e-3)
-    assert found["amp_tau_fast"] == pytest.approx(TAU_FAST, rel=0.02)
-    assert found["amp_tau_narrow"] == 7.5e-6
-    assert found["amp_pushing"] == pytest.approx(PUSHING, rel=0.02)
-    assert found["found"]["step"] == pytest.approx(-0.03, abs=1e-3)
-    assert found["startup_seconds"] == 600.0
+    assert gains["amp_tau_fast"] == TAU_FAST and gains["amp_tau_narrow"] == 7.5e-6
+    assert gains["amp_pushing"] == pytest.approx(PUSHING, rel=1e-6)
+    assert gains["swing_slope"] == pytest.approx(6.0)
+    # 0.5 mV of narrow error at the boosted rest, 6 / 1.8 V of swing a volt of error
+    assert gains["amp_start"] == pytest.approx(0.5e-3 * 6.0 / 1.8 / 0.51, rel=1e-6)
+    assert (gains["rest_gate"], gains["enable_gate"]) == (0.4420, 0.34)
+
+
+def test_the_boosted_rest_follows_the_sign_of_the_offsets(monkeypatch):
+    _, gains, _ = small_signal(monkeypatch, narrow=0.1e-3, boost=-0.4e-3)
+    assert gains["amp_start"] == pytest.approx(-0.5e-3 * 6.0 / 1.8 / 0.51, rel=1e-6)
+
+
+def test_amplitude_state_from_a_swing_out_of_reach_at_enable(monkeypatch):
+    blocks, gains, _ = small_signal(monkeypatch, enable=0.34)
+    found = loop.amplitude_state(blocks, gains)
+    # 6 V/V over 102 mV is more than the whole swing, which starts from zero
+    assert found["enable_deviation"] == pytest.approx(6.0 * (0.34 - 0.4420) / 0.51)
+    assert found["growth"] == pytest.approx(TAU_FAST * math.log(50))
+    assert found["bias_start"] == pytest.approx(0.1e-6 + TAU_FAST * math.log(50))
+    assert found["amp_start"] == gains["amp_start"]
+    assert (found["amp_tau_fast"], found["amp_tau_narrow"]) == (TAU_FAST, 7.5e-6)
+    assert found["amp_pushing"] == gains["amp_pushing"]
+
+
+@pytest.mark.parametrize("enable, deviation", [(0.43, -0.1412), (0.45, 0.0941)])
+def test_amplitude_state_from_a_gate_near_its_rest_at_enable(monkeypatch, enable, deviation):
+    blocks, gains, _ = small_signal(monkeypatch, enable=enable)
+    found = loop.amplitude_state(blocks, gains)
+    assert found["enable_deviation"] == pytest.approx(deviation, abs=1e-4)
+    assert found["growth"] == pytest.approx(TAU_FAST * math.log(abs(deviation) / 0.02),
+                                            rel=1e-3)
+
+
+def test_boosted_settling_of_known_starts():
+    assert loop.boosted_settling(10e-9, -0.2) == pytest.approx(10e-9 * math.log(10))
+    assert loop.boosted_settling(10e-9, 0.2) == pytest.approx(10e-9 * math.log(10))
+    assert loop.boosted_settling(10e-9, -3.0) == pytest.approx(10e-9 * math.log(50))
+    assert loop.boosted_settling(10e-9, 0.015) == 0.0
+
+
+# ------------------------------------------------------------------------------
+# Tail gate at enable
+# ------------------------------------------------------------------------------
+
+def enable_record(level=0.342, rise=parts.STARTUP_ENABLE, stop=6.05e-9):
+    time = np.arange(0, stop, 5e-12)
+    enabled = np.clip((time - rise) / 50e-12, 0, 1)
+    shared = level * (1 - np.exp(-np.clip(time - rise, 0, None) / 0.1e-9))
+    return {"time": time, "v(vcoen)": 1.2 * enabled, f"v({parts.TAIL_GATE})": shared}
+
+
+def test_enable_gate_reads_the_shared_level_after_enable():
+    assert parts.enable_gate_level(enable_record(), 1.2) == pytest.approx(0.342, rel=1e-4)
+    late = enable_record(rise=2.5e-9, stop=6.55e-9)
+    assert parts.enable_gate_level(late, 1.2) == pytest.approx(0.342, rel=1e-4)
+
+
+def test_enable_gate_of_a_bad_run_fails():
+    record = enable_record()
+    record["v(vcoen)"] = np.zeros_like(record["time"])
+    with pytest.raises(MeasurementError, match="enable edges"):
+        parts.enable_gate_level(record, 1.2)
+    with pytest.raises(MeasurementError, match="ends before"):
+        parts.enable_gate_level(enable_record(stop=5.4e-9), 1.2)
+    with pytest.raises(MeasurementError, match="tail gate"):
+        parts.enable_gate_level(enable_record(level=-0.01), 1.2)
+
+
+def test_enable_gate_deck_holds_amp_fast_low_and_enables_the_vco_alone(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    deck = parts.enable_gate_deck()
+    (vco,) = [line for line in deck.splitlines() if line.startswith("xvco ")]
+    assert vco.split()[9:11] == ["vcoen", "amp_fast"]
+    assert "vamp_fast amp_fast_drv 0 0" in deck and "venable enable_drv 0 {vdd}" in deck
+    assert f"vvcoen vcoen_drv 0 pwl(0 0 {parts.STARTUP_ENABLE:.4e} 0" in deck
+    assert f"{parts.TAIL_GATE} 0" not in deck
+    # the vco's enable crosses mid-supply up to 0.2 ns after its source rises
+    (tran,) = [line for line in deck.splitlines() if line.startswith("tran ")]
+    stop = parts.spice_number(tran.split()[2])
+    assert stop > parts.STARTUP_ENABLE + 0.25e-9 + parts.ENABLE_READ[1]
 
 
 # ------------------------------------------------------------------------------

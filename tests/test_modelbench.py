@@ -134,6 +134,38 @@ def test_pulse_width_of_two_pulses_fails():
         loop.pulse_width(time, high, 0.6, True, 1e-9, 5e-9)
 
 
+def reset_record(stop):
+    """up (upb low) and dn pulses at each reference edge, the first edge's longer."""
+    time = np.arange(0, stop, 1e-12)
+    upb, dn = np.full_like(time, 1.2), np.zeros_like(time)
+    for edge in range(int((stop - loop.PUMP_START) / loop.T_REF) + 1):
+        at = loop.PUMP_START + edge * loop.T_REF
+        up_width, dn_width = (220e-12, 210e-12) if edge == 0 else (200e-12, 189e-12)
+        upb[(time > at) & (time < at + up_width)] = 0.0
+        dn[(time > at) & (time < at + dn_width)] = 1.2
+    return {"time": time, "v(upb)": upb, "v(dn)": dn}
+
+
+def test_reset_run_reads_the_pulses_after_the_first_edge(monkeypatch, tmp_path):
+    decks = []
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f".subckt pfd {PFD_PORTS} slip slip_clr vdd vss\n.ends pfd\n")
+
+    def fake_run(folder, name, deck, header, minutes):
+        decks.append(deck)
+        return {"seconds": 2.0}
+
+    stop = loop.PUMP_START + (loop.PUMP_EDGE + 0.5) * loop.T_REF
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setattr(loop.spice, "run", fake_run)
+    monkeypatch.setattr(loop, "read_wrdata", lambda path: reset_record(stop))
+    found = loop.reset_run("folder", "header", 1.2)
+    assert loop.PUMP_EDGE >= 1
+    assert found["up"] == pytest.approx(200e-12, abs=2e-12)
+    assert found["dn"] == pytest.approx(189e-12, abs=2e-12)
+    assert f"tran 2p {stop:.6e} 0 10p" in decks[0]
+
+
 def sweep(points, low, high, rising=True):
     vctrl = np.linspace(0.1, 1.1, points)
     if not rising:
@@ -307,8 +339,7 @@ def blocks():
         "vmon": {"low": 0.33, "high": 0.87},
         "start": {"vhold": 0.6, "bias": 0.1e-6, "growth": 0.12e-6, "bias_start": 0.22e-6,
                   "amp_start": -0.03, "amp_tau_fast": 35e-9, "amp_tau_narrow": 7.5e-6,
-                  "amp_pushing": -180e6, "startup_seconds": 300.0,
-                  "found": {"settle": 0.12e-6, "step": 0.011, "kick": 0.002, "rested": 0.009}},
+                  "amp_pushing": -180e6, "enable_gate": 0.342, "enable_deviation": -0.8},
         "divider": {"delay": 0.70e-9, "restart_edges": 4,
                     "delays": {"div8": 0.35e-9, "div2tspc": 0.18e-9, "cml2cmos": 0.13e-9,
                                "div2cml": 0.04e-9}},
@@ -422,13 +453,17 @@ def test_block_figures_of_the_pump_gain_vmon_and_drifted_bands():
     assert "vlock_v_b12" not in loop.block_figures(found, params)
 
 
-def test_block_figures_of_the_start_up():
+def test_block_figures_of_the_amplitude_state():
     found = blocks()
-    figures = loop.block_figures(found, loop.loop_parameters("typ", 1.2, found))
+    params = loop.loop_parameters("typ", 1.2, found)
+    assert "amplitude state from the small-signal loop" in params.notes
+    figures = loop.block_figures(found, params)
     assert figures["bias_start_ns"] == pytest.approx(220)
-    assert figures["amplitude_settle_us"] == pytest.approx(0.12)
-    assert figures["amplitude_boost_step_pct"] == pytest.approx(1.1)
-    assert figures["startup_run_minutes"] == pytest.approx(5)
+    assert figures["amp_settle_us"] == pytest.approx(0.12)
+    assert figures["amp_enable_gate_v"] == pytest.approx(0.342)
+    assert figures["amp_enable_pct"] == pytest.approx(-80)
+    # the start-up rows belong to the start-up bench
+    assert "amplitude_settle_us" not in figures and "amplitude_boost_step_pct" not in figures
     assert figures["amp_start_pct"] == pytest.approx(-3)
     assert figures["amp_tau_fast_ns"] == pytest.approx(35)
     assert figures["amp_tau_narrow_us"] == pytest.approx(7.5)

@@ -274,6 +274,16 @@ def test_the_start_up_deck_enables_the_vco_with_amp_fast_until_the_fall(monkeypa
     assert not [line for line in lines if "xvco.nbias" in line]
 
 
+def test_the_start_up_deck_ends_after_the_fall_it_is_given(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    fall = 0.15e-6
+    deck = parts.startup_deck(parts.STARTUP_BAND, 0.6, fall)
+    (boost,) = [line for line in element_lines(deck) if line.startswith("vamp_fast ")]
+    assert f"{fall:.4e} {{vdd}} {fall + 50e-12:.4e} 0)" in boost
+    assert f"{parts.STARTUP_FALL:.4e}" not in deck
+    assert f"tran 2p {fall + parts.STARTUP_AFTER:.4e} 0 " in deck
+
+
 # ------------------------------------------------------------------------------
 # Loop error
 # ------------------------------------------------------------------------------

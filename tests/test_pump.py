@@ -215,3 +215,145 @@ def test_bench_refuses_to_run_outside_signoff():
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert " = " not in result.stdout
+
+
+# ------------------------------------------------------------------------------
+# Corner and mismatch sample
+# ------------------------------------------------------------------------------
+
+def charge_run(lag, stop, offset=4e-12, current=150e-6, step=1e-12):
+    """ref and fb clocks with fb lag behind ref, and a pump current pulse at each ref edge
+    whose charge is current times (lag - offset)."""
+    time = np.arange(0, stop, step)
+    ref = 1.2 * (((time - pump.REF_START) % PERIOD < PERIOD / 2) & (time >= pump.REF_START))
+    late = time - pump.REF_START - lag
+    fb = 1.2 * ((late % PERIOD < PERIOD / 2) & (late >= 0))
+    pulse = np.zeros_like(time)
+    for edge in pump.REF_START + PERIOD * np.arange(int(stop / PERIOD) + 1):
+        pulse[(time >= edge + 0.1e-9) & (time < edge + 0.2e-9)] = current * (lag - offset) / 0.1e-9
+    return {"time": time, "v(ref)": ref, "v(fb)": fb, "i(vfs)": pulse}
+
+
+@pytest.mark.parametrize("cycles, periods", [((1,), 2), ((1, 2), 3)])
+def test_a_charge_run_ends_after_its_last_cycle(monkeypatch, tmp_path, cycles, periods):
+    stops = []
+
+    def fake_run(self, name, stop, fb, **settings):
+        stops.append(stop)
+        lag = float(fb.split()[2]) - pump.REF_START
+        return charge_run(lag, stop)
+
+    monkeypatch.setattr(pump.Bench, "run", fake_run)
+    bench = pump.Bench(str(tmp_path), "h", "cells.spice", 1.2, 0.57e-12)
+    pin, charge = bench.charge("coarse_0", 40e-12, cycles=cycles)
+    assert stops == [pytest.approx(pump.REF_START + periods * PERIOD)]
+    assert pin == pytest.approx(40e-12, abs=1.5e-12)
+    assert charge == pytest.approx(150e-6 * 36e-12, rel=0.02)
+
+
+def fake_bench(monkeypatch, tmp_path, seed):
+    for name, value in (("HEADER", "h"), ("NETLIST", "cells.spice"), ("DIR", str(tmp_path)),
+                        ("VDD", "1.2"), ("CORNER", "typ"), ("SEED", seed)):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    calls = {"charge": [], "held": 0, "slip": 0}
+
+    def fake_charge(self, name, lag, step=pump.COARSE_STEP, cycles=pump.CHARGE_CYCLES):
+        calls["charge"].append(cycles)
+        pin = lag + 1e-12
+        return pin, 150e-6 * (pin - 5e-12)
+
+    def fake_held(self, name, side, vforce):
+        calls["held"] += 1
+        self.r1 = 13.8e3
+        return 150e-6
+
+    def fake_slip(self):
+        calls["slip"] += 1
+        lags = np.concatenate([np.zeros(pump.SLIP_LOCK_CYCLES), pump.SLIP_LAGS])
+        widths = np.concatenate([[0.17e-9] * pump.SLIP_LOCK_CYCLES, pump.SLIP_LAGS + 0.17e-9])
+        return lags, widths, widths > 0.9e-9
+
+    monkeypatch.setattr(pump.Bench, "charge", fake_charge)
+    monkeypatch.setattr(pump.Bench, "held_current", fake_held)
+    monkeypatch.setattr(pump.Bench, "slip_sweep", fake_slip)
+    return calls
+
+
+def printed(text):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in text.splitlines())}
+
+
+def test_a_mismatch_sample_runs_the_static_phase_error_alone_on_one_cycle(
+        monkeypatch, tmp_path, capsys):
+    calls = fake_bench(monkeypatch, tmp_path, "7")
+    assert pump.main() == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["static_phase_error_ps"] == pytest.approx(5.0)
+    assert calls == {"charge": [pump.SAMPLE_CYCLES] * 5, "held": 0, "slip": 0}
+    assert "gain_ratio" not in figures and "slip_in_lock" not in figures
+
+
+def test_a_corner_runs_every_figure_on_two_cycles(monkeypatch, tmp_path, capsys):
+    calls = fake_bench(monkeypatch, tmp_path, "")
+    assert pump.main() == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["static_phase_error_ps"] == pytest.approx(5.0)
+    assert calls == {"charge": [pump.CHARGE_CYCLES] * 5, "held": 6, "slip": 1}
+    assert figures["gain_ratio"] == pytest.approx(1.0)
+    assert figures["slip_in_lock"] == 0 and figures["mismatch_pct_35"] == 0
+
+
+# ------------------------------------------------------------------------------
+# Operating point of the first run
+# ------------------------------------------------------------------------------
+
+OPERATING_POINT = os.path.join("tests", "cases", "pump_operating_point.log")
+
+
+def test_operating_point_reads_node_voltages_and_leaves_branch_currents():
+    with open(OPERATING_POINT) as handle:
+        voltages = pump.operating_point(handle.read())
+    assert voltages == {"vdd": 1.2, "xbias.pgate": 0.638427, "ib_cp": 0.465619,
+                        "vhold": 0.600985, "xpfd.rst": 5.56094e-07, "vctrl": 0.6, "c1": 0.6}
+
+
+def test_operating_point_of_a_log_without_one_or_with_a_garbled_line_fails():
+    with open(OPERATING_POINT) as handle:
+        text = handle.read()
+    with pytest.raises(MeasurementError, match="no initial"):
+        pump.operating_point(text.replace("Initial Transient Solution", "Initial solution"))
+    with pytest.raises(MeasurementError, match="unreadable"):
+        pump.operating_point(text.replace("0.638427", "0.63x427"))
+    with pytest.raises(MeasurementError, match="no table"):
+        pump.operating_point(text.replace("-------\n", "\n"))
+
+
+def test_nodeset_leaves_the_nodes_each_deck_starts_by_ic():
+    voltages = {f"n{k}": 0.1 * k for k in range(10)}
+    voltages.update(vctrl=0.6, c1=0.6)
+    lines = pump.nodeset(voltages).splitlines()
+    assert len(lines) == 2 and all(line.startswith(".nodeset ") for line in lines)
+    assert "v(n3)=0.3" in lines[0] and "v(n9)=0.9" in lines[1]
+    assert "vctrl" not in "".join(lines) and "v(c1)" not in "".join(lines)
+
+
+def test_later_runs_start_from_the_first_runs_operating_point(monkeypatch, tmp_path):
+    with open(OPERATING_POINT) as handle:
+        log = handle.read()
+    decks = []
+
+    def fake_run(folder, name, text, header, minutes):
+        decks.append(text)
+        return {"log": log, "seconds": 1.0}
+
+    monkeypatch.setattr(pump.spice, "run", fake_run)
+    monkeypatch.setattr(pump, "read_wrdata", lambda path: {})
+    bench = pump.Bench(str(tmp_path), "h", "cells.spice", 1.2, 0.57e-12)
+    for name in ("first", "second", "third"):
+        bench.run(name, stop=26e-9, ref=pump.clock(2e-9), fb=pump.clock(2e-9), vforce=0.35,
+                  rforce="1m")
+    assert ".nodeset" not in decks[0]
+    assert decks[1] == decks[2] and ".nodeset v(vdd)=1.2 v(xbias.pgate)=0.638427" in decks[1]
+    assert decks[1].replace(pump.nodeset(pump.operating_point(log)), "") == decks[0]
+    assert ".ic v(vctrl)=0.35 v(c1)=0.35" in decks[1]

@@ -242,3 +242,60 @@ integral gain is taken from the charge that C1 and the vctrl node gather over
 the ten cycles, since over ten cycles the integral term cannot be told from
 the drift in a fit. The design review, section 6 (R-10), gives the gains of
 the clean-clone CI run at each corner.
+
+17. Fractional bench over its CPU time
+--------------------------------------
+
+The first development run of the fractional bench (benches/frac.py) at typ
+used 5.9 core-minutes (user plus system time of ``signoff sim``, schematic
+with the extracted bank) for its block runs, 47 of them oscillator runs. The
+search's trial bands at the other temperature ends took 32 of them, because
+every trial code that the search visits was run at both ends, also bands 80
+to 175 MHz from the count boundary, whose outcome no drift can change. In
+the same run neighbouring bands drifted alike within 0.02 % from typ to
+either end. The drift search now runs only the trial bands that lie within
+1 % of the count boundary, and every other band takes the drift of the
+nearest band run. The next development run at typ made 37 oscillator runs
+in 5.2 core-minutes and chose the same bands at both ends. A bench that
+needs the oscillator's bands at other targets or temperatures should only
+run the bands whose outcome is in doubt.
+
+18. Small-signal amplitude state faster than the start-up run
+-------------------------------------------------------------
+
+The model bench now takes the amplitude state from the small-signal loop at
+band 8, 0.6 V, and the start-up run from enable is a bench of its own. The
+boosted time constant is the gate capacitance over the boosted
+transconductance and the plant slope of the two held runs 3 mV either side
+of the narrow rest. The settling from enable is that time constant times
+ln(d / 0.02), with d the swing's deviation at the tail gate's level just
+after enable (0.3386 V at typ), taken along the plant and held at 1 because
+the swing starts from zero. The boosted rest is where both transconductors
+together give no current, moved from the narrow rest along the plant. The
+two agree at typ as given in the following table (development runs of the
+model and start-up benches at typ on the schematic with the extracted bank,
+tree 0f00595 with the start-up bench split off, amp_fast falling at 0.18 us).
+
+=============================  ================  ==============
+Figure                         Small-signal      Start-up run
+=============================  ================  ==============
+boosted time constant          15.2 ns           19.6 ns
+settling to 2 % from enable    59.5 ns           69.7 ns
+boosted rest over narrow rest  +0.29 %           +0.52 %
+=============================  ================  ==============
+
+The time constant is 22 % short because the held runs see a steeper plant
+than the start-up run. The two held runs give -1.99 V/V of loop error and
+6.5 V/V of swing per volt of tail gate, while along the start-up run from
+30 to 80 ns after enable the gate, the averaged rep less pk and the swing
+give -1.4 to -1.3 V/V and 4.3 to 3.4 V/V, and the gate approaches its rest
+with about 21 ns. The narrow time constant comes from the same plant runs,
+so the narrow crossover of the budget bench is likely read high by a
+similar factor. The model's bias_start is 10 ns shorter than before (310.8
+against 320.7 ns), and cold-start lock at typ reads 5.856 us against
+5.872 us. Bandwidth, phase margin, relock and spur did not move.
+
+The enable run first ended 5 ns after the source edge, before its reading
+window closed, because the vco's enable crosses mid-supply about 0.1 ns
+after its source through 1 kOhm, and the model bench failed there. It now
+reads the gate 2.5 to 3.5 ns after the crossing and runs 0.5 ns past that.

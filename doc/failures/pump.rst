@@ -227,3 +227,25 @@ same cp_amp serves the V/I converter and the dummy follower, and Icp falls
 by 0.3 to 0.5 %. The block figures before and after the change, at the
 crossings and at the sign-off corners, are given in Block benches at the
 crossings, sections 4.1 and 5.
+
+17. Mismatch samples running the whole corner bench
+---------------------------------------------------
+
+Each of the 30 mismatch samples at typ took 27 to 38 s of CPU for a figure
+that is judged alone, the static phase error. A sample ran the five charge
+runs over two reference cycles each, and the held up and dn currents at
+0.6 V. Every run also started its operating point afresh, about 1900
+Newton iterations of gmin stepping under mismatch, or 1.5 to 1.9 s of a
+3 to 5 s charge run. A sample now runs the five charge runs alone, each over
+one cycle, and every run of a corner or sample after the first starts its
+operating point from the first run's by .nodeset, which then converges in
+six iterations.
+
+Run as a sample on the nominal devices at typ, the static phase error moved
+from -0.0248 to -0.0263 ps. The 30 samples moved by at most 0.087 ps
+(sample 19), and the corner's own figures did not move (pump bench at typ
+with its 30 samples, schematic, tree 0f00595 before and after the change).
+The pump bench at typ with its samples took 8.3 core-minutes against 16.3.
+Taking the two points near the zero with the coarse line's 25 ps step as
+well moved the nominal error by 0.70 ps, so they keep the 10 ps step of
+note 14.

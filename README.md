@@ -61,6 +61,37 @@ difference in edge time between ref and fb into about half of it in static
 phase error, so a reference 20 ps faster than fb moves the static phase error
 by about 10 ps.
 
+### 1.1 Fractional-N mode
+
+The first mode beyond the specification sets the output to
+fref (NI + F / 2^24), with NI 31 or 32 and a 24-bit fraction F, anywhere in
+3.9 to 4.1 GHz in steps of 7.5 Hz. A spread-spectrum profile sweeps the word
+down by 0.25 % or 0.5 % in a triangle at 30.5 kHz. The modulator pll_dsm is a
+MASH 1-1-1 with 24-bit accumulators and a dither on its first stage, clocked
+by the fractional divider's output fbf, and it hands mmd a ratio of 28 to 36
+once a division. F and NI reach it from the register block through a toggle
+handshake, so a word is never torn. The controller acquires and relocks with
+the integer pump current and filter while the modulator runs, and switches
+to the narrow settings (an eighth of Icp, R1 2.4 times, C1 doubled, R3 and C3
+switched in) 250 reference cycles after the loop closes, on a falling
+reference edge where no pump current flows. In fractional mode the pump sinks
+an offset current for 0.68 ns after each reference edge, in proportion to the
+active setting, so that the phase error stays on one side of zero over the
+modulator's excursion and the rest phase is the same in both settings, and
+the pfd's slip threshold moves to 1.6 ns.
+
+The mode is closed on the logic and the loop model so far: the RTL modulator
+and registers, the event-driven and sampled models with the narrow settings,
+and the fractional divider's delay taken as the integer chain's. The
+fractional divider (div23cml, mmd, fbmux) and the pump's and filter's
+fractional settings are not built on transistors yet, and the narrow
+settings are the plan's values, scaled with the measured R1 and C1 at each
+corner. They are listed in `signoff/pending`. The mode is judged in its own
+configuration, `signoff/frac.toml`, with the specification's limits. Its
+bandwidth of about 1 MHz is printed as a design figure, because the 2 to
+6 MHz window is the integer loop's row: the loop is kept narrow on purpose,
+since a loop at 2 MHz would leave 1.4 to 1.8 ps of quantization jitter alone.
+
 ## 2 Results
 
 The table gives, for every row of the specification and of the project, the
