@@ -181,7 +181,7 @@ CTRL.enable turns the loop off.
 
 In fractional mode (MODE.frac_en) the output is fref (NI + F / 2^24), with
 NI 31 or 32 from NINT and F from FRAC0 to FRAC2, anywhere in 3.9 to 4.1 GHz
-in steps of 7.5 Hz. A write of FRAC2 commits F and NI together. A MASH 1-1-1
+in steps of 7.45 Hz. A write of FRAC2 commits F and NI together. A MASH 1-1-1
 modulator sets the fractional divider's ratio every division, and a change
 of frac_en relocks the loop. The loop acquires with the integer pump current
 and filter and switches to its narrow settings 250 reference cycles after it

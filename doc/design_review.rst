@@ -16,8 +16,9 @@ S-1 to S-3, a reading of the plan with the figures of the first transistor
 loop added DR-12 to DR-14, and a review of that first loop added the repairs
 R-1 to R-6. A review of the landed loop with the extracted bank added R-7
 and R-8, a reading of the amplitude-regulated core R-11, R-12 and DR-20
-to DR-23, and a review of the post-divider and the ten-cycle run R-9, R-10
-and DR-18. The tables below keep each finding with its severity, its fix
+to DR-23, a review of the post-divider and the ten-cycle run R-9, R-10
+and DR-18, and two readings of the fractional-N plan DR-15 to DR-17, DR-19,
+DR-24 to DR-26 and DR-28. The tables below keep each finding with its severity, its fix
 and the run that covers it.
 
 Every figure of a "Covered by" cell comes from the clean-clone CI run of
@@ -431,7 +432,9 @@ loop that replaced it.
        only the trial bands at 0.6 V and the drift rows' bands at three
        points are run. The start-up run begins with the bias running and
        the tail gate precharged, 0.54 us from enable with amp_fast, in the
-       model bench alone and beside its other runs.
+       model bench alone and beside its other runs, and since DR-28 in a
+       start-up bench of its own, cut at typ and fast to the time that the
+       swing needs there.
      - Oscillator bench: 135 / 129 / 115 runs of 7 to 10 ns for 66 / 55 /
        58 points at typ / slow / fast, 13.6 / 12.7 / 11.0 minutes of ngspice
        with more threads than cores. The start-up run is now made by the
@@ -521,3 +524,129 @@ post-divider's crossings from run X4 of the crossings document (section
      - Postdiv bench at typ / slow / fast: the shortest divide-by-1 steady
        pulse 248.5 / 247.5 / 248.6 ps, and every pulse across a change a
        whole steady pulse of one of the two settings. Crossings run X4.
+
+
+7 Review of the fractional-N plan
+---------------------------------
+
+A reading of the changed plan for the fractional-N mode, against the
+specification and the landed figures, found DR-15 to DR-17 and DR-19, and a
+second reading, with the exact sampled loop gain extended by R3 and C3 and
+a bit-exact MASH 1-1-1 run through it, found DR-24 to DR-28 (DR-27 belongs
+to the drawn core and is listed with it when the core is drawn). The mode
+is judged in its own configuration, signoff/frac.toml. Its figures come from
+the clean-clone CI run of commit 8df05b1, named in the README's sign-off
+section, on the
+schematic with the extracted bank, with the fractional divider's delay taken
+as the integer chain's and the pump's and filter's fractional settings at
+the plan's values until they are built on transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-15
+     - The modulator's accumulated phase at the divider spans 3.3 cycles
+       peak to peak at F = 1/3 and 3.95 near 1/2 (0.83 to 0.99 ns). With a
+       0.48 ns offset and a 157 to 227 ps reset pulse the UP pulses reach
+       1.06 to 1.17 ns against slip thresholds of 0.68 to 0.91 ns, so
+       nearly every window carries a slip and lock is never declared.
+     - blocks a mode
+     - The offset is set in time: a sink current in proportion to the
+       active pump setting for 0.68 ns after each reference edge, so that
+       the phase error stays on one side of zero. The slip threshold is
+       1.6 ns with frac_en. The static phase error row applies to integer
+       mode.
+     - Fractional logic bench: frac_half_slip (F near 1/2 at slow, widest
+       UP pulse in lock 1.30 ns, no slip flag) and the railed cases
+       in fractional mode. Fractional bench: offset margin
+       176.3 / 176.0 / 176.6 ps at typ / slow / fast.
+   * - DR-16
+     - The narrow loop missed phase margin or spur at fast with lock near
+       0.35 V and C1 10 % low, and it settled 2.1 times slower, so relock
+       took 3.0 to 3.6 us and cold start 8.2 us at slow.
+     - blocks a limit
+     - C1 is doubled in fractional mode with R3 and C3 added, and the loop
+       acquires and relocks with the integer settings before it switches
+       to the narrow ones at a fixed count. Design failures of the
+       fractional mode, notes 1 and 2.
+     - Fractional bench: frac_phase_margin 58.6 / 56.0 / 59.1 degrees,
+       frac_spur -63.7 / -67.3 / -61.9 dBc, frac_lock_time 7.37 / 7.49 / 7.27 us and
+       frac_relock_time 2.48 / 2.52 / 2.45 us at typ / slow / fast.
+   * - DR-17
+     - At slow a band one step above target locks at 0.377 V, and a 0.5 %
+       down-spread takes vctrl 84 mV lower, below vlow at 0.302 V.
+     - blocks a mode
+     - The search runs at the sweep's centre, and the spread is 0.25 % at
+       every corner after drift, 0.5 % where the window allows.
+     - Fractional bench: ssc_window, the least margin of the 0.25 % sweep
+       to vmon's thresholds over every lock point after drift,
+       188.3 / 186.7 / 137.8 mV at typ / slow / fast. Fractional logic bench:
+       frac_ssc_cold_cal and frac_ssc_hot_cal at fast, vmon margins
+       119.1 and 279.5 mV over a whole sweep.
+   * - DR-19
+     - A static CMOS 2/3 cell cannot run at 2.05 to 2.15 GHz at ss,
+       1.14 V, -40 C, and the modulus return must reach div23cml within
+       two oscillator cycles.
+     - blocks a mode at a crossing
+     - The cell after div23cml is TSPC, static CMOS starts below about
+       1.1 GHz, and each cell retimes its modulus return.
+     - Not covered yet: the fractional divider's block bench at the
+       slow-and-cold crossing comes with the divider on transistors
+       (signoff/pending, mmd).
+   * - DR-24
+     - The narrow loop crosses at 1.2 to 1.6 MHz, below the
+       specification's 2 to 6 MHz, and its margin at the window's edge is
+       thin.
+     - costs margin
+     - The 2 to 6 MHz window is the integer loop's row. The fractional
+       bandwidth is printed as a design figure, and the phase margin is
+       judged at the worst lock point, window edges and C1 10 % low
+       included. R1 2.4 times, C1 doubled, R3 0.362 R1 and C3 0.5 pF.
+     - Fractional bench: bandwidth 1.19 / 1.20 / 1.31 MHz (design figure),
+       frac_phase_margin 58.6 / 56.0 / 59.1 degrees at typ / slow /
+       fast, each at 0.35 V with C1 10 % low.
+   * - DR-25
+     - A settling judge of 100 ppm a cycle never holds in fractional mode,
+       because the loop's own response to the quantization error stays at
+       58 to 93 ppm rms and up to 516 ppm peak a cycle.
+     - blocks a mode
+     - The same modulator sequence runs from the cold start and from the
+       locked state, and lock time is where the difference of their fb
+       edges stays within 20 ps and 100 ppm. The locked run's period error
+       is printed.
+     - Fractional bench: period jitter 70.9 / 50.6 / 110.4 ppm rms and
+       190 / 130 / 324 ppm peak at typ / slow / fast (quantization-induced,
+       locked run), with lock and relock judged by difference.
+   * - DR-26
+     - An offset charge sized for the eighth moves the rest phase by
+       0.53 ns at the switch, and a switch at the lock flag puts relock
+       past 3 us.
+     - blocks a limit
+     - The offset follows the active pump setting, and the controller
+       switches 250 reference cycles after the loop closes, on a falling
+       reference edge, not at the lock flag. Design failures of the
+       fractional mode, note 4, for the step that remains.
+     - Fractional logic bench: frac_narrow_switch (all four outputs at one
+       falling edge 250.5 cycles after closure). Fractional bench: phase
+       step at the switch 85.9 / 113.9 / 100.7 ps at typ / slow / fast
+       against the locked run with an ideal switch, inside the lock and
+       relock times above (design failures, note 4).
+   * - DR-28
+     - The configurations ran one after another, so the fractional and
+       drawn-core configurations add to the CI time.
+     - costs the CI budget
+     - .ci/run starts the PLL's configuration in the background beside the
+       others and prints its CPU time. The start-up run is a bench of its
+       own, the model bench takes the amplitude state from its
+       small-signal loop, the pump's mismatch samples run only the static
+       phase error's deck, and the fault on the V/I resistor is judged at
+       typ.
+     - The clean-clone CI run of the README's sign-off section:
+       30 min 47 s of wall time and 185.1 core-minutes of CPU time on 8
+       cores, with the three configurations SIGNOFF PASS.

@@ -17,12 +17,17 @@ ring. Timing is repaired at the slow corner (1.08 V, 125 C) and the fast corner
 (1.32 V, -40 C) of the platform's Liberty together, with a hold margin of
 50 ps.
 
-The constraints (``flow/constraint.sdc``) define clk_ref and fb as 8 ns clocks
-(125 MHz). fb clocks only the 4-bit Gray counter and its reset synchroniser.
+The constraints (``flow/constraint.sdc``) define clk_ref as an 8 ns clock
+(125 MHz) and fb and fbf as 6 ns clocks. In fractional mode fb carries fbf,
+whose shortest division is 28 oscillator cycles, 6.5 ns on a trial band at
+4.3 GHz. fb clocks only the 4-bit Gray counter and its reset synchroniser.
 Its count reaches clk_ref through a capture on the falling edge and a two-flop
-synchroniser. The paths from fb to clk_ref are bounded to one 8 ns period
+synchroniser. The paths from fb to clk_ref are bounded to one 6 ns period
 with the clock latencies left out, so that the Gray count's bits arrive
-within one fb period of each other, and their hold is not timed. The fb
+within one fb period of each other, and their hold is not timed. fbf clocks
+the modulator, whose word crosses from clk_ref by a toggle handshake. The
+paths both ways between clk_ref and fbf are bounded to 6 ns in the same way,
+and the ratio output carries an output delay of 2.0 ns on fbf. The fb
 domain takes only its reset from outside, so no path into it is timed. slip, vlow and
 vhigh enter through two-flop synchronisers and rst_n through the reset
 synchronisers, so no path from these ports is timed. The register port has an
@@ -45,7 +50,8 @@ and pins, and the slew, capacitance and fanout violations of the finished
 layout.
 
 The settings and the figures of the flow bench of the clean-clone CI run of
-commit c9bce60 on 2026-12-22 are given in the following table. The figures
+commit 8df05b1 on 2026-12-22, with the modulator in, are given in the
+following table. The figures
 come from the routed layout with extracted parasitics.
 
 .. list-table::
@@ -69,22 +75,24 @@ come from the routed layout with extracted parasitics.
    * - violations
      - 0
    * - Worst setup slack, slow and fast
-     - 2.741 ns, 3.387 ns
+     - 0.554 ns, 1.276 ns
    * - Worst hold slack, slow and fast
-     - 0.182 ns, 0.061 ns
+     - 0.217 ns, 0.065 ns
    * - Core area (die area)
-     - 29883 um² (46712 um²)
+     - 109866 um² (140149 um²)
    * - Standard cell area, utilisation
-     - 14582 um², 49 %
+     - 48689 um², 44 %
    * - Cells (flip-flops, clock buffers, repair buffers)
-     - 848 (138, 56, 87)
+     - 2859 (427, 103, 236)
    * - Run time on 4 cores
-     - 2.0 min
+     - 4.9 min
 
-The worst setup path is the combinational read path from reg_addr to
-reg_rdata, which has 4 ns of the period left after the input and output
-delays. Next comes the recovery check of the released clk_ref reset at the
-falling-edge capture flops of the fb count, which has half a period
-(2.91 ns of slack at slow). The worst hold path runs from reg_we to the stored
-band code. The flow's own worst slack over both corners agrees with the
-OpenSTA figures to 0.1 ps.
+The modulator's 24-bit registers and the fraction registers make most of
+the growth over the integer controller (138 flip-flops in 29883 um² of core
+before). In a development run of the flow on 2 cores, made before the NI delay
+registers were added,
+the worst setup path at slow ran from the falling-edge flop of the narrow
+settings to the lf_r3 output, whose output delay leaves half a period, and
+the modulator's adders (acc1 to acc2) kept 1.17 ns of slack at 6 ns, so they
+need no pipeline. The flow's own worst slack over both corners agrees with
+the OpenSTA figures to 0.1 ps.

@@ -416,7 +416,7 @@ passes the handshake well within the 16 cycles of a step.
 
 In fractional mode the loop acquires and relocks with the integer settings
 while the modulator runs. cp_eighth, lf_r1x, lf_c1x and lf_r3 then rise
-together 200 reference cycles (1.6 us) after the loop closes, counted from
+together 250 reference cycles (2 us) after the loop closes, counted from
 the edge at which hold falls and pump_en rises. The switch is made by count
 and not at the lock flag, which comes at least 2.05 us after closure (design
 review, DR-26). The four outputs fall at once when the loop stops running
@@ -484,8 +484,8 @@ table.
      - 4
      - 32 ns
    * - Narrow settings after loop closure
-     - 200
-     - 1.6 us
+     - 250
+     - 2 us
    * - Spread profile step, period
      - 16, 4096
      - 128 ns, 32.8 us
@@ -757,7 +757,7 @@ part of the bench.
 
 Every case also checks the narrow outputs against the rule of section 5.4,
 with the count replayed from the recorded pump_en and frac_en. The four
-outputs must change together, at falling clk_ref edges only, exactly 200.5
+outputs must change together, at falling clk_ref edges only, exactly 250.5
 cycles after the rising edge at which pump_en rises and half a cycle after
 the one at which it falls. cp_offset must equal frac_en in every cycle.
 
@@ -820,7 +820,7 @@ disables the loop, writes NINT, FRAC0 to FRAC2 and MODE, and then enables it.
        in fractional mode, stops within two edges of the switch back, and the
        narrow outputs stay low in integer mode.
    * - frac_narrow_switch
-     - third at typ, cold start and relock. The narrow outputs rise 200.5
+     - third at typ, cold start and relock. The narrow outputs rise 250.5
        cycles after each closure and fall 0.5 cycles after the relock opens
        the loop.
    * - frac_ssc_cold_cal, frac_ssc_hot_cal
@@ -874,11 +874,13 @@ listed in the following table.
 9.3 Results
 ...........
 
-The bench was run by hand (``build/work/logic/frac``) with the parameter
-sets of ``tests/cases/`` and the plan's narrow settings of the model. All 32
-cases passed and it printed failures = 0. The RTL's ratio equalled the
-mirror in every cycle of every case. The main figures (model) are given in
-the following table.
+The figures come from the fractional logic bench of the clean-clone CI run
+of commit 8df05b1 (``signoff run signoff/frac.toml``), with the parameter
+sets of ``tests/cases/`` and the model's narrow settings. 31 of the 32 cases
+passed, and frac_railed_150ppm failed as the bench's one listed miss (design
+failures of the logic, note 8), so the bench printed failures = 0 and
+listed_misses = 1. The RTL's ratio equalled the mirror in every cycle of
+every case. The main figures (model) are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -889,7 +891,7 @@ the following table.
      - slow
      - fast
    * - Lock flag after the enable write, third
-     - 7.20 us
+     - 7.21 us
      - 7.02 us
      - 6.72 us
    * - Lock flag after the enable write, edge
@@ -901,21 +903,21 @@ the following table.
      - 2.17 us
      - 2.17 us
    * - Widest UP pulse in lock, cold start (third, edge)
-     - 1.04, 1.12 ns
-     - 1.08, 1.18 ns
-     - 1.02, 1.09 ns
+     - 1.03, 1.11 ns
+     - 1.07, 1.17 ns
+     - 0.99, 1.09 ns
    * - Widest UP pulse in lock, F near one half
      -
      - 1.30 ns
      -
    * - Narrow switch after closure, cold start and relock
-     - 200.5 cycles
+     - 250.5 cycles
      -
      -
    * - vctrl over the sweep, calibrated cold (vmon margin)
      -
      -
-     - 0.779 to 0.841 V (118 mV)
+     - 0.779 to 0.839 V (119 mV)
    * - vctrl over the sweep, calibrated hot (vmon margin)
      -
      -
@@ -923,18 +925,19 @@ the following table.
    * - Widest UP pulse in the sweep, calibrated cold, hot
      -
      -
-     - 1.55, 1.37 ns
+     - 1.52, 1.32 ns
 
-The widest UP pulse of the spread after a cold calibration leaves 50 ps to
+The widest UP pulse of the spread after a cold calibration leaves 77 ps to
 the 1.6 ns slip threshold, the least margin of any case. An earlier run, in
 which pll_dsm added a loaded NI to the ratio three edges before the F loaded
 with it, failed both spread cases where the sweep crosses 32.0 (design
 failures of the logic, note 7).
 
-The whole fractional bench took 34 s of wall time and 38 s of processor time
-(32 cases, the modulator's included). The reference cycles of each case are
-listed in the following table. They are set by counts in the case file, and
-the bench prints them with each case's time on stderr.
+The whole fractional bench took 61 s of wall time in the same CI run, beside
+the PLL's configuration (32 cases, the modulator's included). The reference
+cycles of each case are listed in the following table. They are set by
+counts in the case file, and the bench prints them with each case's time on
+stderr.
 
 .. list-table::
    :header-rows: 1
@@ -944,32 +947,32 @@ the bench prints them with each case's time on stderr.
      - Cycles
      - Time
    * - frac_reset
-     - 1300
-     - 0.67 s
+     - 1350
+     - 1.38 s
    * - frac_cold_<word>_<corner>
-     - 1017 to 1077
-     - 0.40 to 0.56 s
+     - 1017 to 1078
+     - 0.64 to 0.98 s
    * - frac_relock_<word>_<corner>
-     - 1449 to 1509
-     - 0.55 to 0.69 s
+     - 1449 to 1510
+     - 0.99 to 1.36 s
    * - frac_half_slip
      - 1515
-     - 0.43 s
+     - 1.02 s
    * - frac_mode_switch
      - 1925
-     - 0.53 s
+     - 1.51 s
    * - frac_narrow_switch
-     - 1509
-     - 0.65 s
+     - 1510
+     - 1.22 s
    * - frac_ssc_cold_cal, frac_ssc_hot_cal
      - 6482, 6506
-     - 2.9, 2.3 s
+     - 5.0, 4.4 s
    * - frac_railed_<offset>
      - 5539
-     - 1.8 to 2.2 s
+     - 4.0 to 4.3 s
    * - frac_write_in_sweep
      - 2433
-     - 0.77 s
+     - 1.67 s
    * - The modulator's ten cases
      -
-     - 7.7 s
+     - 13.3 s

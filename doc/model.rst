@@ -655,12 +655,12 @@ other values, which ``plan`` takes as keyword arguments.
 Field              Plan value                    Use
 =================  ============================  ===========================================
 icp_scale          1/8                           pump and offset in the narrow settings
-r1x                1.8 r1                        series section added to R1
+r1x                1.4 r1                        series section added to R1
 c1x                c1                            extension added to C1, precharged to v(C1)
-r3                 10 kOhm x r1 / 13.8 kOhm      filter node to vctrl
-c3                 0.25 pF x c1 / 19.14 pF       on vctrl beside the varactor
-offset_time        0.7 ns                        offset current after each clk_ref edge
-narrow_cycles      200                           closed-loop cycles before the switch
+r3                 0.362 r1                      filter node to vctrl
+c3                 0.5 pF x c1 / 19.02 pF        on vctrl beside the varactor
+offset_time        0.68 ns                       offset current after each clk_ref edge
+narrow_cycles      250                           closed-loop cycles before the switch
 slip_threshold     1.6 ns                        pfd slip threshold with frac_en
 precharge_error    0 V                           C1X against v(C1) when it is switched in
 =================  ============================  ===========================================
@@ -741,8 +741,10 @@ vctrl at the clk_ref edges.
 ~~~~~~~~~~~
 
 The figures below come from a development run of the model
-(``frac_lock_time``, ``frac_relock_time`` and ``spread_sweep``, plan
-settings, 16 fb phases) on the committed parameter files
+(``frac_lock_time``, ``frac_relock_time`` and ``spread_sweep``, 16 fb
+phases) with the first plan values (R1X 1.8 r1, R3 10 kOhm x r1 / 13.8 kOhm,
+C3 0.25 pF, an offset of 0.7 ns, the switch 200 cycles after closure at the
+start of a cycle) on the committed parameter files
 ``tests/cases/loop_params_{typ,slow,fast}.json``.
 The words were NI = 32 and 31 with F = 0x555555 (4.0417 and 3.9167 GHz) and
 NI = 32 with F = 5 (4.0 GHz), and NI = 32, F = 0x555555 under both spreads.
@@ -777,6 +779,14 @@ to 7.3 ps against one at the next rising edge (relock at typ), and a switch
 after the cycle's own pulse moves it by 33 ps, since that pulse then lands
 at the full current on the narrow filter. A precharge error of 5 mV gives
 25 ps.
+
+The settings now in ``plan`` are those of section 8 with the switch 250
+cycles after closure, on the falling clk_ref edge as the controller makes
+it. With them the step against the locked run, whose switch is ideal at the
+cycle's start, carries the last integer cycle's net charge at the full
+current (design failures of the fractional mode, note 4), and the precharge
+error of 5 mV gives 28 ps with an ideal switch (14 ps for 2.5 mV). The
+fractional bench gives the figures of each corner on the measured blocks.
 
 On this machine a cycle of ``FracLoop`` takes about 63 us in the integer
 settings with frac_en high and about 73 us in the narrow settings (16 000
