@@ -452,20 +452,7 @@ class FracLoop(EventLoop):
 
 def lock_voltage(params, band, frequency):
     """vctrl in 0.2 to 1.0 V at which the band runs at frequency, nearest 0.6 V, or None."""
-    a0, a1, a2 = params.tuning(band)
-    c = a0 - frequency
-    if a2 == 0:
-        roots = [-c / a1] if a1 != 0 else []
-    else:
-        discriminant = a1 * a1 - 4 * a2 * c
-        if discriminant < 0:
-            return None
-        root = math.sqrt(discriminant)
-        q = -0.5 * (a1 + math.copysign(root, a1))
-        roots = [q / a2] + ([c / q] if q != 0 else [])
-    low, high = (v - VCTRL_CENTRE for v in VCTRL_RANGE)
-    inside = [x for x in roots if low <= x <= high]
-    return VCTRL_CENTRE + min(inside, key=abs) if inside else None
+    return params.lock_voltage(band, frequency)
 
 
 def rest_phase(params, settings, vctrl):

@@ -235,10 +235,11 @@ class LoopParameters:
         fade = min(1.0, vctrl / VCTRL_RANGE[0])
         return max(0.0, _evaluate(self._fits["dn"], vctrl) * fade)
 
-    def lock_voltage(self, band):
-        """vctrl in 0.2 to 1.0 V at which the band reaches n_div f_ref, or None."""
+    def lock_voltage(self, band, frequency=None):
+        """vctrl in 0.2 to 1.0 V at which the band reaches frequency (default n_div f_ref),
+        or None."""
         a0, a1, a2 = self.tuning(band)
-        c = a0 - self.f_target
+        c = a0 - (self.f_target if frequency is None else frequency)
         if a2 == 0:
             roots = [-c / a1] if a1 != 0 else []
         else:

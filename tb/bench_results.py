@@ -14,9 +14,33 @@ class ResultError(Exception):
     """A record or results file that cannot be read."""
 
 
+class CaseStopped(Exception):
+    """A check that the rest of the case depends on failed."""
+
+
 # ------------------------------------------------------------------------------
 # Case records, one JSON line a case
 # ------------------------------------------------------------------------------
+
+class Outcome:
+    def __init__(self, name):
+        self.name = name
+        self.failures = []
+        self.figures = {}
+
+    def check(self, condition, message):
+        if not condition:
+            self.failures.append(message)
+        return bool(condition)
+
+    def require(self, condition, message):
+        if not self.check(condition, message):
+            raise CaseStopped(message)
+
+    def figure(self, name, value):
+        if value is not None:
+            self.figures[name] = round(float(value), 6) + 0.0
+
 
 def write_record(path, case, failures, figures, error=None):
     record = {"case": case, "passed": not failures and error is None,

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import dsm                                                 # noqa: E402
 
-from bench_results import (ResultError, read_records, read_verdicts,  # noqa: E402
+from bench_results import (Outcome, ResultError, read_records, read_verdicts,  # noqa: E402
                            write_record)
 from loop_trace import value_of                                      # noqa: E402
 
@@ -193,21 +193,6 @@ def phase_slope(words, band=SLOPE_BAND, segment=SLOPE_SEGMENT):
 # ------------------------------------------------------------------------------
 # Simulation side
 # ------------------------------------------------------------------------------
-
-class Outcome:
-    def __init__(self, name):
-        self.name = name
-        self.failures = []
-        self.figures = {}
-
-    def check(self, condition, message):
-        if not condition:
-            self.failures.append(message)
-        return bool(condition)
-
-    def figure(self, name, value):
-        self.figures[name] = round(float(value), 6) + 0.0
-
 
 class Run:
     """pll_dsm from reset with clk_ref at 125 MHz and fbf from a divider model.

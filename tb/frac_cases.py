@@ -18,7 +18,7 @@ from model.frac import FracSettings                                   # noqa: E4
 from model.params import VCTRL_RANGE, LoopParameters                  # noqa: E402
 from model.sequence import search_bands                               # noqa: E402
 
-from bench_results import write_record                               # noqa: E402
+from bench_results import CaseStopped, Outcome, write_record         # noqa: E402
 from case_plan import CORNERS, RAILED                                 # noqa: E402
 from closed_loop import OUTPUT_WIDTHS, OUTPUTS, resolved                 # noqa: E402
 from frac_loop import (NARROW_OUTPUTS, PERIOD_PS, FracLoop, narrow_errors,  # noqa: E402
@@ -28,7 +28,7 @@ from frac_plan import (DRIFT_FIGURES, HALF_CORNER, NARROW_COUNT, WORDS,  # noqa:
                        scaled, ssc_case, worst_drift)
 from logic_cases import (COLD_CYCLES, DRIFT_CYCLES, FALSE_LOCK_PPM,   # noqa: E402
                          HOLD_CYCLES, LOCK_CYCLES, RESET_VALUES, STABLE_CYCLES,
-                         SYNC_CYCLES, CaseStopped, ModelError, Outcome)
+                         SYNC_CYCLES, ModelError)
 from loop_trace import falls, relock_starts, rises, search_starts, unknown_bits  # noqa: E402
 
 CASES   = ROOT / "tests" / "cases"

@@ -464,10 +464,4 @@ class FracLoop:
         self.history.append(FracRecord(**fields, **extra))
         return self.history[-1]
 
-    async def run(self, cycles, until=None):
-        record = None
-        for _ in range(cycles):
-            record = await self.step()
-            if until is not None and until(record):
-                break
-        return record
+    run = ClosedLoop.run

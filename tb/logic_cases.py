@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from model.event import EventLoop                                    # noqa: E402
 from model.params import VCTRL_RANGE, LoopParameters                  # noqa: E402
 
-from bench_results import write_record                               # noqa: E402
+from bench_results import CaseStopped, Outcome, write_record         # noqa: E402
 from case_plan import (APERTURE_RELOCKS, APERTURE_SEEDS, CORNERS,     # noqa: E402
                        PHASES_NS, RAILED, SELECT_CODES, phase_case, select_case)
 from closed_loop import (OUTPUT_WIDTHS, OUTPUTS, PERIOD_PS, ClosedLoop,  # noqa: E402
@@ -55,34 +55,6 @@ CTRL_ENABLE, CTRL_RELOCK, CTRL_SEARCH = 0x01, 0x02, 0x04
 
 class ModelError(Exception):
     """The loop model raised, so the case could not run."""
-
-
-class CaseStopped(Exception):
-    """A check that the rest of the case depends on failed."""
-
-
-# ------------------------------------------------------------------------------
-# Case records
-# ------------------------------------------------------------------------------
-
-class Outcome:
-    def __init__(self, name):
-        self.name = name
-        self.failures = []
-        self.figures = {}
-
-    def check(self, condition, message):
-        if not condition:
-            self.failures.append(message)
-        return bool(condition)
-
-    def require(self, condition, message):
-        if not self.check(condition, message):
-            raise CaseStopped(message)
-
-    def figure(self, name, value):
-        if value is not None:
-            self.figures[name] = round(float(value), 6) + 0.0
 
 
 PLAN = {"main": [], "aperture": []}

@@ -86,26 +86,27 @@ def sources(build):
     return files
 
 
-def simulate(build, folder, records):
-    """Build and run one Icarus build; returns the cocotb results file."""
+def simulate(build, folder, records, module="logic_cases", tag=None):
+    """Build and run one Icarus build of module's cases; returns the cocotb results file."""
     from cocotb_tools.runner import get_runner
 
-    build_dir = folder / f"sim_{build}"
+    tag = tag or build
+    build_dir = folder / f"sim_{tag}"
     runner = get_runner("icarus")
     path = os.pathsep.join([str(TB), str(ROOT), os.environ.get("PYTHONPATH", "")])
     try:
         runner.build(sources=sources(build), hdl_toplevel=TOP, build_dir=build_dir,
                      timescale=TIMESCALE, always=True, clean=True,
-                     log_file=folder / f"build_{build}.log")
-        return runner.test(test_module="logic_cases", hdl_toplevel=TOP, build_dir=build_dir,
+                     log_file=folder / f"build_{tag}.log")
+        return runner.test(test_module=module, hdl_toplevel=TOP, build_dir=build_dir,
                            test_dir=build_dir, seed=SEED, timescale=TIMESCALE,
                            extra_env={"PYTHONPATH": path, "LOGIC_RESULTS": str(records),
                                       "LOGIC_BUILD": build,
-                                      "COCOTB_REWRITE_ASSERTION_FILES": "logic_cases.py"},
-                           log_file=folder / f"sim_{build}.log")
+                                      "COCOTB_REWRITE_ASSERTION_FILES": f"{module}.py"},
+                           log_file=folder / f"sim_{tag}.log")
     except (RuntimeError, SystemExit, OSError) as error:
-        raise BenchError(f"{build} build: Icarus or cocotb failed ({error}); "
-                         f"see {folder / f'sim_{build}.log'}") from error
+        raise BenchError(f"{tag} build: Icarus or cocotb failed ({error}); "
+                         f"see {folder / f'sim_{tag}.log'}") from error
 
 
 def main():
@@ -187,27 +188,6 @@ def read_times(path):
     return times
 
 
-def simulate_frac(folder, records):
-    """Build and run pll_ctrl with the fractional cases; returns the results file."""
-    from cocotb_tools.runner import get_runner
-
-    build_dir = folder / "sim_frac"
-    runner = get_runner("icarus")
-    path = os.pathsep.join([str(TB), str(ROOT), os.environ.get("PYTHONPATH", "")])
-    try:
-        runner.build(sources=sources("main"), hdl_toplevel=TOP, build_dir=build_dir,
-                     timescale=TIMESCALE, always=True, clean=True,
-                     log_file=folder / "build_frac.log")
-        return runner.test(test_module="frac_cases", hdl_toplevel=TOP, build_dir=build_dir,
-                           test_dir=build_dir, seed=SEED, timescale=TIMESCALE,
-                           extra_env={"PYTHONPATH": path, "LOGIC_RESULTS": str(records),
-                                      "COCOTB_REWRITE_ASSERTION_FILES": "frac_cases.py"},
-                           log_file=folder / "sim_frac.log")
-    except (RuntimeError, SystemExit, OSError) as error:
-        raise BenchError(f"frac build: Icarus or cocotb failed ({error}); "
-                         f"see {folder / 'sim_frac.log'}") from error
-
-
 def merge_dsm(summary, outcomes, expected):
     """Add the modulator's outcomes, (case, passed, message), to the summary."""
     seen = {case for case, _, _ in outcomes}
@@ -250,7 +230,7 @@ def frac_main():
 
     try:
         say(f"frac_logic: frac build in {folder}")
-        results = simulate_frac(folder, records)
+        results = simulate("main", folder, records, "frac_cases", "frac")
         times = read_times(results)
         summary = summarise(frac_cases(), read_records(records), read_verdicts(results))
 
