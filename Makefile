@@ -12,7 +12,7 @@ SIM      = $(RUNPATH) $(PYTHON) benches/progress.py
 KIT     := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 KLAYOUT := KLAYOUT_PATH=$(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: setup test layout gds bank layout-plot flow postdiv-bench budget startup frac frac-logic phase-noise-plot crossings datasheet loop corners sim logic bench signoff results plots compare clean
+.PHONY: setup test layout gds bank layout-plot flow postdiv-bench budget startup frac fracdiv frac-logic phase-noise-plot crossings datasheet loop corners sim logic bench signoff results plots compare clean
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -81,6 +81,10 @@ frac-logic: setup
 frac: setup layout
 	-$(SIM) build/frac/$(CORNER) -- signoff sim signoff/frac.toml frac --corner $(CORNER) -j 1 --out build/frac/$(CORNER)
 
+# The fractional divider's bench at one corner, e.g. make fracdiv CORNER=slow
+fracdiv: setup layout
+	-$(SIM) build/fracdiv/$(CORNER) -- signoff sim signoff/frac.toml fracdiv --corner $(CORNER) -j 2 --out build/fracdiv/$(CORNER)
+
 # Block bench at one corner, e.g. make bench BENCH=pump CORNER=slow
 bench: setup layout
 	mkdir -p build/bench/$(BENCH)-$(CORNER)
@@ -100,7 +104,7 @@ flow:
 
 # Jitter budget at one corner, e.g. make budget CORNER=slow
 budget: setup layout
-	-$(SIM) build/budget/$(CORNER) -- signoff sim signoff/lugtank.toml budget --corner $(CORNER) -j 1 --out build/budget/$(CORNER)
+	-LUGTANK_TRAP_BENEFIT=1 $(SIM) build/budget/$(CORNER) -- signoff sim signoff/lugtank.toml budget --corner $(CORNER) -j 1 --out build/budget/$(CORNER)
 
 # Start-up from enable with amp_fast at one corner, e.g. make startup CORNER=slow
 startup: setup layout

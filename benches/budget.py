@@ -29,17 +29,18 @@ from measure.waveform import frequency as mean_frequency                    # no
 from model.loop import ModelError, lock_point                              # noqa: E402
 from model.params import ParameterError                                    # noqa: E402
 from model.sequence import search_bands                                    # noqa: E402
-from loop import (block_runs, complete_bands, divider_block, measure_oscillator,  # noqa: E402
-                  preset_lock, read_sweep, ripple_block)
 from parts import (BENCH_PARTS, CLOCK_LOADS, COLD_RUNS, F_TARGET, HELD_NODES,  # noqa: E402
-                   TAIL_GATE, bias_loads, coil_at, control, find_tail_gate, held_levels,
-                   includes, logic, loop_error, oscillator_core, report, rest_offset, run_bench,
-                   say, unset_environment, vco_at_dc, warm_start)
+                   TAIL_GATE, bias_loads, block_runs, coil_at, complete_bands, control,
+                   divider_block, find_tail_gate, held_levels, includes, logic, loop_error,
+                   measure_oscillator, oscillator_core, preset_lock, read_sweep, report,
+                   rest_offset, ripple_block, run_bench, say, unset_environment, vco_at_dc,
+                   warm_start)
 
 # ------------------------------------------------------------------------------
 # Bench settings
 # ------------------------------------------------------------------------------
 WORKERS       = 4           # ngspice runs at a time, the block runs included
+TRAP_BENEFIT  = "LUGTANK_TRAP_BENEFIT"    # set to 1 by make budget: also the traps shorted
 LOW_OFFSET    = 10e3        # jitter integration band
 HIGH_OFFSET   = 62.5e6
 OFFSETS       = np.geomspace(1e3, 1e8, 501)
@@ -630,7 +631,7 @@ def pump_deck(vlock, vdd):
 {includes()}
 {BENCH_PARTS}
 {logic('enable', 1)}{logic('pump_en', 1)}{logic('hold', 0)}
-xbias  enable ib_vco ib_cml ib_cp vhold vamp vgate vdd 0 bias
+xbias  enable ib_vco ib_cml ib_cp ib_frac vhold vamp vgate vdd 0 bias
 {bias_loads()}
 vup    up   0 {vdd}
 vupb   upb  0 0
@@ -723,11 +724,14 @@ def main(arguments):
     # Both states settle at the lock voltage from the preset band's run at
     # 0.6 V, then kick, beside the block runs, which hold one of the slots.
     pool = ThreadPoolExecutor(max_workers=WORKERS)
+    # The state with the traps shorted feeds no row, so sign-off leaves it out and
+    # make budget asks for it, for the traps' benefit in the budget document.
+    states_run = ("traps", "notraps") if os.environ.get(TRAP_BENEFIT) == "1" else ("traps",)
     with slots:
         say(f"oscillator at band {code}, {vlock:.3f} V, in the background")
         jobs = {state: pool.submit(state_runs, folder, code, vlock, state,
                                    blocks["centres"][code]["state"], vdd)
-                for state in ("traps", "notraps")}
+                for state in states_run}
         blocks.update(block_runs(folder, header, vdd))
         say("divider")
         divider_block(folder, header, vdd, blocks)
@@ -751,7 +755,8 @@ def main(arguments):
     states = {state: job.result() for state, job in jobs.items()}
     pool.shutdown()
     vco, vco_parts = oscillator_noise(states["traps"], kelvin)
-    notrap, notrap_parts = oscillator_noise(states["notraps"], kelvin)
+    notrap, notrap_parts = (oscillator_noise(states["notraps"], kelvin) if "notraps" in states
+                            else (None, {}))
     results = {}
     for entry in search:
         sources, shares = budget(params, entry.band, entry.vlock, vco, vco_parts["regulation"],
@@ -765,12 +770,15 @@ def main(arguments):
         figures[f"jitter_{name}_ps"] = chosen["shares"][name]
     for offset, tag in ((100e3, "100khz"), (1e6, "1mhz"), (10e6, "10mhz")):
         figures[f"vco_pn_{tag}_dbc"] = at_offset(vco, offset)
-    for offset, tag in ((100e3, "100khz"), (1e6, "1mhz"), (10e6, "10mhz")):
-        figures[f"vco_pn_{tag}_notrap_dbc"] = at_offset(notrap, offset)
-    figures["trap_gain_db"] = figures["vco_pn_1mhz_notrap_dbc"] - figures["vco_pn_1mhz_dbc"]
+    if notrap is not None:
+        for offset, tag in ((100e3, "100khz"), (1e6, "1mhz"), (10e6, "10mhz")):
+            figures[f"vco_pn_{tag}_notrap_dbc"] = at_offset(notrap, offset)
+        figures["trap_gain_db"] = figures["vco_pn_1mhz_notrap_dbc"] - figures["vco_pn_1mhz_dbc"]
     for part, ssb in vco_parts.items():
         figures[f"vco_pn_1mhz_{part}_dbc"] = at_offset(ssb, 1e6)
     for parts, tag in ((vco_parts, ""), (notrap_parts, "_notrap")):
+        if not parts:
+            continue
         rest = sum(ssb for part, ssb in parts.items() if part != "regulation")
         figures[f"vco_pn_1mhz{tag}_core_dbc"] = at_offset(rest, 1e6)
         figures[f"regulation{tag}_noise_margin_db"] = at_offset(rest, 1e6) - \
@@ -779,8 +787,9 @@ def main(arguments):
         figures[f"vco_pn_1mhz_notrap_{part}_dbc"] = at_offset(ssb, 1e6)
     for name, ssb in chosen["sources"].items():
         figures[f"pn_1mhz_{name}_dbc"] = at_offset(ssb, 1e6)
-    figures.update(regulation_figures(states["traps"], ""))
-    figures.update(regulation_figures(states["notraps"], "_notrap"))
+    for state, tag in (("traps", ""), ("notraps", "_notrap")):
+        if state in states:
+            figures.update(regulation_figures(states[state], tag))
     point = lock_point(params, worst, chosen["vlock"])
     figures["band"] = worst
     figures["vlock_v"] = chosen["vlock"]
@@ -796,6 +805,8 @@ def main(arguments):
     for coil, name in COILS.items():
         figures[f"coil_{coil}_r_ohm"] = coil_at(kelvin - 273.15, name)[1]
     for state, tag in (("traps", ""), ("notraps", "_notrap")):
+        if state not in states:
+            continue
         runs = states[state]["runs"]
         figures[f"kick_frequency{tag}_ghz"] = runs["pmos"]["frequency"] / 1e9
         figures[f"tank_amplitude{tag}_v"] = runs["pmos"]["amplitude"]
@@ -807,8 +818,10 @@ def main(arguments):
 
     arrays = {f"{name}": ssb for name, ssb in chosen["sources"].items()}
     arrays.update({f"vco_free_{part}": ssb for part, ssb in vco_parts.items()})
+    if notrap is not None:
+        arrays["vco_free_notrap"] = notrap
     np.savez(os.path.join(os.environ["SIGNOFF_DIR"], "phase_noise.npz"), offsets=OFFSETS,
-             vco_free=vco, vco_free_notrap=notrap, corner=corner, band=worst,
+             vco_free=vco, corner=corner, band=worst,
              vlock=chosen["vlock"], low=LOW_OFFSET, high=HIGH_OFFSET, carrier=F_TARGET,
              **arrays)
     report(figures)

@@ -6,10 +6,11 @@
 
 Usage: crossings.py [-j JOBS] [--at NAME,...] [--runs NAME,...] [--out DIR] [--table]
 
-Each run is one ngspice process with one thread, in a folder of its own
-under DIR/NAME/RUN. The table of block figures goes to DIR/table.md and the
-figures to DIR/figures.json, over every run folder under DIR, so that runs
-made by separate calls share one table. A run that fails stays in the table
+Each run is one ngspice process with one thread, or one bench script whose
+ngspice runs go one at a time, in a folder of its own under DIR/NAME/RUN.
+The table of block figures goes to DIR/table.md and the figures to
+DIR/figures.json, over every run folder under DIR, so that runs made by
+separate calls share one table. A run that fails stays in the table
 as failed. --table writes the table again without running.
 """
 
@@ -76,6 +77,13 @@ class Run:
 # their folder into the log.
 MEASURED = {"postdiv": block_report}
 
+# Runs of a bench script in place of a deck, with the cells that its decks
+# include and its arguments. The fractional path runs its word sequence at
+# 4.0 GHz and at 4.3 GHz, the tank of the cell after div23cml at 2.15 GHz
+# (design review, DR-19), and its highest counted tank.
+SCRIPTS = {"fracdiv": (("div23cml", "cml2cmos", "mmd"),
+                       ["--crossing", "--at", "4.3", "-j", "1"])}
+
 # The oscillator deck runs at the two ends of the tuning range, band 0 at
 # 0.85 V and band 15 at 0.35 V.
 RUNS = (
@@ -84,6 +92,7 @@ RUNS = (
     Run("pump",       "pump.sp"),
     Run("divchain",   "divchain.sp"),
     Run("postdiv",    "postdiv.sp"),
+    Run("fracdiv",    "fracdiv.py"),
     Run("bias",       "bias.sp"),
     Run("vmon",       "vmon.sp"),
 )
@@ -280,6 +289,23 @@ ROWS = (
         high=1.5),
     Row("postdiv", "steady windows failed", "postdiv", ("postdiv_steady_failures",), 1, "", 0, 0),
     Row("postdiv", "ratio changes failed", "postdiv", ("postdiv_changes",), 1, "", 0, 0),
+
+    Row("fracdiv", "divisions counted wrong, 4.0 GHz", "fracdiv", ("ratio_errors",), 1, "",
+        0, 0),
+    Row("fracdiv", "divisions counted wrong, 4.3 GHz", "fracdiv", ("ratio_errors_4300mhz",), 1,
+        "", 0, 0),
+    Row("fracdiv", "divisions judged at each tank", "fracdiv",
+        ("divisions_judged", "divisions_judged_4300mhz"), 1, "", pick="min", basis="info"),
+    Row("fracdiv", "highest counted tank", "fracdiv", ("f_max_ghz",), 1, "GHz", basis="info"),
+    Row("fracdiv", "delay, tank to fbf, median", "fracdiv", ("path_delay_ps",), 1, "ps",
+        basis="info"),
+    Row("fracdiv", "delay spread over the sequence", "fracdiv", ("path_delay_spread_ps",), 1,
+        "ps", basis="info"),
+    Row("fracdiv", "restart, tank cycles", "fracdiv", ("restart_cycles",), 1, "", basis="info"),
+    Row("fracdiv", "supply current, div23cml", "fracdiv", ("idd_div23cml_ma",), 1, "mA",
+        basis="info"),
+    Row("fracdiv", "supply current, mmd", "fracdiv", ("idd_mmd_ma",), 1, "mA", basis="info"),
+    Row("fracdiv", "supply current, path", "fracdiv", ("idd_total_ma",), 1, "mA", basis="info"),
 )
 
 
@@ -322,6 +348,20 @@ def prepare(folder, crossing, run):
     return ["header.spice", run.deck]
 
 
+def script_command(folder, crossing, run, environment):
+    """The bench script's command line, with the variables that signoff would set."""
+    cells, arguments = SCRIPTS[run.name]
+    folder = os.path.abspath(folder)
+    netlist = os.path.join(folder, "cells.spice")
+    with open(netlist, "w") as handle:
+        handle.write(f"* cells of {run.name} at {crossing.name}\n")
+        for cell in cells:
+            handle.write(f".include {os.path.join(ROOT, 'circuits', cell + '.sp')}\n")
+    environment.update(SIGNOFF_HEADER=os.path.join(folder, "header.spice"),
+                       SIGNOFF_NETLIST=netlist, SIGNOFF_DIR=folder)
+    return [sys.executable, os.path.join(ROOT, "benches", run.deck), *arguments]
+
+
 def simulate(out, crossing, run):
     folder = os.path.join(out, crossing.name, run.name)
     files = prepare(folder, crossing, run)
@@ -330,9 +370,13 @@ def simulate(out, crossing, run):
         os.remove(status)
     commit = commit_name()
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    if run.name in SCRIPTS:
+        command = script_command(folder, crossing, run, environment)
+    else:
+        command = ["ngspice", "-b", *files]
     start = time.time()
     with open(os.path.join(folder, "run.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", *files], cwd=folder, env=environment,
+        result = subprocess.run(command, cwd=folder, env=environment,
                                 stdout=log, stderr=subprocess.STDOUT)
     seconds = time.time() - start
     if result.returncode == 0 and run.name in MEASURED:
@@ -347,7 +391,8 @@ def simulate(out, crossing, run):
               "date": time.strftime("%Y-%m-%d", time.gmtime())}
     try:
         if result.returncode != 0:
-            raise RunFailed(f"ngspice exited with {result.returncode}")
+            program = run.deck if run.name in SCRIPTS else "ngspice"
+            raise RunFailed(f"{program} exited with {result.returncode}")
         record["figures"] = derived(run.name, parse_figures(text))
         record["status"] = "ran"
     except RunFailed as error:

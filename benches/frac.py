@@ -34,10 +34,13 @@ from model.loop import ModelError                                            # n
 from model.params import ParameterError                                      # noqa: E402
 from model.sequence import COUNT_CYCLES, FIRST_TRIAL, THRESHOLD, search_bands  # noqa: E402
 from model.worst import lock_points, search_bands_at, search_trials_at       # noqa: E402
-from loop import (block_runs, check_temperature, complete_bands, divider_block,  # noqa: E402
-                  loop_parameters, measure_oscillator, preset_lock, ripple_block)
-from parts import (F_REF, F_RESOLVED, TAIL_GATE, nearest_code, oscillator_run,  # noqa: E402
-                   regulation_gains, report, run_bench, say, unset_environment)
+from fracdiv import path_delay                                               # noqa: E402
+from parts import (F_REF, F_RESOLVED, TAIL_GATE, VCTRL_CENTRE, VCTRL_POINTS,  # noqa: E402
+                   block_runs, check_temperature, complete_bands, divider_block,
+                   loop_parameters, measure_oscillator, nearest_code, oscillator_run,
+                   preset_lock, regulation_gains, report, ripple_block, run_bench, say,
+                   unset_environment)
+from ten_cycle import frac_frequency, frac_ten_cycle_figures, frac_ten_cycle_run  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Bench settings
@@ -517,6 +520,37 @@ def model_figures(params, settings, chosen, oscillator, folder, vdd):
 # Main
 # ------------------------------------------------------------------------------
 
+# ------------------------------------------------------------------------------
+# Fractional path on transistors
+# ------------------------------------------------------------------------------
+
+def ten_cycle_band(params, curves, frequency):
+    """The band run by the bench whose lock voltage at frequency lies nearest the centre of
+    the tuning range, with that voltage."""
+    found = [(abs(vctrl - VCTRL_CENTRE), code, vctrl) for code in curves
+             for vctrl in [params.lock_voltage(code, frequency)]
+             if vctrl is not None and VCTRL_POINTS[0] <= vctrl <= VCTRL_POINTS[-1]]
+    if not found:
+        raise MeasurementError(f"no band run reaches {frequency / 1e9:.4f} GHz within "
+                               f"{VCTRL_POINTS[0]} to {VCTRL_POINTS[-1]} V")
+    _, code, vctrl = min(found)
+    return code, vctrl
+
+
+def fractional_path(folder, header, vdd, params, curves, target):
+    """The fractional path's delay at target, then the ten-cycle run in fractional mode,
+    each in a slot of its own."""
+    with budget.slots:
+        _, _, delay = path_delay(spice.prepare(os.path.join(folder, "fracdiv")), header, target)
+    say(f"  fractional path delay {delay * 1e12:.1f} ps")
+    code, vstart = ten_cycle_band(params, curves, frac_frequency())
+    nearest = min(VCTRL_POINTS, key=lambda vctrl: abs(vctrl - vstart))
+    with budget.slots:
+        ten = frac_ten_cycle_run(spice.prepare(os.path.join(folder, "ten_cycle")), header, vdd,
+                                 code, vstart, curves[code][nearest]["state"], delay)
+    return delay, code, vstart, ten
+
+
 def main(arguments):
     if unset_environment("frac.py", ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
                                      "SIGNOFF_VDD", "SIGNOFF_CORNER", "SIGNOFF_TEMP")):
@@ -537,6 +571,9 @@ def main(arguments):
     blocks, params, chosen, oscillator = measure_blocks(folder, header, corner, vdd, temperature,
                                                         targets, centres,
                                                         corner == JITTER_CORNER)
+    say("the fractional path's delay and the ten-cycle run, in the background")
+    path = ThreadPoolExecutor(max_workers=1).submit(
+        fractional_path, folder, header, vdd, params, dict(blocks["curves"]), targets[0])
     with budget.slots:
         blocks["start"].update(startup_bound(folder, header, blocks))
     params = loop_parameters(corner, vdd, blocks)
@@ -554,6 +591,11 @@ def main(arguments):
     except (ModelError, FracError, MeasurementError):
         report(figures)
         raise
+    delay, code, vstart, ten = path.result()
+    figures["path_delay_ps"] = delay * 1e12
+    figures["ten_band"] = code
+    figures["ten_vctrl_v"] = vstart
+    figures.update(frac_ten_cycle_figures(ten))
     figures["frac_minutes"] = (monotonic() - started) / 60
     report(figures)
     return 0

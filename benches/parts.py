@@ -2,22 +2,26 @@
 # ==============================================================================
 # parts.py               deck parts and block runs shared by the benches
 # ==============================================================================
-"""Deck parts, oscillator runs and pump DC runs used by more than one bench."""
+"""Deck parts, oscillator runs, pump DC runs and the block runs of the loop model,
+used by more than one bench."""
 
+import glob
 import math
 import os
 import re
 import sys
 import threading
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from measure import spice                                           # noqa: E402
-from measure.waveform import (MeasurementError, average, crossings, read_columns,  # noqa: E402
-                              read_wrdata, trace_back, window)
+from measure.waveform import (MeasurementError, average, crossings, fit_quadratic,  # noqa: E402
+                              read_columns, read_wrdata, solve_quadratic, trace_back, window)
 from model.params import LoopParameters                             # noqa: E402
+from model.sequence import search_bands                             # noqa: E402
 
 ROOT = spice.ROOT
 
@@ -188,9 +192,11 @@ def band_logic(code):
 
 
 def bias_loads():
-    """Diode loads standing for the vco and div2cml mirror inputs in runs without them."""
+    """Diode loads standing for the vco, div2cml and div23cml mirror inputs in runs without
+    them."""
     return ("xdvco ib_vco ib_vco 0 0 sg13_lv_nmos w=10u l=0.5u\n"
-            "xdcml ib_cml ib_cml 0 0 sg13_lv_nmos w=10u l=0.5u\n")
+            "xdcml ib_cml ib_cml 0 0 sg13_lv_nmos w=10u l=0.5u\n"
+            "xdfrac ib_frac ib_frac 0 0 sg13_lv_nmos w=2u l=0.5u\n")
 
 
 def control(tran, vectors, data="out.txt"):
@@ -209,6 +215,45 @@ rusage all
 """
 
 
+def subckt_ports(netlist, name):
+    """Port names of subcircuit name in a netlist file, continuation lines joined."""
+    with open(netlist) as handle:
+        text = re.sub(r"\n\+", " ", handle.read())
+    found = re.findall(rf"^\s*\.subckt\s+{re.escape(name)}\s+([^\n]*)", text,
+                       re.IGNORECASE | re.MULTILINE)
+    if not found:
+        return None
+    return [port for port in found[-1].split() if "=" not in port]
+
+
+# With div23cml on, the operating point does not converge unless every node has a
+# path to ground, because the dynamic nodes of mmd's TSPC cells float while its
+# clock is still. 10 GOhm stands for their leakage (0.1 nA at 1 V).
+FRACTIONAL_OPTIONS = ".options rshunt=1e10"
+
+
+# ref and fb pass the feedback selector in integer mode, as in the top netlist
+FEEDBACK_SELECTOR = f"""xmux   fb fbf ref frac_en div_rst fb_sel refd rsti rstf vdd 0 fbmux
+vfrac  frac_en 0 0
+vfbf   fbf 0 0
+vdrst  div_rst 0 0
+cfbsel fb_sel 0 {LOGIC_LOAD}
+"""
+
+
+def pfd_instance(name, ref, fb, outputs):
+    """The pfd instance line, with its slip flag loaded and cleared when the block has one."""
+    ports = subckt_ports(os.environ["SIGNOFF_NETLIST"], "pfd")
+    base = ["ref", "fb", "up", "upb", "dn", "dnb", "vdd", "vss"]
+    if ports == base:
+        return f"{name} {ref} {fb} {outputs} vdd 0 pfd\n"
+    if ports == base[:6] + ["slip", "slip_clr"] + base[6:]:
+        return (f"{name} {ref} {fb} {outputs} {name}_slip {name}_slip_clr vdd 0 pfd\n"
+                f"c{name}_slip {name}_slip 0 {LOGIC_LOAD}\n"
+                f"v{name}_clr {name}_clr_drv 0 0\nr{name}_clr {name}_clr_drv {name}_slip_clr 1k\n")
+    raise MeasurementError(f"unknown pfd ports: {ports}")
+
+
 # ------------------------------------------------------------------------------
 # Oscillator runs
 # ------------------------------------------------------------------------------
@@ -223,7 +268,7 @@ def oscillator_core(code, boost=None, vco_enable="enable"):
 def tank_circuit(bank, boost=None, vco_enable="enable"):
     """The oscillator around the given bank lines, on tankp and tankn, with band bits b0 to b3,
     amp_fast low unless boost gives its source, and the vco on vco_enable."""
-    return f"""{boost or logic('amp_fast', 0)}xbias  enable ib_vco ib_cml ib_cp vhold vamp vgate vdd 0 bias
+    return f"""{boost or logic('amp_fast', 0)}xbias  enable ib_vco ib_cml ib_cp ib_frac vhold vamp vgate vdd 0 bias
 xdcp   ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.5u
 xvco   tankp tankn vctrl vgate ptrap ntrap tail ib_vco {vco_enable} amp_fast vhold vamp vdd 0 vco
 {bank}
@@ -235,6 +280,8 @@ xbufi  ip in clki vdd 0 cml2cmos
 xbufq  qp qn clkq vdd 0 cml2cmos
 * postdiv clock input with its wire, estimated
 cclkq  clkq 0 {CLOCK_LOADS[1]}
+* the fractional prescaler loads the tank in integer mode too, with its tails off
+xdiv23 tankp tankn 0 fp fn ib_frac 0 vdd 0 div23cml
 """
 
 
@@ -568,7 +615,7 @@ _tables_lock = threading.Lock()
 def vco_at_dc(hold="vhold"):
     """The bias cell with diode loads on its pump and divider outputs, and the vco on it,
     for runs at DC; hold is the net on the bias cell's vhold pin."""
-    return f"""xbias  enable ib_vco ib_cml ib_cp {hold} vamp vgate vdd 0 bias
+    return f"""xbias  enable ib_vco ib_cml ib_cp ib_frac {hold} vamp vgate vdd 0 bias
 xdcp   ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.5u
 xdcml  ib_cml ib_cml 0 0 sg13_lv_nmos w=10u l=0.5u
 xvco   tankp tankn vctrl vgate ptrap ntrap tail ib_vco enable amp_fast vhold vamp vdd 0 vco"""
@@ -834,7 +881,7 @@ def enable_gate_deck():
     return f"""* tail gate level at the vco's enable
 {includes()}
 {BENCH_PARTS}
-{logic('enable', 1)}{logic('amp_fast', 0)}{sources}xbias  enable ib_vco ib_cml ib_cp vhold vamp vgate vdd 0 bias
+{logic('enable', 1)}{logic('amp_fast', 0)}{sources}xbias  enable ib_vco ib_cml ib_cp ib_frac vhold vamp vgate vdd 0 bias
 xdcp   ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.5u
 xdcml  ib_cml ib_cml 0 0 sg13_lv_nmos w=10u l=0.5u
 xvco   tankp tankn vctrl vgate ptrap ntrap tail ib_vco vcoen amp_fast vhold vamp vdd 0 vco
@@ -881,7 +928,7 @@ def pump_deck(vdd):
 {includes()}
 {BENCH_PARTS}
 {logic('enable', 1)}
-xbias  enable ib_vco ib_cml ib_cp vhold vamp vgate vdd 0 bias
+xbias  enable ib_vco ib_cml ib_cp ib_frac vhold vamp vgate vdd 0 bias
 {bias_loads()}
 vup    up   0 {{vdd}}
 vupb   upb  0 0
@@ -931,3 +978,590 @@ def pump_run(folder, header, vdd):
         if up <= 0 or down <= 0:
             raise MeasurementError(f"pump current of the wrong sign at {v} V: up {up}, dn {down}")
     return currents, found["r1"], result
+
+
+# ------------------------------------------------------------------------------
+# Settings of the block runs
+# ------------------------------------------------------------------------------
+BANDS         = range(16)
+START_BAND    = 8           # first trial of the band search
+ENABLE_AT     = 5e-9        # bias run: enable rises
+BIAS_RUN      = 1e-6
+BIAS_BAND     = 0.02        # bias running: mirror currents within 2 % of their final values
+SETTLE_TAIL   = 100e-9      # bias run: the final values are taken over this
+RESTART_AT    = 3e-9        # divider run: div_rst falls
+DIVIDER_RUN   = 17e-9
+DIVIDER_STEP  = 5e-12
+AC_FREQUENCY  = 1e6         # filter capacitances
+PUMP_START    = 2e-9        # reset run: first reference edge
+# The pulses of the second reference edge match those of the fifth within
+# 0.001 ps at typ; only the first edge, from the operating point, differs.
+PUMP_EDGE     = 1           # reset run: the reference edge whose pulses are measured
+SLIP_PLANNED  = 1e-9        # slip flag threshold, not measured here
+
+
+# ------------------------------------------------------------------------------
+# Waveform measurements of the block runs
+# ------------------------------------------------------------------------------
+
+def settled_at(time, values, tolerance, tail):
+    """Time from which values stay within tolerance of their final value.
+
+    The final value is the mean over the last tail seconds, where every sample
+    must already lie within half the tolerance, so that a run too short for
+    the values to settle fails.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    last = time >= time[-1] - tail
+    if np.count_nonzero(last) < 2 or np.count_nonzero(~last) < 1:
+        raise MeasurementError("the waveform is too short for its settling window")
+    final = float(np.mean(values[last]))
+    if final == 0 or np.max(np.abs(values[last] / final - 1)) > tolerance / 2:
+        raise MeasurementError(f"not settled by the end: {np.min(values[last]):.4g} to "
+                               f"{np.max(values[last]):.4g}")
+    outside = np.nonzero(np.abs(values / final - 1) > tolerance)[0]
+    if len(outside) == 0:
+        raise MeasurementError("already settled at the start, so no settling time")
+    return float(time[outside[-1] + 1])
+
+
+def restart_edges(time, rst, clock, fb, level):
+    """Clock rising edges from rst falling up to the one that raises the first fb edge."""
+    release = crossings(time, rst, level, "fall")
+    if len(release) != 1:
+        raise MeasurementError(f"{len(release)} falling rst edges, one expected")
+    fb = crossings(time, fb, level, "rise")
+    fb = fb[fb > release[0]]
+    if len(fb) == 0:
+        raise MeasurementError("no fb edge after the restart")
+    clock = crossings(time, clock, level, "rise")
+    counted = clock[(clock > release[0]) & (clock < fb[0])]
+    if len(counted) == 0:
+        raise MeasurementError("no clock edge between the restart and the first fb edge")
+    return len(counted)
+
+
+def pulse_width(time, values, level, high, start, stop):
+    """Length of the one pulse of values inside [start, stop], high or low going."""
+    lead, trail = ("rise", "fall") if high else ("fall", "rise")
+    begins = crossings(time, values, level, lead)
+    ends = crossings(time, values, level, trail)
+    begins = begins[(begins >= start) & (begins < stop)]
+    if len(begins) != 1:
+        raise MeasurementError(f"{len(begins)} pulses between {start:g} and {stop:g} s")
+    ends = ends[ends > begins[0]]
+    if len(ends) == 0 or ends[0] > stop:
+        raise MeasurementError(f"the pulse from {begins[0]:g} s does not end by {stop:g} s")
+    return float(ends[0] - begins[0])
+
+
+# ------------------------------------------------------------------------------
+# Oscillator bands
+# ------------------------------------------------------------------------------
+
+def measure_centres(folder, header, vctrl=VCTRL_CENTRE, temperature=None):
+    """Every band at vctrl, frequency only, from a cold start of the first trial band.
+
+    Each band starts warm from its neighbour nearer the first trial band,
+    with the tail gate along the trend of the two bands before. The bands
+    above and below the first run side by side, each in a run folder of its
+    own.
+    """
+    first = oscillator_run(folder, header, START_BAND, vctrl, capacitance=False,
+                           temperature=temperature)
+
+    def side(order, name):
+        place = spice.prepare(os.path.join(folder, f"centres_{name}"))
+        found, warm, before, slope = {START_BAND: first}, first["state"], None, first["slope"]
+        for code in order:
+            if before is not None:
+                warm = dict(warm, held=held_trend(warm["held"], before["held"]))
+            found[code] = oscillator_run(place, header, code, vctrl, capacitance=False,
+                                         warm=warm, temperature=temperature, slope=slope)
+            slope = found[code]["slope"]
+            before, warm = found[code - order.step]["state"], found[code]["state"]
+        return found
+
+    centres = {}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(side, range(START_BAND + 1, len(BANDS)), "up"),
+                pool.submit(side, range(START_BAND - 1, -1, -1), "down")]
+        for job in jobs:
+            centres.update(job.result())
+    return dict(sorted(centres.items())), first["state"], first["seconds"]
+
+
+def measure_curve(folder, header, code, warm, slope=GATE_SLOPE, offsets=None):
+    """One band at the three vctrl points, with the vctrl capacitance, from the band's
+    own run at 0.6 V.
+
+    The 0.6 V point ramps from the tail gate found there. The others search
+    from it, moved by offsets (vctrl -> tail gate less that at 0.6 V), those
+    of a band measured before, where there is one.
+    """
+    order = [VCTRL_CENTRE] + [vctrl for vctrl in VCTRL_POINTS if vctrl != VCTRL_CENTRE]
+    curve = {}
+    for vctrl in order:
+        start = warm if vctrl == VCTRL_CENTRE else curve[VCTRL_CENTRE]["state"]
+        if offsets and vctrl != VCTRL_CENTRE:
+            held = dict(start["held"])
+            held[TAIL_GATE] += offsets[vctrl]
+            start = dict(start, held=held)
+        curve[vctrl] = oscillator_run(folder, header, code, vctrl, warm=start, slope=slope,
+                                      settled=vctrl == VCTRL_CENTRE)
+        slope = curve[vctrl]["slope"]
+    return {vctrl: curve[vctrl] for vctrl in VCTRL_POINTS}
+
+
+def gate_offsets(curve):
+    """Tail gate at each vctrl point less that at 0.6 V, of one measured band."""
+    return {vctrl: curve[vctrl]["tail_gate"] - curve[VCTRL_CENTRE]["tail_gate"]
+            for vctrl in VCTRL_POINTS}
+
+
+def preset_band(centres):
+    """The band whose 0.6 V frequency lies nearest to 4.0 GHz."""
+    return min(centres, key=lambda code: (abs(centres[code]["f"] - F_TARGET), code))
+
+
+def band_table(centres, curves):
+    """f, cvar and the measured flags of every band for the model.
+
+    A band without a curve takes the shape of its nearest measured band, scaled
+    to its own 0.6 V frequency, and that band's vctrl capacitance.
+    """
+    if not curves:
+        raise MeasurementError("no band was measured at the three vctrl points")
+    bands = []
+    for code in BANDS:
+        if code not in curves and code not in centres:
+            bands.append(unmeasured_band(centres, curves, code))
+            continue
+        if code in curves:
+            curve = curves[code]
+            bands.append({"f": [curve[v]["f"] for v in VCTRL_POINTS],
+                          "cvar": [curve[v]["cvctrl"] for v in VCTRL_POINTS],
+                          "measured": [True] * len(VCTRL_POINTS)})
+            continue
+        nearest = curves[nearest_code(curves, code)]
+        scale = centres[code]["f"] / nearest[VCTRL_CENTRE]["f"]
+        bands.append({"f": [nearest[v]["f"] * scale for v in VCTRL_POINTS],
+                      "cvar": [nearest[v]["cvctrl"] for v in VCTRL_POINTS],
+                      "measured": [v == VCTRL_CENTRE for v in VCTRL_POINTS]})
+    return bands
+
+
+def unmeasured_band(centres, curves, code):
+    """A band never run: the nearest curve, scaled by the mean ratio of neighbouring bands
+    at 0.6 V once for each code between."""
+    measured = sorted(centres)
+    if len(measured) < 2:
+        raise MeasurementError("two bands at 0.6 V are needed to estimate the others")
+    ratio = (centres[measured[-1]]["f"] / centres[measured[0]]["f"]) ** \
+        (1 / (measured[-1] - measured[0]))
+    nearest = nearest_code(curves, code)
+    scale = ratio ** (code - nearest)
+    return {"f": [curves[nearest][v]["f"] * scale for v in VCTRL_POINTS],
+            "cvar": [curves[nearest][v]["cvctrl"] for v in VCTRL_POINTS],
+            "measured": [False] * len(VCTRL_POINTS)}
+
+
+def walk_centres(folder, header):
+    """Bands at 0.6 V from the first trial band toward 4.0 GHz, until two neighbours
+    bracket it."""
+    first = oscillator_run(folder, header, START_BAND, VCTRL_CENTRE, capacitance=False)
+    centres, code = {START_BAND: first}, START_BAND
+    while True:
+        # a higher code switches in more capacitance and runs lower
+        step = 1 if centres[code]["f"] > F_TARGET else -1
+        if code + step not in BANDS:
+            break
+        centres[code + step] = oscillator_run(folder, header, code + step, VCTRL_CENTRE,
+                                              capacitance=False, warm=centres[code]["state"],
+                                              slope=centres[code]["slope"])
+        code += step
+        if (centres[code]["f"] > F_TARGET) != (centres[code - step]["f"] > F_TARGET):
+            break
+    return dict(sorted(centres.items())), first["state"], first["seconds"]
+
+
+def measure_oscillator(folder, header, every_band=True):
+    """The bands at 0.6 V, every one or only those walked to 4.0 GHz, and the preset
+    band's curve."""
+    blocks = {}
+    if every_band:
+        say("oscillator bands at 0.6 V")
+        blocks["centres"], blocks["warm"], blocks["first_seconds"] = \
+            measure_centres(folder, header)
+    else:
+        say("oscillator bands at 0.6 V toward 4.0 GHz")
+        blocks["centres"], blocks["warm"], blocks["first_seconds"] = \
+            walk_centres(folder, header)
+    blocks["preset"] = preset_band(blocks["centres"])
+    say(f"band {blocks['preset']} at the three vctrl points")
+    preset = blocks["preset"]
+    centre = blocks["centres"][preset]
+    blocks["curves"] = {preset: measure_curve(folder, header, preset, centre["state"],
+                                              centre["slope"])}
+    return blocks
+
+
+# ------------------------------------------------------------------------------
+# Bias start-up, divider, filter and window comparator
+# ------------------------------------------------------------------------------
+
+def bias_deck():
+    return f"""* bias start-up from enable
+{includes()}
+{BENCH_PARTS}
+venable enable_drv 0 pwl(0 0 {ENABLE_AT:.4e} 0 {ENABLE_AT + 50e-12:.4e} {{vdd}})
+renable enable_drv enable 1k
+xbias  enable ib_vco ib_cml ib_cp ib_frac vhold vamp vgate vdd 0 bias
+* mirror inputs of the vco, div2cml and cp
+vmvco  ib_vco dvco 0
+vmcml  ib_cml dcml 0
+xdvco  dvco dvco 0 0 sg13_lv_nmos w=8u l=0.35u ng=2
+xdcml  dcml dcml 0 0 sg13_lv_nmos w=10u l=0.5u
+xdcp   ib_cp ib_cp 0 0 sg13_lv_nmos w=4u l=2u
+{control(f'1n {BIAS_RUN:.4e} 0 1n', ['v(enable)', 'i(vmvco)', 'i(vmcml)', 'v(vhold)'])}"""
+
+
+def start_run(folder, header, vdd):
+    """Enable to the bias currents within 2 %, and vhold."""
+    result = spice.run(folder, "bias", bias_deck(), header, 5)
+    data = read_wrdata(os.path.join(folder, "out.txt"))
+    time = data["time"]
+    enabled = crossings(time, data["v(enable)"], vdd / 2, "rise")
+    if len(enabled) != 1:
+        raise MeasurementError(f"{len(enabled)} enable edges in the bias run")
+    bias = max(settled_at(time, data[name], BIAS_BAND, SETTLE_TAIL)
+               for name in ("i(vmvco)", "i(vmcml)")) - enabled[0]
+    vhold = average(time, data["v(vhold)"], time[-1] - SETTLE_TAIL, time[-1])
+    say(f"  bias {bias * 1e9:.1f} ns, {result['seconds']:.1f} s")
+    return {"bias": bias, "vhold": vhold, "seconds": result["seconds"]}
+
+
+def divider_deck(vdd, amplitude):
+    return f"""* divider chain from a tank stand-in to fb, restart and delay
+{includes()}
+{BENCH_PARTS}
+{logic('enable', 1)}
+xbias  enable ib_vco ib_cml ib_cp ib_frac vhold vamp vgate vdd 0 bias
+xdvco  ib_vco ib_vco 0 0 sg13_lv_nmos w=10u l=0.5u
+xdcp   ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.5u
+* tank at 4.0 GHz with the oscillator's own swing, 100 Ohm a side
+vtankp sourcep 0 sin({vdd / 2:.4f} {amplitude / 2:.4f} {F_TARGET:.6e} 0 0 0)
+vtankn sourcen 0 sin({vdd / 2:.4f} {amplitude / 2:.4f} {F_TARGET:.6e} 0 0 180)
+rtankp sourcep tankp 100
+rtankn sourcen tankn 100
+xdiv2  tankp tankn ip in qp qn ib_cml vdd 0 div2cml
+xbufi  ip in clki vdd 0 cml2cmos
+xbufq  qp qn clkq vdd 0 cml2cmos
+cclkq  clkq 0 {CLOCK_LOADS[1]}
+xtspc  clki clk1g vdd 0 div2tspc
+vrst   rst_drv 0 pwl(0 {{vdd}} {RESTART_AT:.4e} {{vdd}} {RESTART_AT + 50e-12:.4e} 0)
+rrst   rst_drv rst 1k
+xdiv8  clk1g rst fb vdd 0 div8
+* fb load: the feedback selector, whose ref side the loop's decks pass as well
+xmux   fb 0 0 0 0 fb_sel refd rsti rstf vdd 0 fbmux
+.ic v(ip)=1.1 v(in)=0.9
+{control(f'1p {DIVIDER_RUN:.4e} 0 {DIVIDER_STEP:.0e}',
+         ['v(tankp)', 'v(tankn)', 'v(ip)', 'v(in)', 'v(clki)', 'v(clk1g)', 'v(rst)', 'v(fb)'])}"""
+
+
+DIVIDER_NODES = {"tankp": "v(tankp)", "tankn": "v(tankn)", "ip": "v(ip)", "in": "v(in)",
+                 "clk2g": "v(clki)", "clk1g": "v(clk1g)", "fb": "v(fb)"}
+
+
+def divider_run(folder, header, vdd, amplitude):
+    """Tank-to-fb delay of each stage and the restart, driven at 4.0 GHz with the given swing."""
+    result = spice.run(folder, "divider", divider_deck(vdd, amplitude), header, 10)
+    data = read_wrdata(os.path.join(folder, "out.txt"))
+    time = data["time"]
+    delays = divider_delays(time, data, vdd, DIVIDER_NODES, RESTART_AT)
+    edges = restart_edges(time, data["v(rst)"], data["v(clk1g)"], data["v(fb)"], vdd / 2)
+    say(f"  divider: {sum(delays.values()) * 1e12:.0f} ps, restart {edges} edges, "
+        f"{result['seconds']:.1f} s")
+    return {"delays": delays, "delay": sum(delays.values()), "restart_edges": edges,
+            "seconds": result["seconds"]}
+
+
+def filter_deck(vdd):
+    return f"""* filter capacitances with the pump idle on them
+{includes()}
+{BENCH_PARTS}
+{logic('enable', 1)}{logic('pump_en', 1)}{logic('hold', 0)}
+xbias  enable ib_vco ib_cml ib_cp ib_frac vhold vamp vgate vdd 0 bias
+{bias_loads()}
+vup    up   0 0
+vupb   upb  0 {{vdd}}
+vdn    dn   0 0
+vdnb   dnb  0 {{vdd}}
+xcp    up upb dn dnb vctrl c1 vhold pump_en hold ib_cp vdd 0 cp
+xlf    vctrl c1 0 lf
+vctl   vctrl 0 dc {VCTRL_CENTRE} ac 1
+vc1    c1    0 dc {VCTRL_CENTRE} ac 1
+.control
+set num_threads=1
+ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}
+let c2 = -imag(i(vctl))/(2*pi*{AC_FREQUENCY:g})
+let c1 = -imag(i(vc1))/(2*pi*{AC_FREQUENCY:g})
+echo "c2 = $&c2"
+echo "c1 = $&c1"
+.endc
+.end
+"""
+
+
+def filter_run(folder, header, vdd):
+    """C1 and C2 as the loop sees them: both filter nodes driven alike, so R1 carries nothing."""
+    result = spice.run(folder, "filter", filter_deck(vdd), header, 5, transient=False)
+    found = spice.values(result["log"], ["c1", "c2"])
+    if not (1e-12 < found["c1"] < 1e-10 and 1e-14 < found["c2"] < 1e-11):
+        raise MeasurementError(f"filter capacitances out of range: {found}")
+    return found
+
+
+def vmon_deck():
+    return f"""* window comparator thresholds
+{includes()}
+{BENCH_PARTS}
+{logic('enable', 1)}
+xvmon  vctrl vlow vhigh enable vdd 0 vmon
+clow   vlow  0 {LOGIC_LOAD}
+chigh  vhigh 0 {LOGIC_LOAD}
+vctl   vctrl 0 0.6
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc vctl 0.1 1.1 0.001
+wrdata up.txt v(vctrl) v(vlow) v(vhigh)
+dc vctl 1.1 0.1 -0.001
+wrdata down.txt v(vctrl) v(vlow) v(vhigh)
+.endc
+.end
+"""
+
+
+def vmon_thresholds(sweeps, vdd):
+    """vlow and vhigh thresholds, each the mean of its mid-supply crossing in every sweep."""
+    levels = {"low": [], "high": []}
+    for data in sweeps:
+        sweep = data["v(vctrl)"]
+        order = np.argsort(sweep)
+        for side in levels:
+            output = data[f"v(v{side})"][order]
+            found = np.concatenate([crossings(sweep[order], output, vdd / 2, way)
+                                    for way in ("rise", "fall")])
+            if len(found) != 1:
+                raise MeasurementError(f"v{side} crosses mid-supply {len(found)} times in a sweep")
+            levels[side].append(float(found[0]))
+    if not levels["low"] or levels["low"][0] >= levels["high"][0]:
+        raise MeasurementError(f"vmon thresholds missing or out of order: {levels}")
+    return {side: float(np.mean(found)) for side, found in levels.items()}
+
+
+def vmon_run(folder, header, vdd):
+    """vlow and vhigh thresholds of the window comparator, from sweeps up and down."""
+    spice.run(folder, "vmon", vmon_deck(), header, 5, transient=False)
+    return vmon_thresholds([read_sweep(os.path.join(folder, name))
+                            for name in ("up.txt", "down.txt")], vdd)
+
+
+# ------------------------------------------------------------------------------
+# Pump and filter in lock
+# ------------------------------------------------------------------------------
+
+def reset_deck():
+    stop = PUMP_START + (PUMP_EDGE + 0.5) * T_REF
+    return f"""* pfd reset pulse, ref and fb together, vctrl held
+{includes()}
+{BENCH_PARTS}
+{logic('enable', 1)}{logic('pump_en', 1)}{logic('hold', 0)}
+xbias  enable ib_vco ib_cml ib_cp ib_frac vhold vamp vgate vdd 0 bias
+{bias_loads()}
+vref   refin 0 pulse(0 {{vdd}} {PUMP_START:.6e} 50p 50p {T_REF / 2 - 50e-12:.6e} {T_REF:.6e})
+xrefb  refin ref vbench 0 clock_driver
+vfb    fbin 0 pulse(0 {{vdd}} {PUMP_START:.6e} 50p 50p {T_REF / 2 - 50e-12:.6e} {T_REF:.6e})
+xfbb   fbin fb vbench 0 clock_driver
+{FEEDBACK_SELECTOR}{pfd_instance('xpfd', 'refd', 'fb_sel', 'up upb dn dnb')}xcp    up upb dn dnb vctrl c1 vhold pump_en hold ib_cp vdd 0 cp
+xlf    vctrl c1 0 lf
+vctl   vctrl 0 {VCTRL_CENTRE}
+{control(f'2p {stop:.6e} 0 10p', ['v(upb)', 'v(dn)'])}"""
+
+
+def reset_run(folder, header, vdd):
+    """Widths of the up and dn pulses that ref and fb edges at the same time give."""
+    result = spice.run(folder, "reset", reset_deck(), header, 5)
+    data = read_wrdata(os.path.join(folder, "out.txt"))
+    time = data["time"]
+    start = PUMP_START + (PUMP_EDGE - 0.5) * T_REF
+    up = pulse_width(time, data["v(upb)"], vdd / 2, False, start, start + T_REF)
+    down = pulse_width(time, data["v(dn)"], vdd / 2, True, start, start + T_REF)
+    say(f"  reset pulse: up {up * 1e12:.0f} ps, dn {down * 1e12:.0f} ps, {result['seconds']:.1f} s")
+    return {"up": up, "dn": down, "seconds": result["seconds"]}
+
+
+def ripple_run(folder, header, vdd, cvar, icp):
+    """Pump gain near lock and the 125 MHz vctrl ripple in lock at 0.6 V, from the pump
+    bench's own runs.
+
+    The gain is the charge slope over the points 10 ps either side of the zero-charge
+    offset, as a share of icp. The ripple run then starts at that offset, so the
+    gain costs no run of its own.
+    """
+    # pump.py imports parts, so the pump bench is imported here and not at the top
+    from pump import Bench as PumpBench, gain_ratio
+
+    bench = PumpBench(os.path.join(folder, "ripple"), header, os.environ["SIGNOFF_NETLIST"],
+                      vdd, cvar, mux=True)
+    zero, _, fine = bench.zero_offset()
+    ratio = gain_ratio(*zip(*fine), icp)
+    found = bench.lock(zero)
+    found["gain_ratio"] = ratio
+    say(f"  pump gain {ratio:.3f} Icp; ripple {found['ripple_h1'] * 1e3:.3f} mV at "
+        f"{found['offset'] * 1e12:.1f} ps, {found['seconds']:.1f} s")
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Block runs and loop parameters
+# ------------------------------------------------------------------------------
+
+def block_runs(folder, header, vdd):
+    """Bias, pump, filter, window comparator and pfd reset, which need no oscillator, in a
+    run folder of their own."""
+    place = spice.prepare(os.path.join(folder, "blocks"))
+    blocks = {"start": start_run(place, header, vdd)}
+    blocks["currents"], blocks["r1"], _ = pump_run(place, header, vdd)
+    blocks["filter"] = filter_run(place, header, vdd)
+    blocks["vmon"] = vmon_run(place, header, vdd)
+    blocks["reset"] = reset_run(place, header, vdd)
+    return blocks
+
+
+def divider_block(folder, header, vdd, blocks):
+    swing = blocks["curves"][blocks["preset"]][VCTRL_CENTRE]["amplitude"]
+    blocks["divider"] = divider_run(folder, header, vdd, swing)
+
+
+def ripple_block(folder, header, vdd, blocks):
+    centre = blocks["curves"][blocks["preset"]][VCTRL_CENTRE]["cvctrl"]
+    blocks["ripple"] = ripple_run(folder, header, vdd, centre,
+                                  min(blocks["currents"][VCTRL_CENTRE]))
+
+
+def preset_lock(blocks):
+    """Quadratic fit of the preset band, its lock voltage and vctrl capacitance there, and
+    the start voltage of the ten-cycle run.
+
+    The ten-cycle run integrates the tank with the same steps as the oscillator
+    runs, so it starts where their uncorrected frequencies reach 4.0 GHz.
+    """
+    curve = blocks["curves"][blocks["preset"]]
+    fit = fit_quadratic([(v, curve[v]["f"]) for v in VCTRL_POINTS], VCTRL_CENTRE)
+    vlock = solve_quadratic(*fit, VCTRL_CENTRE, F_TARGET, 0.3, 0.9)
+    cvar = float(np.interp(vlock, VCTRL_POINTS, [curve[v]["cvctrl"] for v in VCTRL_POINTS]))
+    simulated = fit_quadratic([(v, curve[v]["f_simulated"]) for v in VCTRL_POINTS], VCTRL_CENTRE)
+    vstart = solve_quadratic(*simulated, VCTRL_CENTRE, F_TARGET, 0.3, 0.9)
+    return fit, vlock, cvar, vstart
+
+
+def loop_parameters(corner, vdd, blocks):
+    curves = blocks["curves"]
+    vmon = blocks["vmon"]
+    measured = ", ".join(str(code) for code in sorted(curves))
+    notes = [f"band{'s' if len(curves) > 1 else ''} {measured} measured at 0.35, 0.6 and "
+             "0.85 V; the others run at 0.6 V take the shape and vctrl capacitance of the "
+             "nearest measured band, and a band not run is that band scaled by the mean "
+             "step of the bands run"]
+    ripple = blocks.get("ripple")
+    if ripple is None:
+        notes.append("no vctrl ripple and no pump gain")
+    else:
+        notes += ["vctrl ripple at 0.6 V",
+                  "pump gain within 10 ps of the zero-charge offset at 0.6 V, over the "
+                  "smaller of the up and down currents there"]
+    notes.append("slip threshold as planned, not measured")
+    start = blocks["start"]
+    names = ("bias_start", "amp_start", "amp_tau_fast", "amp_tau_narrow", "amp_pushing")
+    if "amp_start" in start:
+        startup = {name: float(start[name]) for name in names}
+        notes.append("amplitude state from the small-signal loop at the start-up band, "
+                     "with the boosted settling from the tail gate's level at enable")
+    else:
+        startup = dict.fromkeys(names)
+        notes.append("no start-up from enable, so the swing stays at its narrow rest")
+    return LoopParameters(
+        corner=corner, vdd=vdd, f_ref=F_REF, n_div=N_DIV, vhold=float(start["vhold"]),
+        bands=band_table(blocks["centres"], curves),
+        icp={"vctrl": list(VCTRL_POINTS),
+             "up": [float(blocks["currents"][v][0]) for v in VCTRL_POINTS],
+             "dn": [float(blocks["currents"][v][1]) for v in VCTRL_POINTS]},
+        r1=float(blocks["r1"]), c1=float(blocks["filter"]["c1"]),
+        c2=float(blocks["filter"]["c2"]),
+        divider_delay=float(blocks["divider"]["delay"]),
+        restart_edges=int(blocks["divider"]["restart_edges"]),
+        reset_pulse=float(np.mean([blocks["reset"]["up"], blocks["reset"]["dn"]])),
+        vmon_low=float(vmon["low"]), vmon_high=float(vmon["high"]),
+        slip_threshold=SLIP_PLANNED,
+        ripple=None if ripple is None else {"amplitude": float(ripple["ripple_h1"])},
+        notes="; ".join(notes),
+        gain_ratio=None if ripple is None else float(ripple["gain_ratio"]), **startup)
+
+
+def complete_bands(folder, header, corner, vdd, blocks, extra=()):
+    """Measure the curves of every band the search can choose and of the extra bands, until
+    that set stops changing."""
+    for _ in range(len(BANDS)):
+        params = loop_parameters(corner, vdd, blocks)
+        wanted = [entry.band for entry in search_bands(params)] + list(extra)
+        missing = sorted(set(wanted) - set(blocks["curves"]))
+        if not missing:
+            return params
+        for code in missing:
+            centres = blocks["centres"]
+            if code not in centres:
+                say(f"band {code} at 0.6 V")
+                near = centres[nearest_code(centres, code)]
+                centres[code] = oscillator_run(folder, header, code, VCTRL_CENTRE,
+                                               capacitance=False, warm=near["state"],
+                                               slope=near["slope"])
+            say(f"band {code} at the three vctrl points")
+            nearest = blocks["curves"][nearest_code(blocks["curves"], code)]
+            blocks["curves"][code] = measure_curve(folder, header, code,
+                                                   blocks["centres"][code]["state"],
+                                                   nearest[VCTRL_CENTRE]["slope"],
+                                                   gate_offsets(nearest))
+    raise MeasurementError("the bands of the search did not settle")
+
+
+def check_temperature(folder, temperature):
+    """Every run logged in folder must have been simulated at temperature."""
+    logs = sorted(glob.glob(os.path.join(folder, "*.log")))
+    if not logs:
+        raise MeasurementError(f"no run log in {folder}")
+    for path in logs:
+        with open(path) as handle:
+            found = set(analysis_temperatures(handle.read()))
+        if found != {temperature}:
+            raise MeasurementError(f"{os.path.basename(path)} ran at {sorted(found)} C, "
+                                   f"not {temperature:g} C")
+
+
+def pump_divider_figures(blocks, params):
+    figures = {}
+    for vctrl, (up, down) in blocks["currents"].items():
+        tag = int(round(vctrl * 100))
+        figures[f"icp_up_ua_{tag}"] = up * 1e6
+        figures[f"icp_dn_ua_{tag}"] = down * 1e6
+    figures["r1_kohm"] = params.r1 / 1e3
+    figures["c1_pf"] = params.c1 * 1e12
+    figures["c2_pf"] = params.c2 * 1e12
+    for stage, value in blocks["divider"]["delays"].items():
+        figures[f"delay_ps_{stage}"] = value * 1e12
+    figures["divider_delay_ps"] = params.divider_delay * 1e12
+    figures["restart_edges"] = params.restart_edges
+    return figures

@@ -2,7 +2,7 @@
 # ==============================================================================
 # pump.py                pump bench, phase offset, gain and matching
 # ==============================================================================
-"""Pump bench: pfd, pump, filter and bias on transistors at one corner.
+"""Pump bench: fbmux, pfd, pump, filter and bias on transistors at one corner.
 
 Run by signoff as the command bench 'pump' (SIGNOFF_HEADER, SIGNOFF_NETLIST,
 SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_CORNER set). Figures are printed as
@@ -199,25 +199,39 @@ def nodeset(voltages, skip=("vctrl", "c1")):
                    for k in range(0, len(cards), 8))
 
 
+def detector_inputs(mux):
+    """Lines from the ref and fb drivers to the pfd, through fbmux in integer mode when
+    mux is set, and the pfd's two input nodes."""
+    if not mux:
+        return "", "ref fb"
+    return (f"""* fbmux in integer mode with fb on its fbi input. The drivers keep their
+* controller load, so that ref and fb still arrive with the same edges.
+xmux   fb fbf ref frac_en div_rst fb_sel refd rsti rstf vdd 0 fbmux
+{logic('frac_en', 0)}{logic('fbf', 0)}{logic('div_rst', 0)}* the controller's fb input
+cfbc   fb_sel 0 {LOGIC_LOAD}
+""", "refd fb_sel")
+
+
 def deck(netlist, cvar, stop, ref, fb, vforce, rforce, clear="0", step=COARSE_STEP,
-         vectors=None, start=""):
-    """Pump bench deck; ref, fb and clear are source values, start .nodeset lines. Every
-    deck has the same devices."""
+         vectors=None, start="", mux=False):
+    """Pump bench deck; ref, fb and clear are source values, start .nodeset lines, mux
+    puts fbmux in front of the pfd. Every deck has the same devices."""
     vectors = vectors or ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(vctrl)", "i(vfs)", "i(vr1m)"]
     tstep, tmax = step.split()
+    lines, inputs = detector_inputs(mux)
     return f"""* pump bench
 .include {netlist}
 {BENCH_PARTS}
 {logic('enable', 1)}{logic('pump_en', 1)}{logic('hold', 0)}
 vslip_clr slip_clr_drv 0 {clear}
 rslip_clr slip_clr_drv slip_clr 1k
-xbias  enable ib_vco ib_cml ib_cp vhold vamp vgate vdd 0 bias
+xbias  enable ib_vco ib_cml ib_cp ib_frac vhold vamp vgate vdd 0 bias
 {bias_loads()}
 vrefs  refs 0 {ref}
 xrefd  refs ref vbench 0 clock_driver
 vfbs   fbs 0 {fb}
 xfbd   fbs fb vbench 0 clock_driver
-xpfd   ref fb up upb dn dnb slip slip_clr vdd 0 pfd
+{lines}xpfd   {inputs} up upb dn dnb slip slip_clr vdd 0 pfd
 cslip  slip 0 {LOGIC_LOAD}
 xcp    up upb dn dnb vctrl c1 vhold pump_en hold ib_cp vdd 0 cp
 xlf    vctrl c1 0 lf
@@ -242,13 +256,17 @@ class Bench:
     """Runs of one corner or sample. Every deck has the same devices in the same
     order, so a mismatch sample draws the same device values in each run.
 
+    With mux, fbmux stands in front of the pfd and the offsets are read at its
+    ref and fbi pins, so the static phase error takes in both muxes.
+
     The operating point of the first run starts every later one by .nodeset,
     because from scratch it takes one to two thousand Newton iterations of gmin
     stepping, up to half of a one-cycle charge run under mismatch.
     """
 
-    def __init__(self, folder, header, netlist, vdd, cvar):
+    def __init__(self, folder, header, netlist, vdd, cvar, mux=False):
         self.folder = spice.prepare(folder)
+        self.mux = mux
         self.header = header
         self.netlist = netlist
         self.vdd = vdd
@@ -259,7 +277,7 @@ class Bench:
         self.start = None
 
     def run(self, name, **settings):
-        text = deck(self.netlist, self.cvar, start=self.start or "", **settings)
+        text = deck(self.netlist, self.cvar, start=self.start or "", mux=self.mux, **settings)
         result = spice.run(self.folder, name, text, self.header, 10)
         self.seconds += result["seconds"]
         if self.start is None:
@@ -356,22 +374,26 @@ class Bench:
                 "seconds": self.seconds}
 
 
-def lock_ripple(folder, header, netlist, vdd, cvar, offset=None, cycles=RIPPLE_CYCLES):
+def lock_ripple(folder, header, netlist, vdd, cvar, offset=None, cycles=RIPPLE_CYCLES,
+                mux=False):
     """Run pfd, pump, filter and bias in lock and return the vctrl ripple at 125 MHz.
 
     folder    run folder (made if missing); header, netlist: the corner's model
-              header and a netlist holding the cells bias, pfd, cp and lf
+              header and a netlist holding the cells bias, pfd, cp and lf, and
+              fbmux when mux is set
     vdd       supply (V); cvar: the oscillator's vctrl capacitance (F)
-    offset    fb lag behind ref at the pfd pins (s); None finds the offset of
-              zero net charge first (five short runs more)
+    offset    fb lag behind ref at the pfd pins, or at the fbmux pins with
+              mux (s); None finds the offset of zero net charge first (five
+              short runs more)
     cycles    reference cycles run; the last whole one is measured
+    mux       fbmux in front of the pfd, in integer mode
 
     vctrl starts at 0.6 V and floats on the filter and cvar. Returns a dict:
     time (s) and vctrl (V) over the last cycle, ripple_pp and ripple_h1 (V,
     peak-to-peak and amplitude of the 125 MHz component), offset (s, at the
     pins), vctrl_mean (V) and seconds (analysis time of all runs).
     """
-    return Bench(folder, header, netlist, vdd, cvar).lock(offset, cycles)
+    return Bench(folder, header, netlist, vdd, cvar, mux).lock(offset, cycles)
 
 
 # ------------------------------------------------------------------------------
@@ -389,7 +411,7 @@ def main():
     sample = bool(os.environ.get("SIGNOFF_SEED"))
     vdd = float(os.environ["SIGNOFF_VDD"])
     bench = Bench(os.path.join(os.environ["SIGNOFF_DIR"], "pump"), os.environ["SIGNOFF_HEADER"],
-                  os.environ["SIGNOFF_NETLIST"], vdd, VARACTOR_PF[corner] * 1e-12)
+                  os.environ["SIGNOFF_NETLIST"], vdd, VARACTOR_PF[corner] * 1e-12, mux=True)
     figures = {}
 
     # A mismatch sample is judged on the static phase error alone, and one

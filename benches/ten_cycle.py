@@ -16,9 +16,11 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from measure import spice                                                    # noqa: E402
 from measure.waveform import (MeasurementError, average, crossings, mean_power,  # noqa: E402
                               pair_edges, proportional_gain, read_wrdata)
-from parts import (BANK_SHUNT, BENCH_PARTS, F_TARGET, LOGIC_LOAD, N_DIV,      # noqa: E402
-                   OUTPUT_LOAD, T_REF, band_logic, coil_at, coil_imbalance, control,
-                   divider_delays, includes, logic, say, warm_start)
+from model import dsm                                                        # noqa: E402
+from parts import (BANK_SHUNT, BENCH_PARTS, FEEDBACK_SELECTOR, FRACTIONAL_OPTIONS,  # noqa: E402
+                   F_TARGET, LOGIC_LOAD, N_DIV, OUTPUT_LOAD, T_REF, band_logic, coil_at,
+                   coil_imbalance, control, divider_delays, includes, logic, pulse_width, say,
+                   warm_start)
 
 # ------------------------------------------------------------------------------
 # Bench settings
@@ -38,9 +40,30 @@ STAGE_SPLIT   = 4           # tank cycles a clk1g cycle
 PLACE_LIMIT   = 0.5 / F_TARGET   # largest miss of the first fb edge from its place
 CHARGE_LEAD   = 0.3e-9      # filter read this long before a reference edge, between pulses
 
+# Offsets are read at the pfd's inputs, behind fbmux and its dummy on ref, and the
+# divider's stages up to div8's output ahead of fbmux.
 NODES = {"tankp": "v(xpll.tankp)", "tankn": "v(xpll.tankn)", "ip": "v(xpll.ip)",
-         "in": "v(xpll.in)", "clk2g": "v(xpll.clk2g)", "clk1g": "v(xpll.clk1g)", "fb": "v(fb)"}
-VECTORS = ["v(ref)", "v(fb)", *list(NODES.values())[:-1], "v(xpll.c1)", "v(xpll.vctrl)", "i(vdd)"]
+         "in": "v(xpll.in)", "clk2g": "v(xpll.clk2g)", "clk1g": "v(xpll.clk1g)",
+         "fb": "v(xpll.fbi)"}
+VECTORS = ["v(xpll.refd)", "v(fb)", *NODES.values(), "v(xpll.c1)", "v(xpll.vctrl)", "i(vdd)"]
+
+# Fractional mode: ten ratios of the modulator, model/dsm.py, whose own cases hold it
+# bit for bit equal to rtl/pll_dsm.sv, for F = 0xB80000 (23/32) and NI 31 from
+# reset. Steps 278 to 287 hold eight ratios from 28 to 35.
+FRAC_WORD     = (0xB80000, 31)
+FRAC_SKIP     = 278
+FRAC_RELEASE  = 2e-9        # div_rst falls
+WORD_AFTER    = 2e-9        # a new word follows each fbf edge by this much
+WORD_CLEAR    = 1e-9        # least distance of a word change from an fbf edge
+WORD_EDGE     = 40e-12
+PLACING_AFTER = 0.3e-9      # the placing run stops this long after its first fbf edge
+JUDGED_OFFSET = 20e-12      # offsets below this are too small to show a sign
+# 40 steps a tank cycle. The count and the pump's signs need no more, and the
+# tank's 0.07 % lower frequency against 50 steps moves the edges by 56 ps over
+# the run, inside the quantization's own excursion.
+FRAC_STEP     = 6.25e-12
+FRAC_NODES = ["v(xpll.refd)", "v(fb)", "v(fbf)", "v(xpll.tankp)", "v(xpll.tankn)",
+              "v(xpll.up)", "v(xpll.dn)", "v(xpll.c1)", "v(xpll.vctrl)", "i(vdd)"]
 
 
 # ------------------------------------------------------------------------------
@@ -94,13 +117,13 @@ def driver_deck():
 vref   refin 0 pwl(0 0 {DRIVER_EDGE:.4e} 0 {DRIVER_EDGE + SOURCE_EDGE:.4e} {{vdd}})
 xrefb  refin ref vbench 0 clock_driver
 vfb    fb 0 0
-xpfd   ref fb up upb dn dnb slip slip_clr vdd 0 pfd
+{FEEDBACK_SELECTOR}xpfd   refd fb_sel up upb dn dnb slip slip_clr vdd 0 pfd
 cslip  slip 0 {LOGIC_LOAD}
 {logic('slip_clr', 0)}{control(f'1p {DRIVER_RUN:.4e} 0 2p', ['v(refin)', 'v(ref)'])}"""
 
 
 def driver_run(folder, header, vdd):
-    """Delay from the reference source to the pfd's ref input, each at mid-supply.
+    """Delay from the reference source to fbmux's ref input, each at mid-supply.
 
     The driver's delay moves by tens of ps over the corners, as much as the
     lead the reference is placed with, so a run of the driver alone gives it.
@@ -111,6 +134,11 @@ def driver_run(folder, header, vdd):
     if [len(found) for found in edges] != [1, 1]:
         raise MeasurementError(f"{[len(found) for found in edges]} rising edges in the driver run")
     return float(edges[1][0] - edges[0][0]), result["seconds"]
+
+
+def word_logic(word):
+    """The ratio word ratio - 28, held, on ra0 to ra3."""
+    return "".join(logic(f"ra{bit}", (word >> bit) & 1) for bit in range(4))
 
 
 def ten_cycle_deck(code, vstart, warm, place, stop):
@@ -126,7 +154,9 @@ vrst   rst_drv 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + RST_EDGE:.6e} 0)
 rrst   rst_drv rst 1k
 vref   refin 0 pulse(0 {{vdd}} {start:.6e} {SOURCE_EDGE:.0e} {SOURCE_EDGE:.0e} {T_REF / 2 - SOURCE_EDGE:.6e} {T_REF:.6e})
 xrefb  refin ref vbench 0 clock_driver
-xpll   ref fb clk_out enable amp_fast b0 b1 b2 b3 hold pump_en rst os0 os1 slip slip_clr vlow vhigh vdd 0 pll
+xpll   ref fb clk_out enable amp_fast b0 b1 b2 b3 hold pump_en rst os0 os1 slip slip_clr vlow vhigh
++      frac_en ra0 ra1 ra2 ra3 fbf vdd 0 pll
+{logic('frac_en', 0)}{word_logic(0)}cfbf   fbf 0 {LOGIC_LOAD}
 {BANK_SHUNT}
 cslip  slip 0 {LOGIC_LOAD}
 cvlow  vlow 0 {LOGIC_LOAD}
@@ -201,12 +231,14 @@ def ten_cycle_run(folder, header, vdd, code, vstart, warm, divider, loop):
     time = data["time"]
 
     # edges
-    ref = crossings(time, data["v(ref)"], vdd / 2, "rise")
+    ref = crossings(time, data["v(xpll.refd)"], vdd / 2, "rise")
     fb = crossings(time, data["v(fb)"], vdd / 2, "rise")
     fb = fb[fb > place["release"]]
-    if len(fb) < CYCLES + 1 or len(ref) < CYCLES + 1:
+    fbi = crossings(time, data[NODES["fb"]], vdd / 2, "rise")
+    fbi = fbi[fbi > place["release"]]
+    if len(fb) < CYCLES + 1 or len(ref) < CYCLES + 1 or len(fbi) == 0:
         raise MeasurementError(f"{len(fb)} fb and {len(ref)} ref edges in the ten-cycle run")
-    shift = float(fb[0] - place["fb"])
+    shift = float(fbi[0] - place["fb"])
     if abs(shift) >= PLACE_LIMIT:
         raise MeasurementError(f"the first fb edge came {shift * 1e12:.0f} ps from its place, "
                                "a different tank edge from the one the divider delays give")
@@ -218,7 +250,7 @@ def ten_cycle_run(folder, header, vdd, code, vstart, warm, divider, loop):
     delays = divider_delays(time, data, vdd, NODES, place["release"])
     guard = sum(delays.values()) + place["period"] / 2
     tank = crossings(time, data[NODES["tankp"]] - data[NODES["tankn"]], 0.0, "rise")
-    count = np.count_nonzero((tank >= fb[0] - guard) & (tank < fb[CYCLES] - guard))
+    count = np.count_nonzero((tank >= fbi[0] - guard) & (tank < fbi[CYCLES] - guard))
     charge = pump_charge(time, data, ref, loop)
     ki, kp, drift = correction(offsets, charge, loop)
     say(f"  ten-cycle run: {count} tank cycles, {fb_edges} fb edges, ki {ki:.4f}, kp {kp:.3f}, "
@@ -263,4 +295,212 @@ def ten_cycle_figures(ten):
                   and np.sign(ten["charge"]) == np.sign(ten["lead"]))
     figures["right_count"] = int(right_count)
     figures["right_sign"] = int(right_sign)
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Fractional mode
+# ------------------------------------------------------------------------------
+
+def frac_ratios(fraction=FRAC_WORD[0], ni=FRAC_WORD[1], skip=FRAC_SKIP):
+    """CYCLES ratios of the modulator from step skip after reset, each the ratio register
+    before its fbf edge and so the length of the division that starts there."""
+    modulator = dsm.Mash111(fraction, ni)
+    for _ in range(skip):
+        modulator.step()
+    ratios = []
+    for _ in range(CYCLES):
+        ratios.append(modulator.ratio)
+        modulator.step()
+    return ratios
+
+
+def frac_frequency(fraction=FRAC_WORD[0], ni=FRAC_WORD[1]):
+    """Tank frequency in lock with the word, without the dither's mean of half an LSB."""
+    return (ni + fraction / dsm.MODULUS) / T_REF
+
+
+def word_sources(ratios, first_edge, period):
+    """PWL sources on ra0 to ra3 through 1 kOhm: the word of the first division from the
+    start, and each further word WORD_AFTER past the fbf edge that starts the division
+    before its own, so that it is in place before the edge that starts its division.
+    The edges are placed from first_edge and the tank period. Returns the lines and the
+    change times."""
+    changes, edge = [], first_edge
+    for ratio in ratios[:-1]:
+        changes.append(edge + WORD_AFTER)
+        edge += ratio * period
+    volts = ("0", "{vdd}")
+    lines = ""
+    for bit in range(4):
+        levels = [((ratio - 28) >> bit) & 1 for ratio in ratios]
+        points = [f"0 {volts[levels[0]]}"]
+        for when, before, after in zip(changes, levels, levels[1:]):
+            if after != before:
+                points.append(f"{when:.6e} {volts[before]} {when + WORD_EDGE:.6e} {volts[after]}")
+        lines += f"vra{bit} ra{bit}_drv 0 pwl({' '.join(points)})\nrra{bit} ra{bit}_drv ra{bit} 1k\n"
+    return lines, changes
+
+
+def frac_deck(code, vstart, warm, ratios, first_edge, period, start, stop, freed):
+    """Every block on transistors in fractional mode, started warm and in lock at vstart;
+    start is the reference source's first edge, or None for the placing run."""
+    words, _ = word_sources(ratios, first_edge, period)
+    reference = (f"vref   refin 0 pulse(0 {{vdd}} {start:.6e} {SOURCE_EDGE:.0e} {SOURCE_EDGE:.0e} "
+                 f"{T_REF / 2 - SOURCE_EDGE:.6e} {T_REF:.6e})" if start is not None
+                 else "vref   refin 0 0")
+    return f"""* every block on transistors in fractional mode, started warm and in lock
+{includes()}
+{BENCH_PARTS}
+{logic('enable', 1)}{logic('amp_fast', 0)}{band_logic(code)}{logic('hold', 0)}{logic('pump_en', 1)}
+{logic('os0', 0)}{logic('os1', 0)}{logic('frac_en', 1)}{words}
+vrst   rst_drv 0 pwl(0 {{vdd}} {FRAC_RELEASE:.6e} {{vdd}} {FRAC_RELEASE + RST_EDGE:.6e} 0)
+rrst   rst_drv rst 1k
+{reference}
+xrefb  refin ref vbench 0 clock_driver
+xpll   ref fb clk_out enable amp_fast b0 b1 b2 b3 hold pump_en rst os0 os1 slip slip_clr vlow vhigh
++      frac_en ra0 ra1 ra2 ra3 fbf vdd 0 pll
+{BANK_SHUNT}
+cslip  slip 0 {LOGIC_LOAD}
+cvlow  vlow 0 {LOGIC_LOAD}
+cvhigh vhigh 0 {LOGIC_LOAD}
+{logic('slip_clr', 0)}cfb    fb 0 {LOGIC_LOAD}
+cfbf   fbf 0 {LOGIC_LOAD}
+cout   clk_out 0 {OUTPUT_LOAD}
+* vctrl held at vstart through the varactors' start, as in the integer run
+vvstart vstart_src 0 {vstart:.6f}
+svstart vstart_src xpll.vctrl vstart_ctl 0 vctrl_hold
+vvctl   vstart_ctl 0 pwl(0 1 {freed:.6e} 1 {freed + 10e-12:.6e} 0)
+.model vctrl_hold sw(vt=0.5 vh=0 ron={HOLD_OHMS:g} roff=1e13)
+.ic v(xpll.vctrl)={vstart:.4f} v(xpll.c1)={vstart:.4f}
+{warm_start(warm, prefix="xpll.")}
+* the prescaler's outputs start apart, as in the fractional path's own runs
+.ic v(xpll.ip)=1.1 v(xpll.in)=0.9 v(xpll.fp)=1.1 v(xpll.fn)=0.7
+{FRACTIONAL_OPTIONS}
+{control(f'2p {stop:.6e} 0 {FRAC_STEP:.3e}', FRAC_NODES)}"""
+
+
+def division_counts(tank, edges, guard):
+    """Tank cycles of each division between successive fbf edges, each edge taken back by
+    guard to the middle of a tank cycle."""
+    return [int(np.count_nonzero((tank >= begin - guard) & (tank < end - guard)))
+            for begin, end in zip(edges, edges[1:])]
+
+
+def cycle_signs(time, data, vdd, ref, offsets):
+    """For each reference edge with an offset of at least JUDGED_OFFSET, whether the pump's
+    net pulse (up less dn) has the sign of the offset (fb late gives up)."""
+    judged = []
+    for edge, offset in zip(ref, offsets):
+        if abs(offset) < JUDGED_OFFSET:
+            continue
+        window = (edge - abs(offset) - 0.3e-9, edge + abs(offset) + 1.0e-9)
+        up = pulse_width(time, data["v(xpll.up)"], vdd / 2, True, *window)
+        down = pulse_width(time, data["v(xpll.dn)"], vdd / 2, True, *window)
+        judged.append(bool(np.sign(up - down) == np.sign(offset)))
+    return judged
+
+
+def frac_ten_cycle_run(folder, header, vdd, code, vstart, warm, path_delay, ratios=None):
+    """Ten divisions in fractional mode from a warm oscillator at vstart in band code, the
+    modulator's ratios on ra0 to ra3.
+
+    A placing run up to the first fbf edge after the release gives that edge,
+    from which the words are timed and the reference placed REF_LEAD ahead of
+    fb at the pfd. The run is the same deck up to that edge, so the edge
+    stays where the placing run found it; the run fails otherwise, or when a
+    word change falls within WORD_CLEAR of an fbf edge.
+    """
+    ratios = list(ratios or frac_ratios())
+    period = 1 / frac_frequency()
+    guess = FRAC_RELEASE + 20 * period + path_delay
+    placing_stop = guess + 10 * period
+
+    placing = spice.run(folder, "frac_placing",
+                        frac_deck(code, vstart, warm, ratios, guess, period, None,
+                                  placing_stop, placing_stop), header, 10)
+    data = read_wrdata(os.path.join(folder, "out.txt"))
+    first = crossings(data["time"], data["v(fbf)"], vdd / 2, "rise")
+    first_fb = crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
+    first, first_fb = first[first > FRAC_RELEASE], first_fb[first_fb > FRAC_RELEASE]
+    if len(first) == 0 or len(first_fb) == 0:
+        raise MeasurementError("no fbf edge after the release in the placing run")
+    mux = float(first_fb[0] - first[0])
+    first = float(first[0])
+
+    # fbf's path through fbmux and the dummy on ref differ by a few ps, so the
+    # reference is placed from the fbf edge as the integer run places it from fbi.
+    driver, driver_seconds = driver_run(folder, header, vdd)
+    start = first - REF_LEAD - driver - SOURCE_EDGE / 2
+    stop = first + sum(ratios) * period + STOP_AFTER
+    say(f"  fractional ten-cycle run: first fbf edge {first * 1e9:.4f} ns, ratios "
+        f"{' '.join(str(ratio) for ratio in ratios)}, {stop * 1e9:.1f} ns in all")
+    result = spice.run(folder, "frac_ten_cycle",
+                       frac_deck(code, vstart, warm, ratios, first, period, start, stop,
+                                 start - VCTRL_FREED), header, 30)
+    data = read_wrdata(os.path.join(folder, "out.txt"))
+    time = data["time"]
+
+    # edges
+    fbf = crossings(time, data["v(fbf)"], vdd / 2, "rise")
+    fbf = fbf[fbf > FRAC_RELEASE]
+    fb = crossings(time, data["v(fb)"], vdd / 2, "rise")
+    fb = fb[fb > FRAC_RELEASE]
+    ref = crossings(time, data["v(xpll.refd)"], vdd / 2, "rise")
+    if len(fbf) < CYCLES + 1 or len(fb) < CYCLES + 1 or len(ref) < CYCLES:
+        raise MeasurementError(f"{len(fbf)} fbf, {len(fb)} fb and {len(ref)} ref edges in the "
+                               "fractional ten-cycle run")
+    shift = float(fbf[0] - first)
+    if abs(shift) >= 0.25 * period:
+        raise MeasurementError(f"the first fbf edge came {shift * 1e12:.1f} ps from the placing "
+                               "run's")
+    _, changes = word_sources(ratios, first, period)
+    clearance = min(float(np.min(np.abs(fbf - when))) for when in changes)
+    if clearance < WORD_CLEAR:
+        raise MeasurementError(f"a word change fell {clearance * 1e9:.2f} ns from an fbf edge")
+
+    # count, offsets and signs
+    tank = crossings(time, data["v(xpll.tankp)"] - data["v(xpll.tankn)"], 0.0, "rise")
+    counts = division_counts(tank, fbf[:CYCLES + 1], path_delay + period / 2)
+    offsets = pair_edges(ref[:CYCLES], fb)
+    signs = cycle_signs(time, data, vdd, ref[:CYCLES], offsets)
+    charge_step = [average(time, data[node], ref[CYCLES - 1] - CHARGE_LEAD - period,
+                           ref[CYCLES - 1] - CHARGE_LEAD)
+                   - average(time, data[node], ref[0] - CHARGE_LEAD - period,
+                             ref[0] - CHARGE_LEAD) for node in ("v(xpll.c1)", "v(xpll.vctrl)")]
+    say(f"  fractional ten-cycle run: counts {' '.join(str(count) for count in counts)}, "
+        f"{sum(signs)} of {len(signs)} pump pulses of the right sign, "
+        f"{result['seconds'] + placing['seconds']:.0f} s")
+    return {"ratios": ratios, "counts": counts, "offsets": offsets, "signs": signs,
+            "first_offset": float(offsets[0]), "clearance": clearance, "shift": shift,
+            "c1_step": float(charge_step[0]),
+            "power": mean_power(time, data["i(vdd)"], vdd, fbf[0], fbf[CYCLES]),
+            "driver": driver, "mux": mux, "stop": stop, "points": result["points"],
+            "seconds": result["seconds"] + placing["seconds"] + driver_seconds}
+
+
+def frac_ten_cycle_figures(ten):
+    """Figures of the fractional ten-cycle run, with its count and sign verdicts."""
+    right_count = ten["counts"] == ten["ratios"]
+    right_sign = len(ten["signs"]) >= CYCLES // 2 and all(ten["signs"])
+    figures = {"ten_osc_cycles": sum(ten["counts"]),
+               "ten_ratio_cycles": sum(ten["ratios"]),
+               "ten_wrong_divisions": sum(count != ratio for count, ratio
+                                          in zip(ten["counts"], ten["ratios"])),
+               "ten_judged_pulses": len(ten["signs"]),
+               "ten_right_pulses": sum(ten["signs"]),
+               "ten_first_offset_ps": ten["first_offset"] * 1e12,
+               "ten_largest_offset_ps": float(np.max(np.abs(ten["offsets"]))) * 1e12,
+               "ten_word_clearance_ns": ten["clearance"] * 1e9,
+               "ten_first_edge_shift_ps": ten["shift"] * 1e12,
+               "ten_c1_step_mv": ten["c1_step"] * 1e3,
+               "ten_fbmux_ps": ten["mux"] * 1e12,
+               "ten_ref_driver_ps": ten["driver"] * 1e12,
+               "ten_run_ns": ten["stop"] * 1e9,
+               "ten_steps": ten["points"],
+               "ten_run_s": ten["seconds"],
+               "ten_power_mw": ten["power"] * 1e3,
+               "ten_right_count": int(right_count),
+               "ten_right_sign": int(right_sign)}
+    figures["ten_right"] = int(right_count and right_sign)
     return figures

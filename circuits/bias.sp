@@ -2,7 +2,7 @@
 * bias.sp                beta multiplier, mirrors, divider and varactor replica
 * ==============================================================================
 
-.subckt bias enable ib_vco ib_cml ib_cp vhold vamp vgate vdd vss
+.subckt bias enable ib_vco ib_cml ib_cp ib_frac vhold vamp vgate vdd vss
 
 * ------------------------------------------------------------------------------
 * Enable
@@ -40,6 +40,7 @@ xkickd  kick    disable vss    vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ minimum
 xovco   ib_vco  pgate   vdd    vdd  sg13_lv_pmos w=120u  l=1.5u  ng=5  $ five units, 100 uA
 xocml   ib_cml  pgate   vdd    vdd  sg13_lv_pmos w=120u  l=1.5u  ng=5  $ five units, 100 uA
 xocp    ib_cp   pgate   vdd    vdd  sg13_lv_pmos w=24u   l=1.5u  ng=1  $ one unit, 20 uA
+xofrac  ib_frac pgate   vdd    vdd  sg13_lv_pmos w=24u   l=1.5u  ng=1  $ one unit, 20 uA for div23cml
 xogate  vgate   pgate   vdd    vdd  sg13_lv_pmos w=48u   l=1.5u  ng=2  $ two units, 40 uA
 
 * ------------------------------------------------------------------------------
@@ -87,6 +88,7 @@ Cwdisable disable  vss  5f
 Cwvco     ib_vco   vss  30f
 Cwcml     ib_cml   vss  30f
 Cwcp      ib_cp    vss  30f
+Cwfrac    ib_frac  vss  30f
 Cwhold    vhold    vss  30f
 Cwgate    vgate    vss  30f
 Cwtop     top      vss  2f

@@ -5,12 +5,13 @@
 * this file, so that a drawn leaf can replace its schematic.
 
 .subckt pll ref fb clk_out enable amp_fast band0 band1 band2 band3 hold pump_en
-+ div_rst out_sel0 out_sel1 slip slip_clr vlow vhigh vdd vss
++ div_rst out_sel0 out_sel1 slip slip_clr vlow vhigh frac_en ratio0 ratio1 ratio2 ratio3
++ fbf vdd vss
 
 * ------------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------------
-xbias     enable ib_vco ib_cml ib_cp vhold vamp vgate vdd vss         bias
+xbias     enable ib_vco ib_cml ib_cp ib_frac vhold vamp vgate vdd vss bias
 
 * ------------------------------------------------------------------------------
 * Oscillator and bank
@@ -28,12 +29,20 @@ xltrapn   ntrap tail vss                                              coil_trap_
 xdiv2     tankp tankn ip in qp qn ib_cml vdd vss                      div2cml
 xbufi     ip in clk2g vdd vss                                         cml2cmos
 xtspc     clk2g clk1g vdd vss                                         div2tspc
-xdiv8     clk1g div_rst fb vdd vss                                    div8
+xdiv8     clk1g rsti fbi vdd vss                                      div8
+
+* ------------------------------------------------------------------------------
+* Fractional divider and feedback selector
+* ------------------------------------------------------------------------------
+xdiv23    tankp tankn sw fp fn ib_frac frac_en vdd vss                div23cml
+xbuff     fp fn clkf vdd vss                                          cml2cmos
+xmmd      clkf ratio0 ratio1 ratio2 ratio3 rstf fbf sw vdd vss        mmd
+xfbmux    fbi fbf ref frac_en div_rst fb refd rsti rstf vdd vss       fbmux
 
 * ------------------------------------------------------------------------------
 * Phase detector, pump, filter and vctrl window
 * ------------------------------------------------------------------------------
-xpfd      ref fb up upb dn dnb slip slip_clr vdd vss                  pfd
+xpfd      refd fb up upb dn dnb slip slip_clr vdd vss                 pfd
 xcp       up upb dn dnb vctrl c1 vhold pump_en hold ib_cp vdd vss     cp
 xlf       vctrl c1 vss                                                lf
 xvmon     vctrl vlow vhigh enable vdd vss                             vmon

@@ -16,7 +16,7 @@ xmp2    tankn   tankp   ptrap   vdd  sg13_lv_pmos w=200u l=0.2u ng=40   $ matche
 xmn1    tankp   tankn   ntrap   vss  sg13_lv_nmos w=100u l=0.2u ng=20   $ starts within 5 ns at ss 1.14 V -40 C in band 15
 xmn2    tankn   tankp   ntrap   vss  sg13_lv_nmos w=100u l=0.2u ng=20   $ matches xmn1
 
-xcfix   tankp   tankn   cap_cmim w=18u l=18u                            $ 0.49 pF, puts 4.0 GHz between bands 8 and 9 at typical
+xcfix   tankp   tankn   cap_cmim w=17.95u l=17.95u                      $ 0.49 pF less div23cml's input, 4.0 GHz between bands 8 and 9 at typical
 
 * ------------------------------------------------------------------------------
 * Amplitude detector

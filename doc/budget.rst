@@ -339,11 +339,13 @@ of the core.
 The traps of Yang, Zhang, Li and Min, "A 4.8 GHz CMOS Fully Integrated LC
 Balanced Oscillator with Symmetrical Noise Filter Technique and Large Tuning
 Range" (Chinese Journal of Semiconductors, 2005, section 3), sit at the
-sources of both pairs and resonate at twice the oscillation frequency. The
-bench repeats the oscillator, its settled start and its amplitude loop with
-each trap coil replaced by a short. The free-running phase noise with and
-without the traps is given in the following table (estimates, runs named in
-section 3).
+sources of both pairs and resonate at twice the oscillation frequency. With
+LUGTANK_TRAP_BENEFIT=1, which `make budget` sets, the bench repeats the
+oscillator, its settled start and its amplitude loop with each trap coil
+replaced by a short. The sign-off run leaves that state out, because no row
+reads it, and so makes three kick runs fewer at each corner. The
+free-running phase noise with and without the traps is given in the
+following table (estimates, runs named in section 3).
 
 .. list-table::
    :header-rows: 1

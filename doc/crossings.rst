@@ -96,6 +96,23 @@ listed below.
      - Every ordered change among out_sel 00, 01 and 11, three times at
        three phases of the wrap: frequency, period, pulses, duty and current
        of each steady window, pulses across each change, select latency
+   * - div23cml, cml2cmos, mmd
+     - ``benches/fracdiv.py --crossing``
+     - Tank cycles of every division of a word sequence at 4.0 and 4.3 GHz,
+       highest counted tank, delay from tank to fbf, restart count and
+       current
+
+The fractional path runs as a bench script, not as a deck, because its word
+sources are placed from a restart run and its highest counted tank is found
+by bisection. Each run drives div23cml from the tank stand-in of the divider
+chain's deck, through the existing cml2cmos into mmd, with words from PWL
+sources. The sequence holds every ratio from 28 to 36 twice with a
+change at every division, and each division is judged against the word
+present just before the fbf edge that starts it. The highest counted tank is
+bisected from 4.0 to 5.4 GHz to 25 MHz on a sequence of nine divisions, one
+of each ratio. The run at 4.3 GHz clocks the cell after div23cml at
+2.15 GHz, the case of design review DR-19 at slow_cold. The script's ngspice
+runs go one at a time, so that the job takes one core like the decks.
 
 osc.sp enables the vco at 1 ns with amp_fast high, as the controller starts
 it, and reads its figures from 242 ns, when the boosted amplitude loop has
@@ -127,7 +144,7 @@ its figures to the run's log.
 
 All figures are from schematic blocks. The oscillator decks hold the
 extracted bank with its switch fingers merged. The runs are these, X1 to X3
-of 2026-12-21 and X4 of 2026-12-22:
+of 2026-12-21 and X4 and X5 of 2026-12-22:
 
 .. list-table::
    :header-rows: 1
@@ -149,6 +166,10 @@ of 2026-12-21 and X4 of 2026-12-22:
    * - X4
      - commit bbe59a6 with the post-divider of section 3.6 and its bench
      - postdiv
+   * - X5
+     - commit 067095d with the fractional divider of section 3.7 (tree
+       067095d+ff169b1, the circuits as committed next) and its bench
+     - fracdiv at all five crossings
 
 3.1 Oscillator
 ~~~~~~~~~~~~~~
@@ -694,6 +715,92 @@ fast_hot.
      - 458.1
      - 6.33
 
+3.7 Fractional divider
+~~~~~~~~~~~~~~~~~~~~~~
+
+The fractional path counts every division of its sequence right at 4.0 and
+4.3 GHz at four of the five crossings, slow_cold among them, the case of
+design review DR-19, in which the cell after div23cml runs at 2.15 GHz (run
+X5, schematic). At ss_bcs it miscounts: every trial from 4.175 to 5.4 GHz
+counted each odd ratio two cycles long (29 as 31, 35 as 37), and the bench
+stopped on a trial at 4.075 GHz, whose fbf edges no longer fell between the
+tank's crossings as placed, before it printed the sequences' figures
+(section 4.7). The highest counted tank is bisected to 25 MHz from 4.0 to
+5.4 GHz, and 5.4 GHz means that the top of the bracket counted. The figures
+are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 12 11 11 11 11
+
+   * - Figure
+     - Limit
+     - slow_cold
+     - fast_hot
+     - ss_bcs
+     - ff_wcs
+     - ff_wcs_hot
+   * - Divisions counted wrong at 4.0 GHz, of 18
+     - 0
+     - 0
+     - 0
+     - failed
+     - 0
+     - 0
+   * - Divisions counted wrong at 4.3 GHz, of 18
+     - 0
+     - 0
+     - 0
+     - failed
+     - 0
+     - 0
+   * - Highest counted tank (GHz)
+     -
+     - 4.875
+     - 5.4
+     - under 4.175
+     - 4.975
+     - 5.4
+   * - Delay, tank to fbf, median at 4.0 GHz (ps)
+     -
+     - 594.7
+     - 394.6
+     - failed
+     - 323.7
+     - 398.1
+   * - Delay spread over the sequence at 4.0 GHz (ps)
+     -
+     - 4.5
+     - 1.9
+     - failed
+     - 4.0
+     - 7.3
+   * - Restart at 4.0 GHz (tank cycles)
+     -
+     - 4
+     - 4
+     - failed
+     - 6
+     - 4
+   * - Supply current, div23cml and mmd (mA)
+     -
+     - 1.90, 0.20
+     - 2.49, 0.21
+     - failed
+     - 2.70, 0.23
+     - 2.41, 0.22
+   * - Supply current of the path, cml2cmos included (mA)
+     -
+     - 2.38
+     - 3.13
+     - failed
+     - 3.31
+     - 3.02
+
+The restart count differs between tanks, so at slow_cold the first fbf
+edge at 4.3 GHz came 0.72 ns later than the restart run at 4.0 GHz placed
+it, and the word changes kept 1.28 ns from the edges there.
+
 4 Failures
 ----------
 
@@ -864,6 +971,24 @@ The block bench gives reset pulses of 146 to 147 ps at the fast corner,
 below the 150 ps of the pfd's job, while the sign-off pump bench, whose
 drivers copy the div8 output stage, gives 153 to 156 ps there. The
 crossings are inside the window (157 ps at the least, fast_hot).
+
+4.7 Fractional divider at ss with bcs passives (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run X5 at ss_bcs (ss, bcs passives, 1.14 V, 125 C) miscounted every trial
+of the highest-tank bisection from 4.175 to 5.4 GHz. At 4.175 GHz ratios
+28, 30, 32, 34 and 36 counted right, and every odd ratio counted two tank
+cycles long
+(29 as 31, 31 as 33, 33 as 35, 35 as 37), with the word changes 0.1 to
+0.7 ns from the misplaced fbf edges. In an odd ratio div23cml divides by
+3 once, so two more tank cycles mean three divide-by-3 cycles in place of
+one, a reading of the counts that the waveforms have not been traced to
+confirm. The crossing differs from the sign-off corner slow (ss, wcs
+passives, 1.14 V, 125 C), which counts right up to 4.62 GHz, only in its
+passives: the bcs rppd loads of div23cml's latches are 10 % lower, which
+lowers their swing by as much at the same tail current. The cause is not
+isolated further and no fix has been run, so the crossing stays listed in
+``signoff/pending`` (key crossings).
 
 5 Pump at the sign-off corners
 ------------------------------

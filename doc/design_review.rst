@@ -596,9 +596,12 @@ the plan's values until they are built on transistors.
      - blocks a mode at a crossing
      - The cell after div23cml is TSPC, static CMOS starts below about
        1.1 GHz, and each cell retimes its modulus return.
-     - Not covered yet: the fractional divider's block bench at the
-       slow-and-cold crossing comes with the divider on transistors
-       (signoff/pending, mmd).
+     - Fractional divider bench at slow_cold (run X5 of the crossings
+       document, schematic): every division of an 18-division sequence with
+       a change at every division counted right at 4.0 and at 4.3 GHz,
+       where the TSPC cell after div23cml runs at 2.15 GHz, and the path
+       counts right up to 4.875 GHz. The same run at ss_bcs miscounts odd
+       ratios above 4.175 GHz (signoff/pending, crossings).
    * - DR-24
      - The narrow loop crosses at 1.2 to 1.6 MHz, below the
        specification's 2 to 6 MHz, and its margin at the window's edge is

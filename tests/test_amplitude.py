@@ -7,7 +7,7 @@ import os
 import numpy as np
 import pytest
 
-import loop
+import model_bench
 import parts
 from measure.waveform import MeasurementError
 
@@ -334,16 +334,16 @@ def small_signal(monkeypatch, narrow=-0.4e-3, boost=0.1e-3, enable=0.34):
         return {"tau_narrow": 7.5e-6, "tau_boost": TAU_FAST}
 
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setattr(loop, "regulation_gains", fake_gains)
-    monkeypatch.setattr(loop, "oscillator_once", fake_once)
-    monkeypatch.setattr(loop, "rest_offset", lambda folder, header, level: narrow)
-    monkeypatch.setattr(loop, "boost_offset", lambda folder, header, level: boost)
-    monkeypatch.setattr(loop, "enable_gate", lambda folder, header, vdd: enable)
-    monkeypatch.setattr(loop.spice, "prepare", lambda folder: folder)
+    monkeypatch.setattr(model_bench, "regulation_gains", fake_gains)
+    monkeypatch.setattr(model_bench, "oscillator_once", fake_once)
+    monkeypatch.setattr(model_bench, "rest_offset", lambda folder, header, level: narrow)
+    monkeypatch.setattr(model_bench, "boost_offset", lambda folder, header, level: boost)
+    monkeypatch.setattr(model_bench, "enable_gate", lambda folder, header, vdd: enable)
+    monkeypatch.setattr(model_bench.spice, "prepare", lambda folder: folder)
     blocks = {"start": {"bias": 0.1e-6},
               "centres": {parts.STARTUP_BAND: {"amplitude": 0.51, "tail_gate": 0.4420,
                                                "slope": -1.0, "state": {}}}}
-    return blocks, loop.amplitude_gains("f", "h", blocks), levels
+    return blocks, model_bench.amplitude_gains("f", "h", blocks), levels
 
 
 def test_amplitude_gains_from_the_plant_and_the_transconductors(monkeypatch):
@@ -364,7 +364,7 @@ def test_the_boosted_rest_follows_the_sign_of_the_offsets(monkeypatch):
 
 def test_amplitude_state_from_a_swing_out_of_reach_at_enable(monkeypatch):
     blocks, gains, _ = small_signal(monkeypatch, enable=0.34)
-    found = loop.amplitude_state(blocks, gains)
+    found = model_bench.amplitude_state(blocks, gains)
     # 6 V/V over 102 mV is more than the whole swing, which starts from zero
     assert found["enable_deviation"] == pytest.approx(6.0 * (0.34 - 0.4420) / 0.51)
     assert found["growth"] == pytest.approx(TAU_FAST * math.log(50))
@@ -377,17 +377,17 @@ def test_amplitude_state_from_a_swing_out_of_reach_at_enable(monkeypatch):
 @pytest.mark.parametrize("enable, deviation", [(0.43, -0.1412), (0.45, 0.0941)])
 def test_amplitude_state_from_a_gate_near_its_rest_at_enable(monkeypatch, enable, deviation):
     blocks, gains, _ = small_signal(monkeypatch, enable=enable)
-    found = loop.amplitude_state(blocks, gains)
+    found = model_bench.amplitude_state(blocks, gains)
     assert found["enable_deviation"] == pytest.approx(deviation, abs=1e-4)
     assert found["growth"] == pytest.approx(TAU_FAST * math.log(abs(deviation) / 0.02),
                                             rel=1e-3)
 
 
 def test_boosted_settling_of_known_starts():
-    assert loop.boosted_settling(10e-9, -0.2) == pytest.approx(10e-9 * math.log(10))
-    assert loop.boosted_settling(10e-9, 0.2) == pytest.approx(10e-9 * math.log(10))
-    assert loop.boosted_settling(10e-9, -3.0) == pytest.approx(10e-9 * math.log(50))
-    assert loop.boosted_settling(10e-9, 0.015) == 0.0
+    assert model_bench.boosted_settling(10e-9, -0.2) == pytest.approx(10e-9 * math.log(10))
+    assert model_bench.boosted_settling(10e-9, 0.2) == pytest.approx(10e-9 * math.log(10))
+    assert model_bench.boosted_settling(10e-9, -3.0) == pytest.approx(10e-9 * math.log(50))
+    assert model_bench.boosted_settling(10e-9, 0.015) == 0.0
 
 
 # ------------------------------------------------------------------------------

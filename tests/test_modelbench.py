@@ -8,7 +8,9 @@ import numpy as np
 import pytest
 
 import loop
+import model_bench
 import parts
+import pump
 from measure.waveform import MeasurementError
 from model.params import LoopParameters
 
@@ -23,25 +25,25 @@ def test_settled_at_of_an_exponential():
     time = np.arange(0, 1e-6, 1e-9)
     current = 20e-6 * (1 - np.exp(-time / 50e-9))
     expected = -50e-9 * math.log(0.02)
-    assert loop.settled_at(time, current, 0.02, 100e-9) == pytest.approx(expected, abs=2e-9)
+    assert parts.settled_at(time, current, 0.02, 100e-9) == pytest.approx(expected, abs=2e-9)
 
 
 def test_settled_at_ignores_the_sign_of_the_values():
     time = np.arange(0, 1e-6, 1e-9)
     current = -20e-6 * (1 - np.exp(-time / 50e-9))
-    assert loop.settled_at(time, current, 0.02, 100e-9) == pytest.approx(196e-9, abs=2e-9)
+    assert parts.settled_at(time, current, 0.02, 100e-9) == pytest.approx(196e-9, abs=2e-9)
 
 
 def test_start_run_times_the_bias_alone(monkeypatch):
-    time = np.arange(0, loop.BIAS_RUN, 1e-9)
-    on = np.clip((time - loop.ENABLE_AT) / 50e-9, 0, None)
-    data = {"time": time, "v(enable)": np.where(time < loop.ENABLE_AT, 0.0, 1.2),
+    time = np.arange(0, parts.BIAS_RUN, 1e-9)
+    on = np.clip((time - parts.ENABLE_AT) / 50e-9, 0, None)
+    data = {"time": time, "v(enable)": np.where(time < parts.ENABLE_AT, 0.0, 1.2),
             "i(vmvco)": 100e-6 * (1 - np.exp(-on)), "i(vmcml)": 40e-6 * (1 - np.exp(-on / 2)),
             "v(vhold)": np.full_like(time, 0.6012)}
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
-    monkeypatch.setattr(loop.spice, "run", lambda *args, **kwargs: {"seconds": 3.0})
-    monkeypatch.setattr(loop, "read_wrdata", lambda path: data)
-    found = loop.start_run("folder", "header", 1.2)
+    monkeypatch.setattr(parts.spice, "run", lambda *args, **kwargs: {"seconds": 3.0})
+    monkeypatch.setattr(parts, "read_wrdata", lambda path: data)
+    found = parts.start_run("folder", "header", 1.2)
     # the slower mirror, 100 ns ln 50 after enable
     assert found["bias"] == pytest.approx(-100e-9 * math.log(0.02), abs=2e-9)
     assert found["vhold"] == pytest.approx(0.6012)
@@ -51,13 +53,13 @@ def test_start_run_times_the_bias_alone(monkeypatch):
 def test_settled_at_refuses_a_run_that_has_not_settled():
     time = np.arange(0, 100e-9, 1e-9)
     with pytest.raises(MeasurementError):
-        loop.settled_at(time, 1 - np.exp(-time / 50e-9), 0.02, 20e-9)
+        parts.settled_at(time, 1 - np.exp(-time / 50e-9), 0.02, 20e-9)
 
 
 def test_settled_at_refuses_a_constant():
     time = np.arange(0, 100e-9, 1e-9)
     with pytest.raises(MeasurementError):
-        loop.settled_at(time, np.ones_like(time), 0.02, 20e-9)
+        parts.settled_at(time, np.ones_like(time), 0.02, 20e-9)
 
 
 # ------------------------------------------------------------------------------
@@ -78,20 +80,20 @@ def restart_waves(edge_count, release=3.3e-9):
 @pytest.mark.parametrize("count", [2, 5])
 def test_restart_edges_counts_the_clock_edges(count):
     time, rst, clock, fb = restart_waves(count)
-    assert loop.restart_edges(time, rst, clock, fb, 0.6) == count
+    assert parts.restart_edges(time, rst, clock, fb, 0.6) == count
 
 
 def test_restart_without_fb_edge_fails():
     time, rst, clock, _ = restart_waves(3)
     with pytest.raises(MeasurementError):
-        loop.restart_edges(time, rst, clock, np.zeros_like(time), 0.6)
+        parts.restart_edges(time, rst, clock, np.zeros_like(time), 0.6)
 
 
 def test_restart_with_two_releases_fails():
     time, rst, clock, fb = restart_waves(3)
     rst = np.where(time > 10e-9, 1.2 * (time < 11e-9), rst)
     with pytest.raises(MeasurementError):
-        loop.restart_edges(time, rst, clock, fb, 0.6)
+        parts.restart_edges(time, rst, clock, fb, 0.6)
 
 
 def test_divider_delays_read_the_nodes_they_are_given():
@@ -102,7 +104,7 @@ def test_divider_delays_read_the_nodes_they_are_given():
             "v(clki)": 1.2 * (np.sin(2 * np.pi * 2e9 * (time - 170e-12)) > 0),
             "v(clk1g)": 1.2 * (np.sin(2 * np.pi * 1e9 * (time - 350e-12)) > 0),
             "v(fb)": 1.2 * (np.sin(2 * np.pi * 125e6 * (time - 700e-12)) > 0)}
-    delays = loop.divider_delays(time, data, 1.2, loop.DIVIDER_NODES, 1e-9)
+    delays = parts.divider_delays(time, data, 1.2, parts.DIVIDER_NODES, 1e-9)
     expected = {"div2cml": 40e-12, "cml2cmos": 130e-12, "div2tspc": 180e-12, "div8": 350e-12}
     for stage, value in expected.items():
         assert delays[stage] == pytest.approx(value, abs=2e-12), stage
@@ -115,8 +117,8 @@ def test_divider_delays_read_the_nodes_they_are_given():
 def test_pulse_width_high_and_low():
     time = np.arange(0, 10e-9, 1e-12)
     high = 1.2 * ((time > 2e-9) & (time < 2.21e-9))
-    assert loop.pulse_width(time, high, 0.6, True, 1e-9, 5e-9) == pytest.approx(210e-12, abs=2e-12)
-    assert loop.pulse_width(time, 1.2 - high, 0.6, False, 1e-9, 5e-9) == \
+    assert parts.pulse_width(time, high, 0.6, True, 1e-9, 5e-9) == pytest.approx(210e-12, abs=2e-12)
+    assert parts.pulse_width(time, 1.2 - high, 0.6, False, 1e-9, 5e-9) == \
         pytest.approx(210e-12, abs=2e-12)
 
 
@@ -124,22 +126,22 @@ def test_pulse_width_of_the_wrong_polarity_fails():
     time = np.arange(0, 10e-9, 1e-12)
     high = 1.2 * ((time > 2e-9) & (time < 2.21e-9))
     with pytest.raises(MeasurementError):
-        loop.pulse_width(time, high, 0.6, False, 1e-9, 5e-9)
+        parts.pulse_width(time, high, 0.6, False, 1e-9, 5e-9)
 
 
 def test_pulse_width_of_two_pulses_fails():
     time = np.arange(0, 10e-9, 1e-12)
     high = 1.2 * (((time > 2e-9) & (time < 2.2e-9)) | ((time > 3e-9) & (time < 3.2e-9)))
     with pytest.raises(MeasurementError):
-        loop.pulse_width(time, high, 0.6, True, 1e-9, 5e-9)
+        parts.pulse_width(time, high, 0.6, True, 1e-9, 5e-9)
 
 
 def reset_record(stop):
     """up (upb low) and dn pulses at each reference edge, the first edge's longer."""
     time = np.arange(0, stop, 1e-12)
     upb, dn = np.full_like(time, 1.2), np.zeros_like(time)
-    for edge in range(int((stop - loop.PUMP_START) / loop.T_REF) + 1):
-        at = loop.PUMP_START + edge * loop.T_REF
+    for edge in range(int((stop - parts.PUMP_START) / parts.T_REF) + 1):
+        at = parts.PUMP_START + edge * parts.T_REF
         up_width, dn_width = (220e-12, 210e-12) if edge == 0 else (200e-12, 189e-12)
         upb[(time > at) & (time < at + up_width)] = 0.0
         dn[(time > at) & (time < at + dn_width)] = 1.2
@@ -155,12 +157,12 @@ def test_reset_run_reads_the_pulses_after_the_first_edge(monkeypatch, tmp_path):
         decks.append(deck)
         return {"seconds": 2.0}
 
-    stop = loop.PUMP_START + (loop.PUMP_EDGE + 0.5) * loop.T_REF
+    stop = parts.PUMP_START + (parts.PUMP_EDGE + 0.5) * parts.T_REF
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setattr(loop.spice, "run", fake_run)
-    monkeypatch.setattr(loop, "read_wrdata", lambda path: reset_record(stop))
-    found = loop.reset_run("folder", "header", 1.2)
-    assert loop.PUMP_EDGE >= 1
+    monkeypatch.setattr(parts.spice, "run", fake_run)
+    monkeypatch.setattr(parts, "read_wrdata", lambda path: reset_record(stop))
+    found = parts.reset_run("folder", "header", 1.2)
+    assert parts.PUMP_EDGE >= 1
     assert found["up"] == pytest.approx(200e-12, abs=2e-12)
     assert found["dn"] == pytest.approx(189e-12, abs=2e-12)
     assert f"tran 2p {stop:.6e} 0 10p" in decks[0]
@@ -174,7 +176,7 @@ def sweep(points, low, high, rising=True):
 
 
 def test_vmon_thresholds_average_the_two_sweeps():
-    found = loop.vmon_thresholds([sweep(1001, 0.33, 0.87), sweep(1001, 0.31, 0.89, False)], 1.2)
+    found = parts.vmon_thresholds([sweep(1001, 0.33, 0.87), sweep(1001, 0.31, 0.89, False)], 1.2)
     assert found["low"] == pytest.approx(0.32, abs=2e-3)
     assert found["high"] == pytest.approx(0.88, abs=2e-3)
 
@@ -183,14 +185,14 @@ def test_vmon_thresholds_refuse_swapped_outputs():
     data = sweep(1001, 0.33, 0.87)
     data["v(vlow)"], data["v(vhigh)"] = data["v(vhigh)"], data["v(vlow)"]
     with pytest.raises(MeasurementError):
-        loop.vmon_thresholds([data], 1.2)
+        parts.vmon_thresholds([data], 1.2)
 
 
 def test_vmon_thresholds_refuse_an_output_that_never_switches():
     data = sweep(1001, 0.33, 0.87)
     data["v(vhigh)"] = np.zeros(1001)
     with pytest.raises(MeasurementError):
-        loop.vmon_thresholds([data], 1.2)
+        parts.vmon_thresholds([data], 1.2)
 
 
 def test_read_sweep_of_a_down_sweep(tmp_path):
@@ -211,10 +213,10 @@ def test_subckt_ports_join_continuation_lines(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt lf vctrl c1 vss\n.ends\n.subckt pfd ref fb up upb\n+ dn dnb "
                        "slip slip_clr vdd vss\n.ends pfd\n.subckt cp_amp inp inn out mult=1\n")
-    assert loop.subckt_ports(str(netlist), "pfd") == PFD_PORTS.split() + [
+    assert parts.subckt_ports(str(netlist), "pfd") == PFD_PORTS.split() + [
         "slip", "slip_clr", "vdd", "vss"]
-    assert loop.subckt_ports(str(netlist), "cp_amp") == ["inp", "inn", "out"]
-    assert loop.subckt_ports(str(netlist), "vmon") is None
+    assert parts.subckt_ports(str(netlist), "cp_amp") == ["inp", "inn", "out"]
+    assert parts.subckt_ports(str(netlist), "vmon") is None
 
 
 @pytest.mark.parametrize("ports,slip", [("vdd vss", False), ("slip slip_clr vdd vss", True)])
@@ -222,7 +224,7 @@ def test_pfd_instance_follows_the_ports(tmp_path, monkeypatch, ports, slip):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(f".subckt pfd {PFD_PORTS} {ports}\n.ends\n")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    line = loop.pfd_instance("xpfd", "ref", "fb", "up upb dn dnb")
+    line = parts.pfd_instance("xpfd", "ref", "fb", "up upb dn dnb")
     assert line.splitlines()[0].endswith("vdd 0 pfd")
     assert ("xpfd_slip_clr" in line) == slip
 
@@ -232,7 +234,7 @@ def test_pfd_instance_refuses_unknown_ports(tmp_path, monkeypatch):
     netlist.write_text(f".subckt pfd {PFD_PORTS} lock vdd vss\n.ends\n")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     with pytest.raises(MeasurementError):
-        loop.pfd_instance("xpfd", "ref", "fb", "up upb dn dnb")
+        parts.pfd_instance("xpfd", "ref", "fb", "up upb dn dnb")
 
 
 # ------------------------------------------------------------------------------
@@ -274,7 +276,7 @@ def centres(frequencies):
 @pytest.mark.parametrize("order", [1, -1])
 def test_preset_band_is_the_nearest_to_4_ghz(order):
     frequencies = [4.10e9, 4.02e9, 3.99e9, 3.93e9][::order]
-    assert loop.preset_band(centres(frequencies)) == (2 if order == 1 else 1)
+    assert parts.preset_band(centres(frequencies)) == (2 if order == 1 else 1)
 
 
 def curve(f_centre, slope, cvar, warp=0.0):
@@ -287,7 +289,7 @@ def curve(f_centre, slope, cvar, warp=0.0):
 
 def test_band_table_scales_the_nearest_measured_band():
     frequencies = [4.4e9 - 50e6 * code for code in range(16)]
-    table = loop.band_table(centres(frequencies), {7: curve(4.05e9, 300e6, 1e-12),
+    table = parts.band_table(centres(frequencies), {7: curve(4.05e9, 300e6, 1e-12),
                                                    12: curve(3.80e9, 250e6, 2e-12)})
     assert table[7]["f"] == pytest.approx([3.975e9, 4.05e9, 4.125e9])
     assert table[7]["measured"] == [True, True, True]
@@ -300,7 +302,7 @@ def test_band_table_scales_the_nearest_measured_band():
 
 def test_preset_lock_of_a_straight_curve():
     found = {"preset": 8, "curves": {8: curve(3.97e9, 300e6, 0.8e-12)}}
-    (f0, kv, k2), vlock, cvar, vstart = loop.preset_lock(found)
+    (f0, kv, k2), vlock, cvar, vstart = parts.preset_lock(found)
     assert (f0, kv) == (pytest.approx(3.97e9), pytest.approx(300e6))
     assert k2 == pytest.approx(0, abs=1e3)
     assert vlock == pytest.approx(0.7)
@@ -311,19 +313,19 @@ def test_preset_lock_of_a_straight_curve():
 def test_ten_cycle_start_follows_the_simulated_frequency():
     # a simulation that reads 0.15 % low needs 20 mV more at 300 MHz/V
     found = {"preset": 8, "curves": {8: curve(3.97e9, 300e6, 0.8e-12, warp=0.0015)}}
-    _, vlock, _, vstart = loop.preset_lock(found)
+    _, vlock, _, vstart = parts.preset_lock(found)
     assert vlock == pytest.approx(0.7)
     assert vstart - vlock == pytest.approx(4.0e9 * 0.0015 / (300e6 * 0.9985), rel=0.01)
 
 
 def test_preset_lock_out_of_reach_fails():
     with pytest.raises(MeasurementError):
-        loop.preset_lock({"preset": 8, "curves": {8: curve(3.7e9, 300e6, 0.8e-12)}})
+        parts.preset_lock({"preset": 8, "curves": {8: curve(3.7e9, 300e6, 0.8e-12)}})
 
 
 def test_band_table_needs_a_measured_band():
     with pytest.raises(MeasurementError):
-        loop.band_table(centres([4e9] * 16), {})
+        parts.band_table(centres([4e9] * 16), {})
 
 
 # ------------------------------------------------------------------------------
@@ -352,16 +354,16 @@ def test_loop_parameters_without_the_start_up_or_ripple():
     found = blocks()
     found["start"] = {"vhold": 0.6, "bias": 0.1e-6}
     del found["ripple"]
-    params = loop.loop_parameters("typ", 1.2, found)
+    params = parts.loop_parameters("typ", 1.2, found)
     assert not params.has_startup and params.gain_ratio is None and params.ripple is None
     assert "no start-up from enable" in params.notes
-    figures = loop.block_figures(found, params)
+    figures = model_bench.block_figures(found, params)
     assert "amp_start_pct" not in figures and "ripple_mv" not in figures
     assert figures["vhold_v"] == 0.6
 
 
 def test_loop_parameters_keep_up_and_down_apart():
-    params = loop.loop_parameters("typ", 1.2, blocks())
+    params = parts.loop_parameters("typ", 1.2, blocks())
     assert isinstance(params, LoopParameters)
     assert params.icp["up"] == [151e-6, 150e-6, 147e-6]
     assert params.icp["dn"] == [149e-6, 148e-6, 150e-6]
@@ -389,8 +391,8 @@ def test_model_figures_name_each_worst_case(monkeypatch):
         passed.append(list(drifted))
         return found
 
-    monkeypatch.setattr(loop, "corner_figures", fake_figures)
-    figures = loop.model_figures(None, [11])
+    monkeypatch.setattr(model_bench, "corner_figures", fake_figures)
+    figures = model_bench.model_figures(None, [11])
     assert passed == [[11]]
     assert figures["phase_margin_deg"] == 1.0
     assert (figures["phase_margin_band"], figures["phase_margin_vlock_v"]) == (8, 0.51)
@@ -418,10 +420,10 @@ def test_complete_bands_measures_until_the_search_set_is_known(monkeypatch):
         measured.append(code)
         return curve(4.4e9 - 50e6 * code, 300e6, 0.8e-12)
 
-    monkeypatch.setattr(loop, "search_bands", fake_search)
-    monkeypatch.setattr(loop, "measure_curve", fake_curve)
+    monkeypatch.setattr(parts, "search_bands", fake_search)
+    monkeypatch.setattr(parts, "measure_curve", fake_curve)
     found["warm"] = {}
-    params = loop.complete_bands("folder", "header", "typ", 1.2, found)
+    params = parts.complete_bands("folder", "header", "typ", 1.2, found)
     assert measured == [7, 9]
     assert all(params.measured(code) for code in (7, 8, 9))
 
@@ -435,8 +437,8 @@ def test_complete_bands_measures_the_extra_bands(monkeypatch):
         measured.append(code)
         return curve(4.4e9 - 50e6 * code, 300e6, 0.8e-12)
 
-    monkeypatch.setattr(loop, "measure_curve", fake_curve)
-    params = loop.complete_bands("folder", "header", "typ", 1.2, found, [12, 3])
+    monkeypatch.setattr(parts, "measure_curve", fake_curve)
+    params = parts.complete_bands("folder", "header", "typ", 1.2, found, [12, 3])
     assert 12 in measured and 3 in measured
     assert params.measured(12) and params.measured(3)
 
@@ -444,20 +446,20 @@ def test_complete_bands_measures_the_extra_bands(monkeypatch):
 def test_block_figures_of_the_pump_gain_vmon_and_drifted_bands():
     found = blocks()
     found["curves"][12] = curve(3.95e9, 200e6, 0.5e-12)
-    params = loop.loop_parameters("typ", 1.2, found)
-    figures = loop.block_figures(found, params, [12])
+    params = parts.loop_parameters("typ", 1.2, found)
+    figures = model_bench.block_figures(found, params, [12])
     assert figures["pump_gain_ratio"] == 1.12
     assert figures["vmon_high_headroom_v"] == pytest.approx(1.2 - 0.87)
     assert figures["vlock_v_b12"] == pytest.approx(0.85)
     assert figures["kv_mhz_per_v_b12"] == pytest.approx(200)
-    assert "vlock_v_b12" not in loop.block_figures(found, params)
+    assert "vlock_v_b12" not in model_bench.block_figures(found, params)
 
 
 def test_block_figures_of_the_amplitude_state():
     found = blocks()
-    params = loop.loop_parameters("typ", 1.2, found)
+    params = parts.loop_parameters("typ", 1.2, found)
     assert "amplitude state from the small-signal loop" in params.notes
-    figures = loop.block_figures(found, params)
+    figures = model_bench.block_figures(found, params)
     assert figures["bias_start_ns"] == pytest.approx(220)
     assert figures["amp_settle_us"] == pytest.approx(0.12)
     assert figures["amp_enable_gate_v"] == pytest.approx(0.342)
@@ -475,7 +477,7 @@ def test_block_figures_of_the_amplitude_state():
 def test_drift_runs_the_other_ends(monkeypatch, tmp_path, temperature, ends):
     # the bands run 1 % fast at -40 C and 1 % slow at 125 C
     found = blocks()
-    params = loop.loop_parameters("typ", 1.2, found)
+    params = parts.loop_parameters("typ", 1.2, found)
     scale = {-40.0: 1.01, 125.0: 0.99}
     runs = []
 
@@ -488,9 +490,9 @@ def test_drift_runs_the_other_ends(monkeypatch, tmp_path, temperature, ends):
         return {"f": scale[temperature] * params.frequency(code, params.vhold), "slope": slope,
                 "tail_gate": gate}
 
-    monkeypatch.setattr(loop, "oscillator_run", fake_run)
-    monkeypatch.setattr(loop, "check_temperature", lambda folder, end: None)
-    chosen = loop.drift_bands(str(tmp_path), "header", params, temperature, found["centres"])
+    monkeypatch.setattr(model_bench, "oscillator_run", fake_run)
+    monkeypatch.setattr(model_bench, "check_temperature", lambda folder, end: None)
+    chosen = model_bench.drift_bands(str(tmp_path), "header", params, temperature, found["centres"])
     assert {end for _, _, end, _ in runs} == set(ends)
     assert all(vctrl == params.vhold for _, vctrl, _, _ in runs)
     for end in ends:
@@ -508,7 +510,7 @@ def test_drift_runs_the_other_ends(monkeypatch, tmp_path, temperature, ends):
     # count short, and band 7 at 4.01 GHz
     expected = {-40.0: [8, 9], 125.0: [7]}
     assert chosen == {end: expected[end] for end in ends}
-    figures = loop.drift_figures(params, chosen)
+    figures = model_bench.drift_figures(params, chosen)
     if -40.0 in ends:
         assert (figures["cold_search_band_low"], figures["cold_search_band_high"]) == (8, 9)
     if 125.0 in ends:
@@ -518,9 +520,9 @@ def test_drift_runs_the_other_ends(monkeypatch, tmp_path, temperature, ends):
 
 def test_drift_figures_count_the_bands_out_of_reach():
     found = blocks()
-    params = loop.loop_parameters("typ", 1.2, found)
+    params = parts.loop_parameters("typ", 1.2, found)
     # band 0 runs at 4.4 GHz, out of reach of 4.0 GHz at the corner
-    figures = loop.drift_figures(params, {-40.0: [0, 1], 125.0: [8]})
+    figures = model_bench.drift_figures(params, {-40.0: [0, 1], 125.0: [8]})
     assert params.lock_voltage(0) is None and params.lock_voltage(8) is not None
     assert figures["drift_unreached_bands"] == 2
 
@@ -534,17 +536,17 @@ def test_analysis_temperature_of_a_log(case, temperature):
 
 def test_check_temperature_refuses_a_run_at_another_temperature(tmp_path):
     with pytest.raises(MeasurementError):
-        loop.check_temperature(str(tmp_path), 125.0)
+        parts.check_temperature(str(tmp_path), 125.0)
     for name in ("model_drift_hot.log", "model_drift_cold.log"):
         with open(f"tests/cases/{name}") as source:
             (tmp_path / name).write_text(source.read())
     with pytest.raises(MeasurementError, match="not 125 C"):
-        loop.check_temperature(str(tmp_path), 125.0)
+        parts.check_temperature(str(tmp_path), 125.0)
     (tmp_path / "model_drift_cold.log").unlink()
-    loop.check_temperature(str(tmp_path), 125.0)
+    parts.check_temperature(str(tmp_path), 125.0)
     (tmp_path / "model_drift_hot.log").write_text("Circuit: * typ\n")
     with pytest.raises(MeasurementError):
-        loop.check_temperature(str(tmp_path), 125.0)
+        parts.check_temperature(str(tmp_path), 125.0)
 
 
 class FakePump:
@@ -553,8 +555,8 @@ class FakePump:
     slope = 1.15 * 148e-6
     locked_at = None
 
-    def __init__(self, folder, header, netlist, vdd, cvar):
-        pass
+    def __init__(self, folder, header, netlist, vdd, cvar, mux=False):
+        assert mux, "the ripple run passes fbmux as the loop does"
 
     def zero_offset(self):
         fine = [(offset, self.slope * (offset - 3e-12)) for offset in (-7e-12, 13e-12)]
@@ -570,8 +572,8 @@ def test_ripple_run_takes_the_pump_gain_near_lock(monkeypatch, scale, ratio):
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     monkeypatch.setattr(FakePump, "slope", scale * 1.15 * 148e-6)
     monkeypatch.setattr(FakePump, "locked_at", None)
-    monkeypatch.setattr(loop, "PumpBench", FakePump)
-    found = loop.ripple_run("folder", "header", 1.2, 0.57e-12, 148e-6)
+    monkeypatch.setattr(pump, "Bench", FakePump)
+    found = parts.ripple_run("folder", "header", 1.2, 0.57e-12, 148e-6)
     assert found["gain_ratio"] == pytest.approx(ratio)
     assert FakePump.locked_at == 3e-12
     assert found["ripple_h1"] == 0.2e-3
@@ -580,9 +582,9 @@ def test_ripple_run_takes_the_pump_gain_near_lock(monkeypatch, scale, ratio):
 def test_ripple_run_refuses_a_falling_charge(monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     monkeypatch.setattr(FakePump, "slope", -1.15 * 148e-6)
-    monkeypatch.setattr(loop, "PumpBench", FakePump)
+    monkeypatch.setattr(pump, "Bench", FakePump)
     with pytest.raises(MeasurementError):
-        loop.ripple_run("folder", "header", 1.2, 0.57e-12, 148e-6)
+        parts.ripple_run("folder", "header", 1.2, 0.57e-12, 148e-6)
 
 
 # ------------------------------------------------------------------------------
@@ -624,18 +626,21 @@ SIGNOFF_NAMES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VD
                  "SIGNOFF_CORNER", "SIGNOFF_TEMP")
 
 
-def test_bench_refuses_unknown_arguments(monkeypatch, capsys):
+@pytest.mark.parametrize("bench", [model_bench, loop])
+@pytest.mark.parametrize("arguments", [["--fast"], ["--model"]])
+def test_bench_refuses_unknown_arguments(monkeypatch, capsys, bench, arguments):
     for name in SIGNOFF_NAMES:
         monkeypatch.setenv(name, "x")
-    assert loop.main(["--fast"]) == 2
+    assert bench.main(arguments) == 2
     assert "unknown arguments" in capsys.readouterr().err
 
 
-def test_bench_needs_the_temperature(monkeypatch, capsys):
+@pytest.mark.parametrize("bench", [model_bench, loop])
+def test_bench_needs_the_temperature(monkeypatch, capsys, bench):
     for name in SIGNOFF_NAMES:
         monkeypatch.setenv(name, "x")
     monkeypatch.delenv("SIGNOFF_TEMP")
-    assert loop.main(["--model"]) == 2
+    assert bench.main([]) == 2
     assert "SIGNOFF_TEMP" in capsys.readouterr().err
 
 
@@ -650,10 +655,10 @@ def test_measure_centres_starts_each_band_along_the_trend_of_its_neighbours(monk
         return {"f": 4e9, "seconds": 1.0, "slope": -0.5 - 0.01 * code,
                 "state": {"held": {"xvco.nbias": 0.40 + 0.01 * code}}}
 
-    monkeypatch.setattr(loop, "oscillator_run", fake_run)
-    centres, _, _ = loop.measure_centres(str(tmp_path), "header")
+    monkeypatch.setattr(parts, "oscillator_run", fake_run)
+    centres, _, _ = parts.measure_centres(str(tmp_path), "header")
     assert sorted(centres) == list(range(16))
-    assert started[loop.START_BAND] is None
+    assert started[parts.START_BAND] is None
     # the first neighbours start from the first band, the next along the trend
     assert started[9] == pytest.approx(0.48) and started[7] == pytest.approx(0.48)
     assert started[10] == pytest.approx(0.50) and started[6] == pytest.approx(0.46)
@@ -672,13 +677,13 @@ def test_measure_curve_ramps_the_centre_at_once_and_searches_the_rest(monkeypatc
         calls.append((vctrl, warm["held"]["xvco.nbias"], settled))
         return {"f": 4e9, "slope": slope, "tail_gate": 0.42, "state": warm}
 
-    monkeypatch.setattr(loop, "oscillator_run", fake_run)
+    monkeypatch.setattr(parts, "oscillator_run", fake_run)
     warm = {"held": {"xvco.nbias": 0.42}}
-    loop.measure_curve("folder", "header", 8, warm)
+    parts.measure_curve("folder", "header", 8, warm)
     # the centre first at its own rest, then the other points searched from it
     assert calls == [(0.6, 0.42, True), (0.35, 0.42, False), (0.85, 0.42, False)]
     calls.clear()
-    loop.measure_curve("folder", "header", 8, warm, offsets={0.35: 0.002, 0.6: 0.0, 0.85: -0.018})
+    parts.measure_curve("folder", "header", 8, warm, offsets={0.35: 0.002, 0.6: 0.0, 0.85: -0.018})
     assert calls == [(0.6, 0.42, True), (0.35, pytest.approx(0.422), False),
                      (0.85, pytest.approx(0.402), False)]
 
@@ -686,7 +691,7 @@ def test_measure_curve_ramps_the_centre_at_once_and_searches_the_rest(monkeypatc
 def test_drift_parameters_take_the_bands_at_0_6_v_and_vhold_of_the_start_up_run():
     found = blocks()
     found["start"]["vhold"] = 0.6012
-    params = loop.drift_parameters("typ", 1.2, found)
+    params = model_bench.drift_parameters("typ", 1.2, found)
     assert params.vhold == 0.6012
     assert params.frequency(9, 0.6012) == pytest.approx(found["centres"][9]["f"])
     assert params.measured(9) is False
@@ -706,10 +711,10 @@ def test_walk_centres_stops_where_two_bands_bracket_4_ghz(monkeypatch, target_ba
         return {"f": 4.0e9 + 47e6 * (target_band - code) + 10e6, "seconds": 1.0,
                 "slope": -0.5 - 0.01 * code, "state": {"band": code}}
 
-    monkeypatch.setattr(loop, "oscillator_run", fake_run)
-    centres, _, _ = loop.walk_centres("folder", "header")
+    monkeypatch.setattr(parts, "oscillator_run", fake_run)
+    centres, _, _ = parts.walk_centres("folder", "header")
     assert sorted(centres) == list(range(min(target_band, 8), max(target_band + 1, 8) + 1))
-    assert loop.preset_band(centres) == target_band
+    assert parts.preset_band(centres) == target_band
     # each run after the first starts from the band before it
     assert runs[0] == (8, None, parts.GATE_SLOPE)
     for (code, warm, slope), (before, _, _) in zip(runs[1:], runs):
@@ -722,15 +727,15 @@ def test_walk_centres_stops_at_the_last_band(monkeypatch):
                  slope=parts.GATE_SLOPE):
         return {"f": 4.5e9 - 10e6 * code, "seconds": 1.0, "slope": -0.5, "state": {}}
 
-    monkeypatch.setattr(loop, "oscillator_run", fake_run)
-    centres, _, _ = loop.walk_centres("folder", "header")
+    monkeypatch.setattr(parts, "oscillator_run", fake_run)
+    centres, _, _ = parts.walk_centres("folder", "header")
     assert sorted(centres) == list(range(8, 16))
 
 
 def test_band_table_estimates_the_bands_never_run():
     frequencies = {7: 4.05e9, 8: 4.00e9}
     found = {code: dict(centres([f] * 16)[code], f=f) for code, f in frequencies.items()}
-    table = loop.band_table(found, {8: curve(4.0e9, 300e6, 0.8e-12)})
+    table = parts.band_table(found, {8: curve(4.0e9, 300e6, 0.8e-12)})
     ratio = 4.00 / 4.05
     assert table[8]["measured"] == [True, True, True]
     assert table[7]["measured"] == [False, True, False]
@@ -742,7 +747,7 @@ def test_band_table_estimates_the_bands_never_run():
 
 def test_band_table_needs_two_bands_to_estimate_the_rest():
     with pytest.raises(MeasurementError):
-        loop.band_table({8: centres([4e9] * 16)[8]}, {8: curve(4.0e9, 300e6, 0.8e-12)})
+        parts.band_table({8: centres([4e9] * 16)[8]}, {8: curve(4.0e9, 300e6, 0.8e-12)})
 
 
 def test_preset_figures_of_the_loop_bench():
@@ -750,7 +755,7 @@ def test_preset_figures_of_the_loop_bench():
     found["preset"] = 8
     found["centres"] = {code: found["centres"][code] for code in (8, 9)}
     found["curves"][8][0.6]["amplitude"] = 0.6
-    params = loop.loop_parameters("typ", 1.2, found)
+    params = parts.loop_parameters("typ", 1.2, found)
     figures = loop.preset_figures(found, params)
     assert figures["band"] == 8 and figures["band_step_mhz"] == pytest.approx(50)
     assert figures["f0_ghz_60"] == pytest.approx(4.0)
@@ -773,15 +778,15 @@ def test_complete_bands_runs_a_band_never_walked_at_0v6_first(monkeypatch):
         order.append(("curve", code, warm["band"]))
         return curve(4.4e9 - 50e6 * code, 300e6, 0.8e-12)
 
-    monkeypatch.setattr(loop, "oscillator_run", fake_run)
-    monkeypatch.setattr(loop, "measure_curve", fake_curve)
-    loop.complete_bands("folder", "header", "typ", 1.2, found, [11])
+    monkeypatch.setattr(parts, "oscillator_run", fake_run)
+    monkeypatch.setattr(parts, "measure_curve", fake_curve)
+    parts.complete_bands("folder", "header", "typ", 1.2, found, [11])
     assert ("centre", 11, 9) in order and ("curve", 11, 11) in order
     assert order.index(("centre", 11, 9)) < order.index(("curve", 11, 11))
 
 
 def test_filter_at_the_start_of_the_ten_cycle_run():
-    params = loop.loop_parameters("typ", 1.2, blocks())
+    params = parts.loop_parameters("typ", 1.2, blocks())
     found = loop.filter_at(params, 8, 0.6)
     shunt = 0.40e-12 + 0.8e-12 * 0.9
     assert found["c2"] == pytest.approx(shunt)

@@ -194,14 +194,45 @@ def kit_devices(text):
             if re.match(r"x\w+\s", line) and "sg13_lv" in line]
 
 
-def test_every_run_places_the_same_devices_in_the_same_order():
-    base = dict(netlist="cells.spice", cvar=0.57e-12, stop=26e-9, vforce=0.6, rforce="1m")
+@pytest.mark.parametrize("mux", [False, True])
+def test_every_run_places_the_same_devices_in_the_same_order(mux):
+    base = dict(netlist="cells.spice", cvar=0.57e-12, stop=26e-9, vforce=0.6, rforce="1m",
+                mux=mux)
     decks = [pump.deck(ref=pump.clock(2e-9), fb=pump.clock(2.01e-9), **base),
              pump.deck(ref=pump.clock(2e-9), fb=pump.clock(None), step=pump.HELD_STEP, **base),
              pump.deck(ref=pump.clock(2e-9), fb="pwl(0 0 1n 1.2)", clear="pulse(0 1.2 7n)",
                        step=pump.SLIP_STEP, **base)]
     devices = [kit_devices(text) for text in decks]
     assert devices[0] and devices[0] == devices[1] == devices[2]
+
+
+def instances(text, cell):
+    return [line.split()[1:-1] for line in text.splitlines()
+            if line.startswith("x") and line.split()[-1] == cell]
+
+
+def instance(text, cell):
+    found = instances(text, cell)
+    assert len(found) == 1, f"{len(found)} instances of {cell}"
+    return found[0]
+
+
+def test_fbmux_stands_between_the_drivers_and_the_pfd_in_integer_mode():
+    text = pump.deck("cells.spice", 0.57e-12, 26e-9, pump.clock(2e-9), pump.clock(2e-9), 0.6,
+                     "1m", mux=True)
+    fbi, fbf, ref, frac_en, div_rst, fb, refd = instance(text, "fbmux")[:7]
+    assert (fbi, ref) == ("fb", "ref")
+    assert instance(text, "pfd")[:2] == [refd, fb]
+    for node in (fbf, frac_en, div_rst):
+        assert f"v{node} {node}_drv 0 0\n" in text
+    assert sorted(ports[1] for ports in instances(text, "clock_driver")) == ["fb", "ref"]
+
+
+def test_without_the_mux_the_pfd_takes_the_drivers_straight():
+    text = pump.deck("cells.spice", 0.57e-12, 26e-9, pump.clock(2e-9), pump.clock(2e-9), 0.6,
+                     "1m")
+    assert "fbmux" not in text
+    assert instance(text, "pfd")[:2] == ["ref", "fb"]
 
 
 def test_clock_held_low_and_running():
@@ -292,6 +323,21 @@ def test_a_mismatch_sample_runs_the_static_phase_error_alone_on_one_cycle(
     assert figures["static_phase_error_ps"] == pytest.approx(5.0)
     assert calls == {"charge": [pump.SAMPLE_CYCLES] * 5, "held": 0, "slip": 0}
     assert "gain_ratio" not in figures and "slip_in_lock" not in figures
+
+
+@pytest.mark.parametrize("seed", ["7", ""])
+def test_the_bench_runs_with_fbmux_in_front_of_the_pfd(monkeypatch, tmp_path, capsys, seed):
+    fake_bench(monkeypatch, tmp_path, seed)
+    settings = []
+    charge = pump.Bench.charge
+
+    def recording_charge(self, *args, **kwargs):
+        settings.append(self.mux)
+        return charge(self, *args, **kwargs)
+
+    monkeypatch.setattr(pump.Bench, "charge", recording_charge)
+    assert pump.main() == 0
+    assert settings == [True] * 5
 
 
 def test_a_corner_runs_every_figure_on_two_cycles(monkeypatch, tmp_path, capsys):

@@ -113,3 +113,47 @@ def test_correction_of_a_known_loop():
     assert found_ki == pytest.approx(ki, rel=1e-9)
     assert kp == pytest.approx(0.14, rel=1e-6) and drift == pytest.approx(0.3e-12, rel=1e-6)
     assert ten_cycle.correction(offsets, -charge, LOOP)[0] < 0
+
+
+# ------------------------------------------------------------------------------
+# Fractional mode
+# ------------------------------------------------------------------------------
+
+def test_fractional_ratios_are_the_modulators_from_the_chosen_step():
+    ratios = ten_cycle.frac_ratios()
+    assert ratios == [32, 30, 35, 28, 35, 29, 34, 30, 33, 31]
+    assert ten_cycle.frac_ratios(skip=ten_cycle.FRAC_SKIP + 1)[:9] == ratios[1:]
+
+
+def test_each_word_changes_after_the_edge_before_its_division():
+    period = 0.25e-9
+    _, changes = ten_cycle.word_sources([28, 36, 30], 5e-9, period)
+    assert changes == pytest.approx([5e-9 + ten_cycle.WORD_AFTER,
+                                     5e-9 + 28 * period + ten_cycle.WORD_AFTER])
+
+
+def test_word_sources_drive_each_bit_of_ratio_less_28():
+    lines, _ = ten_cycle.word_sources([28, 36], 5e-9, 0.25e-9)
+    bit3 = next(line for line in lines.splitlines() if line.startswith("vra3"))
+    bit0 = next(line for line in lines.splitlines() if line.startswith("vra0"))
+    assert bit3.startswith("vra3 ra3_drv 0 pwl(0 0 ") and bit3.endswith(" {vdd})")
+    assert bit0 == "vra0 ra0_drv 0 pwl(0 0)"
+
+
+def test_division_counts_take_each_edge_back_by_the_guard():
+    period = 0.25e-9
+    tank = np.arange(200) * period
+    edges = np.array([10, 42, 72]) * period + 0.4e-9
+    assert ten_cycle.division_counts(tank, edges, 0.4e-9 + period / 2) == [32, 30]
+    assert ten_cycle.division_counts(tank, edges, 0.4e-9 + period / 2)[::-1] != [32, 30]
+
+
+def test_fractional_figures_need_every_count_and_enough_signs():
+    ten = {"ratios": [32, 30], "counts": [32, 30], "signs": [True] * 5, "offsets": [0.1e-9],
+           "first_offset": 0.1e-9, "clearance": 2e-9, "shift": 0.0, "c1_step": 1e-3,
+           "power": 1e-2, "driver": 9e-11, "mux": 1e-10, "stop": 8e-8, "points": 1,
+           "seconds": 1.0}
+    assert ten_cycle.frac_ten_cycle_figures(ten)["ten_right"] == 1
+    assert ten_cycle.frac_ten_cycle_figures(dict(ten, counts=[32, 31]))["ten_right"] == 0
+    assert ten_cycle.frac_ten_cycle_figures(dict(ten, signs=[True] * 4))["ten_right"] == 0
+    assert ten_cycle.frac_ten_cycle_figures(dict(ten, signs=[True] * 4 + [False]))["ten_right"] == 0

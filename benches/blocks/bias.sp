@@ -28,14 +28,16 @@ xbuf2p   enable  enb     logic logic sg13_lv_pmos w=4u l=0.13u ng=1
 * Bias under test with receiver loads
 * ------------------------------------------------------------------------------
 
-xbias    enable  ib_vco ib_cml ib_cp vhold vamp vgate vdd 0 bias
+xbias    enable  ib_vco ib_cml ib_cp ib_frac vhold vamp vgate vdd 0 bias
 
 vmvco    ib_vco  dvco    0
 vmcml    ib_cml  dcml    0
 vmcp     ib_cp   dcp     0
+vmfrac   ib_frac dfrac   0
 xdvco    dvco    dvco    0 0 sg13_lv_nmos w=10u l=0.5u ng=1
 xdcml    dcml    dcml    0 0 sg13_lv_nmos w=10u l=0.5u ng=1
 xdcp     dcp     dcp     0 0 sg13_lv_nmos w=2u  l=0.5u ng=1
+xdfrac   dfrac   dfrac   0 0 sg13_lv_nmos w=2u  l=0.5u ng=1
 
 * hold switch and C1 stand-in, varactor gate network stand-in (two 2 kOhm
 * gate resistors and two 2.1 pF coupling MIMs to the tank)
@@ -48,12 +50,13 @@ cgates   gates   0       4.2p
 * Copy for compliance, supply and divider resistance
 * ------------------------------------------------------------------------------
 
-xcopy    vcopy   cvco cml ccp chold camp cgate vcopy 0 bias
+xcopy    vcopy   cvco cml ccp cfrac chold camp cgate vcopy 0 bias
 
 vout     out     0       0.6
 vcvco    cvco    out     0
 vccml    cml     out     0
 vccp     ccp     out     0
+vcfrac   cfrac   out     0
 itest    0       chold   dc 0 ac 1
 
 .options method=trap

@@ -40,7 +40,7 @@ vdivsup  vdddiv  0       {vdd}
 venable  enable  0       {vdd}
 vvcoen   vcoen   0       pwl(0 0 1n 0 1.05n {vdd})
 vfast    amp_fast 0      pwl(0 0 1n 0 1.05n {vdd})
-xbias    enable  ibias   ibdiv   ibcp    vhold   vamp    vgate   vbsup   0   bias
+xbias    enable  ibias   ibdiv   ibcp    ibfrac  vhold   vamp    vgate   vbsup   0   bias
 xdcp     ibcp    ibcp    0       0       sg13_lv_nmos w=2u l=0.5u
 
 * ------------------------------------------------------------------------------

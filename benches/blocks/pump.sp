@@ -1,7 +1,8 @@
 * ==============================================================================
-* pump.sp                phase detector, charge pump and loop filter
+* pump.sp                feedback selector, phase detector, pump and filter
 * ==============================================================================
 
+.include ../../circuits/fbmux.sp
 .include ../../circuits/pfd.sp
 .include ../../circuits/cp.sp
 .include ../../circuits/lf.sp
@@ -18,6 +19,7 @@
 * separate supplies, so that each block's current can be read
 Vdd     vdd   0     {vdd}
 Vddpfd  vddpfd 0    {vdd}
+Vddmux  vddmux 0    {vdd}
 Vddcp   vddcp 0     {vdd}
 
 * ibias and vhold stand in for the bias block
@@ -49,10 +51,15 @@ xFBn2   fb    fba   0     0    sg13_lv_nmos  w=1u    l=0.13u ng=1
 xFBp2   fb    fba   vdd   vdd  sg13_lv_pmos  w=2.4u  l=0.13u ng=2
 
 * ------------------------------------------------------------------------------
-* Phase detector, pump and filter
+* Feedback selector, phase detector, pump and filter
 * ------------------------------------------------------------------------------
 
-xpfd    ref fb up upb dn dnb slip slip_clr vddpfd 0  pfd
+* fbmux in integer mode with fb on its fbi input, and the controller's fb
+* input on its output
+xmux    fb 0 ref 0 0 fbsel refd rsti rstf vddmux 0  fbmux
+Cfbc    fbsel 0     5f
+
+xpfd    refd fbsel up upb dn dnb slip slip_clr vddpfd 0  pfd
 xcp     up upb dn dnb vctrl c1 vhold pump_en hold ibias vddcp 0  cp
 xlf     vctrl c1 0  lf
 

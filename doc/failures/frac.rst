@@ -79,3 +79,41 @@ Fix: none yet. The lock and relock figures of the fractional bench include
 the step, and they hold (relock 2.45 to 2.52 us). The switch is designed on
 transistors with the pump's eighth and the filter's sections, where the
 step is judged again in the fractional settling run.
+
+5. The fractional divider bench's operating point
+-------------------------------------------------
+
+Symptom: the restart run of ``benches/fracdiv.py`` stopped in its operating
+point at fast (ff, 1.26 V, -40 C) and at the slow_cold crossing (ss,
+1.14 V, -40 C), schematic of div23cml, cml2cmos and mmd. Dynamic gmin, true
+gmin and source stepping all failed, ngspice named node ib_frac, and every
+node came out as NaN.
+
+Cause: the operating point lay at the edge of convergence rather than on a
+faulty net. At fast the same deck converged without the rst buffer, or
+without the word buffers. With ``.ic v(fp)=1.1 v(fn)=0.7`` on the
+prescaler's outputs fast converged, but slow_cold and then typ still failed
+with the first word 32, and converged with the first word 28.
+
+Fix: the deck shunts every node to ground and keeps the ``.ic`` on the
+prescaler's outputs, which starts its CML latches off balance. With
+1e12 Ohm, as the decks with the extracted bank use, the operating point
+converged at the three corners and the five crossings with either first
+word (the restart deck, operating point alone). The decks now share the
+10 GOhm of the top netlist's fractional runs (loop bench design failure
+20), with which the corners' and crossings' runs of the fractional path
+converged as well.
+
+6. An fbf edge after the last tank cycle stopped the restart run
+----------------------------------------------------------------
+
+Symptom: with the operating point mended, the restart run at fast failed
+with "an fbf edge lies outside the tank's crossings".
+
+Cause: the run stops 136 tank cycles after the release. At fast the first
+fbf edge came 6 cycles after it, so a fifth edge fell 0.08 ns after the
+last tank crossing of the run, and the count took every edge, also those
+past the divisions judged.
+
+Fix: only the edges that open and close the divisions judged are counted.
+A pytest case cuts a run just after an edge and checks the count.

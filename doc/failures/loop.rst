@@ -299,3 +299,27 @@ The enable run first ended 5 ns after the source edge, before its reading
 window closed, because the vco's enable crosses mid-supply about 0.1 ns
 after its source through 1 kOhm, and the model bench failed there. It now
 reads the gate 2.5 to 3.5 ns after the crossing and runs 0.5 ns past that.
+
+19. Fractional ten-cycle run with each word one division late
+-------------------------------------------------------------
+
+The first fractional ten-cycle run at typ counted 32, 32, 30, 35, 28 tank
+cycles for the ratios 32, 30, 35, 28, 35, and its word check stopped the
+bench with a change 0.90 ns from an fbf edge. mmd takes the word present
+just before the fbf edge that starts a division, and the bench changed each
+word 2 ns after the edge that starts its own division instead of the edge
+before it, so every division ran with the ratio of the one before and the
+predicted edges drifted from the real ones by the difference. The schedule
+now places each word 2 ns after the edge before its division.
+
+20. Operating point of the top netlist in fractional mode
+---------------------------------------------------------
+
+With frac_en high the transient operating point of the ten-cycle deck did
+not converge (gmin and source stepping failed, the last trouble at the vctrl
+hold switch), and the fractional path's own restart run failed the same way
+at ib_frac. div23cml's outputs start balanced, and mmd's dynamic TSPC nodes
+have no DC path while its clock stands still. The fractional decks now start
+fp and fn apart, as the fractional path's bench does, and give every node
+10 GOhm to ground, which stands for the leakage of the dynamic nodes (0.1 nA
+at 1 V). Integer decks are unchanged: there the path is off and mmd held.

@@ -80,17 +80,23 @@ active setting, so that the phase error stays on one side of zero over the
 modulator's excursion and the rest phase is the same in both settings, and
 the pfd's slip threshold moves to 1.6 ns.
 
-The mode is closed on the logic and the loop model so far: the RTL modulator
-and registers, the event-driven and sampled models with the narrow settings,
-and the fractional divider's delay taken as the integer chain's. The
-fractional divider (div23cml, mmd, fbmux) and the pump's and filter's
-fractional settings are not built on transistors yet, and the narrow
-settings are the plan's values, scaled with the measured R1 and C1 at each
-corner. They are listed in `signoff/pending`. The mode is judged in its own
-configuration, `signoff/frac.toml`, with the specification's limits. Its
-bandwidth of about 1 MHz is printed as a design figure, because the 2 to
-6 MHz window is the integer loop's row: the loop is kept narrow on purpose,
-since a loop at 2 MHz would leave 1.4 to 1.8 ps of quantization jitter alone.
+The fractional feedback path is built on transistors. div23cml, a CML 2/3
+prescaler AC-coupled from the tank and on only in fractional mode, feeds a
+second cml2cmos and mmd, whose cells after div23cml are TSPC and whose slow
+cells are static CMOS. Together they divide by every ratio from 28 to 36,
+and mmd loads the word ratio - 28 on its own output edge fbf for the
+division that starts there. fbmux selects div8's output or fbf into the
+pfd, ref passes an identical dummy mux, and the unused divider is held in
+its restart. div23cml's input loads the tank in both modes, so the fixed
+tank capacitor xcfix is trimmed by its input capacitance. The pump's and
+filter's fractional settings are not built on transistors yet, and the
+narrow settings are the plan's values, scaled with the measured R1 and C1
+at each corner. They are listed in `signoff/pending`. The mode is judged in
+its own configuration, `signoff/frac.toml`, with the specification's
+limits. Its bandwidth of about 1 MHz is printed as a design figure, because
+the 2 to 6 MHz window is the integer loop's row: the loop is kept narrow on
+purpose, since a loop at 2 MHz would leave 1.4 to 1.8 ps of quantization
+jitter alone.
 
 ## 2 Results
 
@@ -189,6 +195,7 @@ listed first.
 | `make logic` | The logic bench: pll_ctrl in Icarus closed around the loop model. |
 | `make frac-logic` | The fractional logic bench and the modulator's own cases. |
 | `make frac CORNER=slow` | The fractional bench at one corner. |
+| `make fracdiv CORNER=slow` | The fractional divider's bench at one corner. |
 | `make startup CORNER=slow` | The start-up from enable at one corner. |
 | `make bench BENCH=pump CORNER=slow` | One block bench of `benches/blocks/` at one corner. |
 | `make postdiv-bench CORNER=slow` | The post-divider's block bench at one corner, with every steady window and ratio change judged. |
@@ -197,7 +204,7 @@ listed first.
 | `make plots RUN=build/signoff/lugtank/spec/loop/typ` | Redraws the tuning curve and lock transient in `doc/` from a loop run. |
 | `make layout-plot GDS=build/bank/bank.gds RUN="..."` | Redraws `doc/bank_layout.png` from a built GDS, naming its run. |
 | `make flow` | pll_ctrl through the stock OpenROAD flow for ihp-sg13g2 in `build/flow` (about 5 minutes on 4 cores), with its slack at the slow and fast corners. |
-| `make budget CORNER=slow` | The jitter budget by source at one corner (an estimate). |
+| `make budget CORNER=slow` | The jitter budget by source at one corner (an estimate), with the traps shorted as well. |
 | `make phase-noise-plot RUN_DIR=build/budget/slow RUN="..."` | Redraws `doc/phase_noise_slow.png` from a budget run. |
 | `make crossings` | The block benches at the crossings of the ranges, outside CI (`doc/crossings.rst`). |
 | `make compare BEFORE=... AFTER=... OUT=...` | Writes an RST table of every figure of the osc and model benches in two runs, before and after, at each corner. |
@@ -212,8 +219,10 @@ planted faults. `signoff/bank.toml` includes `signoff/bank.limits.toml` and
 holds the drawn bank alone (DRC, LVS, extraction and the code-step row) with
 its planted layout fault. `signoff/frac.toml` judges the fractional-N mode
 with the specification's limits (cold-start and relock time, phase margin,
-jitter at slow, spur) and the spread's margin to vmon's thresholds, with a
-planted fault in the modulator. `signoff/vco.limits.toml` holds the locked
+jitter at slow, spur) and the spread's margin to vmon's thresholds, the
+fractional divider on transistors (ratios counted right, margin above the
+highest band a search trial sets) and the ten-cycle run in fractional mode,
+with a planted fault in the modulator. `signoff/vco.limits.toml` holds the locked
 limits of the oscillator core, which is not drawn yet. The last line of each
 run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list. CI (`.ci/run`) installs
@@ -261,14 +270,15 @@ The benches are listed in the following table.
 |---|---|---|
 | osc | `benches/osc.py` | Every band at vctrl 0.35, 0.6 and 0.85 V and at further points where a band needs them, lock voltages between simulated points, device voltages, the amplitude at -40, 27 and 125 C, the lock voltage after calibration at the other temperature end, where only the search's trial bands are run, and the amplitude loop's crossover |
 | pump | `benches/pump.py` | pfd, pump and filter: static phase error (also under 30 mismatch samples), pump gain near lock, Icp, mismatch, slip threshold |
-| model | `benches/loop.py --model` | Block runs at the corner and the amplitude loop's small-signal gains, then the loop model: bandwidth and phase margin of the sampled loop gain with the measured pump gain, also at the lock points after calibration at the other temperature end (from the search's trial bands run there), cold start, relock, reference spur, vmon thresholds |
+| model | `benches/model.py` | Block runs at the corner and the amplitude loop's small-signal gains, then the loop model: bandwidth and phase margin of the sampled loop gain with the measured pump gain, also at the lock points after calibration at the other temperature end (from the search's trial bands run there), cold start, relock, reference spur, vmon thresholds |
 | startup | `benches/startup.py` | The start-up from enable with amp_fast: the boosted settling of the swing and its step when amp_fast falls |
 | loop | `benches/loop.py` | The preset band and the block runs that the settling run needs, the settling run, the warm ten-cycle run on transistors, and the model against the settling run |
 | postdiv | `benches/postdiv.py` | Every ordered change of out_sel among 00, 01 and 11 at 100 fF, with the steady windows after the select latency measured in the run |
 | logic | `tb/run_logic.py` | pll_ctrl closed around the event-driven model in Icarus, and the reset test |
-| budget | `benches/budget.py` | Jitter and phase noise by source through the loop model, from the oscillator's impulse sensitivity and .noise of the core, pump and R1 (an estimate) |
+| budget | `benches/budget.py` | Jitter and phase noise by source through the loop model, from the oscillator's impulse sensitivity and .noise of the core, pump and R1 (an estimate); the traps shorted only under `make budget` |
 | flow | `flow/run.py` | pll_ctrl through the stock OpenROAD flow: routing, DRC and antenna violations, setup and hold slack at slow and fast with a 5 % derate, core area |
-| frac | `benches/frac.py` | Fractional mode (configuration `signoff/frac.toml`): the bands near the fractional targets and the block runs at the corner, then the narrow loop in the model: phase margin at the worst lock point, bandwidth, lock and relock time by difference against the locked run, worst fractional spur over a sweep of F, the 0.25 % spread against vmon's thresholds after drift, and at slow the jitter by source with the noise runs of the budget (an estimate) |
+| frac | `benches/frac.py` | Fractional mode (configuration `signoff/frac.toml`): the bands near the fractional targets and the block runs at the corner, then the narrow loop in the model: phase margin at the worst lock point, bandwidth, lock and relock time by difference against the locked run, worst fractional spur over a sweep of F, the 0.25 % spread against vmon's thresholds after drift, and at slow the jitter by source with the noise runs of the budget (an estimate). Beside the model, the fractional path's delay from the tank to fbf for the phase-domain fit, and the ten-cycle run in fractional mode: every block on transistors, ten ratios of the modulator on mmd's word, each division counted in tank cycles and each pump pulse's sign against its phase offset |
+| fracdiv | `benches/fracdiv.py` | The fractional path (div23cml, cml2cmos, mmd) from a tank stand-in (configuration `signoff/frac.toml`): a restart run for its delay, band 1 at 0.6 V, the highest band a search trial sets, and a word sequence that holds every ratio from 28 to 36 twice with a change at every division, run 0.3 GHz above that band's frequency and, where it miscounts there, at the band's frequency; divisions counted wrong, delay and current of each block |
 | frac_logic | `tb/run_logic.py --frac` | pll_ctrl in fractional mode closed around the event-driven model with a mirror of the RTL modulator, and the modulator's own cases against `model/dsm.py` (configuration `signoff/frac.toml`) |
 | bank | `benches/bank.py` | The extracted bank alone in the tank at 4 GHz: differential capacitance of all 16 codes and the largest deviation of a code step from the mean step (configuration `signoff/bank.toml`) |
 
