@@ -175,7 +175,9 @@ vvctl   vstart_ctl 0 pwl(0 1 {freed:.6e} 1 {freed + 10e-12:.6e} 0)
 .model vctrl_hold sw(vt=0.5 vh=0 ron={HOLD_OHMS:g} roff=1e13)
 .ic v(xpll.vctrl)={vstart:.4f} v(xpll.c1)={vstart:.4f}
 {warm_start(warm, prefix="xpll.")}
-.ic v(xpll.ip)=1.1 v(xpll.in)=0.9
+* The operating point at fast needs the fractional path's nodes started too,
+* although the path is off and mmd held (loop bench design failure 20).
+.ic v(xpll.ip)=1.1 v(xpll.in)=0.9 v(xpll.fp)=1.1 v(xpll.fn)=0.7 v(xpll.clkf)=0
 {control(f'2p {stop:.6e} 0 {TEN_STEP:.0e}', VECTORS)}"""
 
 
@@ -375,7 +377,7 @@ vvctl   vstart_ctl 0 pwl(0 1 {freed:.6e} 1 {freed + 10e-12:.6e} 0)
 .ic v(xpll.vctrl)={vstart:.4f} v(xpll.c1)={vstart:.4f}
 {warm_start(warm, prefix="xpll.")}
 * the prescaler's outputs start apart, as in the fractional path's own runs
-.ic v(xpll.ip)=1.1 v(xpll.in)=0.9 v(xpll.fp)=1.1 v(xpll.fn)=0.7
+.ic v(xpll.ip)=1.1 v(xpll.in)=0.9 v(xpll.fp)=1.1 v(xpll.fn)=0.7 v(xpll.clkf)=0
 {FRACTIONAL_OPTIONS}
 {control(f'2p {stop:.6e} 0 {FRAC_STEP:.3e}', FRAC_NODES)}"""
 

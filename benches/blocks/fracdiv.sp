@@ -145,13 +145,15 @@ foreach fmhz 3500 4000 4600
     let nfail = nfail + 1
   end
 
-  * the same from the tank edge behind the clock edge that samples rst low
-  * (the counter's first bit rises on it) to the tank edge behind fbf
+  * the same from the tank edge behind the counter clock edge that samples
+  * rst low (the counter's first bit rises on it) to the tank edge behind fbf
   let ta = -1
   let ts2 = -1
   let ts1 = -1
   let tsq = -1
   let tsk = -1
+  let tfs = -1
+  let tff = -1
   let tfc = -1
   let tfq = -1
   let tfk = -1
@@ -160,18 +162,22 @@ foreach fmhz 3500 4000 4600
   meas tran ts1 when v(clkf)=$&vh rise=last to=$&ts2
   meas tran tsq when vi=0 fall=last to=$&ts1
   meas tran tsk when vt=0 rise=last to=$&tsq
-  meas tran tfc when v(clkf)=$&vh rise=last to=$&te
+  meas tran tfs when v(xmmd.sp)=$&vh rise=last to=$&te
+  meas tran tff when v(xmmd.ckf)=$&vh rise=last to=$&tfs
+  meas tran tfc when v(clkf)=$&vh rise=last to=$&tff
   meas tran tfq when vi=0 fall=last to=$&tfc
   meas tran tfk when vt=0 rise=last to=$&tfq
-  if ta > 0 and ts2 > 0 and ts1 > 0 and tsq > 0 and tsk > 0 and tfc > 0 and tfq > 0 and tfk > 0
+  if ta > 0 and ts2 > 0 and ts1 > 0 and tsq > 0 and tsk > 0 and tfs > 0 and tff > 0 and tfc > 0 and tfq > 0 and tfk > 0
     let nrestart = floor((tfk-tsk)*f0 + 0.5)
     echo "fracdiv_restart_cycles_from_sampling_{$fmhz}mhz = $&nrestart"
   else
     let nfail = nfail + 1
   end
 
-  * Each division is counted in tank periods and traced back from fbf
-  * through clkf and the converter input to the tank edge that caused it.
+  * Each division is counted in tank periods, and each fbf edge is traced
+  * back through mmd's set pulse and local clock, clkf and the converter
+  * input to the tank edge that caused it (at slow fbf comes more than one
+  * clkf period after its clkf edge).
   let nwrong0 = nwrong
   let nclear0 = nclear
   let k = 1
@@ -205,13 +211,17 @@ foreach fmhz 3500 4000 4600
         let nclear = nclear + 1
       end
     end
+    let tp = -1
+    let tb = -1
     let tc = -1
     let tq = -1
     let tk = -1
-    meas tran tc when v(clkf)=$&vh rise=last to=$&te
+    meas tran tp when v(xmmd.sp)=$&vh rise=last to=$&te
+    meas tran tb when v(xmmd.ckf)=$&vh rise=last to=$&tp
+    meas tran tc when v(clkf)=$&vh rise=last to=$&tb
     meas tran tq when vi=0 fall=last to=$&tc
     meas tran tk when vt=0 rise=last to=$&tq
-    if tc > 0 and tq > 0 and tk > 0
+    if tp > 0 and tb > 0 and tc > 0 and tq > 0 and tk > 0
       let dly = te - tk
       let dsum = dsum + dly
       let dn = dn + 1

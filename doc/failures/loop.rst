@@ -322,4 +322,12 @@ at ib_frac. div23cml's outputs start balanced, and mmd's dynamic TSPC nodes
 have no DC path while its clock stands still. The fractional decks now start
 fp and fn apart, as the fractional path's bench does, and give every node
 10 GOhm to ground, which stands for the leakage of the dynamic nodes (0.1 nA
-at 1 V). Integer decks are unchanged: there the path is off and mmd held.
+at 1 V).
+
+The first clean-clone CI run with the fractional path in the top netlist
+(commit 53c03b1) then failed both ten-cycle runs at fast in the same way,
+the integer one too, where the path is off and mmd held, while typ and slow
+converged. Operating-point runs of the two fast decks converged with mmd's
+clock clkf started low beside fp and fn (and the integer deck also with
+10 GOhm or 1 GOhm in place of its 1 TOhm shunt, or with fp, fn and clkf
+started alone). Both ten-cycle decks now start fp, fn and clkf.
