@@ -21,7 +21,7 @@ from measure.waveform import MeasurementError                       # noqa: E402
 from parts import CLOCK_LOADS, F_TARGET, VCTRL_CENTRE, logic, say, tank_circuit  # noqa: E402
 
 CODES    = range(16)
-NEIGHBOURS = ("bias", "vco", "div2cml", "cml2cmos")
+NEIGHBOURS = ("bias", "vco", "div2cml", "cml2cmos", "div23cml")
 
 
 # ------------------------------------------------------------------------------
