@@ -167,8 +167,9 @@ of 2026-12-21 and X4 and X5 of 2026-12-22:
      - commit bbe59a6 with the post-divider of section 3.6 and its bench
      - postdiv
    * - X5
-     - commit 067095d with the fractional divider of section 3.7 (tree
-       067095d+ff169b1, the circuits as committed next) and its bench
+     - commit 067095d with a revision of the fractional divider of section
+       3.7 (tree 067095d+ff169b1) and its bench; the revisions of div23cml
+       and mmd committed in 53c03b1 have not been run at the crossings
      - fracdiv at all five crossings
 
 3.1 Oscillator

@@ -601,7 +601,9 @@ the plan's values until they are built on transistors.
        a change at every division counted right at 4.0 and at 4.3 GHz,
        where the TSPC cell after div23cml runs at 2.15 GHz, and the path
        counts right up to 4.875 GHz. The same run at ss_bcs miscounts odd
-       ratios above 4.175 GHz (signoff/pending, crossings).
+       ratios above 4.175 GHz (signoff/pending, crossings). Run X5 holds a
+       revision of div23cml and mmd before the committed one, which has
+       not been run at the crossings.
    * - DR-24
      - The narrow loop crosses at 1.2 to 1.6 MHz, below the
        specification's 2 to 6 MHz, and its margin at the window's edge is
