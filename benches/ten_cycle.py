@@ -465,7 +465,9 @@ def frac_ten_cycle_run(folder, header, vdd, code, vstart, warm, path_delay, rati
     tank = crossings(time, data["v(xpll.tankp)"] - data["v(xpll.tankn)"], 0.0, "rise")
     counts = division_counts(tank, fbf[:CYCLES + 1], path_delay + period / 2)
     offsets = pair_edges(ref[:CYCLES], fb)
-    signs = cycle_signs(time, data, vdd, ref[:CYCLES], offsets)
+    # The pfd's flops leave the operating point with up and dn both high, so the
+    # pulses at the first reference edge began at the start and show no sign.
+    signs = cycle_signs(time, data, vdd, ref[1:CYCLES], offsets[1:])
     charge_step = [average(time, data[node], ref[CYCLES - 1] - CHARGE_LEAD - period,
                            ref[CYCLES - 1] - CHARGE_LEAD)
                    - average(time, data[node], ref[0] - CHARGE_LEAD - period,

@@ -331,3 +331,15 @@ converged. Operating-point runs of the two fast decks converged with mmd's
 clock clkf started low beside fp and fn (and the integer deck also with
 10 GOhm or 1 GOhm in place of its 1 TOhm shunt, or with fp, fn and clkf
 started alone). Both ten-cycle decks now start fp, fn and clkf.
+
+21. Fractional ten-cycle run without pump pulses at its first edge
+------------------------------------------------------------------
+
+The clean-clone CI run of c604a6c stopped the fractional bench at typ and
+fast with "0 pulses" at the first reference edge. The pfd's flops leave the
+deck's operating point with up and dn both high, so the pulses at the first
+edge began at the start of the run and have no rising edge to be read. The
+counts of that run were right at every corner (read again from its
+waveforms), and from the second edge on every pulse with an offset of at
+least 20 ps had the sign of its offset: 8 of 8 at typ, 9 of 9 at slow and
+fast. The signs are now judged from the second reference edge.
