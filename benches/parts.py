@@ -187,6 +187,13 @@ def logic(name, level):
     return f"v{name} {name}_drv 0 {volts}\nr{name} {name}_drv {name} 1k\n"
 
 
+# ref and fb pass the feedback selector in integer mode, as in the top netlist
+FEEDBACK_SELECTOR = f"""xmux   fb fbf ref frac_en div_rst fb_sel refd rsti rstf vdd 0 fbmux
+{logic('frac_en', 0)}{logic('fbf', 0)}{logic('div_rst', 0)}* the controller's fb input
+cfbc   fb_sel 0 {LOGIC_LOAD}
+"""
+
+
 def band_logic(code):
     return "".join(logic(f"b{bit}", (code >> bit) & 1) for bit in range(4))
 
@@ -231,14 +238,6 @@ def subckt_ports(netlist, name):
 # clock is still. 10 GOhm stands for their leakage (0.1 nA at 1 V).
 FRACTIONAL_OPTIONS = ".options rshunt=1e10"
 
-
-# ref and fb pass the feedback selector in integer mode, as in the top netlist
-FEEDBACK_SELECTOR = f"""xmux   fb fbf ref frac_en div_rst fb_sel refd rsti rstf vdd 0 fbmux
-vfrac  frac_en 0 0
-vfbf   fbf 0 0
-vdrst  div_rst 0 0
-cfbsel fb_sel 0 {LOGIC_LOAD}
-"""
 
 
 def pfd_instance(name, ref, fb, outputs):

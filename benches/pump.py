@@ -19,8 +19,9 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from measure import spice                                           # noqa: E402
 from measure.waveform import MeasurementError, crossings, read_wrdata  # noqa: E402
-from parts import (BENCH_PARTS, LOGIC_LOAD, T_REF, VCTRL_CENTRE, VCTRL_POINTS,  # noqa: E402
-                   bias_loads, control, logic, report, run_bench, say, unset_environment)
+from parts import (BENCH_PARTS, FEEDBACK_SELECTOR, LOGIC_LOAD, T_REF, VCTRL_CENTRE,  # noqa: E402
+                   VCTRL_POINTS, bias_loads, control, logic, report, run_bench, say,
+                   unset_environment)
 
 # ------------------------------------------------------------------------------
 # Bench settings
@@ -206,10 +207,7 @@ def detector_inputs(mux):
         return "", "ref fb"
     return (f"""* fbmux in integer mode with fb on its fbi input. The drivers keep their
 * controller load, so that ref and fb still arrive with the same edges.
-xmux   fb fbf ref frac_en div_rst fb_sel refd rsti rstf vdd 0 fbmux
-{logic('frac_en', 0)}{logic('fbf', 0)}{logic('div_rst', 0)}* the controller's fb input
-cfbc   fb_sel 0 {LOGIC_LOAD}
-""", "refd fb_sel")
+{FEEDBACK_SELECTOR}""", "refd fb_sel")
 
 
 def deck(netlist, cvar, stop, ref, fb, vforce, rforce, clear="0", step=COARSE_STEP,

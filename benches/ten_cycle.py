@@ -141,22 +141,12 @@ def word_logic(word):
     return "".join(logic(f"ra{bit}", (word >> bit) & 1) for bit in range(4))
 
 
-def ten_cycle_deck(code, vstart, warm, place, stop):
-    release = place["release"] - RST_EDGE / 2
-    start = place["ref"] - place["driver"] - SOURCE_EDGE / 2
-    freed = start - VCTRL_FREED
-    return f"""* every block on transistors, started warm and in lock
-{includes()}
-{BENCH_PARTS}
-{logic('enable', 1)}{logic('amp_fast', 0)}{band_logic(code)}{logic('hold', 0)}{logic('pump_en', 1)}
-{logic('os0', 0)}{logic('os1', 0)}
-vrst   rst_drv 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + RST_EDGE:.6e} 0)
-rrst   rst_drv rst 1k
-vref   refin 0 pulse(0 {{vdd}} {start:.6e} {SOURCE_EDGE:.0e} {SOURCE_EDGE:.0e} {T_REF / 2 - SOURCE_EDGE:.6e} {T_REF:.6e})
-xrefb  refin ref vbench 0 clock_driver
-xpll   ref fb clk_out enable amp_fast b0 b1 b2 b3 hold pump_en rst os0 os1 slip slip_clr vlow vhigh
+def pll_under_test(vstart, warm, freed, mode):
+    """The top netlist with its loads, mode's lines on frac_en and the word, vctrl held
+    at vstart until freed and the warm start."""
+    return f"""xpll   ref fb clk_out enable amp_fast b0 b1 b2 b3 hold pump_en rst os0 os1 slip slip_clr vlow vhigh
 +      frac_en ra0 ra1 ra2 ra3 fbf vdd 0 pll
-{logic('frac_en', 0)}{word_logic(0)}cfbf   fbf 0 {LOGIC_LOAD}
+{mode}cfbf   fbf 0 {LOGIC_LOAD}
 {BANK_SHUNT}
 cslip  slip 0 {LOGIC_LOAD}
 cvlow  vlow 0 {LOGIC_LOAD}
@@ -177,7 +167,23 @@ vvctl   vstart_ctl 0 pwl(0 1 {freed:.6e} 1 {freed + 10e-12:.6e} 0)
 {warm_start(warm, prefix="xpll.")}
 * The operating point at fast needs the fractional path's nodes started too,
 * although the path is off and mmd held (loop bench design failure 20).
-.ic v(xpll.ip)=1.1 v(xpll.in)=0.9 v(xpll.fp)=1.1 v(xpll.fn)=0.7 v(xpll.clkf)=0
+.ic v(xpll.ip)=1.1 v(xpll.in)=0.9 v(xpll.fp)=1.1 v(xpll.fn)=0.7 v(xpll.clkf)=0"""
+
+
+def ten_cycle_deck(code, vstart, warm, place, stop):
+    release = place["release"] - RST_EDGE / 2
+    start = place["ref"] - place["driver"] - SOURCE_EDGE / 2
+    freed = start - VCTRL_FREED
+    return f"""* every block on transistors, started warm and in lock
+{includes()}
+{BENCH_PARTS}
+{logic('enable', 1)}{logic('amp_fast', 0)}{band_logic(code)}{logic('hold', 0)}{logic('pump_en', 1)}
+{logic('os0', 0)}{logic('os1', 0)}
+vrst   rst_drv 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + RST_EDGE:.6e} 0)
+rrst   rst_drv rst 1k
+vref   refin 0 pulse(0 {{vdd}} {start:.6e} {SOURCE_EDGE:.0e} {SOURCE_EDGE:.0e} {T_REF / 2 - SOURCE_EDGE:.6e} {T_REF:.6e})
+xrefb  refin ref vbench 0 clock_driver
+{pll_under_test(vstart, warm, freed, logic('frac_en', 0) + word_logic(0))}
 {control(f'2p {stop:.6e} 0 {TEN_STEP:.0e}', VECTORS)}"""
 
 
@@ -355,29 +361,12 @@ def frac_deck(code, vstart, warm, ratios, first_edge, period, start, stop, freed
 {includes()}
 {BENCH_PARTS}
 {logic('enable', 1)}{logic('amp_fast', 0)}{band_logic(code)}{logic('hold', 0)}{logic('pump_en', 1)}
-{logic('os0', 0)}{logic('os1', 0)}{logic('frac_en', 1)}{words}
+{logic('os0', 0)}{logic('os1', 0)}
 vrst   rst_drv 0 pwl(0 {{vdd}} {FRAC_RELEASE:.6e} {{vdd}} {FRAC_RELEASE + RST_EDGE:.6e} 0)
 rrst   rst_drv rst 1k
 {reference}
 xrefb  refin ref vbench 0 clock_driver
-xpll   ref fb clk_out enable amp_fast b0 b1 b2 b3 hold pump_en rst os0 os1 slip slip_clr vlow vhigh
-+      frac_en ra0 ra1 ra2 ra3 fbf vdd 0 pll
-{BANK_SHUNT}
-cslip  slip 0 {LOGIC_LOAD}
-cvlow  vlow 0 {LOGIC_LOAD}
-cvhigh vhigh 0 {LOGIC_LOAD}
-{logic('slip_clr', 0)}cfb    fb 0 {LOGIC_LOAD}
-cfbf   fbf 0 {LOGIC_LOAD}
-cout   clk_out 0 {OUTPUT_LOAD}
-* vctrl held at vstart through the varactors' start, as in the integer run
-vvstart vstart_src 0 {vstart:.6f}
-svstart vstart_src xpll.vctrl vstart_ctl 0 vctrl_hold
-vvctl   vstart_ctl 0 pwl(0 1 {freed:.6e} 1 {freed + 10e-12:.6e} 0)
-.model vctrl_hold sw(vt=0.5 vh=0 ron={HOLD_OHMS:g} roff=1e13)
-.ic v(xpll.vctrl)={vstart:.4f} v(xpll.c1)={vstart:.4f}
-{warm_start(warm, prefix="xpll.")}
-* the prescaler's outputs start apart, as in the fractional path's own runs
-.ic v(xpll.ip)=1.1 v(xpll.in)=0.9 v(xpll.fp)=1.1 v(xpll.fn)=0.7 v(xpll.clkf)=0
+{pll_under_test(vstart, warm, freed, logic('frac_en', 1) + words)}
 {FRACTIONAL_OPTIONS}
 {control(f'2p {stop:.6e} 0 {FRAC_STEP:.3e}', FRAC_NODES)}"""
 
