@@ -119,8 +119,8 @@ it, and reads its figures from 242 ns, when the boosted amplitude loop has
 settled. ``make crossings`` also runs ``benches/startup_crossings.py``,
 which finds the narrow loop's rest of band 8 (the band register's reset
 code) at 0.6 V by the benches' secant and then runs the oscillator from
-enable with amp_fast high for 0.5 us, as the model bench does at the
-corners. It gives the time until the swing stays within 2 % of its boosted
+the core's enable, with the bias already running and amp_fast high, for
+0.5 us, as the start-up bench does at the corners. It gives the time until the swing stays within 2 % of its boosted
 rest and the step that amp_fast leaves when it falls, both held to the
 project rows amplitude_settle_us (at most 0.3 us) and
 amplitude_boost_step_pct (-2 to 2 %).
@@ -264,7 +264,9 @@ sink of 7/6 (design failures of the oscillator, note 17), and the divider
 now divides at every crossing.
 
 The start-up from enable (``benches/startup_crossings.py``, run X3) is
-given in the following table. The step is the larger, with its sign, of the
+given in the following table. The run enables the bias before the core, as
+the start-up bench does: the core's enable rises at 2 ns with the bias
+already running. The step is the larger, with its sign, of the
 swing just after amp_fast falls and the narrow loop's rest, each against
 the boosted swing.
 
@@ -329,8 +331,9 @@ the boosted swing.
      - 0.389
      - 0.357
 
-The swing settles within 0.251 us at every crossing, 0.129 us at slow and
-cold. The step that amp_fast leaves comes from the two transconductors'
+With the bias enabled before the core, the swing settles within 0.251 us
+at every crossing, 0.129 us at slow and cold. After reset the bias starts on
+the core's enable, and the swing then settles later. The step that amp_fast leaves comes from the two transconductors'
 different rests, and at fast_hot it comes within 0.04 % of the 2 % limit.
 These runs were made on the circuits of commit c2377ce. The wider
 precharge switch and the smaller narrow tail of commit c9bce60 leave the

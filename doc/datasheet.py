@@ -161,9 +161,12 @@ The pins of the IP are listed in the following table.
 After reset the controller enables the bias and oscillator, holds vctrl at
 vhold, searches the band and closes the loop. The oscillator's amplitude
 loop is boosted from the rise of enable until the loop closes and again for
-every search, and the swing settles within 0.3 us of enable. locked rises after eight clean
-32-cycle windows. A loss of lock starts a relock from the stored band, and
-two failed relocks in a row, or no lock within 6 us, start a full search.
+every search. With the bias already running, the swing settles within
+0.3 us of the core's enable. After reset, and after CTRL.enable goes from 0
+to 1, the bias starts on the same enable as the core, and the swing then
+settles later than 0.3 us at slow and at slow_cold. locked rises after
+eight clean 32-cycle windows. A loss of lock starts a relock from the
+stored band, and two failed relocks in a row, or no lock within 6 us, start a full search.
 
 The output frequency is set by out_sel (CTRL bits 5:4): 00 gives 2 GHz, 01
 gives 1 GHz and 11 gives 500 MHz. A write of 10 is stored as 11, and the
@@ -187,9 +190,10 @@ of frac_en relocks the loop. The loop acquires with the integer pump current
 and filter and switches to its narrow settings 250 reference cycles after it
 closes. With MODE.ssc_en the word sweeps down by 0.25 % (0.5 % with
 MODE.spread) in a triangle at 30.5 kHz, and the search runs at the sweep's
-centre. The fractional divider and the pump's and filter's fractional
-settings are not built on transistors yet, so the mode's figures come from
-the loop model with those blocks at the plan's values (section 6).
+centre. The fractional divider is built on transistors. The pump's and
+filter's fractional settings are not built on transistors yet, so the
+mode's loop figures come from the loop model with those settings at the
+plan's values (section 6).
 
 5 Performance
 -------------

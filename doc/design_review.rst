@@ -11,15 +11,15 @@ Design review
 The plan was reviewed before any circuit was designed, by working concrete
 cases through it (headroom, range, stability and start-up at the worst corner,
 the logic's sequences and the run time of the longest run). The plan was then
-fixed. A second reading of the plan and the specification added the cases
-S-1 to S-3, a reading of the plan with the figures of the first transistor
-loop added DR-12 to DR-14, and a review of that first loop added the repairs
-R-1 to R-6. A review of the landed loop with the extracted bank added R-7
-and R-8, a reading of the amplitude-regulated core R-11, R-12 and DR-20
-to DR-23, a review of the post-divider and the ten-cycle run R-9, R-10
-and DR-18, and two readings of the fractional-N plan DR-15 to DR-17, DR-19,
-DR-24 to DR-26 and DR-28. The tables below keep each finding with its severity, its fix
-and the run that covers it.
+fixed. A second reading of the plan and the specification added the cases S-1
+to S-3, a reading of the plan with the figures of the first transistor loop
+added DR-12 to DR-14, and a review of that first loop added the repairs R-1 to
+R-6. A review of the landed loop with the extracted bank added R-7 and R-8, a
+reading of the amplitude-regulated core R-11, R-12 and DR-20 to DR-23 and of
+its start-up after reset R-13, a review of the post-divider and the ten-cycle
+run R-9, R-10 and DR-18, and two readings of the fractional-N plan DR-15 to
+DR-17, DR-19, DR-24 to DR-26 and DR-28. The tables below keep each finding
+with its severity, its fix and the run that covers it.
 
 Every figure of a "Covered by" cell comes from the clean-clone CI run of
 commit de68fc0 on 2026-12-22 (`signoff run signoff/lugtank.toml` on a clean
@@ -447,6 +447,13 @@ loop that replaced it.
        settling runs of 40 to 150 ns made through the shared parts. That
        comparison is not repeated, because the bench before the change no
        longer exists.
+   * - R-13
+     - The documents gave 0.3 us swing settling at every start; the start-up
+       run enables the bias first, but after reset bias and core share one
+       enable.
+     - misleads a user
+     - The documents state both cases.
+     - No run; documents only.
 
 
 6 Review of the post-divider and the ten-cycle run

@@ -269,7 +269,9 @@ last wait cycle to the falling edge 128 cycles later. Its samples reach the
 search two cycles late through the synchroniser, so a step takes 135 cycles.
 A count of 128 or more means the oscillator is fast, so the trial bit is kept
 and adds capacitance. The search therefore ends on the lowest-frequency band
-that still reaches 4.0 GHz at vhold.
+whose count reaches 128. A band that falls up to one count (31 MHz) short of
+4.0 GHz at vhold can be that band, since a window can hold 128 fb edges from
+a band that reaches 127/128 of 4.0 GHz, so the loop may lock above vhold.
 
 Code 0 is never measured, because its trial would need a fifth step. A search
 that ends at code 0 or 15 closes the loop like any other, and cal_fail is set
@@ -279,12 +281,14 @@ At the end of the search the code is stored, hold falls, pump_en rises and the
 lock detector starts.
 
 amp_fast boosts the oscillator's amplitude loop so that the swing settles
-before and during the count windows. It rises with enable, after reset or a
-write of CTRL.enable from 0 to 1, and falls with hold. It rises again for
-every later search and falls with hold at its end, but it stays low during a
+quickly for the count windows. It rises with enable, after reset or a write
+of CTRL.enable from 0 to 1, and falls with hold. It rises again for every
+later search and falls with hold at its end, but it stays low during a
 relock, because the band and the swing do not change. A register of the
 sequencer marks the time from the rise of enable to the first fall of hold,
-so no delay but the sequence sets the boost.
+so no delay but the sequence sets the boost. After reset, and after a write
+of CTRL.enable from 0 to 1, the bias starts on the same enable as the core,
+so the first count window can open before the swing has settled.
 
 4.2 Lock detection
 ..................

@@ -42,7 +42,7 @@ SOURCES = {
     "budget": "model estimate",
     "bank":   "extracted bank",
     "postdiv": "schematic",
-    "startup": "schematic, extracted bank (start-up run from enable)",
+    "startup": "schematic, extracted bank (start-up run, bias enabled before the core)",
     "frac":   "model, fitted to block runs on the schematic and the extracted bank; the "
               "fractional blocks at the plan's values",
     "frac_logic": "RTL against the model",

@@ -20,9 +20,11 @@ follower on a tap of the supply and a weak-inversion transconductor into
 warmed or cooled. The loop's crossover lies near 20 kHz, far below the
 offsets where the oscillator's phase noise counts, and a boost
 transconductor that the controller enables with amp_fast settles the swing
-within 0.3 us at every start and search. The coils'
-series resistance carries the temperature coefficient of the aluminium top
-metal.
+within 0.3 us of the core's enable when the bias is already running. After
+reset, and after CTRL.enable goes from 0 to 1, the bias starts on the same
+enable as the core, and the swing then settles later than 0.3 us at slow and
+at slow_cold. The coils' series resistance carries the temperature
+coefficient of the aluminium top metal.
 
 ## 1 Block diagram
 
@@ -146,8 +148,8 @@ Figures of the clean-clone CI run of commit 8df05b1. Each corner cell gives the 
 | lock_hot_calibration | osc.lock_v_cal_hot_run_cold | 0.6047 | 0.5522 | 0.6573 | 0.35 to 0.85 | V | met on the schematic | schematic, extracted bank |
 | amplitude_temperature | osc.amplitude_temperature_pct | -0.6859 | 0.3159 | -0.7467 | -5 to 5 | % | met on the schematic | schematic, extracted bank |
 | amplitude_loop_rest | osc.closed_loop_tail_move_mv | 0.02581 | 0.03195 | 0.02144 | at most 2 | mV | met on the schematic | schematic, extracted bank |
-| amplitude_settle_us | startup.amplitude_settle_us | 0.06968 | 0.2818 | 0.04363 | at most 0.3 | us | met on the schematic | schematic, extracted bank (start-up run from enable) |
-| amplitude_boost_step_pct | startup.amplitude_boost_step_pct | 0.5345 | 0.4675 | -0.6618 | -2 to 2 | % | met on the schematic | schematic, extracted bank (start-up run from enable) |
+| amplitude_settle_us | startup.amplitude_settle_us | 0.06968 | 0.2818 | 0.04363 | at most 0.3 | us | met on the schematic | schematic, extracted bank (start-up run, bias enabled before the core) |
+| amplitude_boost_step_pct | startup.amplitude_boost_step_pct | 0.5345 | 0.4675 | -0.6618 | -2 to 2 | % | met on the schematic | schematic, extracted bank (start-up run, bias enabled before the core) |
 | regulation_phase_margin_deg | budget.regulation_phase_margin_deg | 88.47 | 90.06 | not run | at least 60 | deg | met on the schematic | model estimate |
 | regulation_noise_margin_db | budget.regulation_noise_margin_db | 10.88 | 20.96 | not run | at least 10 | dB | met on the schematic | model estimate |
 | vmon_low_threshold | model.vmon_low_v | 0.3185 | 0.3025 | 0.3345 | 0.1 to 0.35 | V | met on the schematic | schematic (vmon block run of the model bench) |
