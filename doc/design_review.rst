@@ -659,6 +659,9 @@ the plan's values until they are built on transistors.
        small-signal loop, the pump's mismatch samples run only the static
        phase error's deck, and the fault on the V/I resistor is judged at
        typ.
-     - The clean-clone CI run of the README's sign-off section:
-       30 min 47 s of wall time and 185.1 core-minutes of CPU time on 8
-       cores, with the three configurations SIGNOFF PASS.
+     - The clean-clone CI run of commit 8df05b1: 30 min 47 s of wall time
+       and 185.1 core-minutes of CPU time on 8 cores. The clean-clone CI
+       run of commit a65fff7, with the fractional divider's bench and the
+       fractional ten-cycle run added: 39 min 36 s and 242.9 core-minutes,
+       over the 200 core-minute limit (pending list, ci_cpu_time). Both
+       ended SIGNOFF PASS in the three configurations.

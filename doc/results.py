@@ -51,6 +51,8 @@ SOURCES = {
 # Figures of a bench that come from one of its runs rather than another
 FIGURE_SOURCES = {
     "frac.jitter_ps": "model estimate, the fractional blocks at the plan's values",
+    "frac.ten_right": "schematic, extracted bank (fractional ten-cycle run, every block on "
+                      "transistors, mmd's word from the modulator's sequence)",
     "loop.power_mw": "schematic, extracted bank (ten-cycle run, every block on transistors)",
     "loop.locked":   "schematic, extracted bank (settling run with a fitted phase-domain "
                      "oscillator, and the ten-cycle run on transistors)",
