@@ -118,12 +118,12 @@ osc.sp enables the vco at 1 ns with amp_fast high, as the controller starts
 it, and reads its figures from 242 ns, when the boosted amplitude loop has
 settled. ``make crossings`` also runs ``benches/startup_crossings.py``,
 which finds the narrow loop's rest of band 8 (the band register's reset
-code) at 0.6 V by the benches' secant and then runs the oscillator from
-the core's enable, with the bias already running and amp_fast high, for
-0.5 us, as the start-up bench does at the corners. It gives the time until the swing stays within 2 % of its boosted
-rest and the step that amp_fast leaves when it falls, both held to the
-project rows amplitude_settle_us (at most 0.3 us) and
-amplitude_boost_step_pct (-2 to 2 %).
+code) at 0.6 V by the benches' secant and then runs the oscillator from the
+core's enable, with the bias already running and amp_fast high, for 0.5 us,
+as the start-up bench does at the corners. It gives the time until the swing
+stays within 2 % of its boosted rest and the step that amp_fast leaves when
+it falls, both held to the project rows amplitude_settle_us (at most 0.3 us)
+and amplitude_boost_step_pct (-2 to 2 %).
 
 The limits are the specification's rows where a block figure carries one
 (band edges, bank drain, static phase error) and otherwise the block's job
@@ -331,14 +331,14 @@ the boosted swing.
      - 0.389
      - 0.357
 
-With the bias enabled before the core, the swing settles within 0.251 us
-at every crossing, 0.129 us at slow and cold. After reset the bias starts on
-the core's enable, and the swing then settles later. The step that amp_fast leaves comes from the two transconductors'
-different rests, and at fast_hot it comes within 0.04 % of the 2 % limit.
-These runs were made on the circuits of commit c2377ce. The wider
-precharge switch and the smaller narrow tail of commit c9bce60 leave the
-boosted loop as it was and move the narrow loop's rest only through its
-offset. The runs were not repeated.
+With the bias enabled before the core, the swing settles within 0.251 us at
+every crossing, 0.129 us at slow and cold. After reset the bias starts on
+the core's enable, and the swing then settles later. The step that amp_fast
+leaves comes from the two transconductors' different rests, and at fast_hot
+it comes within 0.04 % of the 2 % limit. These runs were made on the
+circuits of commit c2377ce. The wider precharge switch and the smaller
+narrow tail of commit c9bce60 leave the boosted loop as it was and move the
+narrow loop's rest only through its offset. The runs were not repeated.
 
 3.2 Dividers
 ~~~~~~~~~~~~

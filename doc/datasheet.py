@@ -166,7 +166,8 @@ every search. With the bias already running, the swing settles within
 to 1, the bias starts on the same enable as the core, and the swing then
 settles later than 0.3 us at slow and at slow_cold. locked rises after
 eight clean 32-cycle windows. A loss of lock starts a relock from the
-stored band, and two failed relocks in a row, or no lock within 6 us, start a full search.
+stored band, and two failed relocks in a row, or no lock within 6 us, start
+a full search.
 
 The output frequency is set by out_sel (CTRL bits 5:4): 00 gives 2 GHz, 01
 gives 1 GHz and 11 gives 500 MHz. A write of 10 is stored as 11, and the

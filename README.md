@@ -241,10 +241,10 @@ The clean-clone CI run of commit a65fff7 took 39 min 36 s of wall time and
 242.9 core-minutes of CPU time on 8 cores. That is over the 200 core-minute
 limit of CI's CPU time. The run of 8df05b1 met it with 185.1 core-minutes,
 before the fractional divider's bench and the fractional ten-cycle run were
-added. The overrun is listed in `signoff/pending`. All three configurations ended
-SIGNOFF PASS. The PLL's rows took 1888 s and its three faults 440 s, the
-fractional configuration's rows 1507 s and its fault 38 s, and the bank's
-configuration under 1 minute. The start-up run from the core's enable is a
+added. The overrun is listed in `signoff/pending`. All three
+configurations ended SIGNOFF PASS. The PLL's rows took 1888 s and its three
+faults 440 s, the fractional configuration's rows 1507 s and its fault
+38 s, and the bank's configuration's checks 68 s in all. The start-up run from the core's enable is a
 bench of its own, so the fault on the V/I resistor, judged at typ alone,
 reruns only the model bench there. Every bench's wall time a corner in that
 run is given in the following table, with the figures that the benches
